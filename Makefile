@@ -1,0 +1,55 @@
+# purl-lock: injection-locked 2.4 GHz power amplifier on IHP SG13G2.
+#
+#   make            the main job: build the sequencer's image, then run the whole circuit at typical
+#                   (rf at 2.44 GHz, freerun, wake at 2.44 GHz, pdown at 85 C) through `signoff sim`,
+#                   and print a table of results
+#   make test       every configuration in signoff/ through `signoff run`; fails on SIGNOFF FAIL or
+#                   SIGNOFF ERROR, then prints signoff/pending
+#   make lockrange  rf at typical from 2.20 to 2.70 GHz in 50 MHz steps: which fin lock (recorded in
+#                   docs/lockrange.md by hand, with the run's date)
+#   make seq-lint   Icarus, Verilator -Wall and Yosys on the sequencer
+#
+# Every run leaves its decks and logs under build/signoff/; nothing there is committed.
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+CONFIG  := signoff/purl_lock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYP     := build/typical
+
+include mk/seq.mk
+
+.PHONY: all test typical lockrange clean
+
+all: typical
+
+typical: seq
+	@mkdir -p $(TYP)
+	signoff sim $(CONFIG) rf --corner tt --at fin=2.44e9 | tee $(TYP)/rf.txt
+	signoff sim $(CONFIG) freerun --corner tt | tee $(TYP)/freerun.txt
+	signoff sim $(CONFIG) wake --corner tt --at fin=2.44e9 | tee $(TYP)/wake.txt
+	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
+	python3 scripts/typical_table.py $(TYP)
+
+test: seq
+	@mkdir -p build
+	@status=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c 2>&1 | tee build/$$(basename $$c .toml).signoff.txt; \
+	  last=$$(tail -n 1 build/$$(basename $$c .toml).signoff.txt); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "make test: $$c ended: $$last"; status=1 ;; \
+	  esac; \
+	done; \
+	echo "== signoff/pending: what is not met"; cat signoff/pending; \
+	exit $$status
+
+lockrange: seq
+	@mkdir -p build/lockrange
+	for f in 2.20e9 2.25e9 2.30e9 2.35e9 2.55e9 2.60e9 2.65e9 2.70e9; do \
+	  signoff sim $(CONFIG) rf --corner tt --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+* freerun: purl-lock with no carrier (balun_in terminated in its 50 ohm source at 0 V), a 1 mV
+* differential kick at tail enable (architecture, How each row is measured: freerun).
+* Bias and injection enables high from t = 0; tail_en rises at 250 ns, when vgt and vbinj have long
+* settled. Prints fosc_ghz (from 60 whole periods at the end), startup_ns (tail enable to 90 % of the
+* final differential drain swing), the final swing, and the stress figures over the whole run.
+.csparam vsup={vdd}
+.include $ROOT/cells/purl_lock.spice
+.include $ROOT/benches/baluns.spice
+
+VDD vdd 0 {vdd}
+IREF vdd iref 50u
+VBE bias_en 0 {vdd}
+VIE inj_en 0 {vdd}
+VTE tail_en 0 pwl(0 0 250n 0 250.1n {vdd})
+* input balun terminated: the 50 ohm source resistance, no carrier
+RS rfi 0 50
+XBI rfi inp inn vbinj balun_in
+XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en purl_lock
+XBO outp outn vdd rfo balun_out
+RL rfo 0 50
+* the kick: 6 uA for 1 ns into outp and out of outn at tail enable, ~1 mV on the ~175 ohm tank
+IKICK outn outp pulse(0 6u 250.1n 0.1n 0.1n 1n 1)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(rfo) v(inp) v(inn) v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
+tran 2p 420n 0 5p
+let vdo = v(outp) - v(outn)
+let avdo = abs(vdo)
+* final swing: the peak of |v(outp) - v(outn)| over the last 20 ns
+meas tran amp_fin max avdo from=400n to=420n
+let amp90 = 0.9*amp_fin
+let m_tsu = -1
+meas tran m_tsu when avdo=amp90 cross=1 from=250.1n
+let startup_ns = (m_tsu - 250.1n)*1e9
+* frequency from 60 whole periods starting at 380 ns
+let m_ta = -1
+let m_tb = -1
+meas tran m_ta when vdo=0 rise=1 from=380n
+meas tran m_tb when vdo=0 rise=61 from=380n
+let fosc_ghz = 60/(m_tb - m_ta)/1e9
+let swing_diff_v = amp_fin
+* stress over the whole run, start-up included (design review R6)
+let vds1 = abs(v(outp) - v(xpl.xcore.vt))
+let vds2 = abs(v(outn) - v(xpl.xcore.vt))
+let vds3 = abs(v(outp) - v(xpl.xcore.s3))
+let vds4 = abs(v(outn) - v(xpl.xcore.s4))
+let vgd3 = abs(v(inp) - v(outp))
+let vgd4 = abs(v(inn) - v(outn))
+meas tran pk_vds1 max vds1
+meas tran pk_vds2 max vds2
+meas tran pk_vds3 max vds3
+meas tran pk_vds4 max vds4
+meas tran pk_vgd12 max avdo
+meas tran pk_vgd3 max vgd3
+meas tran pk_vgd4 max vgd4
+let vds_peak_v = max(max(pk_vds1, pk_vds2), max(pk_vds3, pk_vds4))
+let vgd_peak_v = max(pk_vgd12, max(pk_vgd3, pk_vgd4))
+if m_tsu < 0
+  echo "freerun: the oscillator did not reach 90 % of its final swing"
+else
+  echo "startup_ns = $&startup_ns"
+end
+if m_tb < 0
+  echo "freerun: fewer than 61 rising crossings after 380 ns"
+else
+  echo "fosc_ghz = $&fosc_ghz"
+end
+echo "swing_diff_v = $&swing_diff_v"
+echo "vds_peak_v = $&vds_peak_v"
+echo "vgd_peak_v = $&vgd_peak_v"
+.endc
+.end

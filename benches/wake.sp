@@ -1,0 +1,81 @@
+* wake: purl-lock waking from power-down, the burst sequencer acting through d_cosim (Icarus) on the
+* bench's 32 MHz clock (architecture, How each row is measured: wake). No stand-in sources for the
+* sequencer's outputs: bias_en, inj_en, tail_en and ready come from rtl/burst_seq.sv.
+*   t = 0      power-down: rst_n low, en and burst_req low; carrier on at fin, -3 dBm; iref on
+*   20 ns      rst_n released
+*   47 ns      en and burst_req rise together (the burst-request edge), 0.125 ns after a clock
+*              edge: almost a whole count passes before the synchroniser's first sample (slow phase)
+*   797 ns     burst_req falls: the step back (ready, tail, injection, bias)
+*   1050 ns    end
+* The deck prints the stress figures over the whole run; benches/wakepost.py prints settle_ns,
+* ready_ns, ready_margin_ns, vgt_droop_pct and tail_without_inj_ns from the waveforms it writes.
+.param fin=2.44e9
+* the request's edges; tests/cases/wake_rereq.sp moves them (a re-request during the step back)
+.param t_req=47n t_drop=797n t_rereq=2u t_drop2=3u tstop=1050n t_edge=47n t_end=797n
+.csparam t_edge={t_edge+0.05n}
+.csparam t_end={t_end+0.05n}
+.csparam tstop={tstop}
+.param pav_dbm=-3
+.param vsa={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
+.csparam fin={fin}
+.csparam vsup={vdd}
+.include $ROOT/cells/purl_lock.spice
+.include $ROOT/benches/baluns.spice
+
+VDD vdd 0 {vdd}
+IREF vdd iref 50u
+VS src 0 sin(0 {vsa} {fin})
+RS src rfi 50
+XBI rfi inp inn vbinj balun_in
+XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en purl_lock
+XBO outp outn vdd rfo balun_out
+RL rfo 0 50
+
+* ---- the sequencer ----
+* 32 MHz clock, 0.1 ns edges, rising edges (mid-swing) at 15.625 ns + k x 31.25 ns.
+VCLK clk 0 pulse(0 {vdd} 15.575n 0.1n 0.1n 15.525n 31.25n)
+VRST rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+VEN en 0 pwl(0 0 {t_req} 0 {t_req+0.1n} {vdd})
+VREQ req 0 pwl(0 0 {t_req} 0 {t_req+0.1n} {vdd} {t_drop} {vdd} {t_drop+0.1n} 0
++ {t_rereq} 0 {t_rereq+0.1n} {vdd} {t_drop2} {vdd} {t_drop2+0.1n} 0)
+* bridges: threshold at vdd/2, 10 ps delays and edges (XSPICE's default is 1 ns). The dac's levels are
+* the 1.5 V logic's; the enables drive the core's hv CMOS drivers directly, as sg13g2 cells would.
+.model seq_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+ASADC [clk rst_n en req] [dclk drst den dreq] seq_adc
+.model seq d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq/burst_seq_cosim.vvp"] delay=10p)
+ASEQ [dclk drst den dreq] [dbias dinj dtail dready] seq
+ASDAC [dbias dinj dtail dready] [bias_en inj_en tail_en ready] seq_dac
+RRDY ready 0 1meg
+
+.control
+set num_threads=1
+save v(src) v(outp) v(outn) v(inp) v(inn) v(ready) v(bias_en) v(inj_en) v(tail_en)
++ v(xpl.vgt) v(vbinj) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on)
++ v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
+tran 8p $&tstop 0 8p
+* ---- stress over the whole run: wake, burst and step back (design review R6) ----
+let vdo = v(outp) - v(outn)
+let avdo = abs(vdo)
+let vds1 = abs(v(outp) - v(xpl.xcore.vt))
+let vds2 = abs(v(outn) - v(xpl.xcore.vt))
+let vds3 = abs(v(outp) - v(xpl.xcore.s3))
+let vds4 = abs(v(outn) - v(xpl.xcore.s4))
+let vgd3 = abs(v(inp) - v(outp))
+let vgd4 = abs(v(inn) - v(outn))
+meas tran pk_vds1 max vds1
+meas tran pk_vds2 max vds2
+meas tran pk_vds3 max vds3
+meas tran pk_vds4 max vds4
+meas tran pk_vgd12 max avdo
+meas tran pk_vgd3 max vgd3
+meas tran pk_vgd4 max vgd4
+let vds_peak_v = max(max(pk_vds1, pk_vds2), max(pk_vds3, pk_vds4))
+let vgd_peak_v = max(pk_vgd12, max(pk_vgd3, pk_vgd4))
+echo "vds_peak_v = $&vds_peak_v"
+echo "vgd_peak_v = $&vgd_peak_v"
+* ---- waveforms for benches/wakepost.py ----
+wrdata wake_wave.txt vdo v(src) v(ready) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on) v(xpl.vgt) v(tail_en)
+echo "wake_times = $&t_edge $&t_end"
+.endc
+.end

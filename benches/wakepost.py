@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""wakepost: the wake bench's timing figures (architecture, How each row is measured: wake; design
+review R2 and R5).
+
+Reads wake_wave.txt, written by wake.sp in $SIGNOFF_DIR: pairs of columns (time, value) for
+v(outp)-v(outn), v(src), v(ready), the core's tail_on and inj_on switch gates, vgt and tail_en; and
+the line 'wake_times = t_req t_end' from run.log.
+
+For each whole input period from the request edge to the burst end it takes the output's fundamental
+(a Fourier integral over that period, trapezoidal on the simulator's own time points): its amplitude
+and its phase against the input. The final values are the means over the last 100 ns before the burst
+end. Prints:
+  settle_ns            end of the last period whose envelope is outside +-1 dB of the final value or
+                       whose phase is outside +-20 deg of the final phase, from the request edge
+  ready_ns             ready's rising crossing of vdd/2, from the request edge
+  ready_margin_ns      ready_ns less settle_ns
+  vgt_droop_pct        vgt's largest fall in the 100 ns after tail_en rises, against its value just
+                       before, in per cent
+  tail_without_inj_ns  time the tail switch's gate is above vdd/2 while the injection switches' gate
+                       is below it, over the whole run (0 by design)
+Exits non-zero when any event is missing, so that a run that can't be judged fails.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+
+def crossings(t, v, level, rising=True):
+    s = v > level
+    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def fundamental(t, v, t0, t1, f):
+    """Complex amplitude of v's component at f over [t0, t1]."""
+    m = (t >= t0) & (t <= t1)
+    tt, vv = t[m], v[m]
+    tt = np.concatenate(([t0], tt, [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], vv, [np.interp(t1, t, v)]))
+    e = vv * np.exp(-2j * np.pi * f * tt)
+    return 2.0 * np.trapezoid(e, tt) / (t1 - t0)
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    log = open(os.path.join(d, "run.log")).read()
+    m = re.search(r"^wake_times = (\S+) (\S+)\s*$", log, re.M)
+    if not m:
+        sys.exit("wakepost: no 'wake_times' line in run.log")
+    t_req, t_end = float(m.group(1)), float(m.group(2))
+    a = np.loadtxt(os.path.join(d, "wake_wave.txt"))
+    if a.ndim != 2 or a.shape[1] < 14:
+        sys.exit("wakepost: wake_wave.txt has no usable data")
+    t = a[:, 0]
+    vdo, vin, rdy, ton, ion, vgt, ten = (a[:, 2 * k + 1] for k in range(7))
+    vhalf = 0.5 * float(np.max(rdy)) if np.max(rdy) > 0.5 else None
+    if vhalf is None:
+        sys.exit("wakepost: ready never rose")
+    vsup = 2 * vhalf
+
+    # input periods from the request edge to the burst end
+    tin = crossings(t, vin, 0.0, rising=True)
+    tin = tin[(tin >= t_req) & (tin <= t_end)]
+    if len(tin) < 100:
+        sys.exit("wakepost: too few input periods")
+    fin = (len(tin) - 1) / (tin[-1] - tin[0])
+    amp = np.empty(len(tin) - 1)
+    ph = np.empty(len(tin) - 1)
+    for k in range(len(tin) - 1):
+        c_out = fundamental(t, vdo, tin[k], tin[k + 1], fin)
+        c_in = fundamental(t, vin, tin[k], tin[k + 1], fin)
+        amp[k] = abs(c_out)
+        ph[k] = np.degrees(np.angle(c_out / c_in)) if abs(c_out) > 0 else 0.0
+    tk = tin[1:]  # end of each period
+    fin_win = tk >= t_end - 100e-9
+    a_fin = float(np.mean(amp[fin_win]))
+    # final phase: circular mean; deviation wrapped to (-180, 180]
+    p_fin = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(ph[fin_win]))))))
+    dev = (ph - p_fin + 180.0) % 360.0 - 180.0
+    env_db = 20 * np.log10(np.maximum(amp, 1e-12) / a_fin)
+    bad = (np.abs(env_db) > 1.0) | (np.abs(dev) > 20.0)
+    if not np.any(bad):
+        sys.exit("wakepost: the output was never outside its final band (no wake-up seen)")
+    if bad[fin_win].any():
+        # the output is still moving in the final window: it never settled
+        settle = t_end - t_req
+    else:
+        settle = tk[np.nonzero(bad)[0][-1]] - t_req
+
+    tr = crossings(t, rdy, vhalf, rising=True)
+    tr = tr[tr >= t_req]
+    if len(tr) == 0:
+        sys.exit("wakepost: no rising edge of ready after the request")
+    ready = tr[0] - t_req
+
+    tte = crossings(t, ten, vhalf, rising=True)
+    tte = tte[tte >= t_req]
+    if len(tte) == 0:
+        sys.exit("wakepost: no rising edge of tail_en after the request")
+    v0 = np.interp(tte[0] - 1e-9, t, vgt)
+    w = (t >= tte[0]) & (t <= tte[0] + 100e-9)
+    droop = (v0 - float(np.min(vgt[w]))) / v0 * 100.0
+
+    bad_on = ((ton > vsup / 2) & (ion < vsup / 2)).astype(float)
+    tail_wo_inj = float(np.trapezoid(bad_on, t))
+
+    print(f"settle_ns = {settle * 1e9:.4g}")
+    print(f"ready_ns = {ready * 1e9:.4g}")
+    print(f"ready_margin_ns = {(ready - settle) * 1e9:.4g}")
+    print(f"final_amp_v = {a_fin:.4g}")
+    print(f"vgt_droop_pct = {droop:.4g}")
+    print(f"tail_without_inj_ns = {tail_wo_inj * 1e9:.4g}")
+
+
+if __name__ == "__main__":
+    main()
