@@ -24,7 +24,7 @@ IKICK outn outp pulse(0 6u 250.1n 0.1n 0.1n 1n 1)
 .control
 set num_threads=1
 save v(outp) v(outn) v(rfo) v(inp) v(inn) v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
-tran 2p 420n 0 5p
+tran 4p 420n 0 8p
 let vdo = v(outp) - v(outn)
 let avdo = abs(vdo)
 * final swing: the peak of |v(outp) - v(outn)| over the last 20 ns

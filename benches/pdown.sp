@@ -1,7 +1,7 @@
 * pdown: purl-lock disabled (architecture, How each row is measured: pdown). en low, the reference
 * source at 0, the carrier on at 2.44 GHz and -3 dBm, the 32 MHz clock running into the sequencer
 * (d_cosim, Icarus), which holds every enable low. The supply current is averaged from a transient,
-* never taken from an operating point, over 400 ns after 200 ns of settling.
+* never taken from an operating point, over 200 ns after 100 ns of settling.
 * The sequencer's own leakage and clock current are not in this figure: d_cosim draws no supply current;
 * the datasheet adds them from the flow's power report, named apart.
 .param fin=2.44e9
@@ -35,9 +35,9 @@ RRDY ready 0 1meg
 .control
 set num_threads=1
 save i(vdd) v(bias_en) v(inj_en) v(tail_en)
-tran 10p 600n 0 20p
-meas tran m_idd avg i(vdd) from=200n to=600n
-meas tran m_en max v(bias_en) from=0 to=600n
+tran 10p 300n 0 25p
+meas tran m_idd avg i(vdd) from=100n to=300n
+meas tran m_en max v(bias_en) from=0 to=300n
 let ipd_ua = -m_idd*1e6
 echo "ipd_ua = $&ipd_ua"
 echo "enable_max_v = $&m_en"

@@ -34,7 +34,7 @@ let tw0 = tw1 - floor(200n/per)*per
 save v(src) v(rfi) v(rfo) v(outp) v(outn) v(inp) v(inn) v(iref) v(vdd) i(vdd)
 + v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4) v(xpl.xcore.st)
 + i(l.xbo.l1) i(l.xbo.l2)
-tran 2p 300n 0 5p
+tran 4p 300n 0 8p
 * ---- output power, DC power, PAE ----
 let prf = v(rfo)*v(rfo)/50
 meas tran pl avg prf from=$&tw0 to=$&tw1

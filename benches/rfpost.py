@@ -15,12 +15,12 @@ import sys
 
 import numpy as np
 
+from waves import crossings, read_wrdata
+
 
 def rising(t, v, t0, t1):
     """Times of rising zero crossings in [t0, t1), linearly interpolated."""
-    s = np.signbit(v)
-    idx = np.nonzero(s[:-1] & ~s[1:])[0]
-    tc = t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    tc = crossings(t, v, 0.0, rising=True)
     return tc[(tc >= t0) & (tc < t1)]
 
 
@@ -31,9 +31,9 @@ def main():
     if not m:
         sys.exit("rfpost: no 'rf_window' line in run.log")
     nwin, t1 = int(round(float(m.group(1)))), float(m.group(2))
-    a = np.loadtxt(os.path.join(d, "rf_cross.txt"))
-    if a.ndim != 2 or a.shape[1] < 4 or a.shape[0] < 100:
-        sys.exit("rfpost: rf_cross.txt has no usable data")
+    a = read_wrdata(os.path.join(d, "rf_cross.txt"), 4, "rfpost")
+    if a.shape[0] < 100:
+        sys.exit("rfpost: rf_cross.txt has too few points")
     t = a[:, 0]
     tin = rising(t, a[:, 3], 0.0, t[-1])
     if len(tin) < 20:

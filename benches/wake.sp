@@ -2,16 +2,18 @@
 * bench's 32 MHz clock (architecture, How each row is measured: wake). No stand-in sources for the
 * sequencer's outputs: bias_en, inj_en, tail_en and ready come from rtl/burst_seq.sv.
 *   t = 0      power-down: rst_n low, en and burst_req low; carrier on at fin, -3 dBm; iref on
-*   20 ns      rst_n released
-*   47 ns      en and burst_req rise together (the burst-request edge), 0.125 ns after a clock
+*   5 ns       rst_n released
+*   15.75 ns   en and burst_req rise together (the burst-request edge), 0.125 ns after a clock
 *              edge: almost a whole count passes before the synchroniser's first sample (slow phase)
-*   797 ns     burst_req falls: the step back (ready, tail, injection, bias)
-*   1050 ns    end
+*   615.75 ns  burst_req falls: the step back (ready, tail, injection, bias); the final values are
+*              taken over the 100 ns before it, so an output still moving 500 ns after the edge reads
+*              as not settled (600 ns)
+*   790 ns     end, after the step back (ready, tail, injection and bias one count apart)
 * The deck prints the stress figures over the whole run; benches/wakepost.py prints settle_ns,
 * ready_ns, ready_margin_ns, vgt_droop_pct and tail_without_inj_ns from the waveforms it writes.
 .param fin=2.44e9
 * the request's edges; tests/cases/wake_rereq.sp moves them (a re-request during the step back)
-.param t_req=47n t_drop=797n t_rereq=2u t_drop2=3u tstop=1050n t_edge=47n t_end=797n
+.param t_req=15.75n t_drop=615.75n t_rereq=2u t_drop2=3u tstop=790n t_edge=15.75n t_end=615.75n
 .csparam t_edge={t_edge+0.05n}
 .csparam t_end={t_end+0.05n}
 .csparam tstop={tstop}
@@ -34,7 +36,7 @@ RL rfo 0 50
 * ---- the sequencer ----
 * 32 MHz clock, 0.1 ns edges, rising edges (mid-swing) at 15.625 ns + k x 31.25 ns.
 VCLK clk 0 pulse(0 {vdd} 15.575n 0.1n 0.1n 15.525n 31.25n)
-VRST rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+VRST rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 VEN en 0 pwl(0 0 {t_req} 0 {t_req+0.1n} {vdd})
 VREQ req 0 pwl(0 0 {t_req} 0 {t_req+0.1n} {vdd} {t_drop} {vdd} {t_drop+0.1n} 0
 + {t_rereq} 0 {t_rereq+0.1n} {vdd} {t_drop2} {vdd} {t_drop2+0.1n} 0)
@@ -53,7 +55,7 @@ set num_threads=1
 save v(src) v(outp) v(outn) v(inp) v(inn) v(ready) v(bias_en) v(inj_en) v(tail_en)
 + v(xpl.vgt) v(vbinj) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on)
 + v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
-tran 8p $&tstop 0 8p
+tran 10p $&tstop 0 12p
 * ---- stress over the whole run: wake, burst and step back (design review R6) ----
 let vdo = v(outp) - v(outn)
 let avdo = abs(vdo)

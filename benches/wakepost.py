@@ -26,19 +26,16 @@ import sys
 
 import numpy as np
 
-
-def crossings(t, v, level, rising=True):
-    s = v > level
-    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+from waves import crossings, read_wrdata
 
 
 def fundamental(t, v, t0, t1, f):
     """Complex amplitude of v's component at f over [t0, t1]."""
-    m = (t >= t0) & (t <= t1)
-    tt, vv = t[m], v[m]
+    i0, i1 = np.searchsorted(t, t0, "right"), np.searchsorted(t, t1, "left")
+    tt, vv = t[i0:i1], v[i0:i1]
     tt = np.concatenate(([t0], tt, [t1]))
-    vv = np.concatenate(([np.interp(t0, t, v)], vv, [np.interp(t1, t, v)]))
+    vv = np.concatenate(([np.interp(t0, t[i0 - 1:i0 + 1], v[i0 - 1:i0 + 1])], vv,
+                         [np.interp(t1, t[i1 - 1:i1 + 1], v[i1 - 1:i1 + 1])]))
     e = vv * np.exp(-2j * np.pi * f * tt)
     return 2.0 * np.trapezoid(e, tt) / (t1 - t0)
 
@@ -50,9 +47,7 @@ def main():
     if not m:
         sys.exit("wakepost: no 'wake_times' line in run.log")
     t_req, t_end = float(m.group(1)), float(m.group(2))
-    a = np.loadtxt(os.path.join(d, "wake_wave.txt"))
-    if a.ndim != 2 or a.shape[1] < 14:
-        sys.exit("wakepost: wake_wave.txt has no usable data")
+    a = read_wrdata(os.path.join(d, "wake_wave.txt"), 14, "wakepost")
     t = a[:, 0]
     vdo, vin, rdy, ton, ion, vgt, ten = (a[:, 2 * k + 1] for k in range(7))
     vhalf = 0.5 * float(np.max(rdy)) if np.max(rdy) > 0.5 else None
