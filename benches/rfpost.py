@@ -10,12 +10,11 @@ by index keeps unwrapped. Never a difference of two wrapped phases. Exits non-ze
 missing, so that a run that can't be judged fails.
 """
 import os
-import re
 import sys
 
 import numpy as np
 
-from waves import crossings, read_wrdata
+from waves import crossings, read_wrdata, run_log_values
 
 
 def rising(t, v, t0, t1):
@@ -26,11 +25,8 @@ def rising(t, v, t0, t1):
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    log = open(os.path.join(d, "run.log")).read()
-    m = re.search(r"^rf_window = (\S+) (\S+)\s*$", log, re.M)
-    if not m:
-        sys.exit("rfpost: no 'rf_window' line in run.log")
-    nwin, t1 = int(round(float(m.group(1)))), float(m.group(2))
+    nwin, t1 = run_log_values(d, "rf_window", "rfpost")[:2]
+    nwin = int(round(nwin))
     a = read_wrdata(os.path.join(d, "rf_cross.txt"), 4, "rfpost")
     if a.shape[0] < 100:
         sys.exit("rfpost: rf_cross.txt has too few points")

@@ -5,15 +5,15 @@
 *   5 ns       rst_n released
 *   15.75 ns   en and burst_req rise together (the burst-request edge), 0.125 ns after a clock
 *              edge: almost a whole count passes before the synchroniser's first sample (slow phase)
-*   615.75 ns  burst_req falls: the step back (ready, tail, injection, bias); the final values are
-*              taken over the 100 ns before it, so an output still moving 500 ns after the edge reads
-*              as not settled (600 ns)
-*   790 ns     end, after the step back (ready, tail, injection and bias one count apart)
+*   595.75 ns  burst_req falls: the step back (ready, tail, injection, bias); the final values are
+*              taken over the 80 ns before it, so an output still moving 500 ns after the edge reads
+*              as not settled (580 ns)
+*   762 ns     end, after the step back (ready, tail, injection and bias one count apart)
 * The deck prints the stress figures over the whole run; benches/wakepost.py prints settle_ns,
 * ready_ns, ready_margin_ns, vgt_droop_pct and tail_without_inj_ns from the waveforms it writes.
 .param fin=2.44e9
 * the request's edges; tests/cases/wake_rereq.sp moves them (a re-request during the step back)
-.param t_req=15.75n t_drop=615.75n t_rereq=2u t_drop2=3u tstop=790n t_edge=15.75n t_end=615.75n
+.param t_req=15.75n t_drop=595.75n t_rereq=2u t_drop2=3u tstop=762n t_edge=15.75n t_end=595.75n
 .csparam t_edge={t_edge+0.05n}
 .csparam t_end={t_end+0.05n}
 .csparam tstop={tstop}

@@ -8,7 +8,7 @@ the line 'wake_times = t_req t_end' from run.log.
 
 For each whole input period from the request edge to the burst end it takes the output's fundamental
 (a Fourier integral over that period, trapezoidal on the simulator's own time points): its amplitude
-and its phase against the input. The final values are the means over the last 100 ns before the burst
+and its phase against the input. The final values are the means over the last 80 ns before the burst
 end. Prints:
   settle_ns            end of the last period whose envelope is outside +-1 dB of the final value or
                        whose phase is outside +-20 deg of the final phase, from the request edge
@@ -21,12 +21,11 @@ end. Prints:
 Exits non-zero when any event is missing, so that a run that can't be judged fails.
 """
 import os
-import re
 import sys
 
 import numpy as np
 
-from waves import crossings, read_wrdata
+from waves import crossings, read_wrdata, run_log_values
 
 
 def fundamental(t, v, t0, t1, f):
@@ -42,11 +41,7 @@ def fundamental(t, v, t0, t1, f):
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    log = open(os.path.join(d, "run.log")).read()
-    m = re.search(r"^wake_times = (\S+) (\S+)\s*$", log, re.M)
-    if not m:
-        sys.exit("wakepost: no 'wake_times' line in run.log")
-    t_req, t_end = float(m.group(1)), float(m.group(2))
+    t_req, t_end = run_log_values(d, "wake_times", "wakepost")[:2]
     a = read_wrdata(os.path.join(d, "wake_wave.txt"), 14, "wakepost")
     t = a[:, 0]
     vdo, vin, rdy, ton, ion, vgt, ten = (a[:, 2 * k + 1] for k in range(7))
@@ -69,7 +64,7 @@ def main():
         amp[k] = abs(c_out)
         ph[k] = np.degrees(np.angle(c_out / c_in)) if abs(c_out) > 0 else 0.0
     tk = tin[1:]  # end of each period
-    fin_win = tk >= t_end - 100e-9
+    fin_win = tk >= t_end - 80e-9
     a_fin = float(np.mean(amp[fin_win]))
     # final phase: circular mean; deviation wrapped to (-180, 180]
     p_fin = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(ph[fin_win]))))))

@@ -1,4 +1,6 @@
 """waves: reading ngspice's wrdata files and finding crossings, for the benches' post scripts."""
+import os
+import re
 import sys
 
 import numpy as np
@@ -21,3 +23,12 @@ def crossings(t, v, level, rising=True):
     s = v > level
     idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def run_log_values(d, name, who):
+    """The numbers of the line 'NAME = a b ...' that the deck echoed into run.log in folder d."""
+    text = open(os.path.join(d, "run.log")).read()
+    m = re.search(rf"^{name} = (.+?)\s*$", text, re.M)
+    if not m:
+        sys.exit(f"{who}: no '{name}' line in run.log")
+    return [float(x) for x in m.group(1).split()]
