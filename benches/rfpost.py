@@ -12,8 +12,6 @@ missing, so that a run that can't be judged fails.
 import os
 import sys
 
-import numpy as np
-
 from waves import crossings, read_wrdata, run_log_values
 
 

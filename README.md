@@ -24,8 +24,8 @@ tail one count before the injection. A carrier detector that gates the tail is t
 once the specification is built.
 
 **Status: first issue.** The whole circuit is built as first-cut transistors, with the sequencer
-acting in the wake-up run through ngspice's d_cosim (Icarus). It meets the specification at the
-typical corner. The other corners, the drawn core, the model, the sequencer's own bench and flow,
+acting in the wake-up run through ngspice's d_cosim (Icarus). It meets every transistor row of the specification
+at the typical corner (run 2, below). The other corners, the drawn core, the model, the sequencer's own bench and flow,
 and the datasheet are not done yet. Everything unmet is listed in `signoff/pending`.
 
 ## Block diagram
@@ -44,15 +44,17 @@ and the datasheet are not done yet. Everything unmet is listed in `signoff/pendi
                     |      |   drivers: tail on = tail_en AND inj_en         |
                     |      +------^-------------------^----------------------+
                     | vbinj       | vgt               | tail_en, inj_en
+                    |             |                   |
                  +--+-------------+--+                |
-  iref 50 uA --->| pa_bias (cells/pa_bias.spice)       |<-- bias_en
-                 | low-voltage cascode mirror,         |
-                 | M3 replica, rppd/cmim filters,      |
-                 | power-down switches                 |
-                 +-------------------+                 |
-                          ^ bias_en        inj_en, tail_en               ready
-  clk 32 MHz, rst_n ----> burst_seq (rtl/burst_seq.sv, sg13g2 cells) ----------->
-  en, burst_req           2-flop synchronisers, kit clock gate, counted delays 6/1/3
+  iref 50 uA --->| pa_bias           |<-- bias_en     |
+                 | cascode mirror,   |                |
+                 | M3 replica, rppd/ |                |
+                 | cmim filters,     |                |
+                 | power-down sw.    |                |
+                 +-------------------+                |
+                                                      |
+  clk 32 MHz, rst_n ----> burst_seq (rtl/burst_seq.sv) --> bias_en, inj_en, tail_en; ready out
+  en, burst_req           2-flop synchronisers, kit clock gate, counted delays 6 / 1 / 3
 ```
 
 The top level `cells/purl_lock.spice` joins pa_core and pa_bias, and adds estimated wire loads, each
@@ -62,7 +64,55 @@ marked "wire load". The baluns in `benches/baluns.spice` are lumped bench fixtur
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from **run 2**: `signoff run signoff/purl_lock.toml` on 2026-12-21, at commit
+02259b4. The verdict was SIGNOFF OPEN: 18 of 29 spec items passed, and everything that failed is in
+`signoff/pending`.
+- The core and the bias block are simulated as schematics; nothing is drawn yet.
+- The corners are the specification's: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
+  ff_cold (1.6 V, -40 C); ff_hot (1.6 V, 85 C).
+- Mismatch: 10 fixed-seed samples at tt.
+
+| row | tt | worst corner: value | limit | status |
+|---|---|---|---|---|
+| pout, 2.44 GHz, -3 dBm in | 10.97 dBm | ss_hot: 8.15 dBm | >= 10 dBm | **unmet** at ss_hot (pending) |
+| pout_mismatch | 10.89 to 10.99 dBm | - | >= 10 dBm | met |
+| pae | 29.7 % | ss_hot: 20.8 % | >= 20 % | met |
+| lock, 2.40 and 2.4835 GHz | 0.15 deg | ss_hot: 14400 deg (slips) | <= 36 deg | **unmet** at ss_hot (pending) |
+| s11, 2.40 / 2.44 / 2.4835 GHz | -21.2 dB | ff_cold 2.4835 GHz: -17.7 dB | <= -7 dB | met |
+| pdc, 2.44 GHz | 40.5 mW | (tt only) | <= 50 mW | met |
+| wake (settle), three fin | 343.8 ns | ss_hot: not settled (600 ns) | <= 500 ns | **unmet** at ss_hot (pending) |
+| ready_in_time | 406.1 ns | 406.1 ns | <= 500 ns | met |
+| ready_not_early | 62.4 ns | ss_hot: -193.9 ns | >= 0 ns | **unmet** at ss_hot (pending) |
+| pdown, 85 C (analog part) | 0.012 uA | ff: 0.025 uA | <= 5 uA | met; the sequencer's own current is not yet added (pending) |
+| startup, no injection | 21.0 ns | ff_cold: 24.2 ns | <= 100 ns | met |
+| fosc, free running | 2.456 GHz | ss_hot: 2.666; ff_cold: 2.305 GHz | 2.40 to 2.4835 GHz | **unmet** at four corners (pending) |
+| fosc_mismatch | 2.452 to 2.467 GHz | - | 2.40 to 2.4835 GHz | met |
+| model_agrees, seq_bench, seq_reset, flow_* | - | - | - | not built: third issue (pending) |
+| pae_stretch (stretch) | 29.7 % | - | >= 35 % | unmet (stretch) |
+| hd3 (stretch) | -17.9 dBc | - | <= -35 dBc | unmet (stretch) |
+
+Project rows (not locked):
+
+| row | tt | worst corner: value | limit | status |
+|---|---|---|---|---|
+| typical_pout / typical_lock / typical_wake | 10.97 dBm / 0.15 deg / 343.2 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
+| stress_vds, rf (kit SOA) | 2.60 V | ff_cold: 2.85 V | <= 3.0 V | met |
+| stress_vgd, rf (kit SOA) | 2.44 V | ff_cold: 2.69 V | <= 3.0 V | met |
+| iref_headroom | 0.68 V | ss_cold: 0.50 V | >= 0.35 V | met |
+| unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
+| rereq_wake / rereq_ready / rereq_ready_not_early | 329.4 / 393.6 / 64.3 ns | (tt only) | 500 / 500 / 0 ns | met |
+
+Design figures printed at every corner in run 2:
+- balun loss: 1.30 to 1.38 dB.
+- wake's stress peaks: 2.82 V Vds and 2.54 V Vgd, at ff_cold.
+- tail_without_inj_ns: 0 everywhere.
+- vgt droop at tail_en: 33 to 39 %, recovered within the tail step.
+- supply current, locked: 20.7 mA (ss_hot) to 32.5 mA (ff_cold), 27.0 mA at tt.
+
+**Why the rows fail at ss_hot.** At 1.4 V and 85 C the tail carries only about 19 mA. The swing
+falls, and the free-running frequency rises to 2.67 GHz, out of lock reach at 2.40 GHz. More
+generally, the tank is almost all device capacitance, so f_free follows the swing. It spans 2.30 to
+2.67 GHz over the corners. Closing this is the next issue; see docs/failures.md and docs/review.md.
 
 ## Commands
 
@@ -88,7 +138,21 @@ Tools the project needs, all on this machine:
 - The IHP SG13G2 kit under `$PDK_ROOT`.
 - Verilator and Yosys, for `make seq-lint` only.
 
-BENCH_TIMES
+### Run time of one bench run
+
+Each bench was run once at tt on this 8-core machine, through ngspice with the options of
+signoff/purl_lock.toml.
+
+| bench | time | conditions |
+|---|---|---|
+| rf | 43 s | 6 runs sharing the machine |
+| freerun | 39 s | 6 runs sharing the machine |
+| wake | 188 s | alone; 243 s with 6 runs sharing |
+| pdown | 57 s | alone |
+| rf_unlocked | 36 s | alone, through `signoff sim` |
+| wake_rereq | 302 s | alone, through `signoff sim` (1145 ns of wake, re-request and wake) |
+
+The whole of run 2 (`signoff run`: 62 transient runs, 8 at a time) took 1166 s in its spec check.
 
 ## Files
 

@@ -25,3 +25,24 @@ One note for each design failure met, with its cause and its fix. The newest is 
    at the bias_en edge. Cause: a discontinuous source at a node loaded by 1000 um of gate. Fix: none
    needed in the product, whose bias charges through its own RC. The note stays as a warning for scratch
    benches.
+5. **Tail current 18.5 mA at ss_hot with a 1000 um tail.** With M5 and S5 at 1000 um each, at 1.4 V and
+   85 C the pair could not carry 21 mA even with vgt at the rail (20.2 mA with vt held at 0.25 V). Fix:
+   M5 and S5 went to 1400 um (140 fingers), with the reference current cut from 260 to 190 uA a
+   finger. Run 2 still shows ~19 mA of tail at ss_hot in the locked core, because the core's tail node
+   sits lower than the 0.25 V the reference copies. This stays open (pending: pout at ss_hot) for the
+   corners issue.
+6. **Free-running frequency from 2.30 to 2.67 GHz over the corners (run 2).** The tank is almost all
+   device capacitance, and that capacitance grows with the swing as the pair runs deeper into triode. The
+   frequency follows the swing at about -0.5 GHz per volt of differential swing, and the swing follows
+   the tail current: 1.66 V at ss_hot and 2.39 V at ff_cold. Not fixed in this issue. The plan's own
+   fix (design review R9) is for the corners issue: device capacitance at most half of the tank, and a
+   pair that is current-limited at every corner.
+7. **A charge boost that disturbed the mirror (pa_bias).** A switched copy of iref, taken off the pmos
+   gate line and switched off at inj_en, kicked that line. vgt moved -0.9 % and vbinj more than -2 %,
+   a few tens of ns after the bias step. Fix: the boost was left out. Without it, vgt and vbinj settle
+   to 2 % in 96 and 116 ns at ss_cold, against the 188 ns budget.
+8. **A 5 um reference slice ran 7.6 % denser than M5's 10 um fingers at ss_cold.** Narrow-width effects
+   differ between finger widths. Fix: the reference is one whole 10 um finger of M5, with one finger of
+   S5 as its dummy.
+9. **vgt overshot 6 % at start-up with a 1 um-long cascode.** Its gate node charged slowly. Fix:
+   L = 0.45 um.
