@@ -17,6 +17,7 @@ CONFIG  := signoff/purl_lock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP     := build/typical
 
+.DEFAULT_GOAL := all
 include mk/seq.mk
 
 .PHONY: all test typical lockrange clean
@@ -25,8 +26,8 @@ all: typical
 
 typical: seq
 	@mkdir -p $(TYP)
-	signoff sim $(CONFIG) rf --corner tt --at fin=2.44e9 | tee $(TYP)/rf.txt
-	signoff sim $(CONFIG) freerun --corner tt | tee $(TYP)/freerun.txt
+	signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=2.44e9 | tee $(TYP)/rf.txt
+	signoff sim $(CONFIG) freerun --corner tt --samples 0 | tee $(TYP)/freerun.txt
 	signoff sim $(CONFIG) wake --corner tt --at fin=2.44e9 | tee $(TYP)/wake.txt
 	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
 	python3 scripts/typical_table.py $(TYP)

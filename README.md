@@ -109,7 +109,7 @@ Design figures printed at every corner in run 2:
 - vgt droop at tail_en: 33 to 39 %, recovered within the tail step.
 - supply current, locked: 20.7 mA (ss_hot) to 32.5 mA (ff_cold), 27.0 mA at tt.
 
-**Why the rows fail at ss_hot.** At 1.4 V and 85 C the tail carries only about 19 mA. The swing
+**Why the rows fail at ss_hot.** At 1.4 V and 85 C the supply current falls to 20.7 mA (27.0 at tt): the tail is short. The swing
 falls, and the free-running frequency rises to 2.67 GHz, out of lock reach at 2.40 GHz. More
 generally, the tank is almost all device capacitance, so f_free follows the swing. It spans 2.30 to
 2.67 GHz over the corners. Closing this is the next issue; see docs/failures.md and docs/review.md.

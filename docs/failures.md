@@ -28,9 +28,10 @@ One note for each design failure met, with its cause and its fix. The newest is 
 5. **Tail current 18.5 mA at ss_hot with a 1000 um tail.** With M5 and S5 at 1000 um each, at 1.4 V and
    85 C the pair could not carry 21 mA even with vgt at the rail (20.2 mA with vt held at 0.25 V). Fix:
    M5 and S5 went to 1400 um (140 fingers), with the reference current cut from 260 to 190 uA a
-   finger. Run 2 still shows ~19 mA of tail at ss_hot in the locked core, because the core's tail node
-   sits lower than the 0.25 V the reference copies. This stays open (pending: pout at ss_hot) for the
-   corners issue.
+   finger. In run 2 the locked circuit still draws only 20.7 mA from the supply at ss_hot, against 27.0
+   at tt: the tail is still short there. A likely part of the cause is that the core's tail node sits
+   lower than the 0.25 V that the reference copies (0.20 V in the bias block's own runs). This stays open
+   (pending: pout at ss_hot) for the corners issue.
 6. **Free-running frequency from 2.30 to 2.67 GHz over the corners (run 2).** The tank is almost all
    device capacitance, and that capacitance grows with the swing as the pair runs deeper into triode. The
    frequency follows the swing at about -0.5 GHz per volt of differential swing, and the swing follows
