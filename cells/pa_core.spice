@@ -2,7 +2,8 @@
 * Ports (architecture, Blocks and ports): outp outn inp inn vgt tail_en inj_en vdd vss.
 *
 * Operating point at tt, 1.5 V, 27 C, locked at 2.44 GHz with -3 dBm injected (rf bench):
-*   tail ~26 mA, drains swing ~1.1 V each side about vdd, tail node vt ~0.2 V, switch node st ~0.06 V.
+*   supply ~27 mA (tail ~26 mA), drains swing ~1.17 V each side about vdd (fundamental, from wake's
+*   final amplitude), tail node vt ~0.2 V (bias block's runs), switch node st ~0.06 V (S5's on-resistance).
 * Junction areas: the kit's sg13_hv_nmos computes as/ad/ps/pd from w and ng when as = 0 (its default);
 * they are left to it here, so drain junction capacitance is modelled.
 * Lengths: 0.45 um is the kit's minimum for sg13_hv_nmos (pmos 0.40 um); every finger is a multiple of 10 nm.
@@ -10,9 +11,11 @@
 .subckt pa_core outp outn inp inn vgt tail_en inj_en vdd vss
 
 * ---- cross-coupled pair: the oscillator ----
-* 200 um each (20 x 10 um): in the drain trough the on device sits in triode at Vgs ~2.1 V; 200 um carries
-* the ~26 mA tail there with ~0.3 V Vds, so the swing is set by the tail current, not by the device.
-* Larger W adds drain and gate capacitance (about 1 pF a side already with M3/M4: the tank is mostly
+* 200 um each (20 x 10 um): in the drain trough the on device sits in triode at Vgs ~2.1 V with ~0.3 V
+* of Vds and carries the ~26 mA tail there. The swing (~1.17 V a side at tt) is still below the
+* current-limited value (~1.45 V on ~175 ohm): the trough reaches the triode region, and the swing, and
+* with it the device capacitance and f_free, moves with supply and process (docs/failures.md, note 6).
+* Larger W adds drain and gate capacitance (about 1.1 pF a side already with M3/M4: the tank is mostly
 * device capacitance, loaded Q ~1.2 on the output balun).
 XM1 outp outn vt vss sg13_hv_nmos w=200u l=0.45u ng=20
 XM2 outn outp vt vss sg13_hv_nmos w=200u l=0.45u ng=20

@@ -154,6 +154,12 @@ signoff/purl_lock.toml.
 
 The whole of run 2 (`signoff run`: 62 transient runs, 8 at a time) took 1166 s in its spec check.
 
+**Run 3** was `.ci/run` on a clean clone of commit 9e2fd9c, with an empty HOME.
+- It took 21 min 35 s in all, of which the spec check took 1293 s. It ended SIGNOFF OPEN.
+- It printed the same figures as run 2, with one exception: ss_hot's wake reads 580 ns (not settled)
+  instead of 600 ns. Its margin reads -173.9 ns. The wake run is 28 ns shorter since run 2, and a run
+  that never settles reads as its whole burst.
+
 ## Files
 
 | path | what |
