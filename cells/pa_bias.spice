@@ -11,13 +11,21 @@
 *   MC's current density and at the same source voltage (0.25 V), so x = 16.25 uA x RB whatever Vth is.
 *   vj: replica of the injection device, two 10 um fingers of M3 (1/3) with 1/3 of S3, at 1/3 of 300 uA.
 *
-* Operating point, tt 1.5 V 27 C (pa_bias with a copy of M5 + S5, vt held at 0.25 V):
-*   vgt 1.280 V, vbinj 0.806 V, iref pin 0.819 V, cascode gate vc 1.01 V, x 0.250 V, tail 26.0 mA,
-*   bias-block current 0.476 mA from vdd (iref included).
-* Headroom at ss_cold (1.4 V, -40 C): iref pin 0.90 V (<= vdd - 0.35 V), vc 1.12 V (<= vdd - 0.2 V),
-*   MP1 keeps 0.12 V of Vsd; MR's Vds 0.17 V (x 0.25 V, its source 0.08 V).
-* No charge boost: the reference branch already carries 3.8 x iref and vj 2 x iref; vgt and vbinj settle
-*   to 2 % in 96 ns and 116 ns after bias_en at ss_cold (budget 188 ns). A switched copy of iref taken
+* Operating point: a transient (2 us) of pa_bias driving a copy of the tail (M5 + S5, 1400 um each, vt
+* held at 0.25 V by a source), run by hand at each corner on 2026-12-21 (scratch deck, not committed):
+*   tt       vgt 1.124 V, vbinj 0.806 V, iref pin 0.819 V, vc 1.005 V, x 0.249 V, tail 26.4 mA, 404 uA
+*   ss_hot   vgt 1.266 V, vbinj 0.862 V, iref pin 0.837 V, vc 1.076 V, x 0.277 V, tail 23.5 mA, 392 uA
+*   ss_cold  vgt 1.168 V, vbinj 0.893 V, iref pin 0.901 V, vc 1.117 V, x 0.262 V, tail 25.3 mA, 395 uA
+*   ff_cold  vgt 0.992 V, vbinj 0.750 V, iref pin 0.800 V, vc 0.934 V, x 0.225 V, tail 27.6 mA, 407 uA
+*   ff_hot   vgt 1.096 V, vbinj 0.717 V, iref pin 0.736 V, vc 0.889 V, x 0.234 V, tail 27.8 mA, 410 uA
+*   (the last figure is the bias block's supply current, iref included).
+* Headroom at ss_cold (1.4 V, -40 C): iref pin 0.90 V (<= vdd - 0.35 V), vc 1.12 V (<= vdd - 0.2 V).
+* In the locked core the tail node sits lower than 0.25 V, so the tail there is below these figures:
+*   run 2 drew 20.7 mA from the supply at ss_hot for the whole circuit, injection and bias included.
+* No charge boost: the reference branch already carries 3.8 x iref and vj 2 x iref. vgt and vbinj settled
+*   to 2 % in 96 ns and 116 ns after bias_en at ss_cold (budget 188 ns) in the block's own runs with the
+*   earlier 1000 um tail and 260 uA reference; not re-measured for 1400 um and 190 uA, where run 2's wake
+*   bench still settles at ss_cold in 344 ns with ready at 406 ns. A switched copy of iref taken
 *   off the pmos gate line kicked pg as it switched off at inj_en (vgt -0.9 % a few tens of ns after the
 *   188 ns), so it was left out; inj_en is therefore unused inside the block.
 * Power-down (bias_en low): pg pulled to vdd (every pmos off), dummy switches off, vgt, vbinj and vc
