@@ -40,8 +40,9 @@ One note for each design failure met, with its cause and its fix. The newest is 
    pair that is current-limited at every corner.
 7. **A charge boost that disturbed the mirror (pa_bias).** A switched copy of iref, taken off the pmos
    gate line and switched off at inj_en, kicked that line. vgt moved -0.9 % and vbinj more than -2 %,
-   a few tens of ns after the bias step. Fix: the boost was left out. Without it, vgt and vbinj settle
-   to 2 % in 96 and 116 ns at ss_cold, against the 188 ns budget.
+   a few tens of ns after the bias step. Fix: the boost was left out. Without it, vgt and vbinj settled
+   to 2 % in 96 and 116 ns at ss_cold, against the 188 ns budget. That was measured in the block's own
+   runs with the earlier 1000 um tail.
 8. **A 5 um reference slice ran 7.6 % denser than M5's 10 um fingers at ss_cold.** Narrow-width effects
    differ between finger widths. Fix: the reference is one whole 10 um finger of M5, with one finger of
    S5 as its dummy.
