@@ -5,8 +5,8 @@
 #                   and print a table of results
 #   make test       every configuration in signoff/ through `signoff run`; fails on SIGNOFF FAIL or
 #                   SIGNOFF ERROR, then prints signoff/pending
-#   make lockrange  rf at typical from 2.20 to 2.70 GHz in 50 MHz steps: which fin lock (recorded in
-#                   docs/lockrange.md by hand, with the run's date)
+#   make lockrange  rf at typical from 2.20 to 2.70 GHz, outside the band: which fin lock (drift_deg in
+#                   build/lockrange/, one file a fin)
 #   make seq-lint   Icarus, Verilator -Wall and Yosys on the sequencer
 #
 # Every run leaves its decks and logs under build/signoff/; nothing there is committed.
@@ -49,7 +49,7 @@ test: seq
 lockrange: seq
 	@mkdir -p build/lockrange
 	for f in 2.20e9 2.25e9 2.30e9 2.35e9 2.55e9 2.60e9 2.65e9 2.70e9; do \
-	  signoff sim $(CONFIG) rf --corner tt --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
+	  signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
 	done
 
 clean:
