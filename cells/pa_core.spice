@@ -11,8 +11,8 @@
 .subckt pa_core outp outn inp inn vgt tail_en inj_en vdd vss
 
 * ---- cross-coupled pair: the oscillator ----
-* 200 um each (20 x 10 um): in the drain trough the on device sits in triode at Vgs ~2.1 V with ~0.3 V
-* of Vds and carries the ~26 mA tail there. The swing (~1.17 V a side at tt) is still below the
+* 200 um each (20 x 10 um): in the drain trough (~0.33 V at tt) the on device sits in triode, with Vgs up
+* to ~2.4 V (rf's vgs_peak_v, 2.43 V in run 2) and ~0.13 V of Vds over vt, and carries the ~26 mA tail. The swing (~1.17 V a side at tt) is still below the
 * current-limited value (~1.45 V on ~175 ohm): the trough reaches the triode region, and the swing, and
 * with it the device capacitance and f_free, moves with supply and process (docs/failures.md, note 6).
 * Larger W adds drain and gate capacitance (about 1.1 pF a side already with M3/M4: the tank is mostly
