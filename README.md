@@ -154,6 +154,10 @@ signoff/purl_lock.toml.
 
 The whole of run 2 (`signoff run`: 62 transient runs, 8 at a time) took 1166 s in its spec check.
 
+**Run 4** was `.ci/run` on a clean clone of commit ae7f7a5, with an empty HOME. It took 20 min 22 s in
+all, of which the spec check took 1221 s. It ended SIGNOFF OPEN with the same 18 of 29 spec items
+passed.
+
 **Run 3** was `.ci/run` on a clean clone of commit 9e2fd9c, with an empty HOME.
 - It took 21 min 35 s in all, of which the spec check took 1293 s. It ended SIGNOFF OPEN.
 - It printed the same figures as run 2, with one exception: ss_hot's wake reads 580 ns (not settled)

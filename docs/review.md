@@ -18,7 +18,7 @@ Run 2, cited below: `signoff run signoff/purl_lock.toml`, 2026-12-21, on commit 
 | R1 | Balun loss on Q 10 parts with a high loaded Q | `benches/baluns.spice`: k = 0.8 for every coupling, and every L and C carries the series R for Q = 10 at 2.44 GHz, as its comments state. rf prints balun_loss_db beside pout_dbm and pae_pct at every corner. | balun_loss_db 1.30 (ss_cold) to 1.38 dB (ff_cold), 1.32 at tt. Budget 1.5 dB. Loaded Q ~1.2 in the nodal design. | closed at every corner (schematic) |
 | R2 | Wake-up charge: vgt shared with M5's gate at tail_en; vbinj restarting from 0 | Enables act at the sources: S5 in series with M5, S3/S4 with M3/M4. vgt and vbinj are grounded only in power-down. wake runs at 2.40, 2.44 and 2.4835 GHz at every corner and prints settle_ns, ready_ns, ready_margin_ns and vgt_droop_pct. | settle 342 to 348 ns at tt, ss_cold, ff_cold and ff_hot, ready at 406.1 ns, margin 58 to 64 ns. ss_hot never locks (R3). vgt_droop_pct 33 to 39 %: M5 draws its channel charge from vgt through the 2 kohm filter when S5 closes. It recovers in ~30 ns, inside the tail step, but the droop is larger than the plan meant. | open at ss_hot (pending: wake); the droop is to be cut in the second issue |
 | R3 | Lock budget: f_free spread against the lock range; wake tested at one frequency only | rf lock row at both edges on every corner. freerun fosc at every corner and over 10 mismatch samples. wake at the three frequencies. | Locked at both edges at tt, ss_cold, ff_cold and ff_hot (drift under 0.3 deg). ss_hot slips (14400 deg at 2.40 GHz), with f_free at 2.666 GHz there. fosc 2.305 (ff_cold) to 2.666 GHz (ss_hot), 2.456 at tt. Mismatch at tt: 2.452 to 2.467 GHz. | open (pending: fosc, lock, wake) |
-| R4 | Lock figure from two wrapped phases | `benches/rfpost.py` pairs the n-th rising crossings of output and input from the window start, and reads 360 per missing crossing. The planted case `tests/cases/rf_unlocked.sp` runs rf at 1.90 GHz, about 550 MHz below f_free, as the project row unlocked_case (drift_deg >= 360). | unlocked_case: 38160 deg (106 slipped cycles in 380 input periods). Locked runs read 0.0001 to 0.26 deg. | closed |
+| R4 | Lock figure from two wrapped phases | `benches/rfpost.py` pairs the n-th rising crossings of output and input from the window start, and reads 360 per missing crossing. The planted case `tests/cases/rf_unlocked.sp` runs rf at 1.90 GHz, about 550 MHz below f_free, as the project row unlocked_case (drift_deg >= 360). | unlocked_case: 38160 deg (106 slipped cycles in 380 input periods). Locked runs read 0.0001 to 0.26 deg. `make lockrange` at tt (commit ae7f7a5): locked at 2.35, 2.55 and 2.60 GHz; slipping at 2.30 GHz (2520 deg) and 2.65 GHz (7200 deg). The half-range is under 160 MHz below f_free and under 200 MHz above it, so 1.90 GHz is more than twice it away. | closed |
 | R5 | Sequencer only counts; tail could run without injection | In the core, the tail switch's driver is a NAND2 and inverter of tail_en and inj_en. Every output flop of rtl/burst_seq.sv resets low. The step back drops one enable a count: ready, tail, injection, bias. wake prints tail_without_inj_ns over the whole run, step back included. | tail_without_inj_ns = 0 at every corner and frequency. The mode changes (burst_req dropped mid-wake, en low mid-burst, glitches, a re-request at every count of the step back) were run in a scratch Icarus bench while the sequencer was written. That bench is not committed; the self-checking bench comes with the third issue. | closed on transistors; the sequencer's bench comes in the third issue |
 | R6 | Device stress against the 3.0 V SOA | rf, freerun and wake print vds_peak_v and vgd_peak_v over the whole run, start-up included. The project rows stress_vds and stress_vgd (max 3.0 V) run at every corner. | rf: vds_peak 2.85 V and vgd_peak 2.69 V at ff_cold. wake: 2.82 and 2.54 V at ff_cold. freerun: 2.78 and 2.39 V at ff_cold. vgs_peak 2.63 V (ff_cold, rf). | met at every corner (schematic) |
 | R7 | S11 moving with the lock phase | Neutralisation in the core: 20 fF cap_cmim from inp to outn and from inn to outp. A 3 kohm rppd termination across the gates. The rf s11 row runs at 2.40, 2.44 and 2.4835 GHz at every corner. | s11 -17.7 dB (ff_cold, 2.4835 GHz) to -23.8 dB. Budget -9, limit -7. | closed at every corner (schematic) |
