@@ -1,36 +1,360 @@
-# Review table
+=============
+Design review
+=============
 
-This is the project's review table. For each finding of the plan's design reviews it names the test
-or run that shows the finding closed, and what that run printed. Where a later issue will close a
-finding, it names that issue.
+The review table of purl-lock. For each finding of the design reviews it gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it with what that run
+printed. The design itself is described in doc/design.md; design failures met while building it are
+in doc/failures.md.
 
-Run 2, cited below: `signoff run signoff/purl_lock.toml`, 2026-12-21, on commit "Benches faster
-(trtol, shorter wake), wrdata reader shared by the post scripts, pending list".
-- Verdict: SIGNOFF OPEN.
-- Spec check: 18 of 29 items passed, in 1166 s.
-- Everything that failed is in signoff/pending.
-- The core and the bias block are schematics. Nothing is drawn yet.
+Severity
+========
 
-## First review (the design review of the plan, R1 to R11)
+- **high**: a binding row fails, or a check would pass a circuit that fails it.
+- **medium**: a margin, the model or a check's coverage falls short; no binding row fails by it.
+- **low**: an estimate or the documents.
 
-| # | finding | test or run that shows it | what it printed (run 2) | status |
-|---|---|---|---|---|
-| R1 | Balun loss on Q 10 parts with a high loaded Q | `benches/baluns.spice`: k = 0.8 for every coupling, and every L and C carries the series R for Q = 10 at 2.44 GHz, as its comments state. rf prints balun_loss_db beside pout_dbm and pae_pct at every corner. | balun_loss_db 1.30 (ss_cold) to 1.38 dB (ff_cold), 1.32 at tt. Budget 1.5 dB. Loaded Q ~1.2 in the nodal design. | closed at every corner (schematic) |
-| R2 | Wake-up charge: vgt shared with M5's gate at tail_en; vbinj restarting from 0 | Enables act at the sources: S5 in series with M5, S3/S4 with M3/M4. vgt and vbinj are grounded only in power-down. wake runs at 2.40, 2.44 and 2.4835 GHz at every corner and prints settle_ns, ready_ns, ready_margin_ns and vgt_droop_pct. | settle 342 to 348 ns at tt, ss_cold, ff_cold and ff_hot, ready at 406.1 ns, margin 58 to 64 ns. ss_hot never locks (R3). vgt_droop_pct 33 to 39 %: M5 draws its channel charge from vgt through the 2 kohm filter when S5 closes. It recovers in ~30 ns, inside the tail step, but the droop is larger than the plan meant. | open at ss_hot (pending: wake); the droop is to be cut in the second issue |
-| R3 | Lock budget: f_free spread against the lock range; wake tested at one frequency only | rf lock row at both edges on every corner. freerun fosc at every corner and over 10 mismatch samples. wake at the three frequencies. | Locked at both edges at tt, ss_cold, ff_cold and ff_hot (drift under 0.3 deg). ss_hot slips (14400 deg at 2.40 GHz), with f_free at 2.666 GHz there. fosc 2.305 (ff_cold) to 2.666 GHz (ss_hot), 2.456 at tt. Mismatch at tt: 2.452 to 2.467 GHz. | open (pending: fosc, lock, wake) |
-| R4 | Lock figure from two wrapped phases | `benches/rfpost.py` pairs the n-th rising crossings of output and input from the window start, and reads 360 per missing crossing. The planted case `tests/cases/rf_unlocked.sp` runs rf at 1.90 GHz, about 550 MHz below f_free, as the project row unlocked_case (drift_deg >= 360). | unlocked_case: 38160 deg (106 slipped cycles in 380 input periods). Locked runs read 0.0001 to 0.26 deg. `make lockrange` at tt (commit ae7f7a5): locked at 2.35, 2.55 and 2.60 GHz; slipping at 2.30 GHz (2520 deg) and 2.65 GHz (7200 deg). The half-range is under 160 MHz below f_free and under 200 MHz above it, so 1.90 GHz is more than twice it away. | closed |
-| R5 | Sequencer only counts; tail could run without injection | In the core, the tail switch's driver is a NAND2 and inverter of tail_en and inj_en. Every output flop of rtl/burst_seq.sv resets low. The step back drops one enable a count: ready, tail, injection, bias. wake prints tail_without_inj_ns over the whole run, step back included. | tail_without_inj_ns = 0 at every corner and frequency. The mode changes (burst_req dropped mid-wake, en low mid-burst, glitches, a re-request at every count of the step back) were run in a scratch Icarus bench while the sequencer was written. That bench is not committed; the self-checking bench comes with the third issue. | closed on transistors; the sequencer's bench comes in the third issue |
-| R6 | Device stress against the 3.0 V SOA | rf, freerun and wake print vds_peak_v and vgd_peak_v over the whole run, start-up included. The project rows stress_vds and stress_vgd (max 3.0 V) run at every corner. | rf: vds_peak 2.85 V and vgd_peak 2.69 V at ff_cold. wake: 2.82 and 2.54 V at ff_cold. freerun: 2.78 and 2.39 V at ff_cold. vgs_peak 2.63 V (ff_cold, rf). | met at every corner (schematic) |
-| R7 | S11 moving with the lock phase | Neutralisation in the core: 20 fF cap_cmim from inp to outn and from inn to outp. A 3 kohm rppd termination across the gates. The rf s11 row runs at 2.40, 2.44 and 2.4835 GHz at every corner. | s11 -17.7 dB (ff_cold, 2.4835 GHz) to -23.8 dB. Budget -9, limit -7. | closed at every corner (schematic) |
-| R8 | Cascode headroom at ss_cold | pa_bias: the reference is one finger of M5 with a dummy finger of S5. A low-voltage cascode holds the reference's drain at 0.25 V, and its gate is at ~1.12 V at ss_cold. rf prints iref_headroom_v, and the project row iref_headroom (>= 0.35 V) runs at every corner. | iref_headroom_v 0.499 V at ss_cold, 0.56 to 0.86 V elsewhere. Total supply current in rf: 20.7 mA (ss_hot) to 32.5 mA (ff_cold), 27.0 mA at tt. | closed at every corner (schematic); the tail itself is short at ss_hot, see R3 |
-| R9 | f_free spread from device capacitance | freerun fosc at every corner and over 10 mismatch samples. | Device capacitance is about 100 % of the tank, not the 50 % budgeted, and f_free follows the swing (about -0.5 GHz per volt of differential swing). fosc 2.305 to 2.666 GHz. | open: the second issue |
-| R10 | Model's lock strength from a tail-off run | The model bench fits w_L from a locked run at 2.40 GHz. | not built | third issue (pending: model, model_agrees) |
-| R11 | The sequencer's leakage is missing from power-down | The flow bench prints the logic's leakage; the datasheet adds it to pdown. | not built. pdown alone reads 0.002 to 0.025 uA at 85 C. | third issue (pending: pdown_logic_current) |
+Runs cited
+==========
 
-## Second review (cases filed after the plan; read, not simulated, by their authors)
+- **run 2**: ``signoff run signoff/purl_lock.toml``, 2026-12-21, commit 02259b4. SIGNOFF OPEN: 18 of
+  29 spec items passed, in 1166 s. The core and the bias block were schematics. Everything that
+  failed is in signoff/pending.
+- **lockrange**: ``make lockrange`` at tt, 2026-12-21, commit ae7f7a5.
+- **seq-smoke**: ``make seq-smoke`` (tests/cases/seq_cosim_smoke.sp), burst_seq alone in d_cosim.
+- **to be run**: the fix is being made; the test named will show it, and its figure goes here.
 
-| case | held for the plan? | what was done | test or run | what it printed |
-|---|---|---|---|---|
-| 1. A request made during the step back waits for idle and misses 500 ns | Yes. The plan's row for burst_seq made a new request wait for idle. | Fixed in rtl/burst_seq.sv: a request seen during the step back goes forward again from the present step. Each enable already dropped comes back after its own counted delay; enables still high are kept. | The project row rereq_* on the bench wake_rereq (tests/cases/wake_rereq.sp): on transistors at tt, the request drops after ready and returns three counts later, as the step back begins; the tail and the injection drop before the new request is seen, so the whole forward sequence is repeated. A scratch Icarus bench, not committed, tried a re-request at every count of the step back and at 8 clock phases. | Run 2: settle 329.4 ns, ready 393.6 ns, margin 64.3 ns from the re-request edge. Scratch Icarus bench: worst ready 13.00 counts (406.25 ns). |
-| 2. The power-down row leaves out the sequencer's current | Yes. The plan added the logic's leakage only in the datasheet. | Not built yet. The logic's leakage and idle clock current at 1.6 V and 85 C come from the flow's power report in the third issue, with the logic's own share of the 5 uA. The sequencer already keeps only its four synchroniser flops and the clock gate's latch on the free clock. | signoff/pending: pdown_logic_current | pdown (analog part only): 0.025 uA worst, at ff, 85 C |
-| 3. The model's lock range ignores input power | Yes. The plan's model used a fixed w_L. | Not built yet. The rule goes into the model's description in signoff/pending: w_L scales as 10^((in_dbm + 3)/20) and is zero with inj_en low, with a check that a weak carrier at a band edge does not lock. | signoff/pending: model | - |
+First review: the budgets (R1 to R11)
+=====================================
+
+Held on the budgets before any circuit existed, by three readers: ordinary operation, limits and
+mode changes, budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - R1
+     - Output tank at a loaded Q of ~4 on Q-10 parts passes only 20 to 60 % of the drain power: 2 to
+       7 dB of balun loss, Pout near +5 to +9 dBm and PAE near 8 to 14 % at ss_hot.
+     - high
+     - Loaded Q 1.0 to 1.5; balun loss budget 1.5 dB; every L and C of the fixture at Q 10, k = 0.8
+       (benches/baluns.spice).
+     - rf prints balun_loss_db beside pout_dbm and pae_pct at every corner.
+     - run 2: balun_loss_db 1.30 (ss_cold) to 1.38 dB (ff_cold), 1.32 dB at tt. Loaded Q ~1.2 by
+       nodal design.
+     - closed at every corner (schematic)
+   * - R2
+     - Wake-up charge: a tail switched at M5's gate shares vgt with 3 to 10 pF of gate; vbinj
+       restarts from 0 V at inj_en. Ready comes before the output settles.
+     - high
+     - Enables act at the sources: S5 in series with M5, S3/S4 with M3/M4. vgt and vbinj charge
+       once, in N_BIAS, and are grounded only in power-down.
+     - wake at 2.40, 2.44 and 2.4835 GHz at every corner: settle_ns, ready_ns, ready_margin_ns,
+       vgt_droop_pct.
+     - run 2: settle 342 to 348 ns at tt, ss_cold, ff_cold and ff_hot; ready 406.1 ns; margin 58 to
+       64 ns. ss_hot never locks (R3). vgt_droop_pct 33 to 39 %: M5 draws its channel charge from vgt
+       through the 2 kohm filter when S5 closes; it recovers in ~30 ns, inside the tail step.
+     - open at ss_hot (pending: wake); the droop is larger than budgeted and not cut yet
+   * - R3
+     - Lock budget: f_free anywhere in 2.41 to 2.47 GHz with a +-70 MHz half-range leaves a band
+       edge unlocked. The wake bench ran at one frequency, where lock is immediate.
+     - high
+     - Lock half-range at least twice the larger band-edge offset (>= 150 MHz worst), from the low
+       loaded Q of R1; wake and lock rows at both edges and the centre.
+     - rf lock row at both edges on every corner; freerun fosc at every corner and over 10 mismatch
+       samples; wake at three frequencies.
+     - run 2: locked at both edges at tt, ss_cold, ff_cold and ff_hot (drift under 0.3 deg). ss_hot
+       slips (14400 deg at 2.40 GHz) with f_free 2.666 GHz. fosc 2.305 (ff_cold) to 2.666 GHz
+       (ss_hot), 2.456 GHz at tt; mismatch at tt 2.452 to 2.467 GHz.
+     - open (pending: fosc, lock, wake); see R12, R13
+   * - R4
+     - The lock figure as the difference of two wrapped phases reads 0 for any whole number of
+       slipped cycles: about one unlocked case in five passes 36 deg.
+     - high
+     - benches/rfpost.py pairs the n-th rising crossings of output and input from the window
+       start; unequal counts read 360 per missing crossing, else the largest excursion of the
+       unwrapped phase.
+     - Planted case tests/cases/rf_unlocked.sp: rf at 1.90 GHz, row unlocked_case (drift_deg >=
+       360). ``make lockrange`` at tt for the half-range.
+     - run 2: unlocked_case 38160 deg (106 slipped cycles in 380 input periods); locked runs 0.0001 to
+       0.26 deg. lockrange: locked at 2.35, 2.55 and 2.60 GHz; slips at 2.30 GHz (2520 deg) and 2.65
+       GHz (7200 deg). 1.90 GHz is more than twice the half-range below f_free.
+     - closed
+   * - R5
+     - The sequencer only counts: with the carrier absent, late or dropped, the tail runs without
+       injection and the pair drives ~+10 dBm unlocked; flops with no reset can start with tail_en
+       high.
+     - high
+     - Interface condition stated (doc/design.md). In the core, tail on = tail_en AND inj_en (NAND2
+       and inverter). Every output flop of burst_seq resets low. The step back drops one enable a
+       count: ready, tail, injection, bias.
+     - wake prints tail_without_inj_ns over the whole run, step back included. seq-smoke: drop,
+       re-request and end of burst. The self-checking sequencer bench (every mode change).
+     - run 2: tail_without_inj_ns = 0 at every corner and frequency. seq-smoke: seq_tail_wo_inj_v =
+       0; step back at 2.70, 3.70, 4.70 counts after the drop (ready, tail, injection).
+       Sequencer bench: not built yet.
+     - closed on transistors; sequencer bench not built yet (pending: seq_bench)
+   * - R6
+     - Device stress: drains reach ~3.2 V at 1.6 V; M3/M4 see 3.1 to 3.4 V of Vgd, over the kit's
+       3.0 V SOA bound. Only the drain had been checked, in steady state.
+     - high
+     - Budget 3.0 V on Vds, Vgd and Vgs of every device at ff_cold and ff_hot, transients included.
+     - rf, freerun and wake print vds_peak_v and vgd_peak_v over the whole run; project rows
+       stress_vds and stress_vgd (max 3.0 V) at every corner.
+     - run 2: rf 2.85 V Vds and 2.69 V Vgd at ff_cold; wake 2.82 and 2.54 V; freerun 2.78 and
+       2.39 V; vgs_peak 2.63 V (ff_cold, rf).
+     - met at every corner (schematic)
+   * - R7
+     - S11 moves with the lock phase: M3/M4's Cgd feeds the drain swing back, and S11 at one band
+       edge lands near -3 to -6 dB.
+     - high
+     - Neutralisation: 20 fF cap_cmim from inp to outn and from inn to outp. A ~3 kohm rppd
+       termination across the gates. Budget -9 dB.
+     - rf s11 row at 2.40, 2.44 and 2.4835 GHz at every corner.
+     - run 2: s11 -17.7 dB (ff_cold, 2.4835 GHz) to -23.8 dB.
+     - closed at every corner (schematic)
+   * - R8
+     - Cascode headroom at ss_cold: a reference copying the tail's Vds needs its cascode gate above
+       the 1.4 V rail; the reference falls into triode and the tail doubles.
+     - high
+     - The reference is one finger of M5 over a finger of S5; a low-voltage cascode holds its drain
+       at ~0.25 V, its gate ~1.12 V at ss_cold.
+     - rf prints iref_headroom_v; project row iref_headroom (>= 0.35 V) at every corner.
+     - run 2: iref_headroom_v 0.499 V at ss_cold, 0.56 to 0.86 V elsewhere. Supply current 20.7 mA
+       (ss_hot) to 32.5 mA (ff_cold), 27.0 mA at tt.
+     - closed (schematic); the tail is short at ss_hot, see R12
+   * - R9
+     - f_free spread: device capacitance ~75 % of the tank moves f_free +-28 MHz over process alone,
+       against a +-41.75 MHz band with no trim.
+     - high
+     - Device capacitance at most half of the tank; a current-limited pair; f_free re-centred on the
+       extracted core.
+     - freerun fosc at every corner and over 10 mismatch samples.
+     - run 2: device capacitance ~100 % of the tank; f_free follows the swing at about -0.5 GHz per
+       volt of differential swing; fosc 2.305 to 2.666 GHz.
+     - open (pending: fosc); see R13, R21
+   * - R10
+     - The model's lock strength fitted from a tail-off run overstates w_L by 1.4 to 2 x, and the
+       Pout comparison at 2.44 GHz cannot see it.
+     - medium
+     - Fit w_L from a locked run at 2.40 GHz (w_L = 2 pi df / sin phi); compare the model's locked
+       phase at 2.4835 GHz with the transistors.
+     - Model bench: pout_err_db (row model_agrees) and the phase error at 2.4835 GHz (project row).
+     - not built yet
+     - open (pending: model, model_agrees)
+   * - R11
+     - The sequencer runs in d_cosim and draws no supply current, so pdown leaves out its leakage
+       and clock-pin current (~0.7 uA estimated).
+     - low
+     - Add the logic's own current to pdown, named apart (now by simulation: R18).
+     - pdown at 85 C with the sequencer at transistor level (R18).
+     - run 2: pdown, analog part only, 0.002 to 0.025 uA at 85 C.
+     - open (pending: pdown_logic_current)
+
+Second review: three cases
+==========================
+
+Cases filed after the first review, read against the design, not simulated by their authors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - case
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - 1
+     - A burst request made during the step back waited for idle, and ready then came later than
+       500 ns after the request edge.
+     - high
+     - burst_seq: a request seen during the step back goes forward again from the present step.
+       Each enable already dropped comes back after its own counted delay; enables still high are
+       kept (doc/design.md, Burst sequencer).
+     - tests/cases/wake_rereq.sp, rows rereq_wake, rereq_ready, rereq_ready_not_early at tt: the
+       request returns three counts after it fell, once tail and injection have dropped, so the
+       whole forward sequence repeats. seq-smoke: a re-request before bias_en drops. The sequencer
+       bench (a re-request at every count of the step back).
+     - run 2: settle 329.4 ns, ready 393.6 ns, margin 64.3 ns from the re-request edge.
+       seq-smoke: ready 12.66 counts (395.6 ns) after the re-request, bias_en held at 1.5 V.
+       Sequencer bench: not built yet.
+     - closed on transistors at tt; sequencer bench not built yet (pending: seq_bench)
+   * - 2
+     - The power-down row leaves out the sequencer's current.
+     - medium
+     - The sequencer keeps only its four synchroniser flops and the clock gate's latch on the free
+       clock. Its own current is added by simulation (R18).
+     - pdown with the sequencer's cells at transistor level (R18).
+     - run 2: pdown, analog part only, 0.025 uA worst (ff, 85 C).
+     - open (pending: pdown_logic_current)
+   * - 3
+     - The model's lock range ignores input power: a weak carrier at a band edge would read locked.
+     - medium
+     - The model's w_L scales as 10^((in_dbm + 3)/20) and is zero with inj_en low; a check that a
+       weak carrier at a band edge does not lock.
+     - Model bench.
+     - not built yet
+     - open (pending: model)
+
+Review of the first whole circuit (R12 to R18)
+==============================================
+
+Held on the circuit that first met every transistor row at typical (schematic, five corners), with a
+probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and its saturation voltage
+(PSP's vdss) at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - R12
+     - The tail is not a current source: locked at 2.44 GHz, M5's mean Vds is below its vdss at four
+       corners, so the core's tail node, not the mirror, sets the tail current. The swing, the
+       device capacitance and f_free follow. run 2: Pout 8.15 dBm at ss_hot.
+     - high
+     - M5 saturated in the locked core at every corner, mean Vds at least vdss + 50 mV, or a tail
+       regulated by a loop on vgt whose stability is shown; tail current within +-4 % of tt over the
+       five corners (doc/design.md, Tail and headroom).
+     - rf prints tail_ma and m5_sat_margin_v at every corner, with project rows on both.
+     - to be run
+     - fix in progress
+   * - R13
+     - A loaded Q of 1.2 on a 175 ohm drain load leaves 0.9 to 1.1 pF a side, which the pairs fill
+       alone: f_free follows the device capacitance, and so the swing. run 2: fosc 2.305 to
+       2.666 GHz; lock lost at ss_hot at both edges.
+     - high
+     - Drain load ~90 ohm differential, tank ~2 pF a side, device capacitance at most half of it;
+       the rest a fixed capacitor in balun_out (doc/design.md, Output network and tank).
+     - freerun fosc at five corners and over 10 mismatch samples; f_free against the tail current
+       (two freerun runs at tt, tail +-10 %), recorded in doc/.
+     - to be run
+     - fix in progress
+   * - R14
+     - Headroom and efficiency pull against each other at 1.4 V: a saturated tail needs a drain
+       trough of ~0.55 V, and PAE of 22 % at 1.6 V needs a swing that leaves less. Both hold only in a
+       narrow window.
+     - high
+     - Differential swing 1.6 to 1.75 V; trough at least 0.5 V at 1.4 V with the tail saturated; PAE
+       at least 22 % at every corner.
+     - rf pae and pout rows at five corners; rf prints trough_v and m5_sat_margin_v.
+     - to be run
+     - fix in progress
+   * - R15
+     - The lock half-range is measured at tt only; at the other corners only the two band edges are
+       tried, so a corner with 5 MHz to spare passes unseen.
+     - medium
+     - Half-range at least twice the larger band-edge offset at every corner, measured.
+     - ``make lockrange`` at every corner (outside CI), its figures recorded in doc/ with the run.
+     - to be run
+     - open: the target runs tt only today
+   * - R16
+     - The project's own measurements (rfpost, wakepost, waves, and rf's Pout, PAE, S11, HD3 and
+       balun loss) have no tests: a factor of 2, a swapped edge or a sign error would pass.
+     - high
+     - Known-answer tests: signals with known answers, tight enough for a factor of 2, a swapped edge
+       or a sign; worst values picked in both orders; a missing or garbled input fails.
+     - ``make measure-test``, run by ``make test`` before the sign-off; it ends with ``N passed,
+       N failed``.
+     - to be run
+     - fix in progress
+   * - R17
+     - The project does not stand alone: files cited an outside plan's sections and spoke of numbered
+       issues; the review table was docs/review.md.
+     - low
+     - doc/ holds design.md (blocks, ports, budgets, how each row is measured), design_review.rst,
+       failures.md and later the datasheet; files cite doc/design.md by section; no file names an
+       issue.
+     - Read at the next review.
+     - to be run
+     - doc/ written; cells/ and benches/ comments still to follow
+   * - R18
+     - The sequencer's power-down current was to come from the flow's power report, whose Liberty
+       views hold no 1.6 V, 85 C corner: a slow or cold library understates leakage.
+     - medium
+     - Simulate it: the synthesised sequencer as a netlist of the kit's cells at transistor level
+       (the kit's cell SPICE) in the pdown bench, clock running, en low, so that ipd_ua is the whole
+       circuit's.
+     - pdown at five corners at 85 C.
+     - to be run
+     - not built yet (pending: pdown_logic_current)
+
+Review of the revised budgets (R19 to R23)
+==========================================
+
+One reader, on the budgets written after R12 to R18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - R19
+     - The swing left out the injection pair's in-phase fundamental: 90 ohm x (17.8 + 3.1) mA =
+       1.89 V at a 28 mA tail, a trough of 0.46 V at 1.4 V, 0.42 V after the balun's DC drop. M5
+       leaves saturation again.
+     - high
+     - Tail set from V = R_d (2 I_T / pi + I_inj,1), with the fixture's DC drop counted; trough at
+       least 0.5 V at 1.4 V.
+     - rf prints trough_v, tail_ma and m5_sat_margin_v at five corners.
+     - to be run
+     - fix in progress
+   * - R20
+     - Pout at ss_hot: a swing capped near 1.70 V by the trough gives 10.1 dBm at 100 ohm and
+       9.0 dBm at 130 ohm, after 1.5 dB of balun loss.
+     - high
+     - Drain load at most 95 ohm; the tail's spread held to +-4 % rather than a large margin at tt.
+     - pout at five corners.
+     - to be run
+     - fix in progress
+   * - R21
+     - cap_cmim at half of the tank moves f_free to 2.383 GHz (wcs, +10 %) and 2.505 GHz (bcs,
+       -10 %) before any device term: fosc fails at four corners.
+     - high
+     - The fixed tank capacitance is a balun_out part (Q 10, no spread, ~0.3 dB more loss), stated
+       in the datasheet.
+     - fosc at five corners and over mismatch.
+     - to be run
+     - fix in progress
+   * - R22
+     - 4 mA of injection cannot give a fundamental of 0.25 of the tail's: the ratio is ~0.18, a
+       half-range of 140 to 180 MHz, short of twice the band-edge offset once f_free spreads.
+     - high
+     - Injection DC 5 to 7 mA, ratio at least 0.25 at the largest tail, counted in Pdc (at most
+       47 mW at tt).
+     - ``make lockrange`` at five corners; pdc at tt.
+     - to be run
+     - fix in progress
+   * - R23
+     - Drain load, loaded Q and device share meet at one point: with ~1.05 pF a side of devices only
+       ~90 ohm at a loaded Q of at least 1.45 fits.
+     - medium
+     - Budgets written at that point: R_d ~90 ohm, Q_L ~1.45, device capacitance at most 1.05 pF a
+       side, a named balun_out capacitor. A thin-oxide or a regulated tail widens the window.
+     - rf and freerun design figures at five corners: tail_ma, m5_sat_margin_v, trough_v,
+       balun_loss_db, fosc_ghz.
+     - to be run
+     - fix in progress

@@ -2,7 +2,7 @@
 
 One note for each design failure met, with its cause and its fix. The newest is last.
 
-## First issue: the whole circuit at typical
+## The whole circuit at typical
 
 1. **Free-running frequency 2.18 GHz on the first output balun.** The first balun was sized for an
    estimate of 0.6 to 0.75 pF a side of device capacitance. The pairs' large-signal capacitance is about
@@ -30,14 +30,15 @@ One note for each design failure met, with its cause and its fix. The newest is 
    M5 and S5 went to 1400 um (140 fingers), with the reference current cut from 260 to 190 uA a
    finger. In run 2 the locked circuit still draws only 20.7 mA from the supply at ss_hot, against 27.0
    at tt: the tail is still short there. A likely part of the cause is that the core's tail node sits
-   lower than the 0.25 V that the reference copies (0.20 V in the bias block's own runs). This stays open
-   (pending: pout at ss_hot) for the corners issue.
+   lower than the 0.25 V that the reference copies (0.20 V in the bias block's own runs). Open
+   (signoff/pending: pout); the fix is a tail that is a current source at every corner (design review
+   R12; doc/design.md, Tail and headroom).
 6. **Free-running frequency from 2.30 to 2.67 GHz over the corners (run 2).** The tank is almost all
    device capacitance, and that capacitance grows with the swing as the pair runs deeper into triode. The
    frequency follows the swing at about -0.5 GHz per volt of differential swing, and the swing follows
-   the tail current: 1.66 V at ss_hot and 2.39 V at ff_cold. Not fixed in this issue. The plan's own
-   fix (design review R9) is for the corners issue: device capacitance at most half of the tank, and a
-   pair that is current-limited at every corner.
+   the tail current: 1.66 V at ss_hot and 2.39 V at ff_cold. Not fixed yet. The fix (design review
+   R9, R13, R21): device capacitance at most half of the tank, the rest a fixed capacitor in balun_out,
+   and a pair that is current-limited at every corner (doc/design.md, Output network and tank).
 7. **A charge boost that disturbed the mirror (pa_bias).** A switched copy of iref, taken off the pmos
    gate line and switched off at inj_en, kicked that line. vgt moved -0.9 % and vbinj more than -2 %,
    a few tens of ns after the bias step. Fix: the boost was left out. Without it, vgt and vbinj settled
