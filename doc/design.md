@@ -1,0 +1,479 @@
+# purl-lock: design
+
+The blocks, their ports and budgets, and how each row of the specification is measured. Budgets are
+what each block must meet so that the whole meets the specification at every corner; they may move
+between blocks, never past a limit. Figures of the present circuit are marked with the run that
+printed them. **run 2** is `signoff run signoff/purl_lock.toml` of 2026-12-21 at commit 02259b4, on
+schematics (doc/design_review.rst, Runs cited). The core is being re-sized to the budgets below, so
+run 2's figures are those of the earlier sizing.
+
+## Overview
+
+purl-lock is an injection-locked power amplifier for the 2.4 GHz transmitter of a wireless sensor
+node, on IHP SG13G2. It delivers +10 dBm into 50 ohm from a 1.4 to 1.6 V supply, and wakes from
+power-down in under 500 ns, so that the node can send short bursts between sensor reads.
+
+- A cross-coupled sg13_hv NMOS pair oscillates on the output balun.
+- A parallel sg13_hv pair, driven by the input carrier, pulls it into lock: the output frequency is
+  the input frequency, and -3 dBm of input is enough.
+- A cascode current mirror carries the 50 uA bench reference to the switched tail and to the
+  injection bias.
+- Switches at the sources enable the tail and the injection; power-down grounds the bias nodes.
+- A SystemVerilog sequencer on the 32 MHz clock steps bias, injection, then tail on, raises `ready`,
+  and steps them back in the reverse order at the end of a burst.
+
+```
+          50 ohm                                                               50 ohm
+ rf_in ---[balun_in Q10]--- inp/inn -----+                  +--- outp/outn ---[balun_out Q10]--- load
+          (bench fixture)  (inj. gates)  |                  |    (drains)      (bench fixture, ct = vdd)
+                 ct ^                    v                  v
+                    |      +-------------------------------------------------+
+                    |      |  pa_core                                        |
+                    |      |   M1/M2 cross-coupled pair (oscillator)         |
+                    |      |   M3/M4 injection pair + source switches S3/S4  |
+                    |      |   CN3/CN4 neutralisation, RT gate termination   |
+                    |      |   M5 tail (mirror output) + source switch S5    |
+                    |      |   drivers: tail on = tail_en AND inj_en         |
+                    |      +------^-------------------^----------------------+
+                    | vbinj       | vgt               | tail_en, inj_en
+                 +--+-------------+--+                |
+  iref 50 uA --->| pa_bias           |<-- bias_en     |
+                 | cascode mirror,   |                |
+                 | injection replica,|                |
+                 | rppd/cmim filters,|                |
+                 | power-down sw.    |                |
+                 +-------------------+                |
+  clk 32 MHz, rst_n ----> burst_seq --> bias_en, inj_en, tail_en; ready out
+  en, burst_req           synchronisers, kit clock gate, counted delays 6 / 1 / 3
+```
+
+## Blocks and ports
+
+One block a file. The sign-off configuration lists the leaf blocks; the top level and the baluns are
+included by the benches.
+
+| block | file | ports, in order | contents |
+|---|---|---|---|
+| pa_core | cells/pa_core.spice | outp outn inp inn vgt tail_en inj_en vdd vss | M1/M2 cross-coupled pair (drains outp/outn, sources vt); M3/M4 injection pair, gates inp/inn, each with a series source switch (S3/S4) on inj_en; M5 tail, gate on vgt, with series source switch S5; hv CMOS drivers: S5 on only while tail_en and inj_en are both high; CN3/CN4 neutralisation (inp to outn, inn to outp); RT rppd gate termination. The block to be drawn. |
+| pa_bias | cells/pa_bias.spice | iref vgt vbinj bias_en inj_en vdd vss | input diode and pmos mirror; tail reference (one finger of M5 over one of S5) with a low-voltage cascode; injection-bias replica; rppd/cap_cmim filters on vgt and vbinj; power-down switches. inj_en is unused (no charge boost, see Bias block). Schematic only. |
+| purl_lock | cells/purl_lock.spice | vdd vss inp inn vbinj outp outn iref bias_en inj_en tail_en | top level: pa_core and pa_bias, with estimated wire loads at the core's ports (each marked "wire load"), removed once the core is drawn. Not listed in the configuration. |
+| balun_in | benches/baluns.spice | rf inp inn ct | input balun, bench fixture; ct to vbinj. Never drawn. |
+| balun_out | benches/baluns.spice | outp outn ct rf | output tank and balun, bench fixture; ct to vdd. Never drawn. |
+| burst_seq | rtl/burst_seq.sv | clk rst_n en burst_req; bias_en inj_en tail_en ready | the wake-up sequencer (see Burst sequencer). |
+| burst_seq_cosim | tb/burst_seq_cosim.sv | ins[3:0] = {clk, rst_n, en, burst_req}; outs[3:0] = {bias_en, inj_en, tail_en, ready} | the top module that ngspice's d_cosim runs in Icarus. |
+| purl_lock_model | model/purl_lock_model.sv | in_dbm, in_hz, in_phase (real); bias_en inj_en tail_en; out_dbm, out_phase, out_hz (real); locked; idd_a (real) | real-number model. Not built yet. |
+
+Devices and supply:
+- One rail, 1.4 to 1.6 V. Analog devices are sg13_hv: Vth 0.63 to 0.77 V at 27 C, about 0.1 V more at
+  -40 C on slow process. nmos L >= 0.45 um, pmos L >= 0.40 um; fingers are multiples of 10 nm.
+- The kit's models bound |Vds|, |Vgd| and |Vgs| at 3.0 V (SOA). Budget: 3.0 V on every device at
+  ff_cold and ff_hot, transients included. run 2: 2.85 V Vds, 2.69 V Vgd at ff_cold (rf).
+- Junction areas are left to the kit, which computes them from w and ng: drain capacitance is
+  modelled.
+- The sequencer is built from the kit's sg13g2 cells at 1.5 V and drives the core's enables
+  directly. Liberty views: typ 1.50 V 25 C, slow 1.35 V 125 C, fast 1.65 V -40 C.
+
+## Output network and tank
+
+The baluns are lumped coupled-inductor transformers with k = 0.8. Every inductor and capacitor has
+the series resistance that gives Q = 10 at 2.44 GHz: R = 2 pi f0 L / 10, and R = 1 / (2 pi f0 C 10).
+With such parts the tank's unloaded Q is 5 to 10, and the balun passes 1 - Q_L/Q_U of the drain
+power. The tank must therefore run at a loaded Q of 1.0 to 1.5.
+
+The tank capacitance a side is C = 2 Q_L / (2 pi f R_d). At Q_L 1.45 and a 90 ohm differential load it
+is ~2 pF a side. The devices give ~1.05 pF a side, at most half of it; the rest is a fixed capacitor
+in balun_out, a fixture part with Q 10 and no spread (~0.3 dB more loss), stated in the datasheet. A
+cap_cmim in the core would not do: its +-10 % at the slow and fast corners, at half of the tank, alone
+moves f_free by about -2.4 % and +2.6 %, out of the band.
+
+| quantity | budget | run 2 |
+|---|---|---|
+| drain load, differential | ~90 ohm; <= 95 ohm for +10.3 dBm at ss_hot | ~175 ohm (nodal design) |
+| loaded tank Q | 1.0 to 1.5, ~1.45 | ~1.2 (nodal design) |
+| tank capacitance a side | ~2 pF | ~1.05 pF, all devices |
+| device capacitance a side | <= 1.05 pF, at most half of the tank | ~1.05 pF, ~100 % of the tank |
+| balun loss (rf prints it) | <= 1.5 dB | 1.30 to 1.38 dB |
+| differential drain swing | 1.6 to 1.75 V at tt; >= 1.6 V worst | 1.66 V (ss_hot) to 2.39 V (ff_cold), freerun |
+| Pout, 2.44 GHz, -3 dBm in | >= +11.5 dBm at tt; >= +10.3 dBm worst | 10.97 dBm at tt; 8.15 dBm at ss_hot |
+| PAE | >= 26 % at tt; >= 22 % worst | 29.7 % at tt; 20.8 % at ss_hot |
+| DC power at tt | <= 47 mW | 40.5 mW |
+
+A current-switched pair bounds PAE at about (1 - balun loss) x (I_T / I_dd) x V_diff / (pi x vdd).
+
+Present sizes: balun_out has a primary of two 1.925 nH halves, a 2.575 nH secondary and 0.40 pF across
+the secondary. balun_in has a 4.7 nH primary and two 38.5 nH secondary halves; it matches 50 ohm to the
+gates' ~3 kohm and ~0.1 pF a side, and gives ~0.65 V peak on each gate from -3 dBm. Both were sized by
+nodal analysis with the core's large-signal admittances taken from the rf bench at tt
+(doc/failures.md, notes 1 to 3).
+
+## Tail and headroom
+
+The tail must be a current source at every corner; otherwise the swing, the device capacitance and
+f_free follow the corner (design review R12). The locked swing counts the injection pair's in-phase
+fundamental:
+
+    V_diff = R_d x (2 I_T / pi + I_inj,1)
+
+At 1.4 V the drain trough, vdd - V_diff/2 less the balun's DC drop, must clear the on device's Vds,
+S5's drop and M5's vdss with 50 mV to spare, while the swing stays large enough for Pout and PAE. With
+an hv tail this holds in a narrow window (design review R14, R19, R23). Two ways widen it:
+- a thin-oxide M5 (sg13_lv_nmos), whose lower vdss buys 0.1 to 0.2 V of trough, kept within its own
+  voltage ratings at every node and transient;
+- a tail current held by a loop on vgt (for instance S5's drop against a dummy finger's), with its
+  loop stability shown.
+
+| quantity | budget | run 2 |
+|---|---|---|
+| tail current I_T | 24 to 28 mA at tt; within +-4 % of tt at every corner | supply 27.0 mA at tt, 20.7 mA (ss_hot) to 32.5 mA (ff_cold) |
+| M5 saturation margin, locked: mean Vds - vdss | >= 50 mV at every corner, or a regulated tail | not printed; below zero at four corners (design review R12) |
+| drain trough at 1.4 V | >= 0.5 V | not printed |
+| injection pair DC current | 5 to 7 mA | - |
+
+tail_ma, m5_sat_margin_v and trough_v are being added to rf (see How each row is measured).
+
+Present sizes: M5 and S5 are 1400 um each (140 fingers of 10 um), at ~190 uA a finger; S5 drops ~60 mV
+at 26 mA. The reference copies M5 at a tail node of 0.25 V; in the locked core the tail node sits
+lower, which is part of why the tail is short at ss_hot (doc/failures.md, note 5).
+
+## Frequency plan
+
+The band is 2.40 to 2.4835 GHz and there is no trim, so f_free must sit well inside the lock range at
+every corner and over mismatch.
+
+| quantity | budget | run 2 |
+|---|---|---|
+| f_free at tt | 2.442 GHz | 2.456 GHz |
+| f_free, worst corner | 2.442 GHz +- 35 MHz | 2.305 GHz (ff_cold) to 2.666 GHz (ss_hot) |
+| f_free over 10 mismatch samples at tt | inside the band | 2.452 to 2.467 GHz |
+| device share of the tank capacitance | <= 50 % | ~100 % |
+
+The device capacitance grows with the swing as the pair runs into triode: in run 2 f_free follows the
+swing at about -0.5 GHz per volt of differential swing (doc/failures.md, note 6). A current-limited
+pair and a fixed capacitor in balun_out hold it. f_free's sensitivity to the tail current (two
+freerun runs at tt, tail +-10 %) is recorded here once run. Once the core is drawn, f_free is
+re-centred on its extracted netlist.
+
+## Injection and lock range
+
+M3/M4 sit in parallel with the cross-coupled pair. Their gates are driven by balun_in and biased at
+vbinj through its centre tap; series source switches S3/S4 close with inj_en. By Adler's equation the
+lock half-range is
+
+    df_L = f0 / (2 Q_L) x K / sqrt(1 - K^2),   K = I_inj,1 / I_osc
+
+about 260 MHz at K = 0.25 and Q_L 1.2.
+
+| quantity | budget | present |
+|---|---|---|
+| lock half-range at -3 dBm | >= 2 x the larger band-edge offset from f_free; >= 150 MHz worst | lockrange at tt: under 160 MHz below f_free, under 200 MHz above |
+| injection DC current | 5 to 7 mA, counted in Pdc | - |
+| injection fundamental against the tail's 2 I_T / pi | >= 0.25 at the largest tail | ~0.2 (sizing estimate) |
+| S11, large signal, at each edge's own lock phase | <= -9 dB (limit -7 dB) | run 2: -17.7 dB (ff_cold, 2.4835 GHz) to -23.8 dB |
+
+lockrange is `make lockrange` at tt, commit ae7f7a5: locked at 2.35, 2.55 and 2.60 GHz, slipping at
+2.30 and 2.65 GHz.
+
+S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the
+band. CN3/CN4 (~20 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the
+gates) sets the input conductance that balun_in matches, several times the residual Miller
+conductance.
+
+Present sizes: M3/M4 60 um each (6 x 10 um); S3/S4 200 um each, ~17 ohm on, separate so that the two
+sources stay independent.
+
+## Bias block
+
+```
+iref --> MN0 (input diode) --MN1--> MP0 (pmos diode, gate line pg) --+-- MP1 190 uA --> g --RG--> vgt
+                                                                     +-- MP2  16 uA --> vc (cascode gate)
+                                                                     +-- MP3 100 uA --> vj --RJ--> vbinj
+```
+
+- Tail reference: MR is one 10 um finger of M5, with one finger of S5 (XSR) in its source, always on
+  while enabled. The cascode MC holds MR's drain x at the tail node's voltage, so MR copies M5 at its
+  own Vds, and the tail is 140 x MR's current. vc = Vgs(MB) + 16.25 uA x RB, with MB at MC's current
+  density and source voltage, so x = 16.25 uA x RB whatever Vth is.
+- Injection bias: MJ is two 10 um fingers of M3 with 1/3 of S3, at M3's current density, so vbinj
+  tracks Vth over process and temperature.
+- Filters: RG (~2 kohm) and CG (~1 pF) at g, a pole near 80 MHz, keep the tail node's ripple at 2 f0
+  off the reference. RJ (~1 kohm) and CJ (~3 pF) hold balun_in's centre tap against the injection
+  switches' step at inj_en.
+- Power-down (bias_en low): pg pulled to vdd, every pmos off, the dummy switches off, and vgt, vbinj
+  and vc grounded. With iref at 0 no branch conducts.
+- No charge boost: a switched copy of iref disturbed the mirror (doc/failures.md, note 7).
+
+| quantity | budget | run 2 |
+|---|---|---|
+| reference Vds | ~0.2 V (0.25 V in the present sizing) | - |
+| cascode gate, at ss_cold (1.4 V, -40 C) | <= vdd - 0.2 V | - |
+| iref pin, at ss_cold | <= vdd - 0.35 V | iref_headroom_v 0.499 V at ss_cold |
+| block current | <= 0.5 mA | - |
+| vgt and vbinj within 2 % after bias_en, at ss_cold | <= 188 ns (N_BIAS) | not measured on the present tail (doc/failures.md, note 7) |
+
+## Wake-up sequence and timing budget
+
+Times run from the burst-request edge, at 32 MHz (31.25 ns a count). The enables act at the sources,
+so vgt and vbinj charge once, during N_BIAS, and no switch discharges them after it.
+
+| step | counts | budget |
+|---|---|---|
+| synchronisers, clock-gate release | <= 3 | <= 94 ns |
+| bias_en: vgt and vbinj within 2 % (N_BIAS) | 6 | 188 ns: (C_M5 + C_dec + C_gates) x V / I_charge + 4 tau at ss_cold |
+| inj_en: injection current on (N_INJ) | 1 | 31 ns |
+| tail_en: locked and within 1 dB at all three fin (N_TAIL) | 3 | 94 ns |
+| ready | <= 13 | <= 406 ns, with >= 90 ns to 500 ns |
+
+run 2: settle 342 to 348 ns at tt, ss_cold, ff_cold and ff_hot; ready 406.1 ns; ready margin 58 to
+64 ns. ss_hot never locks, so it never settles. vgt droops 33 to 39 % when S5 closes (M5 draws its
+channel charge from vgt through RG) and recovers in ~30 ns, inside the tail step.
+
+## Burst sequencer
+
+rtl/burst_seq.sv, one module on the 32 MHz clock, parameters N_BIAS = 6, N_INJ = 1, N_TAIL = 3, each
+at least one count.
+
+**Forward.** With en and burst_req both seen high, bias_en rises, then inj_en N_BIAS counts later,
+tail_en N_INJ counts after that, and ready N_TAIL counts after that.
+
+**Step back.** With en or burst_req seen low, from any state, mid-sequence included, ready, tail_en,
+inj_en and bias_en drop in that order, one count apart.
+
+**Re-request.** A request seen during the step back goes forward again from the present step. Each
+enable already dropped rises again after the counted delay that precedes it in the forward order,
+counted from the count at which the request is seen; enables still high are kept.
+
+**State.** The outputs are the state: a thermometer code, bias_en >= inj_en >= tail_en >= ready, of
+which one flop changes per count. So tail_en is never high while inj_en is low, in any state or
+transition. The next state is decoded from the run of ones starting at bias_en, so even an
+unreachable code returns to a thermometer code within one count. A counter holds the counts left at
+the present step.
+
+**Latency.** Counts of clk from the burst_req edge; E1 is the first clock edge after it.
+
+| event | edge | counts after the request edge |
+|---|---|---|
+| first synchroniser stage | E1 | 0 to 1 |
+| second synchroniser stage | E2 | 1 to 2 |
+| request seen, bias_en | E3 | 2 to 3 |
+| inj_en | E3 + N_BIAS = E9 | 8 to 9 |
+| tail_en | E9 + N_INJ = E10 | 9 to 10 |
+| ready | E10 + N_TAIL = E13 | 12 to 13, <= 406.25 ns |
+
+A re-request during the step back is seen at E3 too, with at most N_BIAS + N_INJ + N_TAIL = 10 counts
+of delay left, so ready comes at most 13 counts after any burst_req edge. seq-smoke (`make
+seq-smoke`, the request edge 0.7 ns after a clock edge): bias_en 2.98, inj_en 8.98, tail_en 9.98,
+ready 12.98 counts (405.6 ns); after a re-request before bias_en dropped, ready at 12.66 counts.
+
+**Clock gating.** The state (four output flops and the counter) runs on a gated clock from the kit's
+clock gate sg13g2_lgcp_1, enabled while a request is seen or any enable is high; all four enables
+count, so no code can stop its own clock. Idle (en low, or en high with no request) the gated clock
+stops. Only the two synchronisers (four flops) and the clock gate's latch stay on the free clock: they
+must see en and burst_req rise, and their clock-pin current is part of the power-down current. The
+gate's enable comes only from flops on clk, never from the pins: an asynchronous enable could violate
+the latch's setup at the rising edge and cut a runt pulse. The request and the state change just after
+a rising edge, while the latch is closed, so the gated clock has no glitch. The request seen at E2
+opens the latch in the low phase before E3, and the state sees its first gated edge at E3, as it would
+ungated: the gate costs no count.
+
+**Reset.** rst_n, active low, clears every flop asynchronously, outputs included. Its release needs no
+synchroniser: with all flops at 0 the gate is closed and the gated flops get no edge until a request
+is seen; on the free clock only the first synchroniser stages may change at the first edge, and they
+are the flops built to resolve metastability.
+
+**In ngspice.** d_cosim runs tb/burst_seq_cosim.sv in Icarus (simulation="ivlng"). The shim takes
+the ports of the single top module in declaration order, one input vector and one output vector
+(Verilator's vlnggen reorders separate ports), and maps the XSPICE instance's pins onto each vector
+from its most significant bit: in
+
+    adut [clk rst_n en burst_req] [bias_en inj_en tail_en ready] seq_model
+
+clk is ins[3] and bias_en is outs[3]. The shim's tick is Icarus's finest time precision, 1 ps. The
+benches' bridges switch at vdd/2 with 10 ps delays (XSPICE's default is 1 ns); their output levels are
+the 1.5 V logic's.
+
+**Build and lint** (mk/seq.mk). `make seq` builds build/seq/burst_seq_cosim.vvp, the image that d_cosim
+loads. The kit's sg13g2_lgcp_1 model is copied verbatim from the kit's cell file into the build
+folder: Icarus stops on other cells of that file (edge paths with ifnone), and one cell keeps the
+wrapper the image's only top module. Icarus runs with -gno-specify, as the cell's specify block holds
+only zero delays and timing checks. `make seq-lint` runs Icarus, Verilator -Wall and Yosys (read_slang,
+synthesis on the kit's typical Liberty, with a check that exactly one sg13g2_lgcp_1 is kept).
+rtl/burst_seq.vlt waives lint only for the kit's cell models, read with the RTL so that the clock gate
+is checked as the kit draws it: a specify block that Verilator ignores, a UDP table it reads as
+blocking assignments, and an undriven timing-check notifier. burst_seq.sv and the wrapper are linted
+with no waiver.
+
+## How each row is measured
+
+Every bench is a plain ngspice deck, one thread a run, printing `name = number`; a Python post script
+reads what the deck wrote and prints more. A run that can't be judged fails: the post scripts exit
+non-zero on a missing, short or garbled input or a missing event, and freerun prints a message in
+place of a figure whose event is missing.
+
+| row | figure | at | limit |
+|---|---|---|---|
+| pout, pout_mismatch | rf.pout_dbm | 2.44 GHz | >= 10 dBm |
+| pae | rf.pae_pct | 2.44 GHz | >= 20 % (stretch 35 % at tt) |
+| lock | rf.drift_deg | 2.40, 2.4835 GHz | <= 36 deg |
+| s11 | rf.s11_db | 2.40, 2.44, 2.4835 GHz | <= -7 dB |
+| pdc | rf.pdc_mw | 2.44 GHz, tt | <= 50 mW |
+| hd3 (stretch) | rf.hd3_dbc | 2.44 GHz, tt | <= -35 dBc |
+| wake, ready_in_time, ready_not_early | wake.settle_ns, ready_ns, ready_margin_ns | 2.40, 2.44, 2.4835 GHz | <= 500, <= 500, >= 0 ns |
+| pdown | pdown.ipd_ua | 85 C | <= 5 uA |
+| startup | freerun.startup_ns | - | <= 100 ns |
+| fosc, fosc_mismatch | freerun.fosc_ghz | - | 2.40 to 2.4835 GHz |
+| model_agrees | model.pout_err_db | tt | <= 0.5 dB |
+| seq_bench, seq_reset | seq.failures, seq.unknown_outputs | once | 0 |
+| flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | once | 0, >= 0, >= 0 ns |
+
+Project rows, not locked: typical_pout, typical_lock, typical_wake (tt); stress_vds and stress_vgd (rf,
+<= 3.0 V); iref_headroom (rf, >= 0.35 V); unlocked_case (rf at 1.90 GHz, >= 360 deg); rereq_wake,
+rereq_ready, rereq_ready_not_early (wake_rereq, tt).
+
+**rf** (benches/rf.sp, post benches/rfpost.py; param fin). -3 dBm available from a 50 ohm source
+through balun_in; balun_out into 50 ohm; iref 50 uA; every enable high from t = 0. After 100 ns to
+settle, every figure is taken over a window of whole input periods (200 ns rounded down) ending at
+300 ns.
+- pout_dbm: mean power in the load. pdc_mw: mean supply current x vdd, bias included.
+- pae_pct: (Pout - 0.5 mW) / Pdc, the input taken as the available -3 dBm.
+- s11_db: incident and reflected waves at the source port, at the fundamental.
+- hd3_dbc: third harmonic against the fundamental at the load.
+- balun_loss_db: power into balun_out at its drain ports against the power in the load.
+- drift_deg (rfpost): the n-th rising crossing of the differential output paired with the n-th of the
+  input from the window start, the window moved a quarter period earlier so that no input crossing
+  falls on its edges. Unequal counts read 360 x the difference; else the largest excursion of the
+  unwrapped phase. Never a difference of two wrapped phases.
+- Design figures: vds_peak_v, vgd_peak_v, vgs_peak_v over the whole run; iref_headroom_v (vdd less the
+  iref pin, least over the window); idd_ma.
+- Being added, not in run 2: tail_ma (M5's mean drain current), m5_sat_margin_v (M5's mean Vds less
+  its mean vdss, from the device's operating figures) and trough_v (the lower of the two drains' mean
+  per-period minimum).
+
+**freerun** (benches/freerun.sp). No carrier: balun_in terminated in its 50 ohm source at 0 V. Bias and
+injection enables high from t = 0; tail_en rises at 250 ns, with a 6 uA, 1 ns kick (~1 mV) across the
+drains.
+- fosc_ghz: from 60 whole periods after 380 ns.
+- startup_ns: tail enable to 90 % of the final differential swing (its peak over 400 to 420 ns).
+- swing_diff_v, and the stress peaks over the whole run, start-up included.
+
+**wake** (benches/wake.sp, post benches/wakepost.py; param fin). burst_seq in d_cosim on the bench's
+clock: no stand-in sources for its outputs. Carrier on at fin and iref on throughout.
+
+| time | event |
+|---|---|
+| 0 | power-down: rst_n, en and burst_req low |
+| 5 ns | rst_n released |
+| 15.75 ns | en and burst_req rise together, 0.125 ns after a clock edge (the slow phase) |
+| 595.75 ns | burst_req falls: the step back |
+| 762 ns | end |
+
+- wakepost takes, for each whole input period from the request edge, the output's fundamental
+  (amplitude, and phase against the input); the final values are the means over the 80 ns before the
+  burst end.
+- settle_ns: end of the last period whose envelope is outside +-1 dB of its final value, or whose
+  phase is outside +-20 deg of its final phase. A run that never settles reads as its whole burst
+  (580 ns).
+- ready_ns: ready's rising crossing of vdd/2. ready_margin_ns: ready_ns less settle_ns.
+- vgt_droop_pct: vgt's largest fall in the 100 ns after tail_en, against its value just before.
+- tail_without_inj_ns: time S5's gate is above vdd/2 while S3/S4's is below it, whole run (0 by design).
+- The deck prints the stress peaks over the whole run: wake, burst and step back.
+
+**wake_rereq** (tests/cases/wake_rereq.sp). The wake bench with the request dropped at 465.75 ns,
+after ready; the step back starts at 546.9 ns; the request returns at 559.5 ns, three counts after it
+fell. By the time it is seen (640.6 ns) tail and injection have dropped, so the forward sequence is
+counted again from the bias step, the longest case. Figures are taken from the re-request edge, held
+to the same 500 ns.
+
+**rf_unlocked** (tests/cases/rf_unlocked.sp). The rf bench at 1.90 GHz, more than twice the lock
+half-range below f_free at tt: drift_deg must read at least 360.
+
+**pdown** (benches/pdown.sp). en low, the reference at 0, the carrier on at 2.44 GHz and -3 dBm, the
+clock running into the sequencer, which holds every enable low. ipd_ua is the supply current averaged
+over 100 to 300 ns of a transient, never an operating point. The sequencer in d_cosim draws no current;
+its synthesised netlist of the kit's cells at transistor level joins the bench so that ipd_ua is the
+whole circuit's (not built yet).
+
+**model** (not built yet). One command bench at each corner. Block runs give the parameters: a
+free-running run (f_free, amplitude, tau_osc), a locked run at 2.40 GHz (w_L = 2 pi (f_in - f_free) /
+sin(phi) from its locked phase), bias settling and power-down current. The model then predicts Pout at
+2.44 GHz and the locked phase at 2.4835 GHz, compared with transistor runs of those points
+(pout_err_db; the phase error as a project row). Parameters never come from the run they are compared
+with. The model, per step of at most 1 ns: dphi/dt = 2 pi (f_in - f_free) - w_L sin(phi), locked while
+|2 pi (f_in - f_free)| <= w_L; w_L scales as 10^((in_dbm + 3)/20) and is zero with inj_en low;
+dA/dt = (A_ss - A) / tau_osc while the tail is on; the bias settles with tau_bias. Make targets run the
+full lock-range sweep (+-300 MHz in 1 MHz steps) and a long burst train, recorded here with their run.
+
+**seq, flow** (not built yet; command benches run once). seq: the self-checking Icarus bench around
+the model (order never tail without injection; every mode change: burst_req dropped mid-wake, en low
+mid-burst, glitches, a re-request at every count of the step back) and a reset test that fails on any
+unknown output. flow: the kit's stock OpenROAD flow of burst_seq at 1.5 V, slow and fast corners with
+a 5 % derate, by one short script.
+
+**lockrange** (`make lockrange`, outside CI). rf at tt at 2.20, 2.25, 2.30, 2.35, 2.55, 2.60, 2.65 and
+2.70 GHz, outside the band, one run a fin.
+
+**seq-smoke** (`make seq-smoke`, tests/cases/seq_cosim_smoke.sp). burst_seq alone in d_cosim, driven by
+1.5 V sources, the wake edge 0.7 ns after a clock edge. Wake at 110 ns; burst_req falls at 650 ns; it
+returns at 745 ns, before bias_en drops; it falls at 1200 ns for a full step back. Prints each edge in
+counts of 31.25 ns from its burst_req edge.
+
+Run time of one run at tt on this 8-core machine, with the configuration's options, each measured
+once. The whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spec check.
+
+| bench | time | conditions |
+|---|---|---|
+| rf | 43 s | 6 runs sharing the machine |
+| freerun | 39 s | 6 runs sharing the machine |
+| wake | 188 s | alone; 243 s with 6 runs sharing |
+| pdown | 57 s | alone |
+| rf_unlocked | 36 s | alone |
+| wake_rereq | 302 s | alone |
+
+## Corners and mismatch
+
+| corner | process | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| tt | tt | 1.5 V | 27 C | default |
+| ss_hot | ss | 1.4 V | 85 C | wcs |
+| ss_cold | ss | 1.4 V | -40 C | wcs |
+| ff_cold | ff | 1.6 V | -40 C | bcs |
+| ff_hot | ff | 1.6 V | 85 C | bcs |
+
+- Every binding row holds at every corner unless it names its own: pdc at tt; pdown at 85 C at each
+  corner; model_agrees, seq and flow rows once, at tt; stretch rows at tt.
+- Mismatch: 10 fixed-seed samples at tt for pout_mismatch and fosc_mismatch. Devices that must
+  mismatch independently (the two halves of each pair, S3 and S4) are separate instances.
+- Simulator options: gear integration, reltol 1e-4 (the kit's hv MOS otherwise stops with "timestep
+  too small"), trtol 20. At tt, trtol 20 against 7 ran rf 32 % faster and moved Pout by 0.01 dB and
+  S11 by 0.1 dB.
+
+## Layout
+
+Not built yet. layout/pa_core.py (klayout.db, the kit's PCells) draws the core: M1/M2 interleaved finger
+by finger (ABBA), M3/M4 likewise, M5 and the switches between them on the centre line, with
+interleaved power fingers; drains on stacked wide metal to outp/outn on the top edge, symmetric; every
+port labelled on metal in the top cell. The baluns stay outside and are reattached to the extracted
+netlist. The drawn core gets its own configuration (kind analog, DRC and LVS, one row on the core
+alone); in the whole circuit's configuration it is simulated extracted, and the top level loses its
+wire loads at the core's ports.
+
+## Planted faults
+
+Each is a patch in tests/faults/ whose first lines say it is a deliberate test bug, with a `[[fault]]`
+entry, and comes with the part it tests. None is built yet.
+
+| fault | part | caught by |
+|---|---|---|
+| cross-coupled gates tied to their own drains | pa_core | spec:startup |
+| tail mirror ratio cut by a finger-count slip | pa_core or pa_bias | spec:model_agrees, and a project row on the model's own Pout |
+| one tail finger's drain contact dropped in the layout script | layout | lvs |
+| ready raised one count early | burst_seq | spec:seq_bench |
+
+The planted unlocked case, tests/cases/rf_unlocked.sp, is a test input for the lock figure, not a fault.
+
+## Interface condition
+
+The carrier is present from the burst-request edge until the sequencer is idle again. Within that
+window the core never drives the load unlocked: the tail switch's driver is on only while both tail_en
+and inj_en are high, and the sequencer drops the tail one count before the injection. A carrier
+detector that gates the tail is the first mode to add once the specification is built. The datasheet
+states the condition.
