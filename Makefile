@@ -1,16 +1,3 @@
-# purl-lock: injection-locked 2.4 GHz power amplifier on IHP SG13G2.
-#
-#   make            the main job: build the sequencer's image, then run the whole circuit at typical
-#                   (rf at 2.44 GHz, freerun, wake at 2.44 GHz, pdown at 85 C) through `signoff sim`,
-#                   and print a table of results
-#   make test       every configuration in signoff/ through `signoff run`; fails on SIGNOFF FAIL or
-#                   SIGNOFF ERROR, then prints signoff/pending
-#   make lockrange  rf at typical from 2.20 to 2.70 GHz, outside the band: which fin lock (drift_deg in
-#                   build/lockrange/, one file a fin)
-#   make seq-lint   Icarus, Verilator -Wall and Yosys on the sequencer
-#
-# Every run leaves its decks and logs under build/signoff/; nothing there is committed.
-
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/purl_lock.toml
@@ -22,8 +9,10 @@ include mk/seq.mk
 
 .PHONY: all test typical lockrange clean
 
+# default
 all: typical
 
+# whole circuit at typical, table
 typical: seq
 	@mkdir -p $(TYP)
 	signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=2.44e9 | tee $(TYP)/rf.txt
@@ -32,6 +21,7 @@ typical: seq
 	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
 	python3 scripts/typical_table.py $(TYP)
 
+# signoff run of every configuration
 test: seq
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
@@ -46,11 +36,13 @@ test: seq
 	echo "== signoff/pending: what is not met"; cat signoff/pending; \
 	exit $$status
 
+# rf lock range at typical
 lockrange: seq
 	@mkdir -p build/lockrange
 	for f in 2.20e9 2.25e9 2.30e9 2.35e9 2.55e9 2.60e9 2.65e9 2.70e9; do \
 	  signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
 	done
 
+# remove build/
 clean:
 	rm -rf build

@@ -1,13 +1,3 @@
-# mk/seq.mk: the burst sequencer (included by the project Makefile; run from the project root).
-#
-#   make seq        build/seq/burst_seq_cosim.vvp, the Icarus image that d_cosim loads
-#   make seq-lint   Icarus, Verilator -Wall and Yosys (read_slang, synth on the kit's Liberty)
-#   make seq-smoke  ngspice runs tests/cases/seq_cosim_smoke.sp on that image
-#
-# The kit's clock-gate model sg13g2_lgcp_1 is taken verbatim from the kit's cell file into the build
-# folder: Icarus stops on other cells of that file (edge paths with ifnone), and one cell keeps the
-# image's only top module the wrapper, as the d_cosim shim requires.
-
 SEQ_BUILD   := build/seq
 SEQ_KIT_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 SEQ_KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p50V_25C.lib
@@ -17,8 +7,10 @@ SEQ_CELLS   := $(SEQ_KIT_V)/sg13g2_udp.v $(SEQ_BUILD)/sg13g2_lgcp_1.v
 
 .PHONY: seq seq-lint seq-smoke
 
+# Icarus image for d_cosim
 seq: $(SEQ_BUILD)/burst_seq_cosim.vvp
 
+# kit clock gate, copied alone
 $(SEQ_BUILD)/sg13g2_lgcp_1.v: $(SEQ_KIT_V)/sg13g2_stdcell.v
 	@mkdir -p $(@D)
 	awk '/^`timescale/ { ts = $$0 } \
@@ -28,11 +20,12 @@ $(SEQ_BUILD)/sg13g2_lgcp_1.v: $(SEQ_KIT_V)/sg13g2_stdcell.v
 	grep -q '^endmodule' $@.tmp
 	mv $@.tmp $@
 
-# -gno-specify: the cell's specify block holds only zero delays and timing checks.
+# specify: zero delays only
 $(SEQ_BUILD)/burst_seq_cosim.vvp: $(SEQ_WRAP) $(SEQ_RTL) $(SEQ_CELLS)
 	@mkdir -p $(@D)
 	iverilog -g2012 -gno-specify -s burst_seq_cosim -o $@ $^
 
+# Icarus, Verilator -Wall, Yosys
 seq-lint: $(SEQ_CELLS)
 	iverilog -g2012 -gno-specify -s burst_seq_cosim -o $(SEQ_BUILD)/lint.vvp $(SEQ_WRAP) $(SEQ_RTL) $(SEQ_CELLS)
 	verilator --quiet --lint-only -Wall --top-module burst_seq_cosim rtl/burst_seq.vlt $(SEQ_WRAP) $(SEQ_RTL) $(SEQ_CELLS)
@@ -41,5 +34,6 @@ seq-lint: $(SEQ_CELLS)
 	  dfflibmap -liberty $(SEQ_KIT_LIB); abc -liberty $(SEQ_KIT_LIB); opt_clean; \
 	  select -assert-count 1 t:sg13g2_lgcp_1; tee -q -o $(SEQ_BUILD)/burst_seq.stat stat -liberty $(SEQ_KIT_LIB)"
 
+# burst_seq alone in d_cosim
 seq-smoke: $(SEQ_BUILD)/burst_seq_cosim.vvp
 	ngspice -b tests/cases/seq_cosim_smoke.sp

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""typical_table: the table of results that `make` prints, read from the `signoff sim` outputs it saved.
-
-Usage: typical_table.py DIR. Reads DIR/*.txt (the tee'd output of `signoff sim` for each bench at tt)
-and prints one line per row judged there: row, value, limit, met or missed, bench. Lines it cannot
-parse are shown as they are; if no row is found at all it exits non-zero.
-"""
+"""Table of results at typical from the saved `signoff sim` outputs in DIR."""
 import glob
 import os
 import re

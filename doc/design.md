@@ -240,7 +240,9 @@ inj_en and bias_en drop in that order, one count apart.
 
 **Re-request.** A request seen during the step back goes forward again from the present step. Each
 enable already dropped rises again after the counted delay that precedes it in the forward order,
-counted from the count at which the request is seen; enables still high are kept.
+counted from the count at which the request is seen; enables still high are kept. Each count of the
+step back presets the counter to the delay of the step below, so a request seen at the next count
+waits that whole delay before raising again what was dropped.
 
 **State.** The outputs are the state: a thermometer code, bias_en >= inj_en >= tail_en >= ready, of
 which one flop changes per count. So tail_en is never high while inj_en is low, in any state or
