@@ -1,13 +1,4 @@
-* seq_cosim_smoke: burst_seq in d_cosim (Icarus), driven by analog 1.5 V sources.
-* Run from the project root after `make seq`:  ngspice -b tests/cases/seq_cosim_smoke.sp
-*
-* 110 ns   en and burst_req rise together from power-down: bias, inj, tail, ready step up
-* 650 ns   burst_req falls: ready, tail, inj step back, one count apart
-* 745 ns   burst_req rises during the step-back, before bias falls: bias is kept, inj, tail and
-*          ready come back with their counted delays
-* 1200 ns  burst_req falls: full step back to idle, bias last
-* Prints each edge time in ns and the counts of 31.25 ns from its burst_req edge, as name = number
-* lines. Every measure is preset to -1 and a missing event reads -1: a failed meas keeps an old value.
+* seq_cosim_smoke: burst_seq alone in d_cosim, driven by 1.5 V sources
 
 * 32 MHz clock, first rising edge at 15.625 ns, 0.1 ns edges. The wake edge at 110 ns comes 0.7 ns
 * after a clock edge, near the worst phase: almost a whole count passes before the first sample.

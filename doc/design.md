@@ -382,11 +382,12 @@ clock: no stand-in sources for its outputs. Carrier on at fin and iref on throug
 **wake_rereq** (tests/cases/wake_rereq.sp). The wake bench with the request dropped at 465.75 ns,
 after ready; the step back starts at 546.9 ns; the request returns at 559.5 ns, three counts after it
 fell. By the time it is seen (640.6 ns) tail and injection have dropped, so the forward sequence is
-counted again from the bias step, the longest case. Figures are taken from the re-request edge, held
-to the same 500 ns.
+counted again from the bias step (bias_en stays high), the longest case. The request is held to
+1139.5 ns. Figures are taken from the re-request edge and held to the same 500 ns.
 
-**rf_unlocked** (tests/cases/rf_unlocked.sp). The rf bench at 1.90 GHz, more than twice the lock
-half-range below f_free at tt: drift_deg must read at least 360.
+**rf_unlocked** (tests/cases/rf_unlocked.sp). The rf bench at 1.90 GHz, about 556 MHz below f_free at
+tt (run 2: 2.456 GHz), more than twice the lock half-range (lockrange): drift_deg must read at least
+360.
 
 **pdown** (benches/pdown.sp). en low, the reference at 0, the carrier on at 2.44 GHz and -3 dBm, the
 clock running into the sequencer, which holds every enable low. ipd_ua is the supply current averaged
@@ -416,7 +417,8 @@ a 5 % derate, by one short script.
 **seq-smoke** (`make seq-smoke`, tests/cases/seq_cosim_smoke.sp). burst_seq alone in d_cosim, driven by
 1.5 V sources, the wake edge 0.7 ns after a clock edge. Wake at 110 ns; burst_req falls at 650 ns; it
 returns at 745 ns, before bias_en drops; it falls at 1200 ns for a full step back. Prints each edge in
-counts of 31.25 ns from its burst_req edge.
+counts of 31.25 ns from its burst_req edge; every measure is preset to -1, so a missing event reads
+-1.
 
 Run time of one run at tt on this 8-core machine, with the configuration's options, each measured
 once. The whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spec check.
