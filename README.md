@@ -2,31 +2,12 @@
 
 purl-lock is an injection-locked power amplifier for the 2.4 GHz transmitter of a wireless
 sensor-node chip, on IHP SG13G2. It is meant to deliver +10 dBm into 50 ohm from a 1.4 to 1.6 V
-supply and to wake from power-down in under 500 ns, so that the node can send short bursts between
-sensor reads.
-
-How it works:
-- A cross-coupled sg13_hv NMOS pair oscillates on the output balun.
-- A parallel sg13_hv pair, driven by the input carrier, pulls that oscillation into lock, so the
-  output frequency equals the input frequency.
-- The input therefore needs far less drive than a class-AB stage of the same output would: -3 dBm
-  gives about +11 dBm out at typical.
-- A cascode current mirror carries a 50 uA bench reference to the switched tail and to the
-  injection bias.
-- Power-down switches cut every branch.
-- A SystemVerilog burst sequencer on the 32 MHz clock steps the bias, then the injection, then the
-  tail on, and raises `ready`. At the end of a burst it steps them back in the reverse order.
-
-**Interface condition.** The carrier must be present from the burst-request edge until the
-sequencer is idle again. Within that window the core never drives the load unlocked. The tail
-switch's driver is on only while both `tail_en` and `inj_en` are high, and the sequencer drops the
-tail one count before the injection. A carrier detector that gates the tail is the first mode to add
-once the specification is built.
-
-**Status: first issue.** The whole circuit is built as first-cut transistors, with the sequencer
-acting in the wake-up run through ngspice's d_cosim (Icarus). It meets every transistor row of the specification
-at the typical corner (run 2, below). The other corners, the drawn core, the model, the sequencer's own bench and flow,
-and the datasheet are not done yet. Everything unmet is listed in `signoff/pending`.
+supply and to wake from power-down in under 500 ns, so that the node can send short bursts between sensor reads.
+A cross-coupled sg13_hv pair oscillates on the output balun; a parallel pair, driven by the input
+carrier, locks it to the input frequency, so -3 dBm of input gives about +11 dBm out at typical. A SystemVerilog
+sequencer on the 32 MHz clock steps bias, injection and tail on, raises `ready`, and steps them back
+at the end of a burst. The carrier must be present from the burst-request edge until the sequencer is
+idle again (doc/design.md, Interface condition).
 
 ## Block diagram
 
@@ -57,11 +38,6 @@ and the datasheet are not done yet. Everything unmet is listed in `signoff/pendi
   en, burst_req           2-flop synchronisers, kit clock gate, counted delays 6 / 1 / 3
 ```
 
-The top level `cells/purl_lock.spice` joins pa_core and pa_bias, and adds estimated wire loads, each
-marked "wire load". The baluns in `benches/baluns.spice` are lumped bench fixtures:
-- coupled inductors with k = 0.8;
-- every inductor and capacitor has the series R that gives Q = 10 at 2.44 GHz.
-
 ## Results
 
 All figures below come from **run 2**: `signoff run signoff/purl_lock.toml` on 2026-12-21, at commit
@@ -87,7 +63,7 @@ All figures below come from **run 2**: `signoff run signoff/purl_lock.toml` on 2
 | startup, no injection | 21.0 ns | ff_cold: 24.2 ns | <= 100 ns | met |
 | fosc, free running | 2.456 GHz | ss_hot: 2.666; ff_cold: 2.305 GHz | 2.40 to 2.4835 GHz | **unmet** at four corners (pending) |
 | fosc_mismatch | 2.452 to 2.467 GHz | - | 2.40 to 2.4835 GHz | met |
-| model_agrees, seq_bench, seq_reset, flow_* | - | - | - | not built: third issue (pending) |
+| model_agrees, seq_bench, seq_reset, flow_* | - | - | - | not built yet (pending) |
 | pae_stretch (stretch) | 29.7 % | - | >= 35 % | unmet (stretch) |
 | hd3 (stretch) | -17.9 dBc | - | <= -35 dBc | unmet (stretch) |
 
@@ -109,24 +85,27 @@ Design figures printed at every corner in run 2:
 - vgt droop at tail_en: 33 to 39 %, recovered within the tail step.
 - supply current, locked: 20.7 mA (ss_hot) to 32.5 mA (ff_cold), 27.0 mA at tt.
 
-**Why the rows fail at ss_hot.** At 1.4 V and 85 C the supply current falls to 20.7 mA (27.0 at tt): the tail is short. The swing
-falls, and the free-running frequency rises to 2.67 GHz, out of lock reach at 2.40 GHz. More
-generally, the tank is almost all device capacitance, so f_free follows the swing. It spans 2.30 to
-2.67 GHz over the corners. Closing this is the next issue; see docs/failures.md and docs/review.md.
+**Why the rows fail at ss_hot.** At 1.4 V and 85 C the supply current falls to 20.7 mA (27.0 at tt):
+the tail is short. The swing falls, and the free-running frequency rises to 2.67 GHz, out of lock
+reach at 2.40 GHz. The tank is almost all device capacitance, so f_free follows the swing: 2.30 to
+2.67 GHz over the corners. The core is being re-sized to the budgets of doc/design.md (a ~90 ohm drain
+load, a fixed tank capacitor in balun_out, a saturated tail); see doc/failures.md, notes 5 and 6, and
+doc/design_review.rst, R12 to R23.
+
+**Status.** The whole circuit is built as first-cut transistors (schematics), with the sequencer
+acting in the wake-up run through ngspice's d_cosim (Icarus). It meets every transistor row at
+typical. Not built yet: the drawn core, the model, the sequencer's own bench and flow, the planted
+faults and the datasheet. Everything unmet is listed in `signoff/pending`.
 
 ## Commands
 
-    make          # the main job: the whole circuit at typical (rf at 2.44 GHz, freerun, wake at
-                  # 2.44 GHz, pdown at 85 C) through `signoff sim`, then a table of results
-    make test     # every configuration in signoff/ through `signoff run`; then signoff/pending
+    make          # the whole circuit at typical through `signoff sim`, then a table of results
+    make test     # every configuration in signoff/ through `signoff run`, then signoff/pending
 
-`.ci/run` calls `make test`. It installs what it can, which is NumPy for the benches' post scripts
-from PyPI or Debian. It checks the rest and stops with a clear line if a tool is missing.
-
-Other targets:
-- `make lockrange`: the rf bench at typical from 2.20 to 2.70 GHz.
-- `make seq-lint`: Icarus, Verilator -Wall and Yosys on the sequencer.
-- `make seq-smoke`: the sequencer alone in d_cosim.
+`.ci/run` installs what it can (NumPy, from PyPI or Debian), checks the other tools, stopping with a
+clear line if one is missing, and calls `make test`. Other targets: `make lockrange` (rf at typical
+around the band), `make seq-lint` (Icarus, Verilator -Wall, Yosys), `make seq-smoke` (the sequencer
+alone in d_cosim).
 
 Tools the project needs, all on this machine:
 - **`signoff`**, the project's tested sign-off command. Its last line is the verdict, and only
@@ -138,49 +117,13 @@ Tools the project needs, all on this machine:
 - The IHP SG13G2 kit under `$PDK_ROOT`.
 - Verilator and Yosys, for `make seq-lint` only.
 
-### Run time of one bench run
+CI on a clean clone with an empty HOME: **run 4** (commit ae7f7a5) took 20 min 22 s, of which the spec
+check took 1221 s, and ended SIGNOFF OPEN with the same 18 of 29 spec items passed. **Run 3** (commit
+9e2fd9c) took 21 min 35 s and printed run 2's figures, except ss_hot's wake: 580 ns (not settled) and
+a margin of -173.9 ns, as the wake run is 28 ns shorter since run 2.
 
-Each bench was run once at tt on this 8-core machine, through ngspice with the options of
-signoff/purl_lock.toml.
+## Documents
 
-| bench | time | conditions |
-|---|---|---|
-| rf | 43 s | 6 runs sharing the machine |
-| freerun | 39 s | 6 runs sharing the machine |
-| wake | 188 s | alone; 243 s with 6 runs sharing |
-| pdown | 57 s | alone |
-| rf_unlocked | 36 s | alone, through `signoff sim` |
-| wake_rereq | 302 s | alone, through `signoff sim` (1145 ns of wake, re-request and wake) |
-
-The whole of run 2 (`signoff run`: 62 transient runs, 8 at a time) took 1166 s in its spec check.
-
-**Run 4** was `.ci/run` on a clean clone of commit ae7f7a5, with an empty HOME. It took 20 min 22 s in
-all, of which the spec check took 1221 s. It ended SIGNOFF OPEN with the same 18 of 29 spec items
-passed.
-
-**Run 3** was `.ci/run` on a clean clone of commit 9e2fd9c, with an empty HOME.
-- It took 21 min 35 s in all, of which the spec check took 1293 s. It ended SIGNOFF OPEN.
-- It printed the same figures as run 2, with one exception: ss_hot's wake reads 580 ns (not settled)
-  instead of 600 ns. Its margin reads -173.9 ns. The wake run is 28 ns shorter since run 2, and a run
-  that never settles reads as its whole burst.
-
-## Files
-
-| path | what |
-|---|---|
-| cells/pa_core.spice | the core: both pairs, tail, switches, drivers, neutralisation, gate termination (to be drawn) |
-| cells/pa_bias.spice | the bias block: mirror, cascode, injection-bias replica, filters, power-down switches |
-| cells/purl_lock.spice | the top level, with estimated wire loads |
-| benches/baluns.spice | balun_in and balun_out, the Q 10 bench fixtures |
-| benches/rf.sp, rfpost.py | locked operation at fin: Pout, PAE, Pdc, S11, HD3, drift, stress, headroom |
-| benches/freerun.sp | no carrier: free-running frequency, start-up, stress |
-| benches/wake.sp, wakepost.py | wake-up from power-down with the sequencer in d_cosim: settle, ready, margin, droop, tail without injection |
-| benches/pdown.sp | power-down supply current from a transient |
-| tests/cases/rf_unlocked.sp | the planted unlocked case (design review R4) |
-| tests/cases/wake_rereq.sp | a re-request during the step back (second review, case 1) |
-| tests/cases/seq_cosim_smoke.sp | the sequencer alone in d_cosim |
-| rtl/burst_seq.sv, tb/burst_seq_cosim.sv | the sequencer and its d_cosim wrapper |
-| signoff/purl_lock.toml | the sign-off configuration (the locked limits are included from purl_lock.limits.toml) |
-| signoff/pending | what is not met yet, with the best figures |
-| docs/review.md | each design-review finding with the run that shows it closed |
-| docs/failures.md | each design failure met: cause and fix |
+- doc/design.md: the blocks, ports and budgets, the sequencer, and how each row is measured.
+- doc/design_review.rst: each design-review finding, with its fix and the run that shows it.
+- doc/failures.md: each design failure met, with its cause and fix.
