@@ -2,12 +2,12 @@
 
 purl-lock is an injection-locked power amplifier for the 2.4 GHz transmitter of a wireless
 sensor-node chip, on IHP SG13G2. It is meant to deliver +10 dBm into 50 ohm from a 1.4 to 1.6 V
-supply and to wake from power-down in under 500 ns, so that the node can send short bursts between sensor reads.
-A cross-coupled sg13_hv pair oscillates on the output balun; a parallel pair, driven by the input
-carrier, locks it to the input frequency, so -3 dBm of input gives about +11 dBm out at typical. A SystemVerilog
-sequencer on the 32 MHz clock steps bias, injection and tail on, raises `ready`, and steps them back
-at the end of a burst. The carrier must be present from the burst-request edge until the sequencer is
-idle again (doc/design.md, Interface condition).
+supply and to wake from power-down in under 500 ns, so that the node can send short bursts between
+sensor reads. A cross-coupled sg13_hv pair oscillates on the output balun; a parallel pair, driven
+by the input carrier, locks it to the input frequency, so -3 dBm of input gives about +11 dBm out at
+typical. A SystemVerilog sequencer on the 32 MHz clock steps bias, injection and tail on, raises
+`ready`, and steps them back at the end of a burst. The carrier must be present from the
+burst-request edge until the sequencer is idle again (doc/design.md, Interface condition).
 
 ## Block diagram
 
