@@ -276,12 +276,12 @@ probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and i
      - to be run
      - fix in progress
    * - R17
-     - The project does not stand alone: files cited an outside plan's sections and spoke of numbered
-       issues; the review table was docs/review.md.
+     - The project does not stand alone: files cited an outside plan's sections and named pieces of
+       work by number; the review table was docs/review.md.
      - low
      - doc/ holds design.md (blocks, ports, budgets, how each row is measured), design_review.rst,
-       failures.md and later the datasheet; files cite doc/design.md by section; no file names an
-       issue.
+       failures.md and later the datasheet; files cite doc/design.md by section and say what is not
+       built yet rather than when it comes.
      - Read at the next review.
      - to be run
      - doc/ written; cells/ and benches/ comments still to follow
