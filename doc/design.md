@@ -10,8 +10,8 @@ run 2's figures are those of the earlier sizing.
 ## Overview
 
 purl-lock is an injection-locked power amplifier for the 2.4 GHz transmitter of a wireless sensor
-node, on IHP SG13G2. It delivers +10 dBm into 50 ohm from a 1.4 to 1.6 V supply, and wakes from
-power-down in under 500 ns, so that the node can send short bursts between sensor reads.
+node, on IHP SG13G2. It is to deliver +10 dBm into 50 ohm from a 1.4 to 1.6 V supply, and to wake
+from power-down in under 500 ns, so that the node can send short bursts between sensor reads.
 
 - A cross-coupled sg13_hv NMOS pair oscillates on the output balun.
 - A parallel sg13_hv pair, driven by the input carrier, pulls it into lock: the output frequency is
