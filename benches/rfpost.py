@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
-"""rfpost: drift_deg of the rf bench (architecture, How each row is measured: rf; design review R4).
-
-Reads rf_cross.txt (time, v(outp)-v(outn), time, v(src)) and the line 'rf_window = N t1' (N whole
-input periods ending at t1) that rf.sp wrote in $SIGNOFF_DIR, and fin from the first input period.
-The window is moved a quarter period earlier so that no input crossing falls on its edges. Pairs the n-th rising zero crossing of the differential output with
-the n-th rising crossing of the input from the window start. If the counts differ it prints 360 x the
-difference; else the largest excursion (max - min) of the unwrapped output-to-input phase, which pairing
-by index keeps unwrapped. Never a difference of two wrapped phases. Exits non-zero if anything is
-missing, so that a run that can't be judged fails.
-"""
+"""rfpost: every figure of the rf bench, from the waveforms that rf.sp wrote in $SIGNOFF_DIR."""
 import os
-import sys
 
-from waves import crossings, read_wrdata, run_log_values
+import numpy as np
+
+from waves import crossings, fail, integral, mean, read_wrdata, run_log_values, window
+
+WHO = "rfpost"
+RUN = ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4")
+WIN = ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "st", "ids", "vdss")
 
 
 def rising(t, v, t0, t1):
@@ -21,32 +17,117 @@ def rising(t, v, t0, t1):
     return tc[(tc >= t0) & (tc < t1)]
 
 
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
-    nwin, t1 = run_log_values(d, "rf_window", "rfpost")[:2]
-    nwin = int(round(nwin))
-    a = read_wrdata(os.path.join(d, "rf_cross.txt"), 4, "rfpost")
-    if a.shape[0] < 100:
-        sys.exit("rfpost: rf_cross.txt has too few points")
-    t = a[:, 0]
-    tin = rising(t, a[:, 3], 0.0, t[-1])
+def drift(t, vdo, vin, nwin, t1):
+    """Excursion of the output-to-input phase in degrees, pairing the n-th rising crossings of each."""
+    tin = rising(t, vin, 0.0, t[-1])
     if len(tin) < 20:
-        sys.exit("rfpost: the input has too few crossings")
+        fail(WHO, "the input has too few crossings")
     fin = (len(tin) - 1) / (tin[-1] - tin[0])
     per = 1.0 / fin
     t1 = t1 - per / 4
     t0 = t1 - nwin * per
-    to = rising(t, a[:, 1], t0, t1)
-    ti = rising(t, a[:, 3], t0, t1)
+    to = rising(t, vdo, t0, t1)
+    ti = rising(t, vin, t0, t1)
     if len(ti) < 10:
-        sys.exit("rfpost: fewer than 10 input crossings in the window")
+        fail(WHO, "fewer than 10 input crossings in the window")
     if len(to) != len(ti):
-        drift = 360.0 * abs(len(to) - len(ti))
-    else:
-        ph = (to - ti) * fin * 360.0
-        drift = float(ph.max() - ph.min())
-    print(f"drift_deg = {drift:.4g}")
-    print(f"rf_cycles = {len(ti)}")
+        return 360.0 * abs(len(to) - len(ti)), len(ti)
+    ph = (to - ti) * fin * 360.0
+    return float(ph.max() - ph.min()), len(ti)
+
+
+def fourier(t, v, f, t0, t1):
+    """Complex amplitude of v at f over [t0, t1]."""
+    wt = 2 * np.pi * f * t
+    return complex(integral(t, v * np.cos(wt), t0, t1), integral(t, v * np.sin(wt), t0, t1))
+
+
+def period_mins(t, v, t0, per, n):
+    """Lowest value of v in each of n periods from t0."""
+    return np.array([window(t, v, t0 + k * per, t0 + (k + 1) * per)[1].min() for k in range(n)])
+
+
+def db10(x, what):
+    if not x > 0:
+        fail(WHO, f"{what} is {x:.4g}, not a positive power ratio")
+    return 10 * np.log10(x)
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    nwin, t1 = run_log_values(d, "rf_window", WHO, 2)
+    fin, vsup, pin, z0 = run_log_values(d, "rf_bench", WHO, 4)
+    nwin = int(round(nwin))
+    if nwin < 10:
+        fail(WHO, f"the window holds {nwin} periods")
+    t, vr = read_wrdata(os.path.join(d, "rf_run.txt"), len(RUN), WHO, paired=False)
+    tw, vw = read_wrdata(os.path.join(d, "rf_win.txt"), len(WIN), WHO, paired=False)
+    r = dict(zip(RUN, vr))
+    w = dict(zip(WIN, vw))
+    if len(t) < 100:
+        fail(WHO, "rf_run.txt has too few points")
+
+    # the window file holds the run's own last points
+    i0 = int(np.searchsorted(t, tw[0]))
+    if i0 >= len(t) or len(t) - i0 != len(tw) or np.any(t[i0:] != tw):
+        fail(WHO, "rf_win.txt does not hold the last points of rf_run.txt")
+    for k in ("src", "outp", "outn", "vt"):
+        w[k] = r[k][i0:]
+    for k in ("ids", "vdss"):
+        if not np.any(w[k]):
+            fail(WHO, f"the tail probe {k} reads zero at every point")
+
+    dr, cycles = drift(t, r["outp"] - r["outn"], r["src"], nwin, t1)
+
+    per = 1.0 / fin
+    t0 = t1 - nwin * per
+    # output, supply, efficiency
+    pl = mean(tw, w["rfo"] ** 2 / z0, t0, t1)
+    idd = mean(tw, w["idd"], t0, t1)
+    if idd == 0:
+        fail(WHO, "the supply current reads zero")
+    pbal = (w["outp"] - w["vdd"]) * w["il1"] - (w["outn"] - w["vdd"]) * w["il2"]
+    pbo = mean(tw, pbal, t0, t1)
+    # S11: incident and reflected waves at the source port, fundamental
+    irs = (w["src"] - w["rfi"]) / z0
+    a1 = fourier(tw, w["rfi"] + z0 * irs, fin, t0, t1)
+    b1 = fourier(tw, w["rfi"] - z0 * irs, fin, t0, t1)
+    # third harmonic at the load
+    h1 = fourier(tw, w["rfo"], fin, t0, t1)
+    h3 = fourier(tw, w["rfo"], 3 * fin, t0, t1)
+    # stress over the whole run
+    vds = max(np.max(np.abs(r["outp"] - r["vt"])), np.max(np.abs(r["outn"] - r["vt"])),
+              np.max(np.abs(r["outp"] - r["s3"])), np.max(np.abs(r["outn"] - r["s4"])))
+    vgd = max(np.max(np.abs(r["outp"] - r["outn"])), np.max(np.abs(r["inp"] - r["outp"])),
+              np.max(np.abs(r["inn"] - r["outn"])))
+    vgs = max(np.max(np.abs(r["outn"] - r["vt"])), np.max(np.abs(r["outp"] - r["vt"])))
+    ihr = float(window(tw, w["vdd"] - w["iref"], t0, t1)[1].min())
+    # tail device and drain trough
+    tail = mean(tw, w["ids"], t0, t1)
+    margin = mean(tw, w["vt"] - w["st"], t0, t1) - mean(tw, w["vdss"], t0, t1)
+    trough = min(period_mins(tw, w["outp"], t0, per, nwin).mean(),
+                 period_mins(tw, w["outn"], t0, per, nwin).mean())
+
+    fig = {
+        "pout_dbm": db10(pl / 1e-3, "the load power in mW"),
+        "pae_pct": (pl - pin) / (-idd * vsup) * 100,
+        "pdc_mw": -idd * vsup * 1e3,
+        "s11_db": db10(abs(b1) ** 2 / abs(a1) ** 2 if a1 else 0.0, "|b1/a1|^2"),
+        "hd3_dbc": db10(abs(h3) ** 2 / abs(h1) ** 2 if h1 else 0.0, "|h3/h1|^2"),
+        "balun_loss_db": db10(pbo / pl, "the balun's input over output power"),
+        "vds_peak_v": vds,
+        "vgd_peak_v": vgd,
+        "vgs_peak_v": vgs,
+        "idd_ma": -idd * 1e3,
+        "iref_headroom_v": ihr,
+        "tail_ma": tail * 1e3,
+        "m5_sat_margin_v": margin,
+        "trough_v": trough,
+    }
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    print(f"drift_deg = {dr:.4g}")
+    print(f"rf_cycles = {cycles}")
 
 
 if __name__ == "__main__":

@@ -1,60 +1,35 @@
 #!/usr/bin/env python3
-"""wakepost: the wake bench's timing figures (architecture, How each row is measured: wake; design
-review R2 and R5).
-
-Reads wake_wave.txt, written by wake.sp in $SIGNOFF_DIR: pairs of columns (time, value) for
-v(outp)-v(outn), v(src), v(ready), the core's tail_on and inj_on switch gates, vgt and tail_en; and
-the line 'wake_times = t_req t_end' from run.log.
-
-For each whole input period from the request edge to the burst end it takes the output's fundamental
-(a Fourier integral over that period, trapezoidal on the simulator's own time points): its amplitude
-and its phase against the input. The final values are the means over the last 80 ns before the burst
-end. Prints:
-  settle_ns            end of the last period whose envelope is outside +-1 dB of the final value or
-                       whose phase is outside +-20 deg of the final phase, from the request edge
-  ready_ns             ready's rising crossing of vdd/2, from the request edge
-  ready_margin_ns      ready_ns less settle_ns
-  vgt_droop_pct        vgt's largest fall in the 100 ns after tail_en rises, against its value just
-                       before, in per cent
-  tail_without_inj_ns  time the tail switch's gate is above vdd/2 while the injection switches' gate
-                       is below it, over the whole run (0 by design)
-Exits non-zero when any event is missing, so that a run that can't be judged fails.
-"""
+"""wakepost: settle, ready, margin, vgt droop and tail without injection, from wake.sp's waveforms."""
 import os
-import sys
 
 import numpy as np
 
-from waves import crossings, read_wrdata, run_log_values
+from waves import crossings, fail, read_wrdata, run_log_values, window
+
+WHO = "wakepost"
 
 
 def fundamental(t, v, t0, t1, f):
     """Complex amplitude of v's component at f over [t0, t1]."""
-    i0, i1 = np.searchsorted(t, t0, "right"), np.searchsorted(t, t1, "left")
-    tt, vv = t[i0:i1], v[i0:i1]
-    tt = np.concatenate(([t0], tt, [t1]))
-    vv = np.concatenate(([np.interp(t0, t[i0 - 1:i0 + 1], v[i0 - 1:i0 + 1])], vv,
-                         [np.interp(t1, t[i1 - 1:i1 + 1], v[i1 - 1:i1 + 1])]))
+    tt, vv = window(t, v, t0, t1)
     e = vv * np.exp(-2j * np.pi * f * tt)
     return 2.0 * np.trapezoid(e, tt) / (t1 - t0)
 
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    t_req, t_end = run_log_values(d, "wake_times", "wakepost")[:2]
-    a = read_wrdata(os.path.join(d, "wake_wave.txt"), 14, "wakepost")
-    t = a[:, 0]
-    vdo, vin, rdy, ton, ion, vgt, ten = (a[:, 2 * k + 1] for k in range(7))
+    t_req, t_end = run_log_values(d, "wake_times", WHO, 2)
+    t, (vdo, vin, rdy, ton, ion, vgt, ten) = read_wrdata(os.path.join(d, "wake_wave.txt"), 7, WHO)
     vhalf = 0.5 * float(np.max(rdy)) if np.max(rdy) > 0.5 else None
     if vhalf is None:
-        sys.exit("wakepost: ready never rose")
+        fail(WHO, "ready never rose")
     vsup = 2 * vhalf
 
     # input periods from the request edge to the burst end
     tin = crossings(t, vin, 0.0, rising=True)
     tin = tin[(tin >= t_req) & (tin <= t_end)]
     if len(tin) < 100:
-        sys.exit("wakepost: too few input periods")
+        fail(WHO, "too few input periods")
     fin = (len(tin) - 1) / (tin[-1] - tin[0])
     amp = np.empty(len(tin) - 1)
     ph = np.empty(len(tin) - 1)
@@ -72,7 +47,7 @@ def main():
     env_db = 20 * np.log10(np.maximum(amp, 1e-12) / a_fin)
     bad = (np.abs(env_db) > 1.0) | (np.abs(dev) > 20.0)
     if not np.any(bad):
-        sys.exit("wakepost: the output was never outside its final band (no wake-up seen)")
+        fail(WHO, "the output was never outside its final band (no wake-up seen)")
     if bad[fin_win].any():
         # the output is still moving in the final window: it never settled
         settle = t_end - t_req
@@ -82,15 +57,17 @@ def main():
     tr = crossings(t, rdy, vhalf, rising=True)
     tr = tr[tr >= t_req]
     if len(tr) == 0:
-        sys.exit("wakepost: no rising edge of ready after the request")
+        fail(WHO, "no rising edge of ready after the request")
     ready = tr[0] - t_req
 
     tte = crossings(t, ten, vhalf, rising=True)
     tte = tte[tte >= t_req]
     if len(tte) == 0:
-        sys.exit("wakepost: no rising edge of tail_en after the request")
+        fail(WHO, "no rising edge of tail_en after the request")
     v0 = np.interp(tte[0] - 1e-9, t, vgt)
     w = (t >= tte[0]) & (t <= tte[0] + 100e-9)
+    if not w.any():
+        fail(WHO, "no points in the 100 ns after tail_en rose")
     droop = (v0 - float(np.min(vgt[w]))) / v0 * 100.0
 
     bad_on = ((ton > vsup / 2) & (ion < vsup / 2)).astype(float)
