@@ -3,8 +3,9 @@
 #   make            the main job: build the sequencer's image, then run the whole circuit at typical
 #                   (rf at 2.44 GHz, freerun, wake at 2.44 GHz, pdown at 85 C) through `signoff sim`,
 #                   and print a table of results
-#   make test       every configuration in signoff/ through `signoff run`; fails on SIGNOFF FAIL or
-#                   SIGNOFF ERROR, then prints signoff/pending
+#   make test       the post scripts' known-answer tests (make measure-test), then every configuration
+#                   in signoff/ through `signoff run`; fails on SIGNOFF FAIL or SIGNOFF ERROR, then
+#                   prints signoff/pending
 #   make lockrange  rf at typical from 2.20 to 2.70 GHz, outside the band: which fin lock (drift_deg in
 #                   build/lockrange/, one file a fin)
 #   make seq-lint   Icarus, Verilator -Wall and Yosys on the sequencer
@@ -19,6 +20,7 @@ TYP     := build/typical
 
 .DEFAULT_GOAL := all
 include mk/seq.mk
+include mk/measure.mk
 
 .PHONY: all test typical lockrange clean
 
@@ -32,7 +34,7 @@ typical: seq
 	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
 	python3 scripts/typical_table.py $(TYP)
 
-test: seq
+test: seq measure-test
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

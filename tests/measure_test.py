@@ -1,0 +1,537 @@
+#!/usr/bin/env python3
+"""measure_test: known-answer tests of the benches' post scripts on synthetic waveforms."""
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RFPOST = os.path.join(ROOT, "benches", "rfpost.py")
+WAKEPOST = os.path.join(ROOT, "benches", "wakepost.py")
+PENDING = os.path.join(ROOT, "signoff", "pending")
+FIG = re.compile(r"^(\w+) = (\S+)\s*$")
+TESTS = []
+
+
+def test(f):
+    TESTS.append(f)
+    return f
+
+
+def grid(t_end, h_min, h_max, seed):
+    """Time points with uneven steps, as a simulator takes them, from 0 to t_end."""
+    rng = np.random.default_rng(seed)
+    h = rng.uniform(h_min, h_max, int(2 * t_end / h_min) + 10)
+    t = np.concatenate(([0.0], np.cumsum(h)))
+    t = t[t < t_end - h_min / 2]
+    return np.append(t, t_end)
+
+
+def wrdata(t, cols, paired):
+    """Text of a wrdata file: time once (wr_singlescale) or before every value."""
+    a = [t]
+    for c in cols:
+        a += [t, c] if paired else [c]
+    if paired:
+        a = a[1:]
+    return "\n".join(" ".join(f"{x:.10e}" for x in row) for row in np.column_stack(a)) + "\n"
+
+
+def run(script, files):
+    """Run a post script on the given files in a fresh folder: exit code, figures, stderr."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        for name, text in files.items():
+            if text is not None:
+                with open(os.path.join(d, name), "w") as f:
+                    f.write(text)
+        env = dict(os.environ, SIGNOFF_DIR=d, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        p = subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True, text=True)
+    figs = {}
+    for line in p.stdout.splitlines():
+        m = FIG.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return p.returncode, figs, p.stderr.strip()
+
+
+def near(figs, name, want, tol):
+    if name not in figs:
+        raise AssertionError(f"{name} not printed")
+    got = figs[name]
+    if not abs(got - want) <= tol:
+        raise AssertionError(f"{name} = {got:.6g}, want {want:.6g} +- {tol:.3g}")
+    return f"{name} = {got:.6g} (want {want:.6g} +- {tol:.3g})"
+
+
+def ok(rc, figs, err):
+    if rc != 0:
+        raise AssertionError(f"exit {rc}: {err}")
+    return figs
+
+
+def refused(rc, figs, err):
+    if rc == 0:
+        raise AssertionError("exit 0 on bad input")
+    if figs:
+        raise AssertionError(f"printed {sorted(figs)} on bad input")
+    return f"exit {rc}: {err.splitlines()[-1] if err else '(no message)'}"
+
+
+# ---- the rf bench: rf_run.txt, rf_win.txt and run.log as rf.sp writes them ----
+FIN = 2.44e9
+NWIN = 100
+T1 = 60e-9
+VSUP = 1.5
+PIN = 1e-3 * 10 ** (-3 / 10)
+Z0 = 50.0
+T0 = T1 - NWIN / FIN
+W = 2 * np.pi * FIN
+
+
+def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, phase=None,
+            ids=20e-3, vt=0.2, vdss=0.3, seed=1):
+    """Synthetic rf waveforms with known figures in the window and other values before it."""
+    t = grid(T1, 2e-12, 8e-12, seed)
+    win = t >= T0
+    k = np.where(win, 1.0, 2.0)  # before the window every swing and current is doubled
+    ph = np.zeros_like(t) if phase is None else phase(t)
+    s = np.sin(W * t)
+    vsa = 2 * np.sqrt(2 * Z0 * PIN)
+    src = vsa * s
+    rfi = src * r_in / (r_in + Z0)
+    rfo = k * (a1 * np.sin(W * t + 0.4) + a3 * np.sin(3 * W * t + 1.1))
+    pl = (a1 ** 2 + a3 ** 2) / (2 * Z0)
+    il = 2 * pl * 10 ** (loss_db / 10) / (vd + vd2)
+    so = np.sin(W * t + 0.7 + ph)
+    outp = VSUP + k * vd * so
+    outn = VSUP - k * vd2 * so
+    il1 = k * il * so
+    il2 = k * il * so
+    c2 = np.cos(2 * W * t)
+    r = {
+        "src": src, "outp": outp, "outn": outn,
+        "inp": 0.6 + 0.3 * s, "inn": 0.6 - 0.3 * s,
+        "vt": np.where(win, vt, vt + 0.3) + 0.05 * c2, "s3": 0.05 + 0 * t, "s4": 0.05 + 0 * t,
+    }
+    w = {
+        "rfi": rfi, "rfo": rfo, "vdd": VSUP + 0 * t, "idd": -k * i0 * (1 + 0.2 * c2),
+        "iref": VSUP - np.where(t > T0 - 1e-9, 0.7 + 0.05 * np.cos(W * t), 0.3), "il1": il1, "il2": il2,
+        "st": np.where(win, 0.05, 0.1), "ids": k * ids * (1 + 0.3 * c2),
+        "vdss": np.where(win, vdss, vdss + 0.2) + 0.02 * c2,
+    }
+    return t, r, w
+
+
+def rf_files(case, log=None, swap=False):
+    t, r, w = case
+    r = dict(r)
+    if swap:
+        vdo = r["outp"] - r["outn"]
+        r["src"], r["outp"], r["outn"] = vdo, VSUP + r["src"] / 2, VSUP - r["src"] / 2
+    i0 = int(np.searchsorted(t, T0)) - 1
+    run_cols = [r[k] for k in ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4")]
+    win_cols = [w[k][i0:] for k in ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "st", "ids", "vdss")]
+    if log is None:
+        log = f"rf_window = {NWIN} {T1!r}\nrf_bench = {FIN!r} {VSUP!r} {PIN!r} {Z0!r}\n"
+    return {
+        "rf_run.txt": wrdata(t, run_cols, paired=False),
+        "rf_win.txt": wrdata(t[i0:], win_cols, paired=False),
+        "run.log": "Note: synthetic\n" + log,
+    }
+
+
+def rf(**kw):
+    return ok(*run(RFPOST, rf_files(rf_case(**kw))))
+
+
+@test
+def rf_pout_pdc_pae_hd3():
+    f = rf(a1=1.0, a3=0.1, i0=25e-3)
+    pl = (1.0 + 0.01) / 100
+    return "; ".join([
+        near(f, "pout_dbm", 10 * np.log10(pl / 1e-3), 0.02),
+        near(f, "pdc_mw", 37.5, 0.05),
+        near(f, "idd_ma", 25.0, 0.03),
+        near(f, "pae_pct", (pl - PIN) / 37.5e-3 * 100, 0.1),
+        near(f, "hd3_dbc", -20.0, 0.1),
+    ])
+
+
+@test
+def rf_hd3_other_level():
+    f = rf(a1=0.8, a3=0.02)
+    return near(f, "hd3_dbc", 20 * np.log10(0.02 / 0.8), 0.1)
+
+
+@test
+def rf_balun_loss():
+    return near(rf(loss_db=1.3), "balun_loss_db", 1.3, 0.02)
+
+
+@test
+def rf_balun_loss_3db():
+    return near(rf(loss_db=3.0, vd=0.4, vd2=0.7), "balun_loss_db", 3.0, 0.02)
+
+
+@test
+def rf_s11_100_ohm():
+    return near(rf(r_in=100.0), "s11_db", 20 * np.log10(1 / 3), 0.1)
+
+
+@test
+def rf_s11_25_ohm():
+    return near(rf(r_in=25.0), "s11_db", 20 * np.log10(1 / 3), 0.1)
+
+
+@test
+def rf_s11_150_ohm():
+    return near(rf(r_in=150.0), "s11_db", 20 * np.log10(0.5), 0.1)
+
+
+@test
+def rf_iref_headroom_in_window():
+    return near(rf(), "iref_headroom_v", 0.65, 0.002)
+
+
+@test
+def rf_tail_current_and_margin():
+    f = rf(ids=20e-3, vt=0.2, vdss=0.3)
+    return "; ".join([near(f, "tail_ma", 20.0, 0.02), near(f, "m5_sat_margin_v", 0.15 - 0.3, 0.002)])
+
+
+@test
+def rf_tail_margin_positive():
+    f = rf(ids=31e-3, vt=0.45, vdss=0.3)
+    return "; ".join([near(f, "tail_ma", 31.0, 0.03), near(f, "m5_sat_margin_v", 0.4 - 0.3, 0.002)])
+
+
+@test
+def rf_trough_lower_drain():
+    f = rf(vd=0.5, vd2=0.6)
+    return near(f, "trough_v", VSUP - 0.6, 0.005)
+
+
+@test
+def rf_trough_other_drain():
+    f = rf(vd=0.7, vd2=0.3)
+    return near(f, "trough_v", VSUP - 0.7, 0.005)
+
+
+def spiked(**spike):
+    """The default case with one point before the window set to the given values."""
+    t, r, w = rf_case()
+    k = int(np.searchsorted(t, 3e-9))
+    for name, v in spike.items():
+        r[name][k] = v
+    return ok(*run(RFPOST, rf_files((t, r, w))))
+
+
+@test
+def rf_stress_vds_outn_s4():
+    return near(spiked(outn=3.1, s4=0.0, vt=0.2, inn=0.6, outp=1.5), "vds_peak_v", 3.1, 1e-6)
+
+
+@test
+def rf_stress_vds_outp_s3():
+    return near(spiked(outp=3.2, s3=0.0, vt=0.2, inp=0.6, outn=1.5), "vds_peak_v", 3.2, 1e-6)
+
+
+@test
+def rf_stress_vgd_inn_outn():
+    return near(spiked(inn=-1.5, outn=1.5, outp=1.5), "vgd_peak_v", 3.0, 1e-6)
+
+
+@test
+def rf_stress_vgd_inp_outp():
+    return near(spiked(inp=-1.6, outp=1.5, outn=1.5), "vgd_peak_v", 3.1, 1e-6)
+
+
+@test
+def rf_stress_vgs_outn_vt():
+    return near(spiked(vt=-1.5, outn=1.5, outp=1.5), "vgs_peak_v", 3.0, 1e-6)
+
+
+def lock_phase(kind):
+    tw = T0 + 10e-9
+    if kind == "fixed":
+        return None
+    if kind == "wander":
+        return lambda t: np.radians(10.0) * np.sin(2 * np.pi * t / 20e-9)
+    if kind == "slip":
+        return lambda t: 2 * np.pi * np.clip((t - tw) / 15e-9, 0.0, 1.0)
+    raise ValueError(kind)
+
+
+@test
+def drift_locked():
+    return near(rf(phase=lock_phase("fixed")), "drift_deg", 0.0, 0.5)
+
+
+@test
+def drift_wander_20deg():
+    return near(rf(phase=lock_phase("wander")), "drift_deg", 20.0, 0.6)
+
+
+@test
+def drift_one_slip():
+    return near(rf(phase=lock_phase("slip")), "drift_deg", 360.0, 0.0)
+
+
+@test
+def drift_swapped_locked():
+    f = ok(*run(RFPOST, rf_files(rf_case(phase=lock_phase("fixed")), swap=True)))
+    return near(f, "drift_deg", 0.0, 0.5)
+
+
+@test
+def drift_swapped_wander():
+    f = ok(*run(RFPOST, rf_files(rf_case(phase=lock_phase("wander")), swap=True)))
+    return near(f, "drift_deg", 20.0, 0.6)
+
+
+@test
+def drift_swapped_slip():
+    f = ok(*run(RFPOST, rf_files(rf_case(phase=lock_phase("slip")), swap=True)))
+    return near(f, "drift_deg", 360.0, 0.0)
+
+
+def broken_line(text, how):
+    lines = text.split("\n")
+    k = len(lines) // 2
+    w = lines[k].split()
+    if how == "short":
+        w = w[:-1]
+    else:
+        w[2] = "1.2.3e-4"
+    lines[k] = " ".join(w)
+    return "\n".join(lines)
+
+
+@test
+def rf_refuses_missing_file():
+    files = rf_files(rf_case())
+    files["rf_win.txt"] = None
+    return refused(*run(RFPOST, files))
+
+
+@test
+def rf_refuses_short_line():
+    files = rf_files(rf_case())
+    files["rf_run.txt"] = broken_line(files["rf_run.txt"], "short")
+    return refused(*run(RFPOST, files))
+
+
+@test
+def rf_refuses_garbled_number():
+    files = rf_files(rf_case())
+    files["rf_win.txt"] = broken_line(files["rf_win.txt"], "garbled")
+    return refused(*run(RFPOST, files))
+
+
+@test
+def rf_refuses_no_crossings():
+    t, r, w = rf_case()
+    for k in r:
+        r[k] = 0 * t + 0.5
+    return refused(*run(RFPOST, rf_files((t, r, w))))
+
+
+@test
+def rf_refuses_missing_probe_column():
+    t, r, w = rf_case()
+    files = rf_files((t, r, w))
+    files["rf_win.txt"] = "\n".join(" ".join(x.split()[:-1]) for x in files["rf_win.txt"].splitlines())
+    return refused(*run(RFPOST, files))
+
+
+@test
+def rf_refuses_zero_probe():
+    t, r, w = rf_case()
+    w["ids"] = 0 * t
+    return refused(*run(RFPOST, rf_files((t, r, w))))
+
+
+@test
+def rf_refuses_missing_log_line():
+    files = rf_files(rf_case(), log=f"rf_window = {NWIN} {T1!r}\n")
+    return refused(*run(RFPOST, files))
+
+
+# ---- the wake bench: wake_wave.txt (time, value pairs) and wake_times in run.log ----
+WF = 1e9
+T_REQ = 20.25e-9
+T_END = 620.25e-9
+T_STOP = 700e-9
+
+
+def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, flat=False, seed=2):
+    """Output envelope (from, to, at) and phase (from, to, at) steps at input crossings; ready rising at t_ready."""
+    t = grid(T_STOP, 10e-12, 50e-12, seed)
+
+    def edge(t_on, t_off):
+        return VSUP * (np.clip((t - t_on) / 0.1e-9, 0, 1) - np.clip((t - t_off) / 0.1e-9, 0, 1))
+
+    a = np.where(t >= amp[2], amp[1], amp[0])
+    p = np.radians(np.where(t >= deg[2], deg[1], deg[0]))
+    wt = 2 * np.pi * WF * t
+    vdo = a * np.sin(wt + p)
+    src = 0.3 * np.sin(wt)
+    if flat:
+        vdo, src = 0 * t + 0.5, 0 * t + 0.5
+    ready = edge(t_ready, 610e-9)
+    tail_en = edge(150e-9, 615e-9)
+    tail_on = edge(150.5e-9, 615.5e-9)
+    inj_on = edge(100e-9, 640e-9) - edge(500e-9, 505e-9)
+    vgt = 0.8 - 0.2 * np.clip(1 - np.abs(t - 170e-9) / 5e-9, 0, 1)
+    cols = [vdo, src, ready, tail_on, inj_on, vgt, tail_en]
+    return {
+        "wake_wave.txt": wrdata(t, cols, paired=True),
+        "run.log": f"Note: synthetic\nwake_times = {T_REQ!r} {T_END!r}\n",
+    }
+
+
+def settle_at(t_step):
+    return (t_step - T_REQ) * 1e9
+
+
+def wake(**kw):
+    return ok(*run(WAKEPOST, wake_case(**kw)))
+
+
+@test
+def wake_amplitude_step_ready_late():
+    f = wake(amp=(0.2, 1.0, 300e-9), t_ready=400e-9)
+    return "; ".join([
+        near(f, "settle_ns", settle_at(300e-9), 0.1),
+        near(f, "ready_ns", (400.05e-9 - T_REQ) * 1e9, 0.1),
+        near(f, "ready_margin_ns", 100.05, 0.15),
+        near(f, "final_amp_v", 1.0, 0.01),
+    ])
+
+
+@test
+def wake_amplitude_step_ready_early():
+    f = wake(amp=(0.2, 1.0, 300e-9), t_ready=200e-9)
+    return "; ".join([
+        near(f, "settle_ns", settle_at(300e-9), 0.1),
+        near(f, "ready_ns", (200.05e-9 - T_REQ) * 1e9, 0.1),
+        near(f, "ready_margin_ns", -99.95, 0.15),
+    ])
+
+
+@test
+def wake_phase_step():
+    f = wake(amp=(1.0, 1.0, 0.0), deg=(30.0, 90.0, 350e-9))
+    return near(f, "settle_ns", settle_at(350e-9), 0.1)
+
+
+@test
+def wake_phase_step_under_20deg():
+    return near(wake(amp=(0.2, 1.0, 250e-9), deg=(30.0, 45.0, 400e-9)), "settle_ns", settle_at(250e-9), 0.1)
+
+
+@test
+def wake_phase_step_over_20deg():
+    return near(wake(amp=(0.2, 1.0, 250e-9), deg=(30.0, 55.0, 400e-9)), "settle_ns", settle_at(400e-9), 0.1)
+
+
+@test
+def wake_envelope_step_under_1db():
+    f = wake(amp=(1.0, 0.9, 400e-9), deg=(-60.0, 30.0, 250e-9))
+    return near(f, "settle_ns", settle_at(250e-9), 0.1)
+
+
+@test
+def wake_envelope_step_over_1db():
+    f = wake(amp=(1.0, 0.85, 400e-9), deg=(-60.0, 30.0, 250e-9))
+    return near(f, "settle_ns", settle_at(400e-9), 0.1)
+
+
+@test
+def wake_never_settles():
+    return near(wake(amp=(0.2, 1.0, 580e-9)), "settle_ns", (T_END - T_REQ) * 1e9, 1e-6)
+
+
+@test
+def wake_droop_and_tail_without_injection():
+    f = wake()
+    return "; ".join([near(f, "vgt_droop_pct", 25.0, 0.1), near(f, "tail_without_inj_ns", 5.0, 0.1)])
+
+
+@test
+def wake_refuses_missing_file():
+    files = wake_case()
+    files["wake_wave.txt"] = None
+    return refused(*run(WAKEPOST, files))
+
+
+@test
+def wake_refuses_short_line():
+    files = wake_case()
+    files["wake_wave.txt"] = broken_line(files["wake_wave.txt"], "short")
+    return refused(*run(WAKEPOST, files))
+
+
+@test
+def wake_refuses_garbled_number():
+    files = wake_case()
+    files["wake_wave.txt"] = broken_line(files["wake_wave.txt"], "garbled")
+    return refused(*run(WAKEPOST, files))
+
+
+@test
+def wake_refuses_no_crossings():
+    return refused(*run(WAKEPOST, wake_case(flat=True)))
+
+
+def listed_misses():
+    """measure:NAME rows of signoff/pending: tests known to fail, with their reasons."""
+    rows = {}
+    for line in open(PENDING):
+        m = re.match(r"^measure:(\S+)\s+(.*)$", line)
+        if m:
+            rows[m.group(1)] = m.group(2)
+    return rows
+
+
+def main():
+    misses = listed_misses()
+    names = [f.__name__ for f in TESTS]
+    passed = failed = 0
+    bad = False
+    for k in sorted(set(misses) - set(names)):
+        print(f"FAIL measure:{k} is listed in signoff/pending but no such test exists")
+        failed += 1
+        bad = True
+    for f in TESTS:
+        name = f.__name__
+        try:
+            detail = f()
+            good = True
+        except AssertionError as e:
+            detail = str(e)
+            good = False
+        if name in misses:
+            if good:
+                print(f"FAIL {name}: passes but is listed as a known miss in signoff/pending; remove its row ({detail})")
+                failed += 1
+                bad = True
+            else:
+                print(f"listed miss {name}: {detail} (signoff/pending: {misses[name]})")
+                failed += 1
+        elif good:
+            print(f"pass {name}: {detail}")
+            passed += 1
+        else:
+            print(f"FAIL {name}: {detail}")
+            failed += 1
+            bad = True
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    main()
