@@ -11,7 +11,7 @@ def fail(who, why):
 
 
 def read_wrdata(path, nvec, who, paired=True):
-    """Time and nvec value columns of a wrdata file, paired (time, value) or single scale; exits on bad data."""
+    """Time and nvec value columns of a wrdata file (paired or single scale); exits on bad data."""
     if not os.path.isfile(path):
         fail(who, f"{path} is missing")
     ncol = 2 * nvec if paired else nvec + 1
@@ -72,7 +72,8 @@ def crossings(t, v, level, rising=True):
 def window(t, v, t0, t1):
     """The points of v within [t0, t1], with its values at t0 and t1 interpolated as end points."""
     if not t[0] <= t0 < t1 <= t[-1]:
-        fail("waves", f"the window {t0:.6g} to {t1:.6g} s is not within the data, {t[0]:.6g} to {t[-1]:.6g} s")
+        fail("waves", f"the window {t0:.6g} to {t1:.6g} s is not within the data, "
+                      f"{t[0]:.6g} to {t[-1]:.6g} s")
     i0, i1 = np.searchsorted(t, t0, "right"), np.searchsorted(t, t1, "left")
     tt = np.concatenate(([t0], t[i0:i1], [t1]))
     vv = np.concatenate(([np.interp(t0, t, v)], v[i0:i1], [np.interp(t1, t, v)]))

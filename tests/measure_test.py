@@ -368,7 +368,7 @@ T_STOP = 700e-9
 
 
 def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, flat=False, seed=2):
-    """Output envelope (from, to, at) and phase (from, to, at) steps at input crossings; ready rising at t_ready."""
+    """Envelope and phase steps (from, to, at an input crossing); ready rising at t_ready."""
     t = grid(T_STOP, 10e-12, 50e-12, seed)
 
     def edge(t_on, t_off):
@@ -516,7 +516,8 @@ def main():
             good = False
         if name in misses:
             if good:
-                print(f"FAIL {name}: passes but is listed as a known miss in signoff/pending; remove its row ({detail})")
+                print(f"FAIL {name}: passes but is listed as a known miss in signoff/pending; "
+                      f"remove its row ({detail})")
                 failed += 1
                 bad = True
             else:
