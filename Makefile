@@ -6,6 +6,7 @@ TYP     := build/typical
 
 .DEFAULT_GOAL := all
 include mk/seq.mk
+include mk/measure.mk
 
 .PHONY: all test typical lockrange clean
 
@@ -21,8 +22,8 @@ typical: seq
 	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
 	python3 scripts/typical_table.py $(TYP)
 
-# signoff run of every configuration
-test: seq
+# known-answer tests, then signoff run of every configuration
+test: seq measure-test
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
