@@ -275,6 +275,23 @@ def drift_wander_20deg():
     return near(rf(phase=lock_phase("wander")), "drift_deg", 20.0, 0.6)
 
 
+def edge_phase(t, side):
+    """Output crossings on the window's edges, moving 4 deg across them within the window."""
+    per = 2 * np.pi / W
+    ramp = np.clip((t - T0) / (T1 - T0), 0.0, 1.0)
+    return -W * (T1 - per / 4) - 0.7 + side * np.radians(2.0 - 4.0 * ramp)
+
+
+@test
+def drift_locked_on_window_edge():
+    return near(rf(phase=lambda t: edge_phase(t, 1.0)), "drift_deg", 4.0, 0.6)
+
+
+@test
+def drift_locked_on_window_edge_other_side():
+    return near(rf(phase=lambda t: edge_phase(t, -1.0)), "drift_deg", 4.0, 0.6)
+
+
 @test
 def drift_one_slip():
     return near(rf(phase=lock_phase("slip")), "drift_deg", 360.0, 0.0)
