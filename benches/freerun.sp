@@ -23,7 +23,7 @@ IKICK outn outp pulse(0 6u 250.1n 0.1n 0.1n 1n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(rfo) v(inp) v(inn) v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
+save v(outp) v(outn) v(rfo) v(inp) v(inn) v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
 tran 4p 420n 0 8p
 let vdo = v(outp) - v(outn)
 let avdo = abs(vdo)
@@ -41,8 +41,8 @@ meas tran m_tb when vdo=0 rise=61 from=380n
 let fosc_ghz = 60/(m_tb - m_ta)/1e9
 let swing_diff_v = amp_fin
 * stress over the whole run, start-up included (design review R6)
-let vds1 = abs(v(outp) - v(xpl.xcore.vt))
-let vds2 = abs(v(outn) - v(xpl.xcore.vt))
+let vds1 = abs(v(outp) - v(xpl.vt))
+let vds2 = abs(v(outn) - v(xpl.vt))
 let vds3 = abs(v(outp) - v(xpl.xcore.s3))
 let vds4 = abs(v(outn) - v(xpl.xcore.s4))
 let vgd3 = abs(v(inp) - v(outp))

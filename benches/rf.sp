@@ -32,15 +32,15 @@ let nwin = floor(200n/per)
 let tw1 = 300n
 let tw0 = tw1 - nwin*per
 * tail device probes
-set tail_ids = @n.xpl.xcore.xm5.nsg13_hv_nmos[ids]
-set tail_vdss = @n.xpl.xcore.xm5.nsg13_hv_nmos[vdss]
+set tail_ids = @n.xpl.xcore.xm5.nsg13_lv_nmos[ids]
+set tail_vdss = @n.xpl.xcore.xm5.nsg13_lv_nmos[vdss]
 save $tail_ids $tail_vdss
-save v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
+save v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
 + v(rfi) v(rfo) v(vdd) i(vdd) v(iref) i(l.xbo.l1) i(l.xbo.l2) v(xpl.xcore.st)
 tran 4p 300n 0 8p
 set wr_singlescale
 * whole run
-wrdata rf_run.txt v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
+wrdata rf_run.txt v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
 * window: last point before tw0 to the end
 let m5_ids = $tail_ids
 let m5_vdss = $tail_vdss

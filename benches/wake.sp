@@ -54,13 +54,13 @@ RRDY ready 0 1meg
 set num_threads=1
 save v(src) v(outp) v(outn) v(inp) v(inn) v(ready) v(bias_en) v(inj_en) v(tail_en)
 + v(xpl.vgt) v(vbinj) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on)
-+ v(xpl.xcore.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
++ v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
 tran 10p $&tstop 0 12p
 * ---- stress over the whole run: wake, burst and step back (design review R6) ----
 let vdo = v(outp) - v(outn)
 let avdo = abs(vdo)
-let vds1 = abs(v(outp) - v(xpl.xcore.vt))
-let vds2 = abs(v(outn) - v(xpl.xcore.vt))
+let vds1 = abs(v(outp) - v(xpl.vt))
+let vds2 = abs(v(outn) - v(xpl.vt))
 let vds3 = abs(v(outp) - v(xpl.xcore.s3))
 let vds4 = abs(v(outn) - v(xpl.xcore.s4))
 let vgd3 = abs(v(inp) - v(outp))

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RFPOST = os.path.join(ROOT, "benches", "rfpost.py")
 WAKEPOST = os.path.join(ROOT, "benches", "wakepost.py")
+TAILPOST = os.path.join(ROOT, "benches", "tailpost.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -375,6 +376,75 @@ def rf_refuses_zero_probe():
 def rf_refuses_missing_log_line():
     files = rf_files(rf_case(), log=f"rf_window = {NWIN} {T1!r}\n")
     return refused(*run(RFPOST, files))
+
+
+# ---- the tail step bench: tailstep.txt and run.log as tailstep.sp writes them ----
+TS_STEP = 200e-9
+TS_END = 450e-9
+
+
+def tail_response(kind, t):
+    """Unit step response from t = 0: first order (tau 10 ns) or second order (zeta 0.5, 20 MHz)."""
+    x = np.clip(t, 0.0, None)
+    if kind == "first":
+        return 1.0 - np.exp(-x / 10e-9)
+    zeta, wn = 0.5, 2 * np.pi * 20e6
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    phi = np.arccos(zeta)
+    return 1.0 - np.exp(-zeta * wn * x) * np.sin(wd * x + phi) / np.sin(phi)
+
+
+def tail_files(kind="first", step=2e-3, flat=False, log=True, seed=3):
+    t = grid(TS_END, 2e-12, 8e-12, seed)
+    src = np.zeros_like(t) if flat else np.sin(W * t)
+    ids = 27e-3 + step * tail_response(kind, t - TS_STEP) + 4e-3 * np.cos(2 * W * t)
+    return {"tailstep.txt": wrdata(t, [src, ids], paired=False),
+            "run.log": f"tailstep_times = {TS_STEP} {TS_END}\n" if log else "nothing\n"}
+
+
+@test
+def tail_step_first_order():
+    f = ok(*run(TAILPOST, tail_files("first")))
+    near(f, "tail_step_ma", 2.0, 0.01)
+    near(f, "tail_step_overshoot_pct", 0.0, 0.2)
+    return near(f, "tail_step_settle_ns", 10.0 * np.log(10.0), 1.0)
+
+
+@test
+def tail_step_second_order():
+    f = ok(*run(TAILPOST, tail_files("second")))
+    want = 100.0 * np.exp(-np.pi * 0.5 / np.sqrt(1 - 0.25))
+    return near(f, "tail_step_overshoot_pct", want, 1.0)
+
+
+@test
+def tail_step_falling_second_order():
+    f = ok(*run(TAILPOST, tail_files("second", step=-2e-3)))
+    near(f, "tail_step_ma", -2.0, 0.01)
+    want = 100.0 * np.exp(-np.pi * 0.5 / np.sqrt(1 - 0.25))
+    return near(f, "tail_step_overshoot_pct", want, 1.0)
+
+
+@test
+def tail_refuses_no_step():
+    return refused(*run(TAILPOST, tail_files(step=0.0)))
+
+
+@test
+def tail_refuses_missing_file():
+    files = tail_files()
+    files["tailstep.txt"] = None
+    return refused(*run(TAILPOST, files))
+
+
+@test
+def tail_refuses_no_crossings():
+    return refused(*run(TAILPOST, tail_files(flat=True)))
+
+
+@test
+def tail_refuses_missing_log_line():
+    return refused(*run(TAILPOST, tail_files(log=False)))
 
 
 # ---- the wake bench: wake_wave.txt (time, value pairs) and wake_times in run.log ----
