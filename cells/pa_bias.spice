@@ -26,8 +26,8 @@ XPU pg en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 * tail reference, tracking M5's drain
 * one finger of M5
 XMR x g sr vss sg13_lv_nmos w=3u l=0.3u ng=1
-* one finger of S5, always on while enabled
-XSR sr en vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+* one 15 um finger of S5, always on while enabled
+XSR sr en vss vss sg13_hv_nmos w=15u l=0.45u ng=1
 * cascode, 120 um at 115 uA: x = vc - Vgs(MC)
 XMC g vc x vss sg13_hv_nmos w=120u l=0.45u ng=12
 * level shift at MC's density: vc = y + Vgs(MB), so x = y

@@ -21,17 +21,17 @@ XCN4 inn outp cap_cmim w=4.7u l=4.7u
 XRT inp inn vss rppd w=1u l=10u
 
 * tail
-* thin oxide, 240 x 3 um: 27 mA with vgt <= 1.03 V in triode at ss_hot; vt copied in pa_bias
+* thin oxide, 240 x 3 um: 27 mA in triode at ss_hot with vgt 0.94 V; vt copied in pa_bias
 XM5 vt vgt st vss sg13_lv_nmos w=720u l=0.3u ng=240
-* 240 x 10 um, ~1.3 ohm on: 35 mV at 27 mA
-XS5 st tail_on vss vss sg13_hv_nmos w=2400u l=0.45u ng=240
+* 240 x 15 um, ~0.9 ohm on: 25 mV at 27 mA; more leaves vt room at ss_hot
+XS5 st tail_on vss vss sg13_hv_nmos w=3600u l=0.45u ng=240
 
 * tail_on = tail_en and inj_en
 XNA1 tn tail_en na vss sg13_hv_nmos w=10u l=0.45u ng=2
 XNA2 na inj_en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 XPA1 tn tail_en vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2
 XPA2 tn inj_en vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2
-* S5 gate driver, ~3.5 pF: edges of ~2 ns
+* S5 gate driver, ~5 pF: edges of ~3 ns
 XNT tail_on tn vss vss sg13_hv_nmos w=50u l=0.45u ng=10
 XPT tail_on tn vdd vdd sg13_hv_pmos w=140u l=0.4u ng=28
 * inj_on buffer, ~0.6 pF

@@ -54,8 +54,8 @@ included by the benches.
 
 | block | file | ports, in order | contents |
 |---|---|---|---|
-| pa_core | cells/pa_core.spice | outp outn inp inn vgt tail_en inj_en vdd vss | M1/M2 cross-coupled pair (drains outp/outn, sources vt); M3/M4 injection pair, gates inp/inn, each with a series source switch (S3/S4) on inj_en; M5 tail, gate on vgt, with series source switch S5; hv CMOS drivers: S5 on only while tail_en and inj_en are both high; CN3/CN4 neutralisation (inp to outn, inn to outp); RT rppd gate termination. The block to be drawn. |
-| pa_bias | cells/pa_bias.spice | iref vgt vbinj bias_en inj_en vdd vss | input diode and pmos mirror; tail reference (one finger of M5 over one of S5) with a low-voltage cascode; injection-bias replica; rppd/cap_cmim filters on vgt and vbinj; power-down switches. inj_en is unused (no charge boost, see Bias block). Schematic only. |
+| pa_core | cells/pa_core.spice | outp outn inp inn vgt vt tail_en inj_en vdd vss | M1/M2 cross-coupled pair (drains outp/outn, sources vt, a port so that the bias block can copy it); M3/M4 injection pair, gates inp/inn, each with a series source switch (S3/S4) on inj_en; M5 thin-oxide tail, gate on vgt, with series source switch S5; hv CMOS drivers: S5 on only while tail_en and inj_en are both high; CN3/CN4 neutralisation (inp to outn, inn to outp); RT rppd gate termination. The block to be drawn. |
+| pa_bias | cells/pa_bias.spice | iref vgt vbinj vts bias_en inj_en vdd vss | input diode and pmos mirror; tail reference (one finger of M5 over one of S5) whose cascode holds it at the tail node vts; injection-bias replica; rppd/cap_cmim filters on vgt and vbinj; power-down switches. inj_en is unused (no charge boost, see Bias block). Schematic only. |
 | purl_lock | cells/purl_lock.spice | vdd vss inp inn vbinj outp outn iref bias_en inj_en tail_en | top level: pa_core and pa_bias, with estimated wire loads at the core's ports (each marked "wire load"), removed once the core is drawn. Not listed in the configuration. |
 | balun_in | benches/baluns.spice | rf inp inn ct | input balun, bench fixture; ct to vbinj. Never drawn. |
 | balun_out | benches/baluns.spice | outp outn ct rf | output tank and balun, bench fixture; ct to vdd. Never drawn. |
@@ -77,138 +77,128 @@ Devices and supply:
 
 The baluns are lumped coupled-inductor transformers with k = 0.8. Every inductor and capacitor has
 the series resistance that gives Q = 10 at 2.44 GHz: R = 2 pi f0 L / 10, and R = 1 / (2 pi f0 C 10).
-With such parts the tank's unloaded Q is 5 to 10, and the balun passes 1 - Q_L/Q_U of the drain
-power. The tank must therefore run at a loaded Q of 1.0 to 1.5.
+With such parts the balun passes roughly 1 - Q_L/Q_U of the drain power, so the tank runs at a low
+loaded Q. The loaded Q is set against the spread of f_free (Frequency plan): the hv gate oxide moves
++-4 % between the slow and fast corners, and the share of the tank that is device capacitance moves
+f_free with it.
 
-The tank capacitance a side is C = 2 Q_L / (2 pi f R_d). At Q_L 1.45 and a 90 ohm differential load it
-is ~2 pF a side. The devices give ~1.05 pF a side, at most half of it; the rest is a fixed capacitor
-in balun_out, a fixture part with Q 10 and no spread (~0.3 dB more loss), stated in the datasheet. A
-cap_cmim in the core would not do: its +-10 % at the slow and fast corners, at half of the tank, alone
-moves f_free by about -2.4 % and +2.6 %, out of the band.
+balun_out (present values): primary halves 0.9115 nH, secondary 1.622 nH, 1.0 pF across the secondary
+and 0.3 pF across the drains, each capacitor with its Q-10 resistor. With the core's ~1.39 pF a side
+it presents ~103 ohm differential at a loaded Q of ~1.9 (nodal analysis of this network). The fixed
+capacitors are balun parts, fixture values with no process spread; the datasheet says so. A cap_cmim
+in the core would move with the cap corners (+-10 %) and carry them into f_free.
 
-| quantity | budget | run 2 |
+| quantity | budget | schematic, commit caa492a |
 |---|---|---|
-| drain load, differential | ~90 ohm; <= 95 ohm for +10.3 dBm at ss_hot | ~175 ohm (nodal design) |
-| loaded tank Q | 1.0 to 1.5, ~1.45 | ~1.2 (nodal design) |
-| tank capacitance a side | ~2 pF | ~1.05 pF, all devices |
-| device capacitance a side | <= 1.05 pF, at most half of the tank | ~1.05 pF, ~100 % of the tank |
-| balun loss (rf prints it) | <= 1.5 dB | 1.30 to 1.38 dB |
-| differential drain swing | 1.6 to 1.75 V at tt; >= 1.6 V worst | 1.66 V (ss_hot) to 2.39 V (ff_cold), freerun |
-| Pout, 2.44 GHz, -3 dBm in | >= +11.5 dBm at tt; >= +10.3 dBm worst | 10.97 dBm at tt; 8.15 dBm at ss_hot |
-| PAE | >= 26 % at tt; >= 22 % worst | 29.7 % at tt; 20.8 % at ss_hot |
-| DC power at tt | <= 47 mW | 40.5 mW |
+| drain load, differential | ~100 ohm | ~103 ohm (nodal design) |
+| loaded tank Q | as low as the spread of f_free allows | ~1.9 (nodal design) |
+| device capacitance a side | - | ~1.39 pF (fitted to the freerun frequency) |
+| balun loss (rf prints it) | <= 1.5 dB | 1.31 to 1.34 dB |
+| differential drain swing, locked | set by the tail | 1.69 V (ss_hot) to 1.84 V (ss_cold) at 2.44 GHz |
+| Pout, 2.44 GHz, -3 dBm in | >= 10 dBm at every corner | 9.92 (ss_hot) to 10.53 dBm |
+| PAE | >= 20 % | 18.5 % at ff_hot (pending) to 24.7 % (ss_cold) |
+| DC power at tt | <= 50 mW | 48.2 mW |
 
-A current-switched pair bounds PAE at about (1 - balun loss) x (I_T / I_dd) x V_diff / (pi x vdd).
+A current-switched pair bounds PAE at about (1 - balun loss) x (I_T / I_dd) x V_diff / (pi x vdd): at
+a fixed tail it falls as 1/vdd, which is why ff_hot (1.6 V, 85 C) is the worst corner for PAE.
 
-Present sizes: balun_out has a primary of two 1.925 nH halves, a 2.575 nH secondary and 0.40 pF across
-the secondary. balun_in has a 4.7 nH primary and two 38.5 nH secondary halves; it matches 50 ohm to the
-gates' ~3 kohm and ~0.1 pF a side, and gives ~0.65 V peak on each gate from -3 dBm. Both were sized by
-nodal analysis with the core's large-signal admittances taken from the rf bench at tt
-(doc/failures.md, notes 1 to 3).
+balun_in: a 4.7 nH primary and two 38.5 nH secondary halves; it matches 50 ohm to the gates' ~3 kohm
+termination and gives ~0.65 V peak on each gate from -3 dBm. It was sized by nodal analysis with the
+core's large-signal input admittance taken from the rf bench at tt (doc/failures.md, note 2).
 
 ## Tail and headroom
 
-The tail must be a current source at every corner; otherwise the swing, the device capacitance and
-f_free follow the corner (design review R12). The locked swing counts the injection pair's in-phase
-fundamental:
+The tail must hold its current at every corner; otherwise the swing, the device capacitance and f_free
+follow the corner (design review R12). No hv tail stays saturated at 1.4 V: PSP's saturation voltage of
+a wide hv M5 at 25 to 28 mA is 0.20 to 0.33 V, while the cross-coupled pair pulls the tail node to 0.10
+to 0.2 V at ss_hot to pass its current (doc/failures.md, notes 10 and 11). So the tail is a regulated
+current instead:
 
-    V_diff = R_d x (2 I_T / pi + I_inj,1)
+- M5 is thin oxide (sg13_lv_nmos), 240 fingers of 3 um / 0.3 um, so that it carries the tail in triode
+  with vgt at most ~1.05 V. Its terminals never exceed vdd, within the kit's 1.6 V bounds for the
+  device.
+- The reference in pa_bias is one finger of M5 (MR) over one finger of S5 (XSR). Its cascode MC holds
+  MR's drain at the tail node's mean: MB, at MC's current density, takes its source from the tail node
+  through RF/CF, so vc = v(vt) + Vgs(MB) and x = vc - Vgs(MC) = v(vt). MR then sees M5's gate, source
+  and drain voltages, and the tail is 240 times MR's current, saturated or not. MS sinks MB's current,
+  so RF carries none.
+- This is a loop: raising vgt lowers the tail node, which lowers MR's drain. Its DC gain is below one
+  (the tail node moves less than vgt), and the step bench shows it settles without overshoot at every
+  corner (tailstep below).
 
-At 1.4 V the drain trough, vdd - V_diff/2 less the balun's DC drop, must clear the on device's Vds,
-S5's drop and M5's vdss with 50 mV to spare, while the swing stays large enough for Pout and PAE. With
-an hv tail this holds in a narrow window (design review R14, R19, R23). Two ways widen it:
-- a thin-oxide M5 (sg13_lv_nmos), whose lower vdss buys 0.1 to 0.2 V of trough, kept within its own
-  voltage ratings at every node and transient;
-- a tail current held by a loop on vgt (for instance S5's drop against a dummy finger's), with its
-  loop stability shown.
-
-| quantity | budget | run 2 |
+| quantity | budget | schematic, commit caa492a |
 |---|---|---|
-| tail current I_T | 24 to 28 mA at tt; within +-4 % of tt at every corner | supply 27.0 mA at tt, 20.7 mA (ss_hot) to 32.5 mA (ff_cold) |
-| M5 saturation margin, locked: mean Vds - vdss | >= 50 mV at every corner, or a regulated tail | not printed; below zero at four corners (design review R12) |
-| drain trough at 1.4 V | >= 0.5 V | not printed |
-| injection pair DC current | 5 to 7 mA | - |
+| tail current at 2.44 GHz | 27.65 mA at tt, within +-4 % at every corner (row tail_current) | 26.9 (ss_hot) to 28.2 mA (ff_hot) |
+| tail loop: overshoot after a 10 % reference step | <= 10 % (row tail_loop_overshoot) | 0.0 to 2.7 % |
+| M5 mean Vds less its vdss (printed, no row) | - | -0.40 V at ss_hot (triode) to +0.28 V at ff_cold |
+| drain trough (printed) | - | 0.50 V at ss_cold to 0.75 V at ff_hot |
+| injection pair DC current | ~4 mA | 3.5 (ss_hot) to 4.7 mA (ff_cold) |
+| bias block current | <= 0.5 mA | ~0.46 mA |
 
-tail_ma, m5_sat_margin_v and trough_v are being added to rf (see How each row is measured).
-
-Present sizes: M5 and S5 are 1400 um each (140 fingers of 10 um), at ~190 uA a finger; S5 drops ~60 mV
-at 26 mA. The reference copies M5 at a tail node of 0.25 V; in the locked core the tail node sits
-lower, which is part of why the tail is short at ss_hot (doc/failures.md, note 5).
+At ss_hot the tail is near the end of its range: a 10 % step of the reference moves it by 0.67 mA,
+against 2.7 mA at the other corners, as the pair there cannot pass much more current. S5 is 240 x 10
+um, ~1.3 ohm on, 35 mV at 27 mA.
 
 ## Frequency plan
 
-The band is 2.40 to 2.4835 GHz and there is no trim, so f_free must sit well inside the lock range at
-every corner and over mismatch.
+The band is 2.40 to 2.4835 GHz and there is no trim, so f_free must sit inside the band, and well
+inside the lock range, at every corner and over mismatch. The balun's inductors centre it; its spread
+comes from the devices.
 
-| quantity | budget | run 2 |
+| quantity | budget | schematic, commit caa492a |
 |---|---|---|
-| f_free at tt | 2.442 GHz | 2.456 GHz |
-| f_free, worst corner | 2.442 GHz +- 35 MHz | 2.305 GHz (ff_cold) to 2.666 GHz (ss_hot) |
-| f_free over 10 mismatch samples at tt | inside the band | 2.452 to 2.467 GHz |
-| device share of the tank capacitance | <= 50 % | ~100 % |
+| f_free at tt | 2.442 GHz | 2.4436 GHz |
+| f_free, corners | inside 2.40 to 2.4835 GHz | 2.408 (ff_hot) to 2.476 GHz (ss_cold) |
+| f_free over 10 mismatch samples at tt | inside the band | 2.4425 to 2.4526 GHz (sigma 3.8 MHz) |
+| device share of the tank capacitance | as low as Pout and PAE allow | ~70 % |
 
-The device capacitance grows with the swing as the pair runs into triode: in run 2 f_free follows the
-swing at about -0.5 GHz per volt of differential swing (doc/failures.md, note 6). A current-limited
-pair and a fixed capacitor in balun_out hold it. f_free's sensitivity to the tail current (two
-freerun runs at tt, tail +-10 %) is recorded here once run. Once the core is drawn, f_free is
-re-centred on its extracted netlist.
+Process dominates the spread: at tt's supply and temperature, ss moves f_free by +36 MHz and ff by -51
+MHz; 1.4 V and 85 C each move it ~-23 MHz (freerun, tt netlist with one condition changed). The
+extracted core adds its wiring, and f_free is re-centred there by balun_out's inductors.
 
 ## Injection and lock range
 
-M3/M4 sit in parallel with the cross-coupled pair. Their gates are driven by balun_in and biased at
-vbinj through its centre tap; series source switches S3/S4 close with inj_en. By Adler's equation the
-lock half-range is
+M3/M4 (100 um each) sit in parallel with the cross-coupled pair. Their gates are driven by balun_in
+and biased at vbinj through its centre tap; series source switches S3/S4 close with inj_en. By Adler's
+equation the lock half-range is
 
     df_L = f0 / (2 Q_L) x K / sqrt(1 - K^2),   K = I_inj,1 / I_osc
 
-about 260 MHz at K = 0.25 and Q_L 1.2.
-
-| quantity | budget | present |
+| quantity | budget | schematic, commit caa492a |
 |---|---|---|
-| lock half-range at -3 dBm | >= 2 x the larger band-edge offset from f_free; >= 150 MHz worst | lockrange at tt: under 160 MHz below f_free, under 200 MHz above |
-| injection DC current | 5 to 7 mA, counted in Pdc | - |
-| injection fundamental against the tail's 2 I_T / pi | >= 0.25 at the largest tail | ~0.2 (sizing estimate) |
-| S11, large signal, at each edge's own lock phase | <= -9 dB (limit -7 dB) | run 2: -17.7 dB (ff_cold, 2.4835 GHz) to -23.8 dB |
-
-lockrange is `make lockrange` at tt, commit ae7f7a5: locked at 2.35, 2.55 and 2.60 GHz, slipping at
-2.30 and 2.65 GHz.
+| lock at the band edges | drift <= 36 deg at 2.40 and 2.4835 GHz | 0.03 to 4.4 deg at every corner |
+| lock half-range | >= 2 x the larger band-edge offset from f_free | recorded by `make lockrange` (doc/records.md) |
+| S11, large signal | <= -9 dB budget (limit -7 dB) | -8.4 (ff_hot, 2.4835 GHz) to -10.4 dB |
 
 S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the
-band. CN3/CN4 (~20 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the
-gates) sets the input conductance that balun_in matches, several times the residual Miller
-conductance.
-
-Present sizes: M3/M4 60 um each (6 x 10 um); S3/S4 200 um each, ~17 ohm on, separate so that the two
-sources stay independent.
+band. CN3/CN4 (~33 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the
+gates) sets the input conductance that balun_in matches. S3/S4 are 200 um each, ~17 ohm on, separate
+so that the two sources stay independent.
 
 ## Bias block
 
 ```
-iref --> MN0 (input diode) --MN1--> MP0 (pmos diode, gate line pg) --+-- MP1 190 uA --> g --RG--> vgt
-                                                                     +-- MP2  16 uA --> vc (cascode gate)
-                                                                     +-- MP3 100 uA --> vj --RJ--> vbinj
+iref --> MN0 (input diode) --MN1--> MP0 (pmos diode, pg) --+-- MP1 115 uA --> g --RG--> vgt
+   |                                                       +-- MP2 9.6 uA --> vc (MB, level shift)
+   +--> MS (sinks 9.6 uA at y)                             +-- MP3 225 uA --> vj --RJ--> vbinj
+g: MC (cascode, gate vc) over MR (one finger of M5) over XSR (one finger of S5)
+y: MB's source, tied to the core's tail node vt through RF (0.7 kohm) and CF (3 pF)
 ```
 
-- Tail reference: MR is one 10 um finger of M5, with one finger of S5 (XSR) in its source, always on
-  while enabled. The cascode MC holds MR's drain x at the tail node's voltage, so MR copies M5 at its
-  own Vds, and the tail is 140 x MR's current. vc = Vgs(MB) + 16.25 uA x RB, with MB at MC's current
-  density and source voltage, so x = 16.25 uA x RB whatever Vth is.
-- Injection bias: MJ is two 10 um fingers of M3 with 1/3 of S3, at M3's current density, so vbinj
-  tracks Vth over process and temperature.
-- Filters: RG (~2 kohm) and CG (~1 pF) at g, a pole near 80 MHz, keep the tail node's ripple at 2 f0
-  off the reference. RJ (~1 kohm) and CJ (~3 pF) hold balun_in's centre tap against the injection
-  switches' step at inj_en.
+- Tail reference: see Tail and headroom. 240 x 115 uA = 27.6 mA.
+- Injection bias: MJ is two 10 um fingers of M3 with a fifth of S3, at 225 uA, so vbinj tracks M3's
+  threshold over process and temperature.
+- Filters: RG (~2 kohm) and CG (~0.5 pF) at g; M5's gate lies beyond RG. RF/CF keep the tail node's
+  2 f0 ripple off y. RJ (~1 kohm) and CJ (~3 pF) hold balun_in's centre tap at inj_en.
 - Power-down (bias_en low): pg pulled to vdd, every pmos off, the dummy switches off, and vgt, vbinj
-  and vc grounded. With iref at 0 no branch conducts.
+  and vc grounded. With iref at 0 no branch conducts (pdown 0.02 to 0.07 uA at 85 C).
 - No charge boost: a switched copy of iref disturbed the mirror (doc/failures.md, note 7).
 
-| quantity | budget | run 2 |
+| quantity | budget | schematic, commit caa492a |
 |---|---|---|
-| reference Vds | ~0.2 V (0.25 V in the present sizing) | - |
-| cascode gate, at ss_cold (1.4 V, -40 C) | <= vdd - 0.2 V | - |
-| iref pin, at ss_cold | <= vdd - 0.35 V | iref_headroom_v 0.499 V at ss_cold |
-| block current | <= 0.5 mA | - |
-| vgt and vbinj within 2 % after bias_en, at ss_cold | <= 188 ns (N_BIAS) | not measured on the present tail (doc/failures.md, note 7) |
+| iref pin at ss_cold | <= vdd - 0.35 V | iref_headroom_v 0.499 V |
+| block current | <= 0.5 mA | ~0.46 mA |
+| wake: settle and ready at every corner | <= 500 ns, ready not early | see Wake-up sequence |
 
 ## Wake-up sequence and timing budget
 

@@ -30,15 +30,13 @@ One note for each design failure met, with its cause and its fix. The newest is 
    M5 and S5 went to 1400 um (140 fingers), with the reference current cut from 260 to 190 uA a
    finger. In run 2 the locked circuit still draws only 20.7 mA from the supply at ss_hot, against 27.0
    at tt: the tail is still short there. A likely part of the cause is that the core's tail node sits
-   lower than the 0.25 V that the reference copies (0.20 V in the bias block's own runs). Open
-   (signoff/pending: pout); the fix is a tail that is a current source at every corner (design review
-   R12; doc/design.md, Tail and headroom).
+   lower than the 0.25 V that the reference copies (0.20 V in the bias block's own runs). Fixed by the
+   tracking mirror of note 13.
 6. **Free-running frequency from 2.30 to 2.67 GHz over the corners (run 2).** The tank is almost all
    device capacitance, and that capacitance grows with the swing as the pair runs deeper into triode. The
    frequency follows the swing at about -0.5 GHz per volt of differential swing, and the swing follows
-   the tail current: 1.66 V at ss_hot and 2.39 V at ff_cold. Not fixed yet. The fix (design review
-   R9, R13, R21): device capacitance at most half of the tank, the rest a fixed capacitor in balun_out,
-   and a pair that is current-limited at every corner (doc/design.md, Output network and tank).
+   the tail current: 1.66 V at ss_hot and 2.39 V at ff_cold. Fixed by notes 13 and 15: a tail held
+   within a few per cent at every corner, and fixed capacitance in balun_out.
 7. **A charge boost that disturbed the mirror (pa_bias).** A switched copy of iref, taken off the pmos
    gate line and switched off at inj_en, kicked that line. vgt moved -0.9 % and vbinj more than -2 %,
    a few tens of ns after the bias step. Fix: the boost was left out. Without it, vgt and vbinj settled
@@ -49,3 +47,58 @@ One note for each design failure met, with its cause and its fix. The newest is 
    S5 as its dummy.
 9. **vgt overshot 6 % at start-up with a 1 um-long cascode.** Its gate node charged slowly. Fix:
    L = 0.45 um.
+
+## Corners and mismatch
+
+Figures in these notes are scratch runs of the rf and freerun benches through `signoff sim` at the
+corner named, on the schematic, while the circuit was re-sized; the settled design's figures are in
+doc/design.md and the README.
+
+10. **An hv tail cannot stay saturated at 1.4 V.** PSP's saturation voltage of a 1400 um hv M5 at
+    25 mA is 0.25 to 0.33 V over the corners, 0.20 to 0.26 V at 2800 um, and a thin-oxide 1000 um /
+    0.5 um device is no better (0.21 to 0.29 V). In the locked core the tail node sat at 0.10 to 0.22 V
+    at ss_hot and tt. Fix: none by sizing; the tail was made a regulated current (note 13).
+11. **The cross-coupled pair is the limit at ss_hot.** With the tail regulated, a 200 um pair carried
+    only 22 mA at ss_hot with the tail node at 0.085 V and vgt at the rail, and the free-running
+    oscillator did not start there at all (17.6 mA, gm under the tank's need). Cause: thick-oxide
+    devices at 85 C, 1.4 V need ~1.3 V of Vgs for 8 mA a side at the crossing. Fix: 260 um; 320 um
+    carried more but its capacitance (4.3 fF per um a side) pulled f_free to 2.15 GHz.
+12. **A thin-oxide tail with the reference finger of another width.** M5 of 120 x 10 um against a 10 um
+    reference finger gave a ratio of 120, not 240: 16.3 mA at tt. Fix: M5 and the reference share one
+    finger, now 3 um / 0.3 um, 240 fingers.
+13. **The mirror's reference must copy the tail node, not a fixed 0.25 V.** With M5 in triode the tail
+    current follows its Vds, so a reference held at a fixed Vds cannot copy it. Fix: MB's source
+    follows the tail node through RF/CF, so the cascode holds MR's drain at the tail node's mean; MS
+    sinks MB's current so that RF carries none. The tail then held 27.4 to 28.0 mA over four corners.
+14. **The tracking reference was off by a few mV in deep triode.** At ss_cold the tail read 31.4 mA
+    (+8 %): MB ran at 0.875 uA/um against MC's 0.96, and MS and MP2 differed by ~2 uA through RF's 2
+    kohm. In deep triode (Vds 0.06 to 0.2 V) a few mV are several per cent. Fix: MB at MC's density
+    (9.6 uA), RF 0.7 kohm; the tail then read -2.6 % to +1.9 % of tt over the corners.
+15. **f_free spread 105 MHz over the corners with the devices 85 % of the tank.** The hv gate oxide
+    moves +-4 % between the slow and fast corners; at 85 % of the tank that alone moves f_free ~+-1.7 %.
+    Fix: loaded Q raised from ~1.4 to ~1.9 with more fixed capacitance in balun_out (1.0 pF on the
+    secondary and 0.3 pF across the drains): spread 68 MHz (2.408 to 2.476 GHz), at a cost of ~0.2 dB
+    of balun efficiency.
+16. **The tail loop settled in ~50 ns at ss_cold.** With M5 at 1200 um / 0.5 um its 4 pF gate slowed
+    the reference's loop, and the locked phase still moved 24 deg in the rf bench's window at ss_cold
+    (even at 2.44 GHz). Fix: M5 at 720 um / 0.3 um (same W/L, ~40 % of the gate) and CG 1.0 to 0.5
+    pF: the phase moved 1.8 deg.
+17. **A locked output read as one slipped cycle (drift_deg 360 at ff_hot, 2.44 GHz).** rfpost counted
+    output crossings in the input's window; locked near 90 deg, the output's crossings sat on the
+    window's edges and the two counts differed by one. Fix: the output's window follows the first
+    pair's lag; two known-answer tests (crossings on the window's edges, either side) fail on the old
+    code and pass on the new.
+18. **A wider, lower-biased injection pair (class C) lost lock.** M3/M4 at 140 um with the replica at
+    half its density drew 2.4 mA instead of 4.0, f_free fell 25 MHz with their capacitance, S11 rose to
+    -6.8 dB, and ff_hot slipped at 2.4835 GHz. Reverted to 100 um; the replica was raised to 225 uA for
+    ~4 mA of injection.
+19. **PAE at ff_hot stays under 20 %.** At 1.6 V and 85 C the current-limited core delivers ~10 dBm
+    from ~51 mW: 18.5 %. Three attempts, each recorded:
+    - a. drain load 103 ohm and a 29 mA tail: 19.1 % (Pdc at tt 49.1 mW, at its limit);
+    - b. a reference that rises with temperature (a resistor from the iref node, stealing ~15 uA of
+      Vgs/R): tail +4.8 % from ff_cold to ff_hot, 19.3 %, and Pdc at tt 49.1 mW;
+    - c. drain load 117 ohm with the tail cut 6 % and the injection replica cut to 175 uA: 19.3 %,
+      but f_free's spread grew to 76 MHz and Pout at ss_hot fell to 9.87 dBm.
+    Cause: PAE of a current-limited pair falls as 1/vdd, and at 85 C the swing per mA of tail is ~6 %
+    lower than at 27 C; the DC-power limit at tt caps the current, and the spread of f_free caps the
+    drain load. Unmet, listed in signoff/pending with its best figure.
