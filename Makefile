@@ -8,6 +8,8 @@
 #   make lockrange  rf at typical from 2.20 to 2.70 GHz, outside the band: which fin lock (drift_deg in
 #                   build/lockrange/, one file a fin)
 #   make seq-lint   Icarus, Verilator -Wall and Yosys on the sequencer
+#   make layout     build/pa_core.gds, the drawn core, from layout/pa_core.py (KLayout and the kit's PCells)
+#   make layout-png docs/pa_core_layout.png, a picture of that layout
 #
 # Every run leaves its decks and logs under build/signoff/; nothing there is committed.
 
@@ -20,7 +22,9 @@ TYP     := build/typical
 .DEFAULT_GOAL := all
 include mk/seq.mk
 
-.PHONY: all test typical lockrange clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all test typical lockrange layout layout-png clean
 
 all: typical
 
@@ -32,7 +36,7 @@ typical: seq
 	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
 	python3 scripts/typical_table.py $(TYP)
 
-test: seq
+test: seq layout
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -51,6 +55,15 @@ lockrange: seq
 	for f in 2.20e9 2.25e9 2.30e9 2.35e9 2.55e9 2.60e9 2.65e9 2.70e9; do \
 	  signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
 	done
+
+layout: build/pa_core.gds
+
+build/pa_core.gds: layout/pa_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r layout/pa_core.py -rd out=$@
+
+layout-png: build/pa_core.gds
+	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=docs/pa_core_layout.png
 
 clean:
 	rm -rf build
