@@ -217,10 +217,9 @@ def trunk(net, slot, sign, y1, y2, stack=1):
 
 
 def abba(a, b, n):
-    seq = []
-    for i in range(n):
-        seq += [a, b] if i % 2 == 0 else [b, a]
-    return seq
+    """n units each, ABBA from the left; the right half mirrors the left with a and b exchanged."""
+    left = [(a, b, b, a)[i % 4] for i in range(n)]
+    return left + [b if u is a else a for u in reversed(left)]
 
 
 def units(kind, l, nf, s, d, g):
@@ -245,7 +244,7 @@ half_p = max(wide, SLOT["t"][0] + 2.0)
 y_cap = 0.0
 cap_h = CN_W + 1.2 + 2.0
 yA = y_cap - cap_h
-rA = row(yA, abba(m1, m2, NF_M12 // 2), ["outp", "vt", "outn"], ["outp", "outn"], half=half_p)
+rA = row(yA, abba(m1, m2, NF_M12 // 2), ["outp", "vt", "outn"], ["outn", "outp"], half=half_p)
 yt1 = tie("ptap1", rA["y0"] - ROW_GAP, half_p, "vss")
 
 # gate termination between the pairs, across inp and inn
@@ -264,7 +263,7 @@ for hb in boxes(rt, "M1"):
     line(net, min(x1, xb - SLOT["b"][1]), y1, max(x2, xb + SLOT["b"][1]), y2)
 y_rt_bot = y_rt
 
-rB = row(y_rt_bot - 1.5, abba(m3, m4, NF_M34 // 2), ["outp", "s3", "s4", "outn"], ["inp", "inn"],
+rB = row(y_rt_bot - 1.5, abba(m3, m4, NF_M34 // 2), ["outn", "s4", "s3", "outp"], ["inn", "inp"],
          half=half_p)
 yt2 = tie("ptap1", rB["y0"] - ROW_GAP, half_p, "vss")
 rC = row(yt2 - 0.8, abba(s3, s4, NF_S34 // 2), ["s3", "vss", "s4"], ["inj_on"], half=half_p)
