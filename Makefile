@@ -9,7 +9,7 @@
 #                   build/lockrange/, one file a fin)
 #   make seq-lint   Icarus, Verilator -Wall and Yosys on the sequencer
 #   make layout     build/pa_core.gds, the drawn core, from layout/pa_core.py (KLayout and the kit's PCells)
-#   make layout-png docs/pa_core_layout.png, a picture of that layout
+#   make layout-png doc/pa_core_layout.png, a picture of that layout
 #
 # Every run leaves its decks and logs under build/signoff/; nothing there is committed.
 
@@ -63,7 +63,7 @@ build/pa_core.gds: layout/pa_core.py
 	$(KLAYOUT) -r layout/pa_core.py -rd out=$@
 
 layout-png: build/pa_core.gds
-	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=docs/pa_core_layout.png
+	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=doc/pa_core_layout.png
 
 clean:
 	rm -rf build

@@ -133,7 +133,7 @@ def line(net, x1, y1, x2, y2):
 
 def row(y_top, units, sd_nets, g_nets, below=False, half=None):
     """Units left to right about x = 0; gate lines above, S/D lines over the active or below."""
-    devs = [(mos(*u[:4]), u[4], u[5], u[6]) for u in units]
+    devs = [(mos(*u[:4]), u[4], u[5], u[6], u[0].endswith("HV")) for u in units]
     width = sum(d["act"][2] - d["act"][0] for d, *_ in devs) + GAP * (len(devs) - 1)
     half = max(half or 0, width / 2 + 1.0)
     ws = min(d["act"][3] - d["act"][1] for d, *_ in devs)
@@ -152,7 +152,8 @@ def row(y_top, units, sd_nets, g_nets, below=False, half=None):
     for n, y in sdl.items():
         line(n, -half, y, half, y + bh)
     x = -width / 2
-    for d, s, dr, g in devs:
+    all_hv = all(u[0].endswith("HV") for u in units)
+    for d, s, dr, g, hv in devs:
         a = d["act"]
         ox, oy = snap(x - a[0]), y0 - a[1]
         top.insert(pya.CellInstArray(d["cell"].cell_index(),
@@ -180,7 +181,11 @@ def row(y_top, units, sd_nets, g_nets, below=False, half=None):
         yg = gl[g_nets.index(g)]
         rect("M1", cx - 0.15, yb + 0.07, cx + 0.15, yg + LW)
         vias("V1", cx - 0.095, yg + 0.1, cx + 0.095, yg + LW - 0.1)
+        if hv and not all_hv:
+            rect("TGO", ox + a[0] - 0.4, y0 - 0.6, ox + a[2] + 0.4, yb + 0.9)
         x += a[2] - a[0] + GAP
+    if all_hv:
+        rect("TGO", -width / 2 - 0.6, y0 - 0.6, width / 2 + 0.6, y0 + wmax + 1.0)
     bottom = min(sdl.values()) if below else y0
     return {"y0": y0, "top": y0 + wmax, "bottom": bottom, "half": half}
 
@@ -355,9 +360,6 @@ for net, slot, sgn in [("tn", "b", -1), ("ib", "b", 1), ("tail_en", "o", -1), ("
     if net in ("tail_en", "inj_en", "vdd"):
         label(net, "M3", sgn * SLOT[slot][0], lo + 0.3)
 
-# ---- wells and thick oxide ----
-x_all = max(half_p, half_t, half_d) + 1.0
-rect("TGO", -x_all, y_bot - 1.5, x_all, yA + 0.6)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)

@@ -1,9 +1,9 @@
 import os
 import pya
 
-# generates docs/pa_core_layout.png from build/pa_core.gds (make layout-png)
+# generates doc/pa_core_layout.png from build/pa_core.gds (make layout-png)
 GDS = globals().get("gds", "build/pa_core.gds")
-PNG = globals().get("png", "docs/pa_core_layout.png")
+PNG = globals().get("png", "doc/pa_core_layout.png")
 SIZE = int(globals().get("size", "900"))
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
