@@ -35,7 +35,9 @@ meas tran m_tb when vdo=0 rise=61 from=170n
 let fosc_ghz = 60/(m_tb - m_ta)/1e9
 let swing_diff_v = amp_fin
 if amp_fin < 0.5
-  echo "core: no oscillation, final differential swing below 0.5 V"
+  echo "core: no oscillation, final differential swing below 0.5 V: start-up read as the whole run"
+  let startup_ns = (200n - 20.1n)*1e9
+  echo "startup_ns = $&startup_ns"
 else
   if m_tsu < 0
     echo "core: the oscillator did not reach 90 % of its final swing"

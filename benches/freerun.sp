@@ -56,10 +56,16 @@ meas tran pk_vgd3 max vgd3
 meas tran pk_vgd4 max vgd4
 let vds_peak_v = max(max(pk_vds1, pk_vds2), max(pk_vds3, pk_vds4))
 let vgd_peak_v = max(pk_vgd12, max(pk_vgd3, pk_vgd4))
-if m_tsu < 0
-  echo "freerun: the oscillator did not reach 90 % of its final swing"
-else
+if amp_fin < 0.5
+  echo "freerun: no oscillation, final differential swing below 0.5 V: start-up read as the whole run"
+  let startup_ns = (420n - 250.1n)*1e9
   echo "startup_ns = $&startup_ns"
+else
+  if m_tsu < 0
+    echo "freerun: the oscillator did not reach 90 % of its final swing"
+  else
+    echo "startup_ns = $&startup_ns"
+  end
 end
 if m_tb < 0
   echo "freerun: fewer than 61 rising crossings after 380 ns"
