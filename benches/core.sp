@@ -32,7 +32,6 @@ let m_ta = -1
 let m_tb = -1
 meas tran m_ta when vdo=0 rise=1 from=170n
 meas tran m_tb when vdo=0 rise=61 from=170n
-let fosc_ghz = 60/(m_tb - m_ta)/1e9
 let swing_diff_v = amp_fin
 if amp_fin < 0.5
   echo "core: no oscillation, final differential swing below 0.5 V: start-up read as the whole run"
@@ -45,9 +44,10 @@ else
     echo "startup_ns = $&startup_ns"
   end
 end
-if m_tb < 0
+if m_ta < 0 or m_tb < 0
   echo "core: fewer than 61 rising crossings after 170 ns"
 else
+  let fosc_ghz = 60/(m_tb - m_ta)/1e9
   echo "fosc_ghz = $&fosc_ghz"
 end
 echo "swing_diff_v = $&swing_diff_v"

@@ -38,7 +38,6 @@ let m_ta = -1
 let m_tb = -1
 meas tran m_ta when vdo=0 rise=1 from=380n
 meas tran m_tb when vdo=0 rise=61 from=380n
-let fosc_ghz = 60/(m_tb - m_ta)/1e9
 let swing_diff_v = amp_fin
 * stress over the whole run, start-up included (design review R6)
 let vds1 = abs(v(outp) - v(xpl.xcore.vt))
@@ -67,9 +66,10 @@ else
     echo "startup_ns = $&startup_ns"
   end
 end
-if m_tb < 0
+if m_ta < 0 or m_tb < 0
   echo "freerun: fewer than 61 rising crossings after 380 ns"
 else
+  let fosc_ghz = 60/(m_tb - m_ta)/1e9
   echo "fosc_ghz = $&fosc_ghz"
 end
 echo "swing_diff_v = $&swing_diff_v"
