@@ -132,7 +132,6 @@ def line(net, x1, y1, x2, y2):
 
 
 def row(y_top, units, sd_nets, g_nets, below=False, half=None):
-    """Units left to right about x = 0; gate lines above, S/D lines over the active or below."""
     devs = [(mos(*u[:4]), u[4], u[5], u[6], u[0].endswith("HV")) for u in units]
     width = sum(d["act"][2] - d["act"][0] for d, *_ in devs) + GAP * (len(devs) - 1)
     half = max(half or 0, width / 2 + 1.0)
@@ -155,9 +154,9 @@ def row(y_top, units, sd_nets, g_nets, below=False, half=None):
     all_hv = all(u[0].endswith("HV") for u in units)
     for d, s, dr, g, hv in devs:
         a = d["act"]
-        ox, oy = snap(x - a[0]), y0 - a[1]
+        ox = snap(x - a[0])
         top.insert(pya.CellInstArray(d["cell"].cell_index(),
-                                     pya.Trans(round(ox / ly.dbu), round(oy / ly.dbu))))
+                                     pya.Trans(round(ox / ly.dbu), round((y0 - a[1]) / ly.dbu))))
         h = a[3] - a[1]
         for i, st in enumerate(d["stripes"]):
             net = s if i % 2 == 0 else dr
@@ -191,7 +190,6 @@ def row(y_top, units, sd_nets, g_nets, below=False, half=None):
 
 
 def tie(kind, y_top, half, net):
-    """A substrate or well tie row under y_top, its M2 line on net."""
     c = pcell(kind, w=um(2 * half), l=um(TIE))
     y = y_top - TIE
     top.insert(pya.CellInstArray(c.cell_index(),
@@ -202,7 +200,6 @@ def tie(kind, y_top, half, net):
 
 
 def trunk(net, slot, sign, y1, y2, stack=1):
-    """An M3 strap (stacked to M4 and M5 with stack=3) at a slot, joined to every M2 line of its net."""
     xc, w = SLOT[slot]
     xc *= sign
     x1, x2 = xc - w / 2, xc + w / 2
@@ -222,14 +219,8 @@ def trunk(net, slot, sign, y1, y2, stack=1):
 
 
 def abba(a, b, n):
-    """n units each, ABBA from the left; the right half mirrors the left with a and b exchanged."""
     left = [(a, b, b, a)[i % 4] for i in range(n)]
     return left + [b if u is a else a for u in reversed(left)]
-
-
-def units(kind, l, nf, s, d, g):
-    assert nf % 2 == 0, "finger counts are even"
-    return [(kind, 2 * FW, l, 2, s, d, g)] * (nf // 2)
 
 
 # ---- pair block ----
@@ -244,11 +235,10 @@ s5 = ("nmosHV", 2 * FW, L_HV, 2, "vss", "st", "tail_on")
 assert NF_M12 % 2 == 0 and NF_M34 % 2 == 0 and NF_S34 % 2 == 0
 assert NF_M5 % 2 == 0 and NF_S5 % 2 == 0
 
-wide = max(NF_M12, NF_M34, NF_S34) * (2 * 0.38 + 2 * L_HV + 0.3 + GAP) / 2 + 1.0
-half_p = max(wide, SLOT["t"][0] + 2.0)
-y_cap = 0.0
-cap_h = CN_W + 1.2 + 2.0
-yA = y_cap - cap_h
+unit_w = 2 * 0.38 + 2 * L_HV + 0.3 + GAP
+half_p = max(max(NF_M12, NF_M34, NF_S34) * unit_w / 2 + 1.0, SLOT["t"][0] + 2.0)
+y_edge = 0.0
+yA = y_edge - CN_W - 3.2
 rA = row(yA, abba(m1, m2, NF_M12 // 2), ["outp", "vt", "outn"], ["outn", "outp"], half=half_p)
 yt1 = tie("ptap1", rA["y0"] - ROW_GAP, half_p, "vss")
 
@@ -283,15 +273,10 @@ for i in range(max(NF_M5, NF_S5) // 2):
         tail.append(s5)
 rows_t = [tail[i:i + 2 * (TAIL_PER_ROW // 2)] for i in range(0, len(tail), 2 * (TAIL_PER_ROW // 2))]
 y = yt3 - 0.8
-half_t = max(half_p, max(len(r) for r in rows_t) * (2 * 0.38 + 2 * L_HV + 0.3 + GAP) / 2 + 1.0)
-rT = []
-ties_t = []
+half_t = max(half_p, max(len(r) for r in rows_t) * unit_w / 2 + 1.0)
 for r in rows_t:
     rr = row(y, r, ["vt", "st", "vss"], ["vgt", "tail_on"], half=half_t)
-    rT.append(rr)
-    yt = tie("ptap1", rr["y0"] - ROW_GAP, half_t, "vss")
-    ties_t.append(yt)
-    y = yt - 0.8
+    y = tie("ptap1", rr["y0"] - ROW_GAP, half_t, "vss") - 0.8
 
 # ---- drivers ----
 half_d = SLOT["t"][0] + 2.0
@@ -304,25 +289,22 @@ rP = row(ytn - 2.0, [(k, w, l, ng, s, d, g) for _, k, w, l, ng, s, d, g in DRV_P
          below=True, half=half_d)
 ynt = tie("ntap1", rP["bottom"] - 0.8, rP["half"], "vdd")
 rect("NWell", -rP["half"] - 1.0, ynt - 1.0, rP["half"] + 1.0, rP["top"] + 2.0)
-y_bot = ynt
 
 
 # ---- straps ----
-def span(net, *extra):
-    ys = [v for n, _, y1, _, y2 in lines if n == net for v in (y1, y2)] + list(extra)
+def span(net):
+    ys = [v for n, _, y1, _, y2 in lines if n == net for v in (y1, y2)]
     return min(ys), max(ys)
 
 
 def tm1_pad(x, y):
-    """M3 up to TopMetal1 at (x, y): a 1.64 um pad."""
-    for k, (m, v) in enumerate([("M4", "V3"), ("M5", "V4")]):
+    for m, v in [("M4", "V3"), ("M5", "V4")]:
         rect(m, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
         vias(v, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
     rect("TV1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     rect("TM1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
-y_edge = 0.0
 y_mim = yA + 1.2
 for sgn, out, inn in [(-1, "outp", "inn"), (1, "outn", "inp")]:
     lo, _ = span(out)
@@ -334,16 +316,14 @@ for sgn, out, inn in [(-1, "outp", "inn"), (1, "outn", "inp")]:
     tm1_pad(sgn * SLOT["b"][0], y_mim + CN_L / 2)
     cap = pcell("cmim", w=um(CN_W), l=um(CN_L))
     xo = SLOT["o"][0] + SLOT["o"][1] / 2 - 0.6
-    xm = -xo - CN_W if sgn > 0 else xo
-    xm = sgn * xo if sgn < 0 else xo - CN_W
     xm = -xo if sgn < 0 else xo - CN_W
-    top.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(round(snap(xm) / ly.dbu), round(snap(y_mim) / ly.dbu))))
+    top.insert(pya.CellInstArray(cap.cell_index(),
+                                 pya.Trans(round(snap(xm) / ly.dbu), round(snap(y_mim) / ly.dbu))))
     tb = boxes(cap, "TM1")[0]
     x1, x2 = sorted([xm + tb[0], sgn * SLOT["b"][0]])
     rect("TM1", x1, y_mim + CN_L / 2 - 0.82, x2, y_mim + CN_L / 2 + 0.82)
     trunk("s3" if sgn < 0 else "s4", "a", sgn, *span("s3" if sgn < 0 else "s4"))
 
-last_vt = min(y1 for n, _, y1, _, _ in lines if n == "vt")
 for sgn in (-1, 1):
     trunk("vt", "t", sgn, *span("vt"))
     trunk("vss", "v", sgn, yt1 + TIE, ytn)
@@ -359,7 +339,6 @@ for net, slot, sgn in [("tn", "b", -1), ("ib", "b", 1), ("tail_en", "o", -1), ("
     trunk(net, slot, sgn, lo, hi)
     if net in ("tail_en", "inj_en", "vdd"):
         label(net, "M3", sgn * SLOT[slot][0], lo + 0.3)
-
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)

@@ -4,7 +4,7 @@ import pya
 # generates doc/pa_core_layout.png from build/pa_core.gds (make layout-png)
 GDS = globals().get("gds", "build/pa_core.gds")
 PNG = globals().get("png", "doc/pa_core_layout.png")
-SIZE = int(globals().get("size", "900"))
+SIZE = int(globals().get("size", "640"))
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 view = pya.LayoutView()
