@@ -8,7 +8,9 @@ TYP     := build/typical
 include mk/seq.mk
 include mk/measure.mk
 
-.PHONY: all test typical lockrange clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all test typical lockrange layout layout-png clean
 
 # default
 all: typical
@@ -23,7 +25,7 @@ typical: seq
 	python3 scripts/typical_table.py $(TYP)
 
 # known-answer tests, then signoff run of every configuration
-test: seq measure-test
+test: seq layout measure-test
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -43,6 +45,17 @@ lockrange: seq
 	for f in 2.20e9 2.25e9 2.30e9 2.35e9 2.55e9 2.60e9 2.65e9 2.70e9; do \
 	  signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
 	done
+
+# drawn core
+layout: build/pa_core.gds
+
+build/pa_core.gds: layout/pa_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r layout/pa_core.py -rd out=$@
+
+# its picture
+layout-png: build/pa_core.gds
+	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=doc/pa_core_layout.png
 
 # remove build/
 clean:
