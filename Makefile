@@ -10,13 +10,13 @@ include mk/measure.mk
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical lockrange layout layout-png clean
+.PHONY: all test typical lockrange layout extracted layout-png clean
 
 # default
 all: typical
 
 # whole circuit at typical, table
-typical: seq
+typical: seq extracted
 	@mkdir -p $(TYP)
 	signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=2.44e9 | tee $(TYP)/rf.txt
 	signoff sim $(CONFIG) freerun --corner tt --samples 0 | tee $(TYP)/freerun.txt
@@ -25,7 +25,7 @@ typical: seq
 	python3 scripts/typical_table.py $(TYP)
 
 # known-answer tests, then signoff run of every configuration
-test: seq layout measure-test
+test: seq extracted measure-test
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -52,6 +52,13 @@ layout: build/pa_core.gds
 build/pa_core.gds: layout/pa_core.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r layout/pa_core.py -rd out=$@
+
+# extracted core, one instance a device, wiring kept
+extracted: build/extracted/pa_core_merged.spice
+
+build/extracted/pa_core_merged.spice: build/pa_core.gds scripts/merge_fingers.py cells/pa_core.spice
+	signoff extract signoff/pa_core.toml pa_core
+	python3 scripts/merge_fingers.py build/extracted/pa_core.spice $@
 
 # its picture
 layout-png: build/pa_core.gds

@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RFPOST = os.path.join(ROOT, "benches", "rfpost.py")
 WAKEPOST = os.path.join(ROOT, "benches", "wakepost.py")
 TAILPOST = os.path.join(ROOT, "benches", "tailpost.py")
+MERGE = os.path.join(ROOT, "scripts", "merge_fingers.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -376,6 +377,56 @@ def rf_refuses_zero_probe():
 def rf_refuses_missing_log_line():
     files = rf_files(rf_case(), log=f"rf_window = {NWIN} {T1!r}\n")
     return refused(*run(RFPOST, files))
+
+
+# ---- merge_fingers: one instance a multi-finger device ----
+FINGERS = """* test
+.subckt c a b g vss
+X0 a g b vss sg13_hv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.45u pre_layout=0
+X1 b g a vss sg13_hv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.45u pre_layout=0
+X2 a g b vss sg13_hv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.45u pre_layout=0
+X3 a b g vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=0.3u pre_layout=0
+X4 a b g vss cap_cmim l=3u w=3u
+C0 a vss 2.5e-15
+.ends c
+"""
+
+
+def merged(text):
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        src, dst = os.path.join(d, "in.spice"), os.path.join(d, "out.spice")
+        open(src, "w").write(text)
+        p = subprocess.run([sys.executable, MERGE, src, dst], capture_output=True, text=True)
+        return p.returncode, (open(dst).read() if p.returncode == 0 else ""), p.stderr.strip()
+
+
+@test
+def merge_fingers_known_answer():
+    rc, out, err = merged(FINGERS)
+    if rc != 0:
+        raise AssertionError(err)
+    xf = [ln for ln in out.splitlines() if ln.startswith("XF")]
+    want = ["XF0 a g b vss sg13_hv_nmos w=30u l=0.45u ng=3 ad=5.7p as=10.2p pd=31.14u ps=62.04u pre_layout=0",
+            "XF1 a b g vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1p as=1p pd=4u ps=4u pre_layout=0"]
+    if xf != want:
+        raise AssertionError(f"got {xf}")
+    for keep in ("X4 a b g vss cap_cmim l=3u w=3u", "C0 a vss 2.5e-15", ".ends c"):
+        if keep not in out:
+            raise AssertionError(f"lost: {keep}")
+    return "3 fingers merged, areas summed on each net; others kept"
+
+
+@test
+def merge_refuses_garbled_device():
+    rc, _, err = merged(FINGERS.replace("w=10u l=0.45u", "w=10x l=0.45u", 1))
+    return refused(rc, {}, err)
+
+
+@test
+def merge_refuses_missing_file():
+    p = subprocess.run([sys.executable, MERGE, "/nonexistent/in.spice", "/tmp/none.spice"],
+                       capture_output=True, text=True)
+    return refused(p.returncode, {}, p.stderr.strip())
 
 
 # ---- the tail step bench: tailstep.txt and run.log as tailstep.sp writes them ----
