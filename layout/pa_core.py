@@ -2,18 +2,22 @@ import os
 import pya
 
 # ---- sizes (cells/pa_core.spice) ----
-FW = 10.0                 # finger width, um
 L_HV = 0.45               # sg13_hv_nmos
 L_HVP = 0.40              # sg13_hv_pmos
-NF_M12 = 20               # M1, M2 fingers each
-NF_M34 = 6                # M3, M4
-NF_S34 = 20               # S3, S4
-NF_M5 = 140               # tail
-NF_S5 = 140               # tail switch
-M5_PCELL = "nmosHV"       # "nmos" for sg13_lv_nmos
-L_M5 = 0.45
-CN_W = 3.6                # cap_cmim
-CN_L = 3.6
+FW_M12 = 10.0             # M1, M2: finger width, um
+NF_M12 = 26               # fingers each
+FW_M34 = 10.0             # M3, M4
+NF_M34 = 10
+FW_S34 = 10.0             # S3, S4
+NF_S34 = 20
+M5_PCELL = "nmos"         # sg13_lv_nmos
+FW_M5 = 3.0               # tail
+L_M5 = 0.30
+NF_M5 = 240
+FW_S5 = 15.0              # tail switch
+NF_S5 = 240
+CN_W = 4.7                # cap_cmim
+CN_L = 4.7
 RT_W = 1.0                # rppd
 RT_L = 10.0
 # drivers: name, pcell, w, l, ng, source, drain, gate
@@ -21,15 +25,15 @@ DRV_N = [("NI1", "nmosHV", 4, L_HV, 1, "vss", "ib", "inj_en"),
          ("NI2", "nmosHV", 10, L_HV, 2, "vss", "inj_on", "ib"),
          ("NA2", "nmosHV", 10, L_HV, 2, "vss", "na", "inj_en"),
          ("NA1", "nmosHV", 10, L_HV, 2, "na", "tn", "tail_en"),
-         ("NT", "nmosHV", 30, L_HV, 6, "vss", "tail_on", "tn")]
+         ("NT", "nmosHV", 50, L_HV, 10, "vss", "tail_on", "tn")]
 DRV_P = [("PI1", "pmosHV", 8, L_HVP, 2, "vdd", "ib", "inj_en"),
          ("PI2", "pmosHV", 30, L_HVP, 6, "vdd", "inj_on", "ib"),
          ("PA2", "pmosHV", 10, L_HVP, 2, "vdd", "tn", "inj_en"),
          ("PA1", "pmosHV", 10, L_HVP, 2, "vdd", "tn", "tail_en"),
-         ("PT", "pmosHV", 80, L_HVP, 16, "vdd", "tail_on", "tn")]
+         ("PT", "pmosHV", 140, L_HVP, 28, "vdd", "tail_on", "tn")]
 
 # ---- floorplan ----
-TAIL_PER_ROW = 36         # tail units (2 fingers) a row
+TAIL_PER_ROW = 40         # tail units (2 fingers) a row
 GAP = 0.8                 # between units
 LW = 0.6                  # M2 line width
 LS = 0.5                  # M2 line space
@@ -131,7 +135,7 @@ def line(net, x1, y1, x2, y2):
     lines.append((net, x1, y1, x2, y2))
 
 
-def row(y_top, units, sd_nets, g_nets, below=False, half=None):
+def row(y_top, units, sd_nets, g_nets, below=False, half=None, bands=None, g_below=()):
     devs = [(mos(*u[:4]), u[4], u[5], u[6], u[0].endswith("HV")) for u in units]
     width = sum(d["act"][2] - d["act"][0] for d, *_ in devs) + GAP * (len(devs) - 1)
     half = max(half or 0, width / 2 + 1.0)
@@ -141,14 +145,21 @@ def row(y_top, units, sd_nets, g_nets, below=False, half=None):
     y0 = snap(gl[0] - 0.8 - wmax) if gl else y_top - wmax
     for k, n in enumerate(g_nets):
         line(n, -half, gl[k], half, gl[k] + LW)
+    # gate lines under the row, their contacts on a bar below the fingers
+    assert not (below and g_below)
+    glb = {n: y0 - 0.8 - LW - k * (LW + LS) for k, n in enumerate(g_below)}
+    for n, y in glb.items():
+        line(n, -half, y, half, y + LW)
+    # S/D lines: net -> (bottom, height)
     if below:
-        sdl = {n: y0 - 0.8 - LW - k * (LW + LS) for k, n in enumerate(sd_nets)}
+        sdl = {n: (y0 - 0.8 - LW - k * (LW + LS), LW) for k, n in enumerate(sd_nets)}
+    elif bands:
+        sdl = {n: (y0 + bands[n][0], bands[n][1] - bands[n][0]) for n in sd_nets}
     else:
         bh = (ws - 0.8 - LS * (len(sd_nets) - 1)) / len(sd_nets)
         assert bh >= 0.4, "too many S/D nets for the finger width"
-        sdl = {n: y0 + 0.4 + k * (bh + LS) for k, n in enumerate(sd_nets)}
-    bh = LW if below else bh
-    for n, y in sdl.items():
+        sdl = {n: (y0 + 0.4 + k * (bh + LS), bh) for k, n in enumerate(sd_nets)}
+    for n, (y, bh) in sdl.items():
         line(n, -half, y, half, y + bh)
     x = -width / 2
     all_hv = all(u[0].endswith("HV") for u in units)
@@ -158,44 +169,55 @@ def row(y_top, units, sd_nets, g_nets, below=False, half=None):
         top.insert(pya.CellInstArray(d["cell"].cell_index(),
                                      pya.Trans(round(ox / ly.dbu), round((y0 - a[1]) / ly.dbu))))
         h = a[3] - a[1]
+        up = False
         for i, st in enumerate(d["stripes"]):
             net = s if i % 2 == 0 else dr
             cx = ox + (st[0] + st[2]) / 2
-            y = sdl[net]
+            y, bh = sdl[net]
             if below:
                 rect("M1", cx - 0.13, y, cx + 0.13, y0)
                 vias("V1", cx - 0.095, y + 0.1, cx + 0.095, y + LW - 0.1)
             else:
-                rect("M1", cx - 0.105, y, cx + 0.105, y + bh)
+                if y + bh > y0 + h:
+                    # line above a short device: stripe drawn up to it
+                    assert y >= y0 + h + 0.5, (net, y, y0 + h)
+                    assert i % 2 == 0, "only sources go up, beside the gate contact"
+                    up = True
+                    rect("M1", cx - 0.105, y0 + h - 0.3, cx + 0.105, y + bh)
+                else:
+                    rect("M1", cx - 0.105, y, cx + 0.105, y + bh)
                 vias("V1", cx - 0.095, y + 0.06, cx + 0.095, y + bh - 0.06)
         p = d["poly"]
         px1, px2 = ox + p[0][0], ox + p[-1][2]
-        yb = y0 + h + 0.12
-        rect("GatPoly", px1, yb, px2, yb + 0.30)
-        vias("Cont", px1 + 0.07, yb + 0.07, px2 - 0.07, yb + 0.23)
-        rect("M1", px1 + 0.02, yb + 0.07, px2 - 0.02, yb + 0.23)
-        if d["cell"].name.startswith("pmos"):
-            rect("pSD", px1 - 0.3, y0 - 0.4, px2 + 0.3, yb + 0.6)
         cx = (px1 + px2) / 2
-        yg = gl[g_nets.index(g)]
-        rect("M1", cx - 0.15, yb + 0.07, cx + 0.15, yg + LW)
+        yb = y0 - 0.42 if g in glb else y0 + h + 0.12
+        rect("GatPoly", px1, yb, px2, yb + 0.30)
+        # gate contacts: along the bar, or at its middle between raised sources
+        gx1, gx2 = (cx - 0.3, cx + 0.3) if up else (px1 + 0.02, px2 - 0.02)
+        vias("Cont", gx1 + 0.05, yb + 0.07, gx2 - 0.05, yb + 0.23)
+        rect("M1", gx1, yb + 0.07, gx2, yb + 0.23)
+        if d["cell"].name.startswith("pmos"):
+            rect("pSD", px1 - 0.3, min(yb - 0.3, y0 - 0.4), px2 + 0.3, max(yb + 0.6, y0 + h + 0.4))
+        yg = glb[g] if g in glb else gl[g_nets.index(g)]
+        rect("M1", cx - 0.15, min(yb + 0.23, yg), cx + 0.15, max(yb + 0.07, yg + LW))
         vias("V1", cx - 0.095, yg + 0.1, cx + 0.095, yg + LW - 0.1)
         if hv and not all_hv:
             rect("TGO", ox + a[0] - 0.4, y0 - 0.6, ox + a[2] + 0.4, yb + 0.9)
         x += a[2] - a[0] + GAP
     if all_hv:
-        rect("TGO", -width / 2 - 0.6, y0 - 0.6, width / 2 + 0.6, y0 + wmax + 1.0)
-    bottom = min(sdl.values()) if below else y0
+        rect("TGO", -width / 2 - 0.6, y0 - (1.0 if glb else 0.6), width / 2 + 0.6, y0 + wmax + 1.0)
+    bottom = min(y for y, _ in sdl.values()) if below else min([y0] + list(glb.values()))
     return {"y0": y0, "top": y0 + wmax, "bottom": bottom, "half": half}
 
 
-def tie(kind, y_top, half, net):
+def tie(kind, y_top, half, net, strap=None):
     c = pcell(kind, w=um(2 * half), l=um(TIE))
     y = y_top - TIE
     top.insert(pya.CellInstArray(c.cell_index(),
                                  pya.Trans(round(-half / ly.dbu), round(y / ly.dbu))))
-    line(net, -half + 0.1, y + 0.1, half - 0.1, y + TIE - 0.1)
-    vias("V1", -half + 0.2, y + 0.2, half - 0.2, y + TIE - 0.2)
+    hs = min(strap or half, half)
+    line(net, -hs + 0.1, y + 0.1, hs - 0.1, y + TIE - 0.1)
+    vias("V1", -hs + 0.2, y + 0.2, hs - 0.2, y + TIE - 0.2)
     return y
 
 
@@ -224,14 +246,14 @@ def abba(a, b, n):
 
 
 # ---- pair block ----
-m1 = ("nmosHV", 2 * FW, L_HV, 2, "vt", "outp", "outn")
-m2 = ("nmosHV", 2 * FW, L_HV, 2, "vt", "outn", "outp")
-m3 = ("nmosHV", 2 * FW, L_HV, 2, "s3", "outp", "inp")
-m4 = ("nmosHV", 2 * FW, L_HV, 2, "s4", "outn", "inn")
-s3 = ("nmosHV", 2 * FW, L_HV, 2, "vss", "s3", "inj_on")
-s4 = ("nmosHV", 2 * FW, L_HV, 2, "vss", "s4", "inj_on")
-m5 = (M5_PCELL, 2 * FW, L_M5, 2, "st", "vt", "vgt")
-s5 = ("nmosHV", 2 * FW, L_HV, 2, "vss", "st", "tail_on")
+m1 = ("nmosHV", 2 * FW_M12, L_HV, 2, "vt", "outp", "outn")
+m2 = ("nmosHV", 2 * FW_M12, L_HV, 2, "vt", "outn", "outp")
+m3 = ("nmosHV", 2 * FW_M34, L_HV, 2, "s3", "outp", "inp")
+m4 = ("nmosHV", 2 * FW_M34, L_HV, 2, "s4", "outn", "inn")
+s3 = ("nmosHV", 2 * FW_S34, L_HV, 2, "vss", "s3", "inj_on")
+s4 = ("nmosHV", 2 * FW_S34, L_HV, 2, "vss", "s4", "inj_on")
+m5 = (M5_PCELL, 2 * FW_M5, L_M5, 2, "st", "vt", "vgt")
+s5 = ("nmosHV", 2 * FW_S5, L_HV, 2, "vss", "st", "tail_on")
 assert NF_M12 % 2 == 0 and NF_M34 % 2 == 0 and NF_S34 % 2 == 0
 assert NF_M5 % 2 == 0 and NF_S5 % 2 == 0
 
@@ -239,8 +261,10 @@ unit_w = 2 * 0.38 + 2 * L_HV + 0.3 + GAP
 half_p = max(max(NF_M12, NF_M34, NF_S34) * unit_w / 2 + 1.0, SLOT["t"][0] + 2.0)
 y_edge = 0.0
 yA = y_edge - CN_W - 3.2
-rA = row(yA, abba(m1, m2, NF_M12 // 2), ["outp", "vt", "outn"], ["outn", "outp"], half=half_p)
-yt1 = tie("ptap1", rA["y0"] - ROW_GAP, half_p, "vss")
+# outn's gate line above, outp's below: each drain band has its own gate line beside it
+rA = row(yA, abba(m1, m2, NF_M12 // 2), ["outp", "vt", "outn"], ["outn"], half=half_p, g_below=["outp"])
+# substrate tie only: its M2 strap stops at the vss trunks
+yt1 = tie("ptap1", rA["bottom"] - ROW_GAP, half_p, "vss", strap=SLOT["v"][0] + SLOT["v"][1] / 2 + 0.6)
 
 # gate termination between the pairs, across inp and inn
 rt = pcell("rppd", w=um(RT_W), l=um(RT_L))
@@ -258,8 +282,9 @@ for hb in boxes(rt, "M1"):
     line(net, min(x1, xb - SLOT["b"][1]), y1, max(x2, xb + SLOT["b"][1]), y2)
 y_rt_bot = y_rt
 
+# lines only as long as the row and the drain trunks need
 rB = row(y_rt_bot - 1.5, abba(m3, m4, NF_M34 // 2), ["outn", "s4", "s3", "outp"], ["inn", "inp"],
-         half=half_p)
+         half=SLOT["o"][0] + SLOT["o"][1] / 2 + 0.5)
 yt2 = tie("ptap1", rB["y0"] - ROW_GAP, half_p, "vss")
 rC = row(yt2 - 0.8, abba(s3, s4, NF_S34 // 2), ["s3", "vss", "s4"], ["inj_on"], half=half_p)
 yt3 = tie("ptap1", rC["y0"] - ROW_GAP, half_p, "vss")
@@ -272,10 +297,20 @@ for i in range(max(NF_M5, NF_S5) // 2):
     if i < NF_S5 // 2:
         tail.append(s5)
 rows_t = [tail[i:i + 2 * (TAIL_PER_ROW // 2)] for i in range(0, len(tail), 2 * (TAIL_PER_ROW // 2))]
+
+
+def row_width(units):
+    return sum(mos(*u[:4])["act"][2] - mos(*u[:4])["act"][0] for u in units) + GAP * (len(units) - 1)
+
+
+half_t = max(half_p, max(row_width(r) for r in rows_t) / 2 + 1.0)
+# vt inside M5's 3 um; st and vss above it, across S5's 15 um
+assert FW_M5 + 0.5 + 1.2 + LS + 1.2 + 0.4 <= FW_S5
+b_st = (FW_M5 + 0.5, FW_M5 + 0.5 + (FW_S5 - FW_M5 - 0.5 - LS - 0.4) / 2)
+TAIL_BANDS = {"vt": (0.4, FW_M5 - 0.4), "st": b_st, "vss": (b_st[1] + LS, FW_S5 - 0.4)}
 y = yt3 - 0.8
-half_t = max(half_p, max(len(r) for r in rows_t) * unit_w / 2 + 1.0)
 for r in rows_t:
-    rr = row(y, r, ["vt", "st", "vss"], ["vgt", "tail_on"], half=half_t)
+    rr = row(y, r, ["vt", "st", "vss"], ["vgt", "tail_on"], half=half_t, bands=TAIL_BANDS)
     y = tie("ptap1", rr["y0"] - ROW_GAP, half_t, "vss") - 0.8
 
 # ---- drivers ----
@@ -329,6 +364,7 @@ for sgn in (-1, 1):
     trunk("vss", "v", sgn, yt1 + TIE, ytn)
     trunk("st", "b", sgn, *span("st"))
 label("vss", "M3", -SLOT["v"][0], yt1 - 0.5)
+label("vt", "M3", SLOT["t"][0], yt1 - 0.5)
 trunk("inj_on", "c", 1, *span("inj_on"))
 trunk("tail_on", "a", 1, *span("tail_on"))
 trunk("vgt", "a", -1, *span("vgt"))
