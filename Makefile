@@ -57,8 +57,8 @@ build/pa_core.gds: layout/pa_core.py
 extracted: build/extracted/pa_core_merged.spice
 
 build/extracted/pa_core_merged.spice: build/pa_core.gds scripts/merge_fingers.py cells/pa_core.spice
-	signoff extract signoff/pa_core.toml pa_core
-	python3 scripts/merge_fingers.py build/extracted/pa_core.spice $@
+	signoff extract layout/extract.toml pa_core
+	python3 scripts/merge_fingers.py build/extracted/pa_core.spice cells/pa_core.spice $@
 
 # its picture
 layout-png: build/pa_core.gds

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""merge_fingers: one instance for each multi-finger device of an extracted netlist, with its wiring kept."""
+"""merge_fingers: one instance for each multi-finger device of an extracted netlist, named as in the schematic."""
 import re
 import sys
 from collections import OrderedDict
@@ -25,7 +25,23 @@ def params(text):
     return p
 
 
-def merge(lines):
+def schematic_names(lines):
+    """Instance name of each schematic device, by model, gate, bulk and its two other nets."""
+    names = {}
+    for line in lines:
+        m = MOS.match(line)
+        if m:
+            name, d, g, s, b, model, _ = m.groups()
+            key = (model, g, b, frozenset((d, s)))
+            if key in names:
+                raise ValueError(f"schematic devices {names[key]} and {name} share their nets")
+            names[key] = name
+    if not names:
+        raise ValueError("no device in the schematic")
+    return names
+
+
+def merge(lines, names=None):
     """Lines of a flat extracted subcircuit in, merged lines out."""
     out, groups = [], OrderedDict()
     for line in lines:
@@ -49,15 +65,21 @@ def merge(lines):
         for net, a, pr in ((d, "ad", "pd"), (s, "as", "ps")):
             grp["a"][net] = grp["a"].get(net, 0.0) + num(p.get(a, "0"))
             grp["p"][net] = grp["p"].get(net, 0.0) + num(p.get(pr, "0"))
-    text, k = [], 0
+    text, k, used = [], 0, set()
     for kind, item in out:
         if kind == "line":
             text.append(item)
             continue
-        model, l, _, g, b, _ = item
+        model, l, _, g, b, nets = item
         grp = groups[item]
         d, s = grp["d"], grp["s"]
-        text.append(f"XF{k} {d} {g} {s} {b} {model} w={grp['w'] * 1e6:.6g}u l={l} ng={grp['ng']} "
+        name = f"XF{k}"
+        if names is not None:
+            name = names.get((model, g, b, nets))
+            if name is None or name in used:
+                raise ValueError(f"no schematic device, or two extracted ones, for {model} {d} {g} {s} {b}")
+            used.add(name)
+        text.append(f"{name} {d} {g} {s} {b} {model} w={grp['w'] * 1e6:.6g}u l={l} ng={grp['ng']} "
                     f"ad={grp['a'].get(d, 0) * 1e12:.6g}p as={grp['a'].get(s, 0) * 1e12:.6g}p "
                     f"pd={grp['p'].get(d, 0) * 1e6:.6g}u ps={grp['p'].get(s, 0) * 1e6:.6g}u pre_layout=0")
         k += 1
@@ -65,16 +87,17 @@ def merge(lines):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py IN OUT")
+    if len(sys.argv) != 4:
+        sys.exit("usage: merge_fingers.py EXTRACTED SCHEMATIC OUT")
     try:
         lines = [ln.rstrip("\n") for ln in open(sys.argv[1])]
-        text = merge(lines)
+        names = schematic_names([ln.rstrip("\n") for ln in open(sys.argv[2])])
+        text = merge(lines, names)
     except (OSError, ValueError, KeyError) as e:
         sys.exit(f"merge_fingers: {e}")
-    if not any(t.startswith("XF") for t in text):
-        sys.exit("merge_fingers: no device found")
-    with open(sys.argv[2], "w") as f:
+    if sum(1 for t in text if MOS.match(t)) != len(names):
+        sys.exit("merge_fingers: the merged netlist does not hold every schematic device")
+    with open(sys.argv[3], "w") as f:
         f.write("\n".join(text) + "\n")
 
 

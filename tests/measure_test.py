@@ -390,13 +390,19 @@ X4 a b g vss cap_cmim l=3u w=3u
 C0 a vss 2.5e-15
 .ends c
 """
+SCHEM = """.subckt c a b g vss
+XMA b g a vss sg13_hv_nmos w=30u l=0.45u ng=3
+XMB a b g vss sg13_lv_nmos w=3u l=0.3u ng=1
+.ends c
+"""
 
 
-def merged(text):
+def merged(text, schem=SCHEM):
     with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
-        src, dst = os.path.join(d, "in.spice"), os.path.join(d, "out.spice")
+        src, sch, dst = (os.path.join(d, n) for n in ("in.spice", "sch.spice", "out.spice"))
         open(src, "w").write(text)
-        p = subprocess.run([sys.executable, MERGE, src, dst], capture_output=True, text=True)
+        open(sch, "w").write(schem)
+        p = subprocess.run([sys.executable, MERGE, src, sch, dst], capture_output=True, text=True)
         return p.returncode, (open(dst).read() if p.returncode == 0 else ""), p.stderr.strip()
 
 
@@ -405,15 +411,21 @@ def merge_fingers_known_answer():
     rc, out, err = merged(FINGERS)
     if rc != 0:
         raise AssertionError(err)
-    xf = [ln for ln in out.splitlines() if ln.startswith("XF")]
-    want = ["XF0 a g b vss sg13_hv_nmos w=30u l=0.45u ng=3 ad=5.7p as=10.2p pd=31.14u ps=62.04u pre_layout=0",
-            "XF1 a b g vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1p as=1p pd=4u ps=4u pre_layout=0"]
+    xf = [ln for ln in out.splitlines() if ln.startswith("XM")]
+    want = ["XMA a g b vss sg13_hv_nmos w=30u l=0.45u ng=3 ad=5.7p as=10.2p pd=31.14u ps=62.04u pre_layout=0",
+            "XMB a b g vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1p as=1p pd=4u ps=4u pre_layout=0"]
     if xf != want:
         raise AssertionError(f"got {xf}")
     for keep in ("X4 a b g vss cap_cmim l=3u w=3u", "C0 a vss 2.5e-15", ".ends c"):
         if keep not in out:
             raise AssertionError(f"lost: {keep}")
-    return "3 fingers merged, areas summed on each net; others kept"
+    return "3 fingers merged, areas summed on each net, schematic names; others kept"
+
+
+@test
+def merge_refuses_device_not_in_schematic():
+    rc, _, err = merged(FINGERS, SCHEM.replace("XMB a b g vss", "XMB a b vss vss"))
+    return refused(rc, {}, err)
 
 
 @test
@@ -424,7 +436,7 @@ def merge_refuses_garbled_device():
 
 @test
 def merge_refuses_missing_file():
-    p = subprocess.run([sys.executable, MERGE, "/nonexistent/in.spice", "/tmp/none.spice"],
+    p = subprocess.run([sys.executable, MERGE, "/nonexistent/in.spice", "/nonexistent/s.spice", "/tmp/none.spice"],
                        capture_output=True, text=True)
     return refused(p.returncode, {}, p.stderr.strip())
 

@@ -318,27 +318,37 @@ place of a figure whose event is missing.
 | flow_route, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns | once | 0, >= 0, >= 0 ns |
 
 Project rows, not locked: typical_pout, typical_lock, typical_wake (tt); stress_vds and stress_vgd (rf,
-<= 3.0 V); iref_headroom (rf, >= 0.35 V); unlocked_case (rf at 1.90 GHz, >= 360 deg); rereq_wake,
+<= 3.0 V); iref_headroom (rf, >= 0.35 V); tail_current (rf, 26.5 to 28.8 mA: +-4 % of tt);
+tail_loop_overshoot (tailstep, <= 10 %); unlocked_case (rf at 1.90 GHz, >= 360 deg); rereq_wake,
 rereq_ready, rereq_ready_not_early (wake_rereq, tt).
 
 **rf** (benches/rf.sp, post benches/rfpost.py; param fin). -3 dBm available from a 50 ohm source
-through balun_in; balun_out into 50 ohm; iref 50 uA; every enable high from t = 0. After 100 ns to
-settle, every figure is taken over a window of whole input periods (200 ns rounded down) ending at
-300 ns.
-- pout_dbm: mean power in the load. pdc_mw: mean supply current x vdd, bias included.
-- pae_pct: (Pout - 0.5 mW) / Pdc, the input taken as the available -3 dBm.
-- s11_db: incident and reflected waves at the source port, at the fundamental.
-- hd3_dbc: third harmonic against the fundamental at the load.
+through balun_in; balun_out into 50 ohm; iref 50 uA; every enable high from t = 0. The deck writes the
+waveforms (rf_run.txt, the whole run; rf_win.txt, the window) and rfpost computes every figure: a
+window of floor(200 ns x fin) whole input periods ending at 300 ns, trapezoidal integrals on the
+simulator's own time points.
+- pout_dbm: mean of v(rfo)^2 / 50, harmonics included. pdc_mw: -mean(i(vdd)) x vdd, bias included.
+- pae_pct: (Pout - Pav) / Pdc, with Pav the available -3 dBm (0.501 mW).
+- s11_db: a = v(rfi) + 50 i and b = v(rfi) - 50 i at the source port, i = (v(src) - v(rfi)) / 50,
+  projected on the fundamental; 20 log |B1 / A1|.
+- hd3_dbc: 20 log |V3 / V1| of v(rfo).
 - balun_loss_db: power into balun_out at its drain ports against the power in the load.
-- drift_deg (rfpost): the n-th rising crossing of the differential output paired with the n-th of the
-  input from the window start, the window moved a quarter period earlier so that no input crossing
-  falls on its edges. Unequal counts read 360 x the difference; else the largest excursion of the
-  unwrapped phase. Never a difference of two wrapped phases.
+- drift_deg: the n-th rising crossing of the differential output paired with the n-th of the input.
+  The input's window ends a quarter period before an input crossing; the output's window is the same
+  window shifted by the first pair's lag, so that neither count depends on where the crossings sit
+  against the window's edges. Unequal counts read 360 x the difference; else the largest excursion of
+  the unwrapped phase. Never a difference of two wrapped phases.
 - Design figures: vds_peak_v, vgd_peak_v, vgs_peak_v over the whole run; iref_headroom_v (vdd less the
-  iref pin, least over the window); idd_ma.
-- Being added, not in run 2: tail_ma (M5's mean drain current), m5_sat_margin_v (M5's mean Vds less
-  its mean vdss, from the device's operating figures) and trough_v (the lower of the two drains' mean
-  per-period minimum).
+  iref pin, least over the window); idd_ma; tail_ma (M5's mean drain current, the PSP instance's ids);
+  m5_sat_margin_v (M5's mean Vds less its mean vdss; negative in triode); trough_v (the lower of the
+  two drains' mean per-period minimum). A tail probe that can't be read voids the run.
+
+**tailstep** (benches/tailstep.sp, post benches/tailpost.py). The rf bench at 2.44 GHz with the
+reference stepped from 50 to 55 uA at 200 ns (1 ns edge), run to 450 ns. tailpost averages M5's
+current over each input period: tail_step_ma is the step (the last 50 ns against the 50 ns before the
+step), tail_step_overshoot_pct the largest excursion past the final value against the step, and
+tail_step_settle_ns the last time it lies outside 10 % of the step. The loop's stability is the row
+tail_loop_overshoot (at most 10 %).
 
 **freerun** (benches/freerun.sp). No carrier: balun_in terminated in its 50 ohm source at 0 V. Bias and
 injection enables high from t = 0; tail_en rises at 250 ns, with a 6 uA, 1 ns kick (~1 mV) across the
@@ -442,25 +452,46 @@ once. The whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spe
 
 ## Layout
 
-Not built yet. layout/pa_core.py (klayout.db, the kit's PCells) draws the core: M1/M2 interleaved finger
-by finger (ABBA), M3/M4 likewise, M5 and the switches between them on the centre line, with
-interleaved power fingers; drains on stacked wide metal to outp/outn on the top edge, symmetric; every
-port labelled on metal in the top cell. The baluns stay outside and are reattached to the extracted
-netlist. The drawn core gets its own configuration (kind analog, DRC and LVS, one row on the core
-alone); in the whole circuit's configuration it is simulated extracted, and the top level loses its
-wire loads at the core's ports.
+layout/pa_core.py (klayout.db, the kit's PCells; `make layout` writes build/pa_core.gds, `make
+layout-png` the picture doc/pa_core_layout.png) draws the core, 105.7 x 217.5 um:
+- outp and outn leave on the top edge as stacked Metal3 to Metal5 straps, with CN3/CN4 beside them;
+- below them the M1/M2 row, interleaved finger by finger (ABBA, the right half mirroring the left with
+  A and B exchanged), then RT, the M3/M4 row interleaved likewise, and S3/S4;
+- then the tail rows: M5 units (3 um fingers, thin oxide) alternating with S5 units (15 um fingers),
+  with a vss source between every M5 unit;
+- then the switch drivers, the pmos in their own well with a 1 um ntap1;
+- a ptap1 row under every device row; every port, vt included, labelled on metal in the top cell.
+
+The baluns stay outside and are reattached in the benches. `signoff run signoff/pa_core.toml` checks
+DRC (the kit's KLayout deck, zero errors), LVS (Magic and netgen) and one row on the core alone
+(core_startup, benches/core.sp: the core on balun_out with ideal vgt and vbinj).
+
+**The extracted core that the whole circuit simulates.** Magic extracts one device a finger: about
+650 devices for the core's 18, which made each bench 10 to 13 times slower (freerun 10 min 44 s at tt
+on the earlier layout), past CI's time. `make extracted` runs `signoff extract` and then
+scripts/merge_fingers.py, which writes build/extracted/pa_core_merged.spice: one instance for each
+device, with w summed, ng the finger count, and the drain and source areas and perimeters summed from
+Magic's per-finger values, and every wiring capacitor Magic extracted. Both configurations simulate
+it (`extracted` key); signoff checks that it matches the schematic and holds Magic's capacitance.
+
+A per-finger netlist and a merged one do not simulate alike in the kit's PSP model: on the earlier
+layout, f_free at tt read 2.657 GHz per finger and 2.430 GHz merged (schematic 2.456 GHz with 30 fF
+estimated wire loads). One M1 as 20 single fingers gave 104 fF of drain capacitance against 212 fF as
+one ng=20 instance at the same bias. The merged form is the one the kit's model is written for
+(ng with its own finger-sharing of the diffusions); the per-finger figure is recorded here and not
+signed off.
 
 ## Planted faults
 
 Each is a patch in tests/faults/ whose first lines say it is a deliberate test bug, with a `[[fault]]`
-entry, and comes with the part it tests. None is built yet.
+entry, and comes with the part it tests.
 
-| fault | part | caught by |
-|---|---|---|
-| cross-coupled gates tied to their own drains | pa_core | spec:startup |
-| tail mirror ratio cut by a finger-count slip | pa_core or pa_bias | spec:model_agrees, and a project row on the model's own Pout |
-| one tail finger's drain contact dropped in the layout script | layout | lvs |
-| ready raised one count early | burst_seq | spec:seq_bench |
+| fault | part | caught by | state |
+|---|---|---|---|
+| cross-coupled gates tied to their own drains (tests/faults/cross_coupled_gates.patch, schematic and layout script alike, rebuilt by `make extracted`) | pa_core | spec:startup (signoff/purl_lock.toml) | built |
+| one tail finger's drain contact dropped in the layout script (tests/faults/tail_drain_contact.patch, `make layout`) | layout | lvs (signoff/pa_core.toml) | built |
+| tail mirror ratio cut by a finger-count slip | pa_bias | spec:model_agrees, and a project row on the model's own Pout | not built yet |
+| ready raised one count early | burst_seq | spec:seq_bench | not built yet |
 
 The planted unlocked case, tests/cases/rf_unlocked.sp, is a test input for the lock figure, not a fault.
 
