@@ -8,7 +8,7 @@ TYP     := build/typical
 include mk/seq.mk
 include mk/measure.mk
 
-.PHONY: all test typical lockrange clean
+.PHONY: all test typical lockrange lockrange-table crossings fsens clean
 
 # default
 all: typical
@@ -37,12 +37,53 @@ test: seq measure-test
 	echo "== signoff/pending: what is not met"; cat signoff/pending; \
 	exit $$status
 
-# rf lock range at typical
+# records outside CI (doc/records.md); J: cores a sim may use
+J ?= 2
+comma := ,
+space := $(subst ,, )
+
+# rf lock range at one corner, f_free there, and the half-ranges
+CORNER ?= tt
+LR     ?= build/lockrange
+LR_FIN := 2.20e9 2.22e9 2.24e9 2.26e9 2.28e9 2.30e9 2.32e9 2.34e9 2.36e9 2.38e9 2.40e9 2.42e9 2.44e9 \
+          2.46e9 2.48e9 2.50e9 2.52e9 2.54e9 2.56e9 2.58e9 2.60e9 2.62e9 2.64e9 2.66e9 2.68e9 2.70e9 2.4835e9
+LR_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
 lockrange: seq
-	@mkdir -p build/lockrange
-	for f in 2.20e9 2.25e9 2.30e9 2.35e9 2.55e9 2.60e9 2.65e9 2.70e9; do \
-	  signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
-	done
+	@mkdir -p $(LR)
+	set -o pipefail; signoff sim $(CONFIG) rf --corner $(CORNER) --samples 0 -j $(J) \
+	  --at fin=$(subst $(space),$(comma),$(strip $(LR_FIN))) --out $(LR)/$(CORNER)/rf | tee $(LR)/$(CORNER).rf.txt
+	set -o pipefail; signoff sim $(CONFIG) freerun --corner $(CORNER) --samples 0 -j 1 \
+	  --out $(LR)/$(CORNER)/freerun | tee $(LR)/$(CORNER).freerun.txt
+	python3 scripts/lockrange.py $(LR)/$(CORNER)
+
+# every corner's lock range from the runs already in LR
+lockrange-table:
+	python3 scripts/lockrange.py $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
+
+# freerun and rf at 2.44 GHz at the crossings between corners
+XCONFIG  := tests/cases/crossings.toml
+XCORNERS := ff_1p4_hot,ss_rc_bcs,ff_rc_wcs
+XO       ?= build/crossings
+
+crossings:
+	@mkdir -p $(XO)
+	set -o pipefail; signoff sim $(XCONFIG) freerun --corner $(XCORNERS) --samples 0 -j $(J) \
+	  --out $(XO)/freerun | tee $(XO).freerun.txt
+	set -o pipefail; signoff sim $(XCONFIG) rf --corner $(XCORNERS) --samples 0 -j $(J) \
+	  --at fin=2.44e9 --out $(XO)/rf | tee $(XO).rf.txt
+
+# f_free against the reference current at tt: 45, 50 and 55 uA
+FS ?= build/fsens
+
+fsens:
+	@mkdir -p $(dir $(FS))
+	set -o pipefail; signoff sim $(CONFIG) freerun --corner tt --samples 0 -j $(J) \
+	  --at iref_dc=45e-6,50e-6,55e-6 --out $(FS) | tee $(FS).txt
+	awk -F'[:,] *' '/^freerun tt iref_dc=/ { f = s = ""; \
+	  for (i = 2; i <= NF; i++) { if ($$i ~ /^fosc_ghz=/) f = $$i; if ($$i ~ /^swing_diff_v=/) s = $$i }; \
+	  if (f == "" || s == "") { print "fsens: no fosc or swing in: " $$0; exit 1 }; \
+	  n++; print $$1, f, s } END { if (n != 3) { print "fsens: " n " runs of 3"; exit 1 } }' $(FS).txt
 
 # remove build/
 clean:

@@ -3,12 +3,14 @@
 * Bias and injection enables high from t = 0; tail_en rises at 250 ns, when vgt and vbinj have long
 * settled. Prints fosc_ghz (from 60 whole periods at the end), startup_ns (tail enable to 90 % of the
 * final differential drain swing), the final swing, and the stress figures over the whole run.
+.param iref_dc=50u
 .csparam vsup={vdd}
 .include $ROOT/cells/purl_lock.spice
 .include $ROOT/benches/baluns.spice
 
 VDD vdd 0 {vdd}
-IREF vdd iref 50u
+* reference, moved by make fsens
+IREF vdd iref {iref_dc}
 VBE bias_en 0 {vdd}
 VIE inj_en 0 {vdd}
 VTE tail_en 0 pwl(0 0 250n 0 250.1n {vdd})
