@@ -46,20 +46,22 @@ space := $(subst ,, )
 CORNER ?= tt
 LR     ?= build/lockrange
 LR_FIN := 2.20e9 2.22e9 2.24e9 2.26e9 2.28e9 2.30e9 2.32e9 2.34e9 2.36e9 2.38e9 2.40e9 2.42e9 2.44e9 \
-          2.46e9 2.48e9 2.50e9 2.52e9 2.54e9 2.56e9 2.58e9 2.60e9 2.62e9 2.64e9 2.66e9 2.68e9 2.70e9 2.4835e9
+          2.46e9 2.48e9 2.50e9 2.52e9 2.54e9 2.56e9 2.58e9 2.60e9 2.62e9 2.64e9 2.66e9 2.68e9 2.70e9 \
+          2.4835e9
+LR_FINS := $(subst $(space),$(comma),$(strip $(LR_FIN)))
 LR_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 lockrange: seq
 	@mkdir -p $(LR)
 	set -o pipefail; signoff sim $(CONFIG) rf --corner $(CORNER) --samples 0 -j $(J) \
-	  --at fin=$(subst $(space),$(comma),$(strip $(LR_FIN))) --out $(LR)/$(CORNER)/rf | tee $(LR)/$(CORNER).rf.txt
+	  --at fin=$(LR_FINS) --out $(LR)/$(CORNER)/rf | tee $(LR)/$(CORNER).rf.txt
 	set -o pipefail; signoff sim $(CONFIG) freerun --corner $(CORNER) --samples 0 -j 1 \
 	  --out $(LR)/$(CORNER)/freerun | tee $(LR)/$(CORNER).freerun.txt
-	python3 scripts/lockrange.py $(LR)/$(CORNER)
+	python3 scripts/lockrange.py --fin $(LR_FINS) $(LR)/$(CORNER)
 
 # every corner's lock range from the runs already in LR
 lockrange-table:
-	python3 scripts/lockrange.py $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
+	python3 scripts/lockrange.py --fin $(LR_FINS) $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
 
 # freerun and rf at 2.44 GHz at the crossings between corners
 XCONFIG  := tests/cases/crossings.toml

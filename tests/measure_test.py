@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RFPOST = os.path.join(ROOT, "benches", "rfpost.py")
 WAKEPOST = os.path.join(ROOT, "benches", "wakepost.py")
 TAILPOST = os.path.join(ROOT, "benches", "tailpost.py")
+LOCKRANGE = os.path.join(ROOT, "scripts", "lockrange.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -573,6 +574,158 @@ def wake_refuses_garbled_number():
 def wake_refuses_no_crossings():
     return refused(*run(WAKEPOST, wake_case(flat=True)))
 
+
+# ---- the lock-range record: run folders as make lockrange leaves them ----
+LR_FIN = [2.20e9 + 20e6 * k for k in range(26)] + [2.4835e9]
+
+
+def lr_folders(root, corner, f_free, locked, drop=(), bad=None):
+    """One corner's folders: rf runs locked (0.5 deg) on the GHz spans in locked, else slipping."""
+    d = os.path.join(root, corner)
+    for fin in LR_FIN:
+        if any(abs(fin - x * 1e9) < 1e3 for x in drop):
+            continue
+        r = os.path.join(d, "rf", "spec", "rf", f"{corner}_fin_{fin!r}")
+        os.makedirs(r)
+        drift = 720.0
+        for a, b in locked:
+            if a * 1e9 - 1e3 <= fin <= b * 1e9 + 1e3:
+                drift = 0.5
+        files = {"run.log": f"Note: synthetic\nrf_window = 480 300e-9\n"
+                            f"rf_bench = {fin:.5E} 1.5 0.000501187 50\n",
+                 "post.log": f"pout_dbm = 10.4\ndrift_deg = {drift}\nrf_cycles = 480\n"}
+        if bad and bad[0] != "freerun" and abs(fin - bad[0] * 1e9) < 1e3:
+            files[bad[1]] = bad[2]
+        for name, text in files.items():
+            if text is not None:
+                with open(os.path.join(r, name), "w") as f:
+                    f.write(text)
+    fr = os.path.join(d, "freerun", "spec", "freerun", corner)
+    os.makedirs(fr)
+    text = f"Note: synthetic\nstartup_ns = 23.1\nfosc_ghz = {f_free}\nswing_diff_v = 1.5\n"
+    if bad and bad[0] == "freerun":
+        text = bad[2]
+    if text is not None:
+        with open(os.path.join(fr, "run.log"), "w") as f:
+            f.write(text)
+    return d
+
+
+def lockrange(*corners):
+    """Run lockrange.py on synthetic corners: exit code, {corner: columns}, stderr."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as root:
+        dirs = [lr_folders(root, *c[:3], **(c[3] if len(c) > 3 else {})) for c in corners]
+        fins = ",".join(repr(f) for f in LR_FIN)
+        p = subprocess.run([sys.executable, LOCKRANGE, "--fin", fins] + dirs, cwd=ROOT,
+                           capture_output=True, text=True)
+    cols = ("f_free", "from", "to", "below", "above", "offset", "need", "budget")
+    rows = {}
+    names = {c[0] for c in corners}
+    for line in p.stdout.splitlines():
+        w = line.split()
+        if w and w[0] in names:
+            rows[w[0]] = dict(zip(cols, w[1:9]))
+    return p.returncode, rows, p.stderr.strip()
+
+
+def lr_row(rc, rows, err, corner):
+    if rc != 0:
+        raise AssertionError(f"exit {rc}: {err}")
+    if corner not in rows:
+        raise AssertionError(f"no row for {corner}")
+    return rows[corner]
+
+
+def lr_is(row, **want):
+    for k, v in want.items():
+        if row[k] != v:
+            raise AssertionError(f"{k} = {row[k]}, want {v} (row {row})")
+    return "; ".join(f"{k} {v}" for k, v in want.items())
+
+
+def lr_refused(says, rc, rows, err):
+    if rc == 0:
+        raise AssertionError("exit 0 on bad input")
+    if rows:
+        raise AssertionError(f"printed {sorted(rows)} on bad input")
+    if says not in err:
+        raise AssertionError(f"refused, but not with '{says}': {err}")
+    return f"exit {rc}: {err.splitlines()[0]}"
+
+
+@test
+def lockrange_gap_below_reads_as_edge():
+    row = lr_row(*lockrange(("tt", 2.45, [(2.30, 2.34), (2.38, 2.60)])), "tt")
+    return lr_is(row, **{"from": "2.3800", "to": "2.6000", "below": "70.0", "above": "150.0",
+                         "offset": "50.0", "need": "100.0", "budget": "missed"})
+
+
+@test
+def lockrange_gap_above_reads_as_edge():
+    row = lr_row(*lockrange(("tt", 2.44, [(2.24, 2.54), (2.58, 2.66)])), "tt")
+    return lr_is(row, **{"from": "2.2400", "to": "2.5400", "below": "200.0", "above": "100.0",
+                         "offset": "43.5", "need": "87.0", "budget": "met"})
+
+
+@test
+def lockrange_larger_offset_above():
+    row = lr_row(*lockrange(("tt", 2.42, [(2.30, 2.58)])), "tt")
+    return lr_is(row, below="120.0", above="160.0", offset="63.5", need="127.0", budget="missed")
+
+
+@test
+def lockrange_larger_offset_below():
+    row = lr_row(*lockrange(("tt", 2.47, [(2.28, 2.66)])), "tt")
+    return lr_is(row, below="190.0", above="190.0", offset="70.0", need="140.0", budget="met")
+
+
+@test
+def lockrange_sweep_ends_marked():
+    row = lr_row(*lockrange(("tt", 2.44, [(2.20, 2.70)])), "tt")
+    return lr_is(row, **{"from": "<=2.2000", "to": ">=2.7000", "below": "240.0", "above": "260.0"})
+
+
+@test
+def lockrange_not_locked_beside_f_free():
+    row = lr_row(*lockrange(("ss_hot", 2.67, [(2.30, 2.64)])), "ss_hot")
+    return lr_is(row, **{"from": "none", "to": "none", "below": "0.0", "budget": "missed"})
+
+
+@test
+def lockrange_two_corners():
+    rc, rows, err = lockrange(("tt", 2.44, [(2.30, 2.60)]), ("ff_hot", 2.41, [(2.26, 2.52)]))
+    a, b = lr_row(rc, rows, err, "tt"), lr_row(rc, rows, err, "ff_hot")
+    return lr_is(a, below="140.0", above="160.0") + "; " + lr_is(b, below="150.0", above="110.0")
+
+
+@test
+def lockrange_refuses_missing_run_log():
+    bad = {"bad": (2.50, "run.log", None)}
+    return lr_refused("run.log is missing", *lockrange(("tt", 2.44, [(2.30, 2.60)], bad)))
+
+
+@test
+def lockrange_refuses_garbled_run_log():
+    bad = {"bad": (2.50, "run.log", "rf_window = 480 300e-9\nrf_bench = 2.5.0E+09 1.5 0.000501187 50\n")}
+    return lr_refused("does not parse", *lockrange(("tt", 2.44, [(2.30, 2.60)], bad)))
+
+
+@test
+def lockrange_refuses_missing_drift():
+    bad = {"bad": (2.36, "post.log", "pout_dbm = 10\n")}
+    return lr_refused("0 'drift_deg' lines", *lockrange(("tt", 2.44, [(2.30, 2.60)], bad)))
+
+
+@test
+def lockrange_refuses_missing_run():
+    bad = {"drop": (2.62,)}
+    return lr_refused("0 rf runs at fin 2.62e+09", *lockrange(("tt", 2.44, [(2.30, 2.60)], bad)))
+
+
+@test
+def lockrange_refuses_freerun_without_fosc():
+    bad = {"bad": ("freerun", "run.log", "freerun: fewer than 61 rising crossings after 380 ns\n")}
+    return lr_refused("0 'fosc_ghz' lines", *lockrange(("tt", 2.44, [(2.30, 2.60)], bad)))
 
 def listed_misses():
     """measure:NAME rows of signoff/pending: tests known to fail, with their reasons."""
