@@ -37,10 +37,12 @@ test: seq measure-test
 	echo "== signoff/pending: what is not met"; cat signoff/pending; \
 	exit $$status
 
-# records outside CI (doc/records.md); J: cores a sim may use
+# records outside CI (doc/records.md); J: cores a sim may use. signoff sim exits 1 when a row
+# misses, as rows do outside the band: its exit is printed, and the scripts judge the runs.
 J ?= 2
 comma := ,
 space := $(subst ,, )
+SIM_EXIT = echo "signoff sim: exit $${PIPESTATUS[0]}"
 
 # rf lock range at one corner, f_free there, and the half-ranges
 CORNER ?= tt
@@ -53,39 +55,38 @@ LR_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 lockrange: seq
 	@mkdir -p $(LR)
-	set -o pipefail; signoff sim $(CONFIG) rf --corner $(CORNER) --samples 0 -j $(J) \
-	  --at fin=$(LR_FINS) --out $(LR)/$(CORNER)/rf | tee $(LR)/$(CORNER).rf.txt
-	set -o pipefail; signoff sim $(CONFIG) freerun --corner $(CORNER) --samples 0 -j 1 \
-	  --out $(LR)/$(CORNER)/freerun | tee $(LR)/$(CORNER).freerun.txt
+	signoff sim $(CONFIG) rf --corner $(CORNER) --samples 0 -j $(J) --at fin=$(LR_FINS) \
+	  --out $(LR)/$(CORNER)/rf | tee $(LR)/$(CORNER).rf.txt; $(SIM_EXIT)
+	signoff sim $(CONFIG) freerun --corner $(CORNER) --samples 0 -j 1 \
+	  --out $(LR)/$(CORNER)/freerun | tee $(LR)/$(CORNER).freerun.txt; $(SIM_EXIT)
 	python3 scripts/lockrange.py --fin $(LR_FINS) $(LR)/$(CORNER)
 
 # every corner's lock range from the runs already in LR
 lockrange-table:
 	python3 scripts/lockrange.py --fin $(LR_FINS) $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
 
-# freerun and rf at 2.44 GHz at the crossings between corners
+# freerun and rf at 2.44 GHz at three crossings between corners
 XCONFIG  := tests/cases/crossings.toml
 XCORNERS := ff_1p4_hot,ss_rc_bcs,ff_rc_wcs
 XO       ?= build/crossings
 
 crossings:
 	@mkdir -p $(XO)
-	set -o pipefail; signoff sim $(XCONFIG) freerun --corner $(XCORNERS) --samples 0 -j $(J) \
-	  --out $(XO)/freerun | tee $(XO).freerun.txt
-	set -o pipefail; signoff sim $(XCONFIG) rf --corner $(XCORNERS) --samples 0 -j $(J) \
-	  --at fin=2.44e9 --out $(XO)/rf | tee $(XO).rf.txt
+	signoff sim $(XCONFIG) freerun --corner $(XCORNERS) --samples 0 -j $(J) \
+	  --out $(XO)/freerun | tee $(XO).freerun.txt; $(SIM_EXIT)
+	signoff sim $(XCONFIG) rf --corner $(XCORNERS) --samples 0 -j $(J) --at fin=2.44e9 \
+	  --out $(XO)/rf | tee $(XO).rf.txt; $(SIM_EXIT)
+	python3 scripts/runfigs.py $(XO).freerun.txt 3 fosc_ghz startup_ns swing_diff_v
+	python3 scripts/runfigs.py $(XO).rf.txt 3 tail_ma pout_dbm pae_pct drift_deg s11_db
 
 # f_free against the reference current at tt: 45, 50 and 55 uA
 FS ?= build/fsens
 
 fsens:
 	@mkdir -p $(dir $(FS))
-	set -o pipefail; signoff sim $(CONFIG) freerun --corner tt --samples 0 -j $(J) \
-	  --at iref_dc=45e-6,50e-6,55e-6 --out $(FS) | tee $(FS).txt
-	awk -F'[:,] *' '/^freerun tt iref_dc=/ { f = s = ""; \
-	  for (i = 2; i <= NF; i++) { if ($$i ~ /^fosc_ghz=/) f = $$i; if ($$i ~ /^swing_diff_v=/) s = $$i }; \
-	  if (f == "" || s == "") { print "fsens: no fosc or swing in: " $$0; exit 1 }; \
-	  n++; print $$1, f, s } END { if (n != 3) { print "fsens: " n " runs of 3"; exit 1 } }' $(FS).txt
+	signoff sim $(CONFIG) freerun --corner tt --samples 0 -j $(J) --at iref_dc=45e-6,50e-6,55e-6 \
+	  --out $(FS) | tee $(FS).txt; $(SIM_EXIT)
+	python3 scripts/runfigs.py $(FS).txt 3 fosc_ghz swing_diff_v
 
 # remove build/
 clean:
