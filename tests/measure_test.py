@@ -13,6 +13,7 @@ RFPOST = os.path.join(ROOT, "benches", "rfpost.py")
 WAKEPOST = os.path.join(ROOT, "benches", "wakepost.py")
 TAILPOST = os.path.join(ROOT, "benches", "tailpost.py")
 LOCKRANGE = os.path.join(ROOT, "scripts", "lockrange.py")
+RUNFIGS = os.path.join(ROOT, "scripts", "runfigs.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -726,6 +727,49 @@ def lockrange_refuses_missing_run():
 def lockrange_refuses_freerun_without_fosc():
     bad = {"bad": ("freerun", "run.log", "freerun: fewer than 61 rising crossings after 380 ns\n")}
     return lr_refused("0 'fosc_ghz' lines", *lockrange(("tt", 2.44, [(2.30, 2.60)], bad)))
+
+# ---- runfigs: a saved signoff sim output ----
+SIM_OUT = """freerun tt iref_dc=4.5e-05: amp_fin=1.49, startup_ns=23.5, fosc_ghz=2.4441, swing_diff_v=1.49
+freerun tt iref_dc=5.5e-05: amp_fin=1.52, startup_ns=22.9, fosc_ghz=2.4431, swing_diff_v=1.52
+row fosc, met on the schematic: 2.4431 GHz (at least 2.4, at most 2.4835) at tt; 2 values
+Not a sign-off. Schematic of pa_core, pa_bias; runs in build/fsens/spec
+"""
+
+
+def runfigs(text, runs, *names):
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        path = os.path.join(d, "sim.txt")
+        with open(path, "w") as f:
+            f.write(text)
+        p = subprocess.run([sys.executable, RUNFIGS, path, str(runs)] + list(names), cwd=ROOT,
+                           capture_output=True, text=True)
+    return p.returncode, [ln.split() for ln in p.stdout.splitlines()], p.stderr.strip()
+
+
+@test
+def runfigs_table():
+    rc, rows, err = runfigs(SIM_OUT, 2, "fosc_ghz", "swing_diff_v")
+    want = [["run", "fosc_ghz", "swing_diff_v"], ["freerun", "tt", "iref_dc=4.5e-05", "2.4441", "1.49"],
+            ["freerun", "tt", "iref_dc=5.5e-05", "2.4431", "1.52"]]
+    if rc != 0 or rows != want:
+        raise AssertionError(f"exit {rc}, {rows}: {err}")
+    return "two runs, fosc and swing"
+
+
+@test
+def runfigs_refuses_missing_figure():
+    rc, rows, err = runfigs(SIM_OUT.replace(", fosc_ghz=2.4431", ""), 2, "fosc_ghz")
+    if rc == 0 or "no fosc_ghz" not in err:
+        raise AssertionError(f"exit {rc}: {err}")
+    return f"exit {rc}: {err}"
+
+
+@test
+def runfigs_refuses_run_count():
+    rc, rows, err = runfigs(SIM_OUT, 3, "fosc_ghz")
+    if rc == 0 or "2 runs listed, not 3" not in err:
+        raise AssertionError(f"exit {rc}: {err}")
+    return f"exit {rc}: {err}"
 
 def listed_misses():
     """measure:NAME rows of signoff/pending: tests known to fail, with their reasons."""

@@ -103,9 +103,9 @@ faults and the datasheet. Everything unmet is listed in `signoff/pending`.
     make test     # every configuration in signoff/ through `signoff run`, then signoff/pending
 
 `.ci/run` installs what it can (NumPy, from PyPI or Debian), checks the other tools, stopping with a
-clear line if one is missing, and calls `make test`. Other targets: `make lockrange` (rf at typical
-around the band), `make seq-lint` (Icarus, Verilator -Wall, Yosys), `make seq-smoke` (the sequencer
-alone in d_cosim).
+clear line if one is missing, and calls `make test`. Other targets: `make lockrange CORNER=C`, `make
+crossings` and `make fsens` (records outside CI, doc/records.md), `make seq-lint` (Icarus, Verilator
+-Wall, Yosys), `make seq-smoke` (the sequencer alone in d_cosim).
 
 Tools the project needs, all on this machine:
 - **`signoff`**, the project's tested sign-off command. Its last line is the verdict, and only
@@ -127,3 +127,4 @@ a margin of -173.9 ns, as the wake run is 28 ns shorter since run 2.
 - doc/design.md: the blocks, ports and budgets, the sequencer, and how each row is measured.
 - doc/design_review.rst: each design-review finding, with its fix and the run that shows it.
 - doc/failures.md: each design failure met, with its cause and fix.
+- doc/records.md: the lock range at every corner, the crossings and f_free's sensitivity, as run.

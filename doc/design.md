@@ -149,9 +149,9 @@ every corner and over mismatch.
 
 The device capacitance grows with the swing as the pair runs into triode: in run 2 f_free follows the
 swing at about -0.5 GHz per volt of differential swing (doc/failures.md, note 6). A current-limited
-pair and a fixed capacitor in balun_out hold it. f_free's sensitivity to the tail current (two
-freerun runs at tt, tail +-10 %) is recorded here once run. Once the core is drawn, f_free is
-re-centred on its extracted netlist.
+pair and a fixed capacitor in balun_out hold it. At tt the tail moved by +-10 % (make fsens,
+doc/records.md) moves f_free from 2.464 to 2.421 GHz, about -2.2 MHz per percent, as the swing grows
+from 1.37 to 1.63 V. Once the core is drawn, f_free is re-centred on its extracted netlist.
 
 ## Injection and lock range
 
@@ -165,13 +165,13 @@ about 260 MHz at K = 0.25 and Q_L 1.2.
 
 | quantity | budget | present |
 |---|---|---|
-| lock half-range at -3 dBm | >= 2 x the larger band-edge offset from f_free; >= 150 MHz worst | lockrange at tt: under 160 MHz below f_free, under 200 MHz above |
+| lock half-range at -3 dBm | >= 2 x the larger band-edge offset from f_free; >= 150 MHz worst | shorter side 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold); twice the offset missed at ss_hot, ss_cold, ff_hot (doc/records.md) |
 | injection DC current | 5 to 7 mA, counted in Pdc | - |
 | injection fundamental against the tail's 2 I_T / pi | >= 0.25 at the largest tail | ~0.2 (sizing estimate) |
 | S11, large signal, at each edge's own lock phase | <= -9 dB (limit -7 dB) | run 2: -17.7 dB (ff_cold, 2.4835 GHz) to -23.8 dB |
 
-lockrange is `make lockrange` at tt, commit ae7f7a5: locked at 2.35, 2.55 and 2.60 GHz, slipping at
-2.30 and 2.65 GHz.
+`make lockrange CORNER=C` at each corner, commit d38e1b7 (doc/records.md): locked from 2.32 to
+2.56 GHz at tt around f_free 2.444 GHz; 2.36 to 2.54 GHz at ss_hot, the narrowest.
 
 S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the
 band. CN3/CN4 (~20 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the
@@ -411,8 +411,18 @@ mid-burst, glitches, a re-request at every count of the step back) and a reset t
 unknown output. flow: the kit's stock OpenROAD flow of burst_seq at 1.5 V, slow and fast corners with
 a 5 % derate, by one short script.
 
-**lockrange** (`make lockrange`, outside CI). rf at tt at 2.20, 2.25, 2.30, 2.35, 2.55, 2.60, 2.65 and
-2.70 GHz, outside the band, one run a fin.
+**lockrange** (`make lockrange CORNER=C`, default tt, outside CI). rf at one corner from 2.20 to
+2.70 GHz in 20 MHz steps and at 2.4835 GHz, and freerun there. scripts/lockrange.py reads the run
+folders: locked is drift_deg <= 36, the locked interval is the unbroken run of locked fin around
+f_free (a slip ends it), and it prints the half-ranges against twice the larger band-edge offset.
+`make lockrange-table` prints every corner already run.
+
+**crossings** (`make crossings`, tests/cases/crossings.toml, outside CI). freerun and rf at 2.44 GHz at
+ff MOS 1.4 V 85 C, and at 1.5 V 27 C with ss MOS and res, cap bcs, and with ff MOS and res, cap wcs.
+The configuration includes signoff/purl_lock.toml and adds only corners.
+
+**fsens** (`make fsens`, outside CI). freerun at tt with the reference at 45, 50 and 55 uA (the deck's
+iref_dc).
 
 **seq-smoke** (`make seq-smoke`, tests/cases/seq_cosim_smoke.sp). burst_seq alone in d_cosim, driven by
 1.5 V sources, the wake edge 0.7 ns after a clock edge. Wake at 110 ns; burst_req falls at 650 ns; it

@@ -1,0 +1,118 @@
+# purl-lock: records outside CI
+
+The Makefile has three targets that CI doesn't run. This file records what they printed. Every figure
+here is **schematic**: pa_core and pa_bias were simulated as schematics, since nothing is drawn yet. All
+runs were made at commit d38e1b7 on 2026-12-21 and 2026-12-22 (UTC). That commit holds the present
+sizing of cells/ unchanged. Each `signoff sim` ran on two cores (J = 2, one ngspice run a thread) while
+other work shared the 8-core machine, so the run times are only a guide. `signoff sim` exits 1 whenever
+a row misses, which rows outside the band always do. The targets print that exit code and go on;
+scripts/lockrange.py and scripts/runfigs.py then judge the runs.
+
+## Lock range at every corner (design review R15)
+
+Commands, one corner after another, then the table from the saved runs:
+
+    make lockrange CORNER=C LR=/tmp/records/lockrange      # C = tt, ss_hot, ss_cold, ff_cold, ff_hot
+    make lockrange-table LR=/tmp/records/lockrange
+
+For each corner, rf runs at fin = 2.20 to 2.70 GHz in 20 MHz steps, plus 2.4835 GHz (2.40 GHz is on that
+grid). That is 27 runs through `signoff sim signoff/purl_lock.toml rf --corner C --samples 0 --at
+fin=...`. One freerun run at the same corner gives f_free. A run counts as locked when drift_deg <= 36,
+the lock row's limit.
+
+scripts/lockrange.py reads the run folders. The locked interval is the unbroken run of locked fin
+around f_free, so any slip ends it. Its edges are the last locked fin on each side, which makes the
+half-ranges lower bounds, fine to 20 MHz. The budget (doc/design.md, Injection and lock range) is met
+when both half-ranges are at least twice the larger of the two offsets from f_free to the band edges.
+The script refuses a run folder that is missing or that it can't parse. tests/measure_test.py gives it
+known-answer tests (lockrange_*).
+
+| corner | run time | f_free GHz | locked GHz | below MHz | above MHz | larger edge offset MHz | need MHz | budget |
+|---|---|---|---|---|---|---|---|---|
+| tt | 648 s | 2.4436 | 2.32 to 2.56 | 123.6 | 116.4 | 43.6 | 87.1 | met |
+| ss_hot | 555 s | 2.4545 | 2.36 to 2.54 | 94.5 | 85.5 | 54.5 | 108.9 | **missed** |
+| ss_cold | 752 s | 2.4757 | 2.36 to 2.58 | 115.7 | 104.3 | 75.7 | 151.4 | **missed** |
+| ff_cold | 886 s | 2.4251 | 2.28 to 2.56 | 145.1 | 134.9 | 58.4 | 116.8 | met |
+| ff_hot | 653 s | 2.4080 | 2.30 to 2.50 | 108.0 | 92.0 | 75.5 | 151.0 | **missed** |
+
+- There is no gap at any corner: in each sweep the locked fin form a single run.
+- The first fin that slips, on each side: tt 2.30 and 2.58; ss_hot 2.34 and 2.56; ss_cold 2.34 and
+  2.60; ff_cold 2.26 and 2.58; ff_hot 2.28 and 2.52 GHz. So even if each edge is put at the first fin
+  that slips, the short side's half-range is at most 105.5 MHz at ss_hot (108.9 needed), 124.3 MHz at
+  ss_cold (151.4 needed) and 112 MHz at ff_hot (151.0 needed). All three misses hold at the grid's
+  resolution.
+- doc/design.md also asks for a half-range of at least 150 MHz at the worst corner. No corner reaches
+  it: the shorter half-range runs from 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold).
+- Slipping runs read 720 to 17280 deg. Locked runs read 0.001 to 7.1 deg, the largest at ss_hot
+  (3.5 to 7.1 deg across its locked fin).
+
+The same runs at the band edges and the centre. These are the locked rows' points, all met except
+**pae at ff_hot**:
+
+| corner | drift_deg 2.40 / 2.4835 GHz | pout_dbm 2.44 GHz | pae_pct 2.44 GHz | s11_db, worst of three fin | tail_ma 2.44 GHz | freerun startup_ns | freerun swing_diff_v |
+|---|---|---|---|---|---|---|---|
+| tt | 0.036 / 0.038 | 10.43 | 21.87 | -8.84 | 27.66 | 23.1 | 1.506 |
+| ss_hot | 3.47 / 4.09 | 10.01 | 22.05 | -9.03 | 26.94 | 41.1 | 1.388 |
+| ss_cold | 1.63 / 1.33 | 10.62 | 24.90 | -9.42 | 26.96 | 22.6 | 1.542 |
+| ff_cold | 0.092 / 0.130 | 10.69 | 21.15 | -8.41 | 28.01 | 19.6 | 1.527 |
+| ff_hot | 0.045 / 0.015 | 10.07 | **18.64** (limit 20) | -8.32 | 28.17 | 24.2 | 1.459 |
+
+## Crossings between corners
+
+Command, 2026-12-22, 190 s:
+
+    make crossings XO=/tmp/records/crossings FS=/tmp/records/fsens
+
+The configuration is tests/cases/crossings.toml. CI doesn't run it, since it is not in signoff/. It
+includes signoff/purl_lock.toml, so it has the same cells, benches, [spice] options and rows (the
+locked ones among them), and it adds three corners. The target runs pa_core's shortest bench, freerun,
+and pa_bias's, rf at 2.44 GHz, once at each new corner. The fourth condition, ss MOS at 1.4 V and
+-40 C, is the ss_cold corner. Its figures are cited from the lock-range runs above (freerun at
+ss_cold, and rf at 2.44 GHz from the ss_cold sweep).
+
+| name | MOS | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold (cited) | ss | 1.4 V | -40 C | wcs |
+| ff_1p4_hot | ff | 1.4 V | 85 C | bcs, as in the ff corners |
+| ss_rc_bcs | ss | 1.5 V | 27 C | bcs |
+| ff_rc_wcs | ff | 1.5 V | 27 C | wcs |
+
+| figure | row, limit | ss_cold (cited) | ff_1p4_hot | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|---|
+| freerun.fosc_ghz | fosc, 2.40 to 2.4835 | 2.4757 | **2.3915 missed** | 2.4649 | 2.4137 |
+| freerun.startup_ns | startup, <= 100 | 22.61 | 27.89 | 22.24 | 24.31 |
+| freerun.swing_diff_v | (design figure) | 1.542 | 1.435 | 1.511 | 1.498 |
+| rf.tail_ma | tail_current, 26.5 to 28.8 | 26.96 | 27.85 | 27.44 | 27.88 |
+| rf.pout_dbm | pout, >= 10 | 10.62 | **9.754 missed** | 10.41 | 10.34 |
+| rf.pae_pct | pae, >= 20 | 24.90 | 20.07 | 22.08 | 21.04 |
+| rf.drift_deg | lock (here at 2.44 GHz), <= 36 | 1.40 | 1.38 | 0.40 | 0.026 |
+| rf.s11_db | s11, <= -7 | -9.95 | -8.74 | -9.59 | -8.84 |
+| rf.m5_sat_margin_v | (design figure) | -0.026 | -0.121 | -0.044 | 0.088 |
+
+- Both `signoff sim` runs exited 1. freerun did so for the fosc miss at ff_1p4_hot. rf did so for pout
+  there, and for rows not judged at these corners: typical_pout, a tt row that --corner
+  runs here too, and the stretch rows pae_stretch and hd3.
+- ff_1p4_hot, that is ff MOS at the lowest supply and hot, misses two rows. f_free falls 8.5 MHz below
+  the band, 16.5 MHz under ff_hot's 2.408 GHz. Pout is 0.25 dB short. This point lies inside the
+  specification's range (1.4 to 1.6 V, -40 to 85 C), where the binding rows must hold, but it is none of
+  the five corners.
+
+## f_free against the tail current
+
+Command, 2026-12-22, 87 s:
+
+    make fsens FS=/tmp/records/fsens XO=/tmp/records/crossings
+
+This is freerun at tt, with the reference current set through the deck's parameter iref_dc (default
+50u) to 45, 50 and 55 uA. The tail is a mirror of the reference, so this moves the tail by -10 %, 0 and
++10 %.
+
+| iref | fosc_ghz | swing_diff_v |
+|---|---|---|
+| 45 uA | 2.4640 | 1.369 |
+| 50 uA | 2.4436 | 1.506 |
+| 55 uA | 2.4210 | 1.635 |
+
+- Moving the tail from -10 % to +10 % moves f_free by -43 MHz, about -2.2 MHz per percent of tail
+  current. Against the swing this is about -0.16 GHz per volt.
+- The 50 uA run repeats lockrange's tt freerun exactly: 2.4436 GHz and 1.506 V.
