@@ -10,7 +10,7 @@ include mk/measure.mk
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical lockrange layout extracted layout-png clean
+.PHONY: all test typical lockrange lockrange-table crossings fsens layout extracted layout-png clean
 
 # default
 all: typical
@@ -39,12 +39,56 @@ test: seq extracted measure-test
 	echo "== signoff/pending: what is not met"; cat signoff/pending; \
 	exit $$status
 
-# rf lock range at typical
-lockrange: seq
-	@mkdir -p build/lockrange
-	for f in 2.20e9 2.25e9 2.30e9 2.35e9 2.55e9 2.60e9 2.65e9 2.70e9; do \
-	  signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=$$f | tee build/lockrange/rf_$$f.txt; \
-	done
+# records outside CI (doc/records.md); J: cores a sim may use. signoff sim exits 1 when a row
+# misses, as rows do outside the band: its exit is printed, and the scripts judge the runs.
+J ?= 2
+comma := ,
+space := $(subst ,, )
+SIM_EXIT = echo "signoff sim: exit $${PIPESTATUS[0]}"
+
+# rf lock range at one corner, f_free there, and the half-ranges
+CORNER ?= tt
+LR     ?= build/lockrange
+LR_FIN := 2.20e9 2.22e9 2.24e9 2.26e9 2.28e9 2.30e9 2.32e9 2.34e9 2.36e9 2.38e9 2.40e9 2.42e9 2.44e9 \
+          2.46e9 2.48e9 2.50e9 2.52e9 2.54e9 2.56e9 2.58e9 2.60e9 2.62e9 2.64e9 2.66e9 2.68e9 2.70e9 \
+          2.4835e9
+LR_FINS := $(subst $(space),$(comma),$(strip $(LR_FIN)))
+LR_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+lockrange: seq extracted
+	@mkdir -p $(LR)
+	signoff sim $(CONFIG) rf --corner $(CORNER) --samples 0 -j $(J) --at fin=$(LR_FINS) \
+	  --out $(LR)/$(CORNER)/rf | tee $(LR)/$(CORNER).rf.txt; $(SIM_EXIT)
+	signoff sim $(CONFIG) freerun --corner $(CORNER) --samples 0 -j 1 \
+	  --out $(LR)/$(CORNER)/freerun | tee $(LR)/$(CORNER).freerun.txt; $(SIM_EXIT)
+	python3 scripts/lockrange.py --fin $(LR_FINS) $(LR)/$(CORNER)
+
+# every corner's lock range from the runs already in LR
+lockrange-table:
+	python3 scripts/lockrange.py --fin $(LR_FINS) $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
+
+# freerun and rf at 2.44 GHz at three crossings between corners
+XCONFIG  := tests/cases/crossings.toml
+XCORNERS := ff_1p4_hot,ss_rc_bcs,ff_rc_wcs
+XO       ?= build/crossings
+
+crossings: seq extracted
+	@mkdir -p $(XO)
+	signoff sim $(XCONFIG) freerun --corner $(XCORNERS) --samples 0 -j $(J) \
+	  --out $(XO)/freerun | tee $(XO).freerun.txt; $(SIM_EXIT)
+	signoff sim $(XCONFIG) rf --corner $(XCORNERS) --samples 0 -j $(J) --at fin=2.44e9 \
+	  --out $(XO)/rf | tee $(XO).rf.txt; $(SIM_EXIT)
+	python3 scripts/runfigs.py $(XO).freerun.txt 3 fosc_ghz startup_ns swing_diff_v
+	python3 scripts/runfigs.py $(XO).rf.txt 3 tail_ma pout_dbm pae_pct drift_deg s11_db
+
+# f_free against the reference current at tt: 45, 50 and 55 uA
+FS ?= build/fsens
+
+fsens: seq extracted
+	@mkdir -p $(dir $(FS))
+	signoff sim $(CONFIG) freerun --corner tt --samples 0 -j $(J) --at iref_dc=45e-6,50e-6,55e-6 \
+	  --out $(FS) | tee $(FS).txt; $(SIM_EXIT)
+	python3 scripts/runfigs.py $(FS).txt 3 fosc_ghz swing_diff_v
 
 # drawn core
 layout: build/pa_core.gds

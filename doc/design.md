@@ -153,8 +153,10 @@ comes from the devices.
 | device share of the tank capacitance | as low as Pout and PAE allow | ~70 % |
 
 Process dominates the spread: at tt's supply and temperature, ss moves f_free by +36 MHz and ff by -51
-MHz; 1.4 V and 85 C each move it ~-23 MHz (freerun, tt netlist with one condition changed). The
-extracted core adds its wiring, and f_free is re-centred there by balun_out's inductors.
+MHz; 1.4 V and 85 C each move it ~-23 MHz (freerun, tt netlist with one condition changed). The tail
+moved by +-10 % at tt (make fsens, doc/records.md) moves f_free from 2.464 to 2.421 GHz, about -2.2
+MHz per per cent, as the swing grows from 1.37 to 1.63 V. The extracted core adds its wiring, and
+f_free is re-centred there by balun_out's inductors.
 
 ## Injection and lock range
 
@@ -167,8 +169,12 @@ equation the lock half-range is
 | quantity | budget | schematic, commit caa492a |
 |---|---|---|
 | lock at the band edges | drift <= 36 deg at 2.40 and 2.4835 GHz | 0.03 to 4.4 deg at every corner |
-| lock half-range | >= 2 x the larger band-edge offset from f_free | recorded by `make lockrange` (doc/records.md) |
+| lock half-range | >= 2 x the larger band-edge offset from f_free | shorter side 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold); twice the offset missed at ss_hot, ss_cold and ff_hot (doc/records.md, commit d38e1b7) |
+| injection DC current | ~4 mA, counted in Pdc | 3.5 (ss_hot) to 4.7 mA (ff_cold) |
 | S11, large signal | <= -9 dB budget (limit -7 dB) | -8.4 (ff_hot, 2.4835 GHz) to -10.4 dB |
+
+`make lockrange CORNER=C` at each corner, commit d38e1b7 (doc/records.md): locked from 2.32 to
+2.56 GHz at tt around f_free 2.444 GHz; 2.36 to 2.54 GHz at ss_hot, the narrowest.
 
 S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the
 band. CN3/CN4 (~33 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the
@@ -411,8 +417,18 @@ mid-burst, glitches, a re-request at every count of the step back) and a reset t
 unknown output. flow: the kit's stock OpenROAD flow of burst_seq at 1.5 V, slow and fast corners with
 a 5 % derate, by one short script.
 
-**lockrange** (`make lockrange`, outside CI). rf at tt at 2.20, 2.25, 2.30, 2.35, 2.55, 2.60, 2.65 and
-2.70 GHz, outside the band, one run a fin.
+**lockrange** (`make lockrange CORNER=C`, default tt, outside CI). rf at one corner from 2.20 to
+2.70 GHz in 20 MHz steps and at 2.4835 GHz, and freerun there. scripts/lockrange.py reads the run
+folders: locked is drift_deg <= 36, the locked interval is the unbroken run of locked fin around
+f_free (a slip ends it), and it prints the half-ranges against twice the larger band-edge offset.
+`make lockrange-table` prints every corner already run.
+
+**crossings** (`make crossings`, tests/cases/crossings.toml, outside CI). freerun and rf at 2.44 GHz at
+ff MOS 1.4 V 85 C, and at 1.5 V 27 C with ss MOS and res, cap bcs, and with ff MOS and res, cap wcs.
+The configuration includes signoff/purl_lock.toml and adds only corners.
+
+**fsens** (`make fsens`, outside CI). freerun at tt with the reference at 45, 50 and 55 uA (the deck's
+iref_dc).
 
 **seq-smoke** (`make seq-smoke`, tests/cases/seq_cosim_smoke.sp). burst_seq alone in d_cosim, driven by
 1.5 V sources, the wake edge 0.7 ns after a clock edge. Wake at 110 ns; burst_req falls at 650 ns; it

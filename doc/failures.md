@@ -98,7 +98,19 @@ doc/design.md and the README.
     - b. a reference that rises with temperature (a resistor from the iref node, stealing ~15 uA of
       Vgs/R): tail +4.8 % from ff_cold to ff_hot, 19.3 %, and Pdc at tt 49.1 mW;
     - c. drain load 117 ohm with the tail cut 6 % and the injection replica cut to 175 uA: 19.3 %,
-      but f_free's spread grew to 76 MHz and Pout at ss_hot fell to 9.87 dBm.
+      but f_free's spread grew to 76 MHz and Pout at ss_hot fell to 9.87 dBm;
+    - d. on the extracted core (19.80 % as built), the tail raised 2.2 % (MP1 470 um): 19.96 %, with
+      Pdc at tt 49.26 mW; not kept, for a 0.16-point gain against 0.74 mW of the 50 mW limit.
     Cause: PAE of a current-limited pair falls as 1/vdd, and at 85 C the swing per mA of tail is ~6 %
     lower than at 27 C; the DC-power limit at tt caps the current, and the spread of f_free caps the
     drain load. Unmet, listed in signoff/pending with its best figure.
+20. **The benches' probes found no M5 in the extracted core.** The merged netlist named its devices
+    XF0, XF1 ...; the rf deck's probe @n.xpl.xcore.xm5... voided every rf run of a whole run. Fix:
+    merge_fingers names each merged device after the schematic's instance with the same model, gate,
+    bulk and other two nets, and fails if one has no match; a known-answer test covers it.
+21. **One extracted device a finger made CI too slow, and moves f_free.** Magic's netlist of the core
+    holds ~650 devices; benches ran 10 to 13 times slower. Fix: the merged netlist (doc/design.md,
+    Layout). The two forms differ in the kit's model by ~200 MHz of f_free at tt (2.657 against 2.430
+    GHz on the earlier layout; the extracted netlists carry pre_layout=0, which drops the kit's own
+    estimate of overlap and fringe capacitance, in both). The cause of the difference is not
+    established; it stays open in signoff/pending.
