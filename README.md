@@ -4,7 +4,7 @@ purl-lock is an injection-locked power amplifier for the 2.4 GHz transmitter of 
 sensor-node chip, on IHP SG13G2. It is meant to deliver +10 dBm into 50 ohm from a 1.4 to 1.6 V
 supply and to wake from power-down in under 500 ns, so that the node can send short bursts between
 sensor reads. A cross-coupled sg13_hv pair oscillates on the output balun; a parallel pair, driven
-by the input carrier, locks it to the input frequency, so -3 dBm of input gives about +11 dBm out at
+by the input carrier, locks it to the input frequency, so -3 dBm of input gives about +10.7 dBm out at
 typical. A SystemVerilog sequencer on the 32 MHz clock steps bias, injection and tail on, raises
 `ready`, and steps them back at the end of a burst. The carrier must be present from the
 burst-request edge until the sequencer is idle again (doc/design.md, Interface condition).
@@ -17,90 +17,92 @@ burst-request edge until the sequencer is idle again (doc/design.md, Interface c
           (bench fixture)  (inj. gates)  |                  |    (drains)      (bench fixture, ct = vdd)
                  ct ^                    v                  v
                     |      +-------------------------------------------------+
-                    |      |  pa_core (cells/pa_core.spice)                  |
-                    |      |   M1/M2 200 um cross-coupled pair (oscillator)  |
-                    |      |   M3/M4 60 um injection pair + source switches  |
+                    |      |  pa_core (cells/pa_core.spice, drawn)           |
+                    |      |   M1/M2 260 um cross-coupled pair (oscillator)  |
+                    |      |   M3/M4 100 um injection pair + source switches |
                     |      |   CN3/CN4 neutralisation, RT 3 kohm gate term.  |
-                    |      |   M5 1400 um tail (mirror output) + S5 switch   |
+                    |      |   M5 720 um thin-oxide tail + S5 switch         |
                     |      |   drivers: tail on = tail_en AND inj_en         |
-                    |      +------^-------------------^----------------------+
-                    | vbinj       | vgt               | tail_en, inj_en
-                    |             |                   |
-                 +--+-------------+--+                |
-  iref 50 uA --->| pa_bias           |<-- bias_en     |
-                 | cascode mirror,   |                |
-                 | M3 replica, rppd/ |                |
-                 | cmim filters,     |                |
-                 | power-down sw.    |                |
-                 +-------------------+                |
-                                                      |
+                    |      +------^---------^---------^----------------------+
+                    | vbinj       | vgt     | vt      | tail_en, inj_en
+                 +--+-------------+---------+-+       |
+  iref 50 uA --->| pa_bias                     |<-- bias_en
+                 | cascode mirror whose        |      |
+                 | reference copies the tail   |      |
+                 | node vt; M3 replica; rppd/  |      |
+                 | cmim filters; power-down sw.|      |
+                 +-----------------------------+      |
   clk 32 MHz, rst_n ----> burst_seq (rtl/burst_seq.sv) --> bias_en, inj_en, tail_en; ready out
   en, burst_req           2-flop synchronisers, kit clock gate, counted delays 6 / 1 / 3
 ```
 
+The top level `cells/purl_lock.spice` joins pa_core and pa_bias. The baluns (`benches/baluns.spice`)
+are lumped bench fixtures with k = 0.8 and every inductor and capacitor at Q 10 (2.44 GHz); the tank's
+fixed capacitance is a balun_out part, taken at its nominal value. The core is drawn by
+`layout/pa_core.py` (picture: doc/pa_core_layout.png) and simulated extracted.
+
 ## Results
 
-All figures below come from **run 2**: `signoff run signoff/purl_lock.toml` on 2026-12-21, at commit
-02259b4. The verdict was SIGNOFF OPEN: 18 of 29 spec items passed, and everything that failed is in
-`signoff/pending`.
-- The core and the bias block are simulated as schematics; nothing is drawn yet.
-- The corners are the specification's: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
-  ff_cold (1.6 V, -40 C); ff_hot (1.6 V, 85 C).
-- Mismatch: 10 fixed-seed samples at tt.
+All figures come from **run 5**: `signoff run signoff/purl_lock.toml`, 2026-12-22, at commit
+abd5df0, on the **extracted core** (pa_core drawn, extracted by Magic, one instance a device with its
+wiring; doc/design.md, Layout) with pa_bias as a schematic. It took 29 min 25 s (spec check 1708 s) with other runs sharing the machine. Run at that commit, it ended SIGNOFF FAIL only because signoff/pending still listed five rows that now pass and lacked pae; against the present pending list every failing item is listed (24 spec items passed: all but pae at ff_hot and the six rows of parts not built yet), and the planted start-up fault was caught.
+`signoff run signoff/pa_core.toml` (DRC, LVS, the core's own row and the layout fault) ended SIGNOFF
+PASS at the same commit. Corners: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
+ff_cold (1.6 V, -40 C); ff_hot (1.6 V, 85 C). Mismatch: 10 fixed-seed samples at tt.
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| pout, 2.44 GHz, -3 dBm in | 10.97 dBm | ss_hot: 8.15 dBm | >= 10 dBm | **unmet** at ss_hot (pending) |
-| pout_mismatch | 10.89 to 10.99 dBm | - | >= 10 dBm | met |
-| pae | 29.7 % | ss_hot: 20.8 % | >= 20 % | met |
-| lock, 2.40 and 2.4835 GHz | 0.15 deg | ss_hot: 14400 deg (slips) | <= 36 deg | **unmet** at ss_hot (pending) |
-| s11, 2.40 / 2.44 / 2.4835 GHz | -21.2 dB | ff_cold 2.4835 GHz: -17.7 dB | <= -7 dB | met |
-| pdc, 2.44 GHz | 40.5 mW | (tt only) | <= 50 mW | met |
-| wake (settle), three fin | 343.8 ns | ss_hot: not settled (600 ns) | <= 500 ns | **unmet** at ss_hot (pending) |
+| pout, 2.44 GHz, -3 dBm in | 10.70 dBm | ss_hot: 10.33 dBm | >= 10 dBm | met |
+| pout_mismatch | 10.34 to 10.78 dBm | - | >= 10 dBm | met |
+| pae, 2.44 GHz | 23.3 % | ff_hot: 19.80 % | >= 20 % | **unmet** at ff_hot (pending) |
+| lock, 2.40 and 2.4835 GHz | 0.04 deg | ss_hot 2.4835 GHz: 7.7 deg | <= 36 deg | met |
+| s11, 2.40 / 2.44 / 2.4835 GHz | -9.5 dB | ff_hot 2.4835 GHz: -7.94 dB | <= -7 dB | met |
+| pdc, 2.44 GHz | 48.3 mW | (tt only) | <= 50 mW | met |
+| wake (settle), three fin | 335.4 ns | ss_hot 2.40 GHz: 355.4 ns | <= 500 ns | met |
 | ready_in_time | 406.1 ns | 406.1 ns | <= 500 ns | met |
-| ready_not_early | 62.4 ns | ss_hot: -193.9 ns | >= 0 ns | **unmet** at ss_hot (pending) |
-| pdown, 85 C (analog part) | 0.012 uA | ff: 0.025 uA | <= 5 uA | met; the sequencer's own current is not yet added (pending) |
-| startup, no injection | 21.0 ns | ff_cold: 24.2 ns | <= 100 ns | met |
-| fosc, free running | 2.456 GHz | ss_hot: 2.666; ff_cold: 2.305 GHz | 2.40 to 2.4835 GHz | **unmet** at four corners (pending) |
-| fosc_mismatch | 2.452 to 2.467 GHz | - | 2.40 to 2.4835 GHz | met |
+| ready_not_early | 70.7 ns | ss_hot 2.40 GHz: 50.7 ns | >= 0 ns | met |
+| pdown, 85 C (analog part) | 0.057 uA | ff: 0.080 uA | <= 5 uA | met; the sequencer's own current not yet added (pending) |
+| startup, no injection | 23.3 ns | ss_hot: 42.0 ns | <= 100 ns | met |
+| fosc, free running | 2.4434 GHz | ff_hot 2.4066; ss_cold 2.4768 GHz | 2.40 to 2.4835 GHz | met |
+| fosc_mismatch | 2.4408 to 2.4547 GHz | - | 2.40 to 2.4835 GHz | met |
 | model_agrees, seq_bench, seq_reset, flow_* | - | - | - | not built yet (pending) |
-| pae_stretch (stretch) | 29.7 % | - | >= 35 % | unmet (stretch) |
-| hd3 (stretch) | -17.9 dBc | - | <= -35 dBc | unmet (stretch) |
+| pae_stretch (stretch) | 23.3 % | - | >= 35 % | unmet (stretch) |
+| hd3 (stretch) | -23.5 dBc | - | <= -35 dBc | unmet (stretch) |
 
 Project rows (not locked):
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| typical_pout / typical_lock / typical_wake | 10.97 dBm / 0.15 deg / 343.2 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
-| stress_vds, rf (kit SOA) | 2.60 V | ff_cold: 2.85 V | <= 3.0 V | met |
-| stress_vgd, rf (kit SOA) | 2.44 V | ff_cold: 2.69 V | <= 3.0 V | met |
+| tail_current, 2.44 GHz | 27.64 mA | ss_cold 26.89; ff_hot 28.17 mA | 26.5 to 28.8 mA (+-4 %) | met |
+| tail_loop_overshoot | 0.002 % | ss_hot: 2.9 % | <= 10 % | met |
+| typical_pout / typical_lock / typical_wake | 10.70 dBm / 0.04 deg / 335.4 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
+| stress_vds, stress_vgd (kit SOA) | 2.44 V Vds, 2.08 V Vgd | ff_cold: 2.53 V Vds, 2.22 V Vgd | <= 3.0 V | met |
 | iref_headroom | 0.68 V | ss_cold: 0.50 V | >= 0.35 V | met |
 | unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
-| rereq_wake / rereq_ready / rereq_ready_not_early | 329.4 / 393.6 / 64.3 ns | (tt only) | 500 / 500 / 0 ns | met |
+| rereq_wake / rereq_ready / rereq_ready_not_early | 323.6 / 393.6 / 70.0 ns | (tt only) | 500 / 500 / 0 ns | met |
 
-Design figures printed at every corner in run 2:
-- balun loss: 1.30 to 1.38 dB.
-- wake's stress peaks: 2.82 V Vds and 2.54 V Vgd, at ff_cold.
-- tail_without_inj_ns: 0 everywhere.
-- vgt droop at tail_en: 33 to 39 %, recovered within the tail step.
-- supply current, locked: 20.7 mA (ss_hot) to 32.5 mA (ff_cold), 27.0 mA at tt.
+Design figures of run 5: balun loss 1.30 to 1.33 dB at 2.44 GHz; tail_without_inj_ns 0 everywhere; vgt droop
+at tail_en 25 to 39 %, inside the tail step; at ss_hot the tail is near the end of its range (a 10 %
+reference step moves it 0.75 mA, 2.7 mA elsewhere).
 
-**Why the rows fail at ss_hot.** At 1.4 V and 85 C the supply current falls to 20.7 mA (27.0 at tt):
-the tail is short. The swing falls, and the free-running frequency rises to 2.67 GHz, out of lock
-reach at 2.40 GHz. The tank is almost all device capacitance, so f_free follows the swing: 2.30 to
-2.67 GHz over the corners. The core is being re-sized to the budgets of doc/design.md (a ~90 ohm drain
-load, a fixed tank capacitor in balun_out, a saturated tail); see doc/failures.md, notes 5 and 6, and
-doc/design_review.rst, R12 to R23.
+**What is open.** PAE at ff_hot: a current-limited pair's PAE falls as 1/vdd, and at 85 C the swing
+per mA of tail is ~6 % lower; the 50 mW limit at tt caps the tail and the spread of f_free caps the
+drain load (doc/failures.md, note 19). Outside CI (doc/records.md, schematic): the lock half-range is
+under twice the band-edge offset at three corners, though both band edges lock everywhere; at ff MOS,
+1.4 V, 85 C, inside the specification's range but not one of its corners, fosc reads 2.3915 GHz and
+Pout 9.75 dBm. The per-finger form of the extracted core reads f_free ~200 MHz higher than the merged
+form signed off; the cause is not established. All of these are rows of `signoff/pending`.
 
-**Status.** The whole circuit is built as first-cut transistors (schematics), with the sequencer
-acting in the wake-up run through ngspice's d_cosim (Icarus). It meets every transistor row at
-typical. Not built yet: the drawn core, the model, the sequencer's own bench and flow, the planted
-faults and the datasheet. Everything unmet is listed in `signoff/pending`.
+**Status.** The whole circuit is built at transistor level with its core drawn, DRC and LVS clean,
+and simulated extracted at the five corners; the sequencer acts in the wake-up runs through ngspice's
+d_cosim (Icarus). Not built yet: the model, the sequencer's own bench and flow, two of the four planted
+faults and the datasheet.
 
 ## Commands
 
     make          # the whole circuit at typical through `signoff sim`, then a table of results
-    make test     # every configuration in signoff/ through `signoff run`, then signoff/pending
+    make test     # known-answer tests of the project's measurements, then every configuration in
+                  # signoff/ through `signoff run`, then signoff/pending
 
 `.ci/run` installs what it can (NumPy, from PyPI or Debian), checks the other tools, stopping with a
 clear line if one is missing, and calls `make test`. Other targets: `make lockrange CORNER=C`, `make
@@ -115,12 +117,10 @@ Tools the project needs, all on this machine:
 - Icarus Verilog.
 - Python 3 with NumPy.
 - The IHP SG13G2 kit under `$PDK_ROOT`.
+- KLayout (with the kit's PCells), Magic and netgen: the drawn core, its extraction and LVS.
 - Verilator and Yosys, for `make seq-lint` only.
 
-CI on a clean clone with an empty HOME: **run 4** (commit ae7f7a5) took 20 min 22 s, of which the spec
-check took 1221 s, and ended SIGNOFF OPEN with the same 18 of 29 spec items passed. **Run 3** (commit
-9e2fd9c) took 21 min 35 s and printed run 2's figures, except ss_hot's wake: 580 ns (not settled) and
-a margin of -173.9 ns, as the wake run is 28 ns shorter since run 2.
+CI on a clean clone with an empty HOME: CI_RUN
 
 ## Documents
 

@@ -2,10 +2,13 @@
 
 The blocks, their ports and budgets, and how each row of the specification is measured. Budgets are
 what each block must meet so that the whole meets the specification at every corner; they may move
-between blocks, never past a limit. Figures of the present circuit are marked with the run that
-printed them. **run 2** is `signoff run signoff/purl_lock.toml` of 2026-12-21 at commit 02259b4, on
-schematics (doc/design_review.rst, Runs cited). The core is being re-sized to the budgets below, so
-run 2's figures are those of the earlier sizing.
+between blocks, never past a limit. Figures are marked with the run that printed them:
+- **run 5**: `signoff run signoff/purl_lock.toml` of 2026-12-22 at commit abd5df0, on the extracted
+  core (doc/design_review.rst, Runs cited; its table is the README's);
+- **schematic, commit caa492a**: `signoff sim` runs of one bench at each corner while the core was
+  re-sized, on schematics with estimated wire loads;
+- **records**: the make targets of doc/records.md, schematic, commit d38e1b7;
+- **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing.
 
 ## Overview
 
@@ -67,7 +70,7 @@ Devices and supply:
 - One rail, 1.4 to 1.6 V. Analog devices are sg13_hv: Vth 0.63 to 0.77 V at 27 C, about 0.1 V more at
   -40 C on slow process. nmos L >= 0.45 um, pmos L >= 0.40 um; fingers are multiples of 10 nm.
 - The kit's models bound |Vds|, |Vgd| and |Vgs| at 3.0 V (SOA). Budget: 3.0 V on every device at
-  ff_cold and ff_hot, transients included. run 2: 2.85 V Vds, 2.69 V Vgd at ff_cold (rf).
+  ff_cold and ff_hot, transients included. run 5: 2.54 V Vds, 2.23 V Vgd at ff_cold (rf).
 - Junction areas are left to the kit, which computes them from w and ng: drain capacitance is
   modelled.
 - The sequencer is built from the kit's sg13g2 cells at 1.5 V and drives the core's enables
@@ -219,9 +222,9 @@ so vgt and vbinj charge once, during N_BIAS, and no switch discharges them after
 | tail_en: locked and within 1 dB at all three fin (N_TAIL) | 3 | 94 ns |
 | ready | <= 13 | <= 406 ns, with >= 90 ns to 500 ns |
 
-run 2: settle 342 to 348 ns at tt, ss_cold, ff_cold and ff_hot; ready 406.1 ns; ready margin 58 to
-64 ns. ss_hot never locks, so it never settles. vgt droops 33 to 39 % when S5 closes (M5 draws its
-channel charge from vgt through RG) and recovers in ~30 ns, inside the tail step.
+run 5: settle 330.9 to 355.4 ns at every corner and fin (worst ss_hot, 2.40 GHz), ready 406.1 ns,
+margin 50.7 ns or more. vgt droops 25 to 39 % when S5 closes, as the tail loop's reference follows the
+tail node from its idle value, and recovers inside the tail step.
 
 ## Burst sequencer
 
@@ -391,8 +394,8 @@ fell. By the time it is seen (640.6 ns) tail and injection have dropped, so the 
 counted again from the bias step (bias_en stays high), the longest case. The request is held to
 1139.5 ns. Figures are taken from the re-request edge and held to the same 500 ns.
 
-**rf_unlocked** (tests/cases/rf_unlocked.sp). The rf bench at 1.90 GHz, about 556 MHz below f_free at
-tt (run 2: 2.456 GHz), more than twice the lock half-range (lockrange): drift_deg must read at least
+**rf_unlocked** (tests/cases/rf_unlocked.sp). The rf bench at 1.90 GHz, about 540 MHz below f_free at
+tt (run 5: 2.443 GHz), more than twice the lock half-range (records): drift_deg must read at least
 360.
 
 **pdown** (benches/pdown.sp). en low, the reference at 0, the carrier on at 2.44 GHz and -3 dBm, the
