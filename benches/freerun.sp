@@ -1,8 +1,4 @@
-* freerun: purl-lock with no carrier (balun_in terminated in its 50 ohm source at 0 V), a 1 mV
-* differential kick at tail enable (architecture, How each row is measured: freerun).
-* Bias and injection enables high from t = 0; tail_en rises at 250 ns, when vgt and vbinj have long
-* settled. Prints fosc_ghz (from 60 whole periods at the end), startup_ns (tail enable to 90 % of the
-* final differential drain swing), the final swing, and the stress figures over the whole run.
+* freerun: purl-lock with no carrier, a 1 mV kick at tail enable; f_free, start-up, stress
 .param iref_dc=50u
 .csparam vsup={vdd}
 .include $ROOT/cells/purl_lock.spice

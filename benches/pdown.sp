@@ -1,9 +1,4 @@
-* pdown: purl-lock disabled (architecture, How each row is measured: pdown). en low, the reference
-* source at 0, the carrier on at 2.44 GHz and -3 dBm, the 32 MHz clock running into the sequencer
-* (d_cosim, Icarus), which holds every enable low. The supply current is averaged from a transient,
-* never taken from an operating point, over 200 ns after 100 ns of settling.
-* The sequencer's own leakage and clock current are not in this figure: d_cosim draws no supply current;
-* the datasheet adds them from the flow's power report, named apart.
+* pdown: purl-lock disabled, reference off, carrier and clock on; supply current from a transient
 .param fin=2.44e9
 .param pav_dbm=-3
 .param vsa={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}

@@ -1,16 +1,4 @@
-* wake: purl-lock waking from power-down, the burst sequencer acting through d_cosim (Icarus) on the
-* bench's 32 MHz clock (architecture, How each row is measured: wake). No stand-in sources for the
-* sequencer's outputs: bias_en, inj_en, tail_en and ready come from rtl/burst_seq.sv.
-*   t = 0      power-down: rst_n low, en and burst_req low; carrier on at fin, -3 dBm; iref on
-*   5 ns       rst_n released
-*   15.75 ns   en and burst_req rise together (the burst-request edge), 0.125 ns after a clock
-*              edge: almost a whole count passes before the synchroniser's first sample (slow phase)
-*   595.75 ns  burst_req falls: the step back (ready, tail, injection, bias); the final values are
-*              taken over the 80 ns before it, so an output still moving 500 ns after the edge reads
-*              as not settled (580 ns)
-*   762 ns     end, after the step back (ready, tail, injection and bias one count apart)
-* The deck prints the stress figures over the whole run; benches/wakepost.py prints settle_ns,
-* ready_ns, ready_margin_ns, vgt_droop_pct and tail_without_inj_ns from the waveforms it writes.
+* wake: purl-lock waking from power-down, burst_seq acting through d_cosim; settle, ready, stress
 .param fin=2.44e9
 * the request's edges; tests/cases/wake_rereq.sp moves them (a re-request during the step back)
 .param t_req=15.75n t_drop=595.75n t_rereq=2u t_drop2=3u tstop=762n t_edge=15.75n t_end=595.75n

@@ -300,7 +300,7 @@ probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and i
      - closed
    * - R17
      - The project does not stand alone: files cited an outside plan's sections and named pieces of
-       work by number; the review table was docs/review.md.
+       work by number; the review table lived elsewhere under another name.
      - low
      - doc/ holds design.md (blocks, ports, budgets, how each row is measured), design_review.rst,
        failures.md and later the datasheet; files cite doc/design.md by section and say what is not

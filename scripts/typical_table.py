@@ -31,6 +31,8 @@ def main():
     print(f"{'row'.ljust(w)}  {'value at tt':>18}  {'limit':<16}  {'status':<7} bench, where")
     for bench, name, value, limit, where, status in rows:
         print(f"{name.ljust(w)}  {value:>18}  {limit:<16}  {status:<7} {bench}, {where}")
+    if any(r[5] == "unparsed" for r in rows):
+        sys.exit("typical_table: a row line it could not read is shown as unparsed")
 
 
 if __name__ == "__main__":
