@@ -124,7 +124,13 @@ Tools the project needs, all on this machine:
 - KLayout (with the kit's PCells), Magic and netgen: the drawn core, its extraction and LVS.
 - Verilator and Yosys, for `make seq-lint` only.
 
-CI on a clean clone with an empty HOME: CI_RUN
+CI on a clean clone with an empty HOME: **run 6** (`bash .ci/run` on a clone of commit d4d3bdd,
+2026-12-22) exited 0 in 34 min 35 s, 13 min of it beside a `make` run sharing the machine, over the
+specification's 30-minute aim. It printed 71 passed, 0 failed for the measurement tests; SIGNOFF PASS
+for signoff/pa_core.toml; and SIGNOFF OPEN for signoff/purl_lock.toml, 24 of 31 spec items passed in
+1887 s, the planted start-up fault caught, every failing item on signoff/pending with run 5's figures.
+The clone had no ../shared beside it, so its lock comparison read N/A there; run 5, in the working
+tree, compared the lock and passed it. `make` alone took 12 min 40 s beside that CI run.
 
 ## Documents
 
