@@ -48,7 +48,7 @@ on the **extracted core** (pa_core drawn, extracted by Magic, one instance a dev
 doc/design.md, Layout) with pa_bias as a schematic. It took 29 min 25 s (spec check 1708 s) with other
 runs sharing the machine. At that commit it ended SIGNOFF FAIL, for its pending list alone:
 signoff/pending still listed five rows that had come to pass and lacked pae. The list was corrected
-after it; the verdict on the corrected list is the CI run below. Its spec check passed 24 items, every
+after it; the verdict on the corrected list is run 6, below. Its spec check passed 24 items, every
 row but pae at ff_hot and the six rows of parts not built yet, and caught the planted start-up fault.
 `signoff run signoff/pa_core.toml` (DRC, LVS, the core's own row and the layout fault) ended SIGNOFF
 PASS on the same layout, in a run just before run 5 (35 s). Corners: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
