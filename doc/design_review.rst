@@ -26,6 +26,9 @@ Runs cited
   (pa_core drawn and extracted, one instance a device with its wiring; pa_bias a schematic). Its
   verdict and figures are in the README's table of results. ``signoff run signoff/pa_core.toml`` at
   the same commit: SIGNOFF PASS.
+- **run 6**: ``bash .ci/run`` on a clean clone of commit d4d3bdd with an empty HOME: exit 0 in 34 min
+  35 s; SIGNOFF PASS for pa_core, SIGNOFF OPEN for purl_lock (24 of 31 spec items; what fails is on
+  signoff/pending).
 - **records**: ``make lockrange CORNER=C`` at the five corners, ``make crossings`` and ``make fsens``,
   commit d38e1b7, schematic (doc/records.md).
 

@@ -440,7 +440,9 @@ counts of 31.25 ns from its burst_req edge; every measure is preset to -1, so a 
 -1.
 
 Run time of one run at tt on this 8-core machine, with the configuration's options, each measured
-once. The whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spec check.
+once on the schematic of run 2; the merged extracted core runs about as fast (freerun at tt: 48 s).
+The whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spec check; run 5 (75 runs,
+extracted core) took 1708 s and run 6 1887 s, each with other runs sharing the machine.
 
 | bench | time | conditions |
 |---|---|---|
