@@ -439,10 +439,10 @@ returns at 745 ns, before bias_en drops; it falls at 1200 ns for a full step bac
 counts of 31.25 ns from its burst_req edge; every measure is preset to -1, so a missing event reads
 -1.
 
-Run time of one run at tt on this 8-core machine, with the configuration's options, each measured
-once on the schematic of run 2; the merged extracted core runs about as fast (freerun at tt: 48 s).
-The whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spec check; run 5 (67 runs and the fault's 5,
-extracted core) took 1708 s and run 6 1887 s, each with other runs sharing the machine.
+Run time of one run at tt on this 8-core machine, with the configuration's options, each measured once
+on the schematic of run 2; the merged extracted core runs about as fast (freerun at tt: 48 s). The
+whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spec check; run 5 (67 runs and the
+fault's 5, extracted core) took 1708 s and run 6 1887 s, each with other runs sharing the machine.
 
 | bench | time | conditions |
 |---|---|---|
