@@ -297,6 +297,12 @@ def drift_locked_on_window_edge_other_side():
 
 
 @test
+def drift_far_from_lock():
+    """Output at 0.9 fin: about 10 of the window's 100 cycles slipped."""
+    return near(rf(phase=lambda t: -0.1 * W * (t - T0)), "drift_deg", 3600.0, 400.0)
+
+
+@test
 def drift_one_slip():
     return near(rf(phase=lock_phase("slip")), "drift_deg", 360.0, 0.0)
 

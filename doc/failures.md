@@ -114,3 +114,8 @@ doc/design.md and the README.
     GHz on the earlier layout; the extracted netlists carry pre_layout=0, which drops the kit's own
     estimate of overlap and fringe capacitance, in both). The cause of the difference is not
     established; it stays open in signoff/pending.
+22. **Far from lock, rfpost found no output crossing beside the first input crossing.** With the
+    output at ~2.44 GHz and the input at 2.70 GHz (make lockrange), note 17's search of half an input
+    period around the first input crossing could miss the slower output, and the run could not be
+    judged. Fix: the lag is taken from the output crossing nearest the first input crossing within two
+    input periods; a known-answer test (output at 0.9 fin reads ~3600 deg) covers it.
