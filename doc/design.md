@@ -344,9 +344,10 @@ simulator's own time points.
 - balun_loss_db: power into balun_out at its drain ports against the power in the load.
 - drift_deg: the n-th rising crossing of the differential output paired with the n-th of the input.
   The input's window ends a quarter period before an input crossing; the output's window is the same
-  window shifted by the lag of the output crossing nearest the first input crossing, so that neither count depends on where the crossings sit
-  against the window's edges. Unequal counts read 360 x the difference; else the largest excursion of
-  the unwrapped phase. Never a difference of two wrapped phases.
+  window shifted by the lag of the output crossing nearest the first input crossing, so that neither
+  count depends on where the crossings sit against the window's edges. Unequal counts read 360 x the
+  difference; else the largest excursion of the unwrapped phase. Never a difference of two wrapped
+  phases.
 - Design figures: vds_peak_v, vgd_peak_v, vgs_peak_v over the whole run; iref_headroom_v (vdd less the
   iref pin, least over the window); idd_ma; tail_ma (M5's mean drain current, the PSP instance's ids);
   m5_sat_margin_v (M5's mean Vds less its mean vdss; negative in triode); trough_v (the lower of the
