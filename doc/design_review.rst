@@ -26,8 +26,8 @@ Runs cited
   (pa_core drawn and extracted, one instance a device with its wiring; pa_bias a schematic). Its
   verdict and figures are in the README's table of results. ``signoff run signoff/pa_core.toml`` at
   the same commit: SIGNOFF PASS.
-- **run 6**: ``bash .ci/run`` on a clean clone of commit d4d3bdd with an empty HOME: exit 0 in 34 min
-  35 s; SIGNOFF PASS for pa_core, SIGNOFF OPEN for purl_lock (24 of 31 spec items; what fails is on
+- **run 7**: ``bash .ci/run`` on a clean clone of commit 396ffc1 with an empty HOME: exit 0 in 28 min
+  20 s; SIGNOFF PASS for pa_core, SIGNOFF OPEN for purl_lock (24 of 31 spec items; what fails is on
   signoff/pending).
 - **records**: ``make lockrange CORNER=C`` at the five corners, ``make crossings`` and ``make fsens``,
   commit d38e1b7, schematic (doc/records.md).
@@ -298,7 +298,7 @@ probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and i
        or a sign; worst values picked in both orders; a missing or garbled input fails.
      - ``make measure-test``, run by ``make test`` before the sign-off; it ends with ``N passed,
        N failed``.
-     - ``make measure-test``: 71 passed, 0 failed, including tests that fail on the drift
+     - ``make measure-test``: 72 passed, 0 failed (run 7), including tests that fail on the drift
        measure's earlier window (doc/failures.md, note 17).
      - closed
    * - R17

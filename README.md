@@ -48,7 +48,7 @@ on the **extracted core** (pa_core drawn, extracted by Magic, one instance a dev
 doc/design.md, Layout) with pa_bias as a schematic. It took 29 min 25 s (spec check 1708 s) with other
 runs sharing the machine. At that commit it ended SIGNOFF FAIL, for its pending list alone:
 signoff/pending still listed five rows that had come to pass and lacked pae. The list was corrected
-after it; the verdict on the corrected list is run 6, below. Its spec check passed 24 items, every
+after it; the verdict on the corrected list is run 7, below. Its spec check passed 24 items, every
 row but pae at ff_hot and the six rows of parts not built yet, and caught the planted start-up fault.
 `signoff run signoff/pa_core.toml` (DRC, LVS, the core's own row and the layout fault) ended SIGNOFF
 PASS on the same layout, in a run just before run 5 (35 s). Corners: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
@@ -124,13 +124,14 @@ Tools the project needs, all on this machine:
 - KLayout (with the kit's PCells), Magic and netgen: the drawn core, its extraction and LVS.
 - Verilator and Yosys, for `make seq-lint` only.
 
-CI on a clean clone with an empty HOME: **run 6** (`bash .ci/run` on a clone of commit d4d3bdd,
-2026-12-22) exited 0 in 34 min 35 s, 13 min of it beside a `make` run sharing the machine, over the
-specification's 30-minute aim. It printed 71 passed, 0 failed for the measurement tests; SIGNOFF PASS
-for signoff/pa_core.toml; and SIGNOFF OPEN for signoff/purl_lock.toml, 24 of 31 spec items passed in
-1887 s, the planted start-up fault caught, every failing item on signoff/pending with run 5's figures.
-The clone had no ../shared beside it, so its lock comparison read N/A there; run 5, in the working
-tree, compared the lock and passed it. `make` alone took 12 min 40 s beside that CI run.
+CI on a clean clone with an empty HOME: **run 7** (`bash .ci/run` on a clone of commit 396ffc1,
+2026-12-22, with the shared lock beside it) exited 0 in 28 min 20 s, within the specification's
+30-minute aim. It printed 72 passed, 0 failed for the measurement tests; SIGNOFF PASS for
+signoff/pa_core.toml; and SIGNOFF OPEN for signoff/purl_lock.toml: the lock compared and passed, 24 of
+31 spec items passed in 1545 s, the planted start-up fault caught, and every failing item stands on
+signoff/pending with run 5's figures. Run 6 (commit d4d3bdd, the commit before a fix to rfpost's drift
+window far from lock) was green too, in 34 min 35 s beside a `make` run; `make` alone took 12 min
+40 s beside it.
 
 ## Documents
 
