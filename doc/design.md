@@ -443,7 +443,7 @@ counts of 31.25 ns from its burst_req edge; every measure is preset to -1, so a 
 Run time of one run at tt on this 8-core machine, with the configuration's options, each measured once
 on the schematic of run 2; the merged extracted core runs about as fast (freerun at tt: 48 s). The
 whole of run 2 (62 transient runs, 8 at a time) took 1166 s in its spec check; run 5 (67 runs and the
-fault's 5, extracted core) took 1708 s and run 7 1545 s, each with other runs sharing the machine.
+fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone.
 
 | bench | time | conditions |
 |---|---|---|
