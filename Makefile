@@ -100,7 +100,7 @@ build/pa_core.gds: layout/pa_core.py
 # extracted core, one instance a device, wiring kept
 extracted: build/extracted/pa_core_merged.spice
 
-build/extracted/pa_core_merged.spice: build/pa_core.gds scripts/merge_fingers.py cells/pa_core.spice
+build/extracted/pa_core_merged.spice: build/pa_core.gds layout/extract.toml scripts/merge_fingers.py cells/pa_core.spice
 	signoff extract layout/extract.toml pa_core
 	python3 scripts/merge_fingers.py build/extracted/pa_core.spice cells/pa_core.spice $@
 
