@@ -16,7 +16,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 all: typical
 
 # whole circuit at typical, table
-typical: seq extracted
+typical: seq seq-netlist extracted
 	@mkdir -p $(TYP)
 	signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=2.44e9 | tee $(TYP)/rf.txt
 	signoff sim $(CONFIG) freerun --corner tt --samples 0 | tee $(TYP)/freerun.txt
@@ -25,7 +25,7 @@ typical: seq extracted
 	python3 scripts/typical_table.py $(TYP)
 
 # known-answer tests, then signoff run of every configuration
-test: seq extracted measure-test
+test: seq seq-netlist extracted measure-test
 	@mkdir -p build
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

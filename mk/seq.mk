@@ -4,8 +4,9 @@ SEQ_KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 SEQ_RTL     := rtl/burst_seq.sv
 SEQ_WRAP    := tb/burst_seq_cosim.sv
 SEQ_CELLS   := $(SEQ_KIT_V)/sg13g2_udp.v $(SEQ_BUILD)/sg13g2_lgcp_1.v
+SEQ_KIT_SP  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: seq seq-lint seq-smoke
+.PHONY: seq seq-lint seq-smoke seq-netlist seq-bench
 
 # Icarus image for d_cosim
 seq: $(SEQ_BUILD)/burst_seq_cosim.vvp
@@ -37,3 +38,37 @@ seq-lint: $(SEQ_CELLS)
 # burst_seq alone in d_cosim
 seq-smoke: $(SEQ_BUILD)/burst_seq_cosim.vvp
 	ngspice -b tests/cases/seq_cosim_smoke.sp
+
+# synthesised on the kit's typical 1.5 V cells, and as a SPICE subcircuit of their transistors
+seq-netlist: $(SEQ_BUILD)/burst_seq.spice
+
+$(SEQ_BUILD)/burst_seq_syn.json $(SEQ_BUILD)/burst_seq_gates.v &: $(SEQ_RTL) $(SEQ_KIT_LIB)
+	@mkdir -p $(@D)
+	yosys -q -l $(SEQ_BUILD)/synth.log -p "read_liberty -lib $(SEQ_KIT_LIB); \
+	  read_slang $(SEQ_RTL) --top burst_seq; synth -top burst_seq -flatten; \
+	  dfflibmap -liberty $(SEQ_KIT_LIB); opt; setundef -zero; abc -liberty $(SEQ_KIT_LIB); \
+	  splitnets; opt_clean -purge; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  check -assert -mapped; select -assert-count 1 t:sg13g2_lgcp_1; \
+	  tee -q -o $(SEQ_BUILD)/burst_seq_syn.stat stat -liberty $(SEQ_KIT_LIB); \
+	  write_json $(SEQ_BUILD)/burst_seq_syn.json; rename burst_seq burst_seq_gates; write_verilog -noattr $(SEQ_BUILD)/burst_seq_gates.v"
+
+$(SEQ_BUILD)/burst_seq.spice: $(SEQ_BUILD)/burst_seq_syn.json scripts/seq_spice.py $(SEQ_KIT_SP)
+	python3 scripts/seq_spice.py $< $(SEQ_KIT_SP) $@
+
+# the kit's cell models less their ifnone edge paths, which Icarus can't read (zero delays only)
+$(SEQ_BUILD)/sg13g2_cells.v: $(SEQ_KIT_V)/sg13g2_stdcell.v
+	@mkdir -p $(@D)
+	awk '/^[ \t]*ifnone[ \t]*$$/ { getline; next } { print }' $< > $@.tmp
+	test "$$(grep -c ifnone $@.tmp)" = 0
+	mv $@.tmp $@
+
+# reset test: RTL and the synthesised netlist on the kit's cell models
+$(SEQ_BUILD)/burst_seq_reset.vvp: tb/burst_seq_reset.sv $(SEQ_RTL) $(SEQ_BUILD)/burst_seq_gates.v \
+    $(SEQ_BUILD)/sg13g2_cells.v $(SEQ_KIT_V)/sg13g2_udp.v
+	iverilog -g2012 -gno-specify -s burst_seq_reset -o $@ tb/burst_seq_reset.sv $(SEQ_RTL) \
+	  $(SEQ_BUILD)/burst_seq_gates.v $(SEQ_BUILD)/sg13g2_cells.v $(SEQ_KIT_V)/sg13g2_udp.v
+
+# the seq bench of signoff/purl_lock.toml
+seq-bench: $(SEQ_BUILD)/burst_seq_reset.vvp
+	vvp -n $<

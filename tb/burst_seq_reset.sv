@@ -1,0 +1,135 @@
+// Reset test of burst_seq: every input combination, RTL and synthesised netlist (doc/design.md, Burst sequencer).
+
+`timescale 1ns / 1ps
+
+module burst_seq_reset;
+
+  localparam real T = 31.25;  // 32 MHz
+  localparam int NC = 80;  // clk 5 ways, en and burst_req 4 ways each
+
+  // value codes: 0, 1, x, z, and the running clock
+  localparam int V0 = 0, V1 = 1, VX = 2, VZ = 3, VRUN = 4;
+  function automatic string name(input int v);
+    case (v)
+      V0: name = "0";
+      V1: name = "1";
+      VX: name = "x";
+      VZ: name = "z";
+      default: name = "running";
+    endcase
+  endfunction
+
+  function automatic logic level(input int v);
+    case (v)
+      V0: level = 1'b0;
+      V1: level = 1'b1;
+      VX: level = 1'bx;
+      default: level = 1'bz;
+    endcase
+  endfunction
+
+  logic clk_run = 1'b0;
+  always #(T / 2) clk_run = ~clk_run;
+
+  logic rst_n = 1'b1;
+  logic released = 1'b0;  // running clock, en and burst_req low
+
+  logic [7:0] q[NC];  // {rtl, gates} x {bias_en, inj_en, tail_en, ready}
+
+  for (genvar k = 0; k < NC; k++) begin : g_case
+    localparam int CV = (k / 16 == 0) ? VRUN : k / 16 - 1;
+    localparam int EV = (k / 4) % 4;
+    localparam int RV = k % 4;
+
+    wire clk = released || CV == VRUN ? clk_run : level(CV);
+    wire en = released ? 1'b0 : level(EV);
+    wire burst_req = released ? 1'b0 : level(RV);
+
+    burst_seq u_rtl (
+        .clk(clk),
+        .rst_n(rst_n),
+        .en(en),
+        .burst_req(burst_req),
+        .bias_en(q[k][7]),
+        .inj_en(q[k][6]),
+        .tail_en(q[k][5]),
+        .ready(q[k][4])
+    );
+
+    burst_seq_gates u_gates (
+        .clk(clk),
+        .rst_n(rst_n),
+        .en(en),
+        .burst_req(burst_req),
+        .bias_en(q[k][3]),
+        .inj_en(q[k][2]),
+        .tail_en(q[k][1]),
+        .ready(q[k][0])
+    );
+  end
+
+  function automatic string out(input int i);
+    case (i % 4)
+      0: out = "ready";
+      1: out = "tail_en";
+      2: out = "inj_en";
+      default: out = "bias_en";
+    endcase
+  endfunction
+
+  function automatic string inputs(input int k);
+    inputs = $sformatf("clk %s, en %s, burst_req %s", name(k / 16 == 0 ? VRUN : k / 16 - 1),
+                       name((k / 4) % 4), name(k % 4));
+  endfunction
+  logic [7:0] bad_x[NC], bad_1[NC];  // each output counted once
+  int unknown = 0, high = 0, entered_x = 0;
+
+  task automatic look(input string at);
+    for (int k = 0; k < NC; k++) begin
+      for (int i = 0; i < 8; i++) begin
+        if (q[k][i] !== 1'b0 && q[k][i] !== 1'b1 && !bad_x[k][i]) begin
+          bad_x[k][i] = 1'b1;
+          unknown++;
+          $display("reset: %s: %s %s unknown (%b), %s", inputs(k), i > 3 ? "rtl" : "gates",
+                   out(i), q[k][i], at);
+        end
+        if (q[k][i] === 1'b1 && !bad_1[k][i]) begin
+          bad_1[k][i] = 1'b1;
+          high++;
+          $display("reset: %s: %s %s high, %s", inputs(k), i > 3 ? "rtl" : "gates", out(i), at);
+        end
+      end
+    end
+  endtask
+
+  initial begin
+    for (int k = 0; k < NC; k++) begin
+      bad_x[k] = '0;
+      bad_1[k] = '0;
+    end
+    // power-up: every flop unknown
+    #1;
+    for (int k = 0; k < NC; k++) if (q[k] === 8'bx) entered_x++;
+    // reset with the inputs under test, before any clock edge
+    #1 rst_n = 1'b0;
+    #1 look("1 ns into reset");
+    repeat (4) begin
+      #(T);
+      look("in reset");
+    end
+    // released on the running clock, en and burst_req low
+    @(posedge clk_run);
+    released = 1'b1;
+    @(negedge clk_run);
+    rst_n = 1'b1;
+    repeat (4) begin
+      @(negedge clk_run);
+      look("after release");
+    end
+    $display("reset: %0d cases, RTL and netlist; %0d entered with every output unknown", NC, entered_x);
+    $display("unknown_outputs = %0d", unknown);
+    $display("reset_high_outputs = %0d", high);
+    $finish;
+  end
+
+endmodule
