@@ -15,26 +15,35 @@ XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en purl_lock
 XBO outp outn vdd rfo balun_out
 RL rfo 0 50
 
+* the sequencer at transistor level, on the same supply; clock running, en low
+.include $ROOT/build/seq/burst_seq.spice
 VCLK clk 0 pulse(0 {vdd} 15.575n 0.1n 0.1n 15.525n 31.25n)
 VRST rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 VEN en 0 0
 VREQ req 0 0
-.model seq_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-ASADC [clk rst_n en req] [dclk drst den dreq] seq_adc
-.model seq d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq/burst_seq_cosim.vvp"] delay=10p)
-ASEQ [dclk drst den dreq] [dbias dinj dtail dready] seq
-ASDAC [dbias dinj dtail dready] [bias_en inj_en tail_en ready] seq_dac
+XSEQ clk rst_n en req bias_en inj_en tail_en ready vdd 0 burst_seq
 RRDY ready 0 1meg
 
 .control
 set num_threads=1
-save i(vdd) v(bias_en) v(inj_en) v(tail_en)
+save i(vdd) i(vclk) v(bias_en) v(inj_en) v(tail_en) v(ready)
 tran 10p 300n 0 25p
-meas tran m_idd avg i(vdd) from=100n to=300n
-meas tran m_en max v(bias_en) from=0 to=300n
-let ipd_ua = -m_idd*1e6
+* six whole clock periods
+meas tran m_idd avg i(vdd) from=100n to=287.5n
+* clock pin: the charge its rising edges draw, as a driver on vdd would
+let iclk = -i(vclk)
+let iclk_in = (iclk + abs(iclk)) / 2
+meas tran m_iclk avg iclk_in from=100n to=287.5n
+* every output held low
+meas tran m_bias max v(bias_en) from=0 to=300n
+meas tran m_inj max v(inj_en) from=0 to=300n
+meas tran m_tail max v(tail_en) from=0 to=300n
+meas tran m_rdy max v(ready) from=0 to=300n
+let m_en = max(max(m_bias, m_inj), max(m_tail, m_rdy))
+let ipd_ua = (m_iclk - m_idd)*1e6
+let ipd_clk_ua = m_iclk*1e6
 echo "ipd_ua = $&ipd_ua"
+echo "ipd_clk_ua = $&ipd_clk_ua"
 echo "enable_max_v = $&m_en"
 .endc
 .end
