@@ -8,7 +8,9 @@ between blocks, never past a limit. Figures are marked with the run that printed
 - **schematic, commit caa492a**: `signoff sim` runs of one bench at each corner while the core was
   re-sized, on schematics with estimated wire loads;
 - **records**: the make targets of doc/records.md, schematic, commit d38e1b7;
-- **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing.
+- **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing;
+- **sequencer, commit ecf070c**: `signoff sim` runs of the seq, flow and pdown benches, the
+  sequencer's logic in Icarus, the stock flow and, in pdown, its cells at transistor level.
 
 ## Overview
 
@@ -303,6 +305,78 @@ is checked as the kit draws it: a specify block that Verilator ignores, a UDP ta
 blocking assignments, and an undriven timing-check notifier. burst_seq.sv and the wrapper are linted
 with no waiver.
 
+**Synthesised netlist** (`make seq-netlist`, mk/seq.mk). Yosys reads the RTL with read_slang and maps
+it onto the kit's typical 1.5 V Liberty (dfflibmap, abc, tie cells; the same netlist each run):
+54 cells, 11 sg13g2_dfrbpq_1, the sg13g2_lgcp_1 kept as instantiated, 943 um2. It writes
+build/seq/burst_seq_syn.json and, renamed burst_seq_gates, build/seq/burst_seq_gates.v.
+scripts/seq_spice.py writes build/seq/burst_seq.spice: the subcircuit
+
+    burst_seq clk rst_n en burst_req bias_en inj_en tail_en ready vdd vss
+
+with each cell's pins in the order of the kit's own `.subckt` line (it stops on a cell whose pins
+differ from that line, on a constant on a pin, or on a cell the kit's SPICE lacks), followed by those
+cells' subcircuits copied from the kit's sg13g2_stdcell.spice. The pdown bench simulates it. A
+scratch run of it alone at tt, 27 C (request edge 0.7 ns after a clock edge, dropped 450 ns later)
+counts as the RTL does: bias_en 2.99, inj_en 8.99, tail_en 9.99, ready 12.99 counts; on the drop,
+ready, tail_en, inj_en, bias_en at 2.59, 3.59, 4.59, 5.59 counts (7 min for 800 ns).
+
+**Reset test** (tb/burst_seq_reset.sv, `make seq-bench`, the `seq` bench). Eighty cases, each the RTL
+and the synthesised netlist side by side on the kit's cell models: clk running, or held at 0, 1, x
+or z; en and burst_req each at 0, 1, x and z. Every flop starts unknown (checked: all 80 cases enter
+with every output x); rst_n falls before the first clock edge with the inputs under test, is held for
+four counts, and is released on the running clock with en and burst_req low. Each output of each view
+is looked at 1 ns into reset, at every count of it and at the four counts after release; an output
+that reads x or z at any of them counts once in unknown_outputs, and one that reads 1 in
+reset_high_outputs. The cell models come from the kit's Verilog less its ifnone edge paths, which
+Icarus can't read (build/seq/sg13g2_cells.v; every path of the kit is a zero delay). Checked by hand:
+the RTL's ready left out of the reset, or one netlist flop's RESET_B tied high, reads 80.
+
+**Flow** (flow/run.sh with flow/config.mk, flow/constraint.sdc, flow/make_tracks.tcl,
+flow/fastroute.tcl; the `flow` bench). The stock OpenROAD flow in $FLOW_HOME, platform ihp-sg13g2, to
+`finish` in build/flow/ on two cores; flow/figures.py reads its own reports.
+
+| setting | value | why |
+|---|---|---|
+| synthesis | SYNTH_HDL_FRONTEND slang, typ 1.50 V 25 C Liberty, repeatable build | the RTL's SystemVerilog; the sg13g2_lgcp_1 instance is kept (the flow checks one in 6_final.v) |
+| corners | CORNERS = slow fast: slow 1.35 V 125 C, fast 1.65 V -40 C | the kit's 1.5 V views; the flow repairs both |
+| clock | 31.25 ns; uncertainty 0.25 ns setup, 0.05 ns hold | 32 MHz |
+| derate | set_timing_derate -early 0.95, -late 1.05 | 5 % on every delay |
+| inputs | en, burst_req false paths; rst_n 20 % of the period, from sg13g2_buf_1 | en and burst_req are asynchronous, into the synchronisers; rst_n released in the clock's domain |
+| outputs | 20 % of the period, 20 fF | into the core's hv drivers |
+| HOLD_SLACK_MARGIN | 0.1 ns | repair past zero at both corners |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty's fanout limit of 8 binds the tree |
+| MAKE_TRACKS | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3, Metal2 to Metal5 | |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| floorplan | CORE_UTILIZATION 25 %, PLACE_DENSITY 0.60 | |
+
+The flow's `make lvs` is not used: it fails as installed. figures.py prints route_violations (the
+router's count after detailed routing, which must equal the entries of 5_route_drc.rpt),
+setup_slack_ns and hold_slack_ns (finish__timing__setup__ws and __hold__ws of 6_report.json: after
+routing, on extracted parasitics, the worst over both corners; 6_finish.rpt must hold both corners).
+A missing or unread report exits non-zero.
+
+Sequencer, commit ecf070c (`signoff sim signoff/purl_lock.toml flow`, 68 s; 83 s alone by
+flow/run.sh): route_violations 0, setup_slack_ns 23.90 (the ready output path at the slow corner, its
+20 % output budget included), hold_slack_ns 0.103 (req_s2 to tail_en at the fast corner: a
+synchroniser on the free clock into a state flop behind the clock gate). The routed block: 11
+flip-flops, the clock gate, 5 hold buffers (sg13g2_dlygate4sd3_1), the clock tree's sg13g2_buf_2
+on clk and gclk.
+
+**Power-down current of the logic.** In power-down only the synchronisers' four flops and the clock
+gate's latch see the 32 MHz clock. At transistor level (pdown bench, 85 C) they draw far more than
+the ~0.7 uA first estimated (doc/design_review.rst, R18). The sequencer alone, scratch runs at 85 C
+of build/seq/burst_seq.spice with the clock running and stopped:
+
+| | leakage, clock stopped | clock running: supply | clock pin | logic in all |
+|---|---|---|---|---|
+| tt, 1.5 V | 0.09 uA | 3.19 uA | 1.01 uA | 4.20 uA |
+| ff, 1.6 V | 0.58 uA | 4.32 uA | 1.13 uA | 5.44 uA |
+
+About 65 fF switched each count in the five clocked cells (their internal clock inverters) and 21 fF
+at the clock pins: C V f, not leakage. The budget (1 uA at tt, 3 uA at ff_hot) and, at ff_hot, the
+5 uA limit are missed; doc/failures.md, note 30.
+
 ## How each row is measured
 
 Every bench is a plain ngspice deck, one thread a run, printing `name = number`; a Python post script
@@ -400,10 +474,17 @@ tt (run 5: 2.443 GHz), more than twice the lock half-range (records): drift_deg 
 360.
 
 **pdown** (benches/pdown.sp). en low, the reference at 0, the carrier on at 2.44 GHz and -3 dBm, the
-clock running into the sequencer, which holds every enable low. ipd_ua is the supply current averaged
-over 100 to 300 ns of a transient, never an operating point. The sequencer in d_cosim draws no current;
-its synthesised netlist of the kit's cells at transistor level joins the bench so that ipd_ua is the
-whole circuit's (not built yet).
+clock running into the sequencer, which holds every enable low. The sequencer is its synthesised
+netlist of the kit's cells at transistor level (build/seq/burst_seq.spice, `make seq-netlist`), on
+the same vdd as the core, in place of d_cosim: rst_n released at 20 ns, en and burst_req at 0 V.
+ipd_ua is the supply current averaged over six whole clock periods (100 to 287.5 ns) of a
+transient, never an operating point, plus the clock pin's current: the mean of the current that the
+clock source drives into clk while it is positive, the charge of each rising edge, as a driver on
+vdd would draw it (printed apart as ipd_clk_ua). enable_max_v is the highest of the four outputs.
+
+Sequencer, commit ecf070c, at 85 C (`signoff sim signoff/purl_lock.toml pdown --corner C --at
+temp=85`): tt 4.146 uA (clock pin 1.005 uA), ff_hot 5.398 uA (1.131 uA): over the limit at ff_hot.
+Before, with the sequencer in d_cosim (commit b5f4061): tt 0.057 uA, ff_hot 0.080 uA.
 
 **model** (not built yet). One command bench at each corner. Block runs give the parameters: a
 free-running run (f_free, amplitude, tau_osc), a locked run at 2.40 GHz (w_L = 2 pi (f_in - f_free) /
@@ -415,11 +496,16 @@ with. The model, per step of at most 1 ns: dphi/dt = 2 pi (f_in - f_free) - w_L 
 dA/dt = (A_ss - A) / tau_osc while the tail is on; the bias settles with tau_bias. Make targets run the
 full lock-range sweep (+-300 MHz in 1 MHz steps) and a long burst train, recorded here with their run.
 
-**seq, flow** (not built yet; command benches run once). seq: the self-checking Icarus bench around
-the model (order never tail without injection; every mode change: burst_req dropped mid-wake, en low
-mid-burst, glitches, a re-request at every count of the step back) and a reset test that fails on any
-unknown output. flow: the kit's stock OpenROAD flow of burst_seq at 1.5 V, slow and fast corners with
-a 5 % derate, by one short script.
+**seq** (command bench `make -s seq-bench`, no corners). The reset test of Burst sequencer:
+unknown_outputs and reset_high_outputs over 80 input cases, RTL and synthesised netlist. The
+self-checking Icarus bench around the model (order never tail without injection; every mode change:
+burst_req dropped mid-wake, en low mid-burst, glitches, a re-request at every count of the step
+back) is not built yet; it will print failures (row seq_bench) from the same bench. Sequencer, commit
+ecf070c: unknown_outputs 0, reset_high_outputs 0, in 1 s.
+
+**flow** (command bench `bash flow/run.sh`, no corners). The kit's stock OpenROAD flow of burst_seq
+at 1.5 V, slow and fast corners with a 5 % derate (Burst sequencer, Flow): route_violations,
+setup_slack_ns, hold_slack_ns from the flow's own reports.
 
 **lockrange** (`make lockrange CORNER=C`, default tt, outside CI). rf at one corner from 2.20 to
 2.70 GHz in 20 MHz steps and at 2.4835 GHz, and freerun there. scripts/lockrange.py reads the run
@@ -450,7 +536,10 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 | rf | 43 s | 6 runs sharing the machine |
 | freerun | 39 s | 6 runs sharing the machine |
 | wake | 188 s | alone; 243 s with 6 runs sharing |
-| pdown | 57 s | alone |
+| pdown | 57 s | alone, the sequencer in d_cosim |
+| pdown | 586 s (tt), 606 s (ff_hot) | the sequencer at transistor level; two runs side by side (sequencer, commit ecf070c) |
+| seq | 1 s | built already |
+| flow | 68 to 83 s | two cores |
 | rf_unlocked | 36 s | alone |
 | wake_rereq | 302 s | alone |
 
@@ -513,7 +602,7 @@ entry, and comes with the part it tests.
 | cross-coupled gates tied to their own drains (tests/faults/cross_coupled_gates.patch, schematic and layout script alike, rebuilt by `make extracted`) | pa_core | spec:startup (signoff/purl_lock.toml) | built |
 | one tail finger's drain contact dropped in the layout script (tests/faults/tail_drain_contact.patch, `make layout`) | layout | lvs (signoff/pa_core.toml) | built |
 | tail mirror ratio cut by a finger-count slip | pa_bias | spec:model_agrees, and a project row on the model's own Pout | not built yet |
-| ready raised one count early | burst_seq | spec:seq_bench | not built yet |
+| ready raised one count early (tests/faults/ready_early.patch: the tail step waits N_TAIL - 1; `make seq-smoke` reads ready at 11.98 counts against 12.98) | burst_seq | spec:seq_bench | patch built; its `[[fault]]` entry waits for the seq_bench bench |
 
 The planted unlocked case, tests/cases/rf_unlocked.sp, is a test input for the lock figure, not a fault.
 

@@ -119,3 +119,18 @@ doc/design.md and the README.
     period around the first input crossing could miss the slower output, and the run could not be
     judged. Fix: the lag is taken from the output crossing nearest the first input crossing within two
     input periods; a known-answer test (output at 0.9 fin reads ~3600 deg) covers it.
+30. **The sequencer's power-down current at transistor level is 4.15 uA at tt and 5.40 uA at ff_hot
+    (85 C; limit 5 uA, budget 1 and 3 uA).** First estimated at ~0.7 uA of leakage and clock-pin
+    current. Cause: with the 32 MHz clock running, the four synchroniser flops and the clock gate's
+    latch switch ~65 fF of internal clock nodes each count and ~21 fF at their clock pins, about 4.1 uA
+    at 1.5 V; leakage is 0.09 uA at tt and 0.58 uA at ff. Fix: not made. Any fix stops the free clock
+    in power-down or takes clocked cells off it, which changes the RTL; held for review with these
+    figures.
+31. **The flow's first run inserted 25 hold buffers into an 11-flop block.** The SDC's 0.25 ns clock
+    uncertainty applied to hold as well as setup, and with HOLD_SLACK_MARGIN 0.1 ns every short path
+    at the fast corner was repaired. Fix: 0.25 ns for setup and 0.05 ns for hold; 5 buffers remain, on
+    the synchronisers' paths into the state flops behind the clock gate, and hold slack is 0.103 ns.
+32. **The reset test read 640 unknown outputs on a sequencer that resets cleanly.** Icarus's
+    $isunknown on one bit of an unpacked array's element returned true for 0. Fix: the test compares
+    each bit with 0 and 1 (!==); two hand-made mutants (the RTL's ready left out of the reset, one
+    netlist flop's RESET_B tied high) read 80 and the clean design 0.
