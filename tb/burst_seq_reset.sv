@@ -28,11 +28,12 @@ module burst_seq_reset;
     endcase
   endfunction
 
-  logic clk_run = 1'b0;
+  logic clk_run;
+  initial clk_run = 1'b0;
   always #(T / 2) clk_run = ~clk_run;
 
-  logic rst_n = 1'b1;
-  logic released = 1'b0;  // running clock, en and burst_req low
+  logic rst_n;
+  logic released;  // running clock, en and burst_req low
 
   logic [7:0] q[NC];  // {rtl, gates} x {bias_en, inj_en, tail_en, ready}
 
@@ -103,6 +104,8 @@ module burst_seq_reset;
   endtask
 
   initial begin
+    rst_n = 1'b1;
+    released = 1'b0;
     for (int k = 0; k < NC; k++) begin
       bad_x[k] = '0;
       bad_1[k] = '0;
