@@ -25,10 +25,20 @@ module burst_seq #(
                                          : ((N_INJ > N_TAIL) ? N_INJ : N_TAIL);
   localparam int CW = $clog2(NMAX + 1);
 
-  // synchronisers, free clock
+  // kit clock gate: stopped with en low and all flops idle
+  logic busy, gate, gclk;
   logic en_s1, en_s2, req_s1, req_s2;
+  assign busy = bias_en | inj_en | tail_en | ready;  // any enable high
+  assign gate = en | en_s1 | en_s2 | busy;  // en: the only pin
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  sg13g2_lgcp_1 u_icg (
+      .GCLK(gclk),
+      .CLK (clk),
+      .GATE(gate)
+  );
+
+  // synchronisers, gated clock
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       en_s1  <= 1'b0;
       en_s2  <= 1'b0;
@@ -44,17 +54,6 @@ module burst_seq #(
 
   logic go;  // request seen
   assign go = en_s2 & req_s2;
-
-  // kit clock gate
-  logic busy, gate, gclk;
-  assign busy = bias_en | inj_en | tail_en | ready;  // any enable high
-  assign gate = go | busy;  // flops on clk only
-
-  sg13g2_lgcp_1 u_icg (
-      .GCLK(gclk),
-      .CLK (clk),
-      .GATE(gate)
-  );
 
   // state, gated clock
   logic [CW-1:0] cnt, cnt_n;  // counts left at step

@@ -267,21 +267,29 @@ of delay left, so ready comes at most 13 counts after any burst_req edge. seq-sm
 seq-smoke`, the request edge 0.7 ns after a clock edge): bias_en 2.98, inj_en 8.98, tail_en 9.98,
 ready 12.98 counts (405.6 ns); after a re-request before bias_en dropped, ready at 12.66 counts.
 
-**Clock gating.** The state (four output flops and the counter) runs on a gated clock from the kit's
-clock gate sg13g2_lgcp_1, enabled while a request is seen or any enable is high; all four enables
-count, so no code can stop its own clock. Idle (en low, or en high with no request) the gated clock
-stops. Only the two synchronisers (four flops) and the clock gate's latch stay on the free clock: they
-must see en and burst_req rise, and their clock-pin current is part of the power-down current. The
-gate's enable comes only from flops on clk, never from the pins: an asynchronous enable could violate
-the latch's setup at the rising edge and cut a runt pulse. The request and the state change just after
-a rising edge, while the latch is closed, so the gated clock has no glitch. The request seen at E2
-opens the latch in the low phase before E3, and the state sees its first gated edge at E3, as it would
-ungated: the gate costs no count.
+**Clock gating.** Every flop, the synchronisers included, runs on a gated clock from the kit's clock
+gate sg13g2_lgcp_1. Its enable is en, or either stage of en's synchroniser, or any enable high: with
+en low and the sequencer idle the gated clock stops, and only the clock gate itself sees the 32 MHz
+clock (its power-down current, below). en is the one pin that reaches the gate, so that en's rise
+restarts the clock; burst_req is seen only while en is. All four enables and en's synchroniser count
+in the gate, so no state can stop its own clock: after en falls, the clock runs until the synchroniser
+has flushed en's low and the step back has ended.
+
+The gate's latch is transparent while clk is low. en rising in the low phase passes at once and the
+first gated edge is the next rising edge; en rising in the high phase waits for the low phase, and the
+first gated edge is again the next rising edge. So the first gated edge is E1, as on a free clock, and
+the latency below is unchanged. en rising within the latch's aperture at a rising edge can leave the
+latch metastable; it resolves inside the 15.6 ns high phase, so the worst case is a first gated pulse
+that starts late. At that edge every flop but the two first synchroniser stages holds its own value
+(en_s1 and en_s2 are 0, so no request is seen and the state and counter have nothing to load): a
+short first pulse can upset only the flops built to go metastable. The request and the state change
+just after a rising edge, while the latch is closed, so the gated clock has no glitch when the flops
+open or close the gate.
 
 **Reset.** rst_n, active low, clears every flop asynchronously, outputs included. Its release needs no
-synchroniser: with all flops at 0 the gate is closed and the gated flops get no edge until a request
-is seen; on the free clock only the first synchroniser stages may change at the first edge, and they
-are the flops built to resolve metastability.
+synchroniser: with all flops at 0 the gated flops get no request until en has passed both stages; at
+the first edge after release only the first synchroniser stages may change, and they are the flops
+built to resolve metastability.
 
 **In ngspice.** d_cosim runs tb/burst_seq_cosim.sv in Icarus (simulation="ivlng"). The shim takes
 the ports of the single top module in declaration order, one input vector and one output vector
@@ -356,17 +364,18 @@ setup_slack_ns and hold_slack_ns (finish__timing__setup__ws and __hold__ws of 6_
 routing, on extracted parasitics, the worst over both corners; 6_finish.rpt must hold both corners).
 A missing or unread report exits non-zero.
 
-Sequencer, commit ecf070c (`signoff sim signoff/purl_lock.toml flow`, 68 s; 83 s alone by
-flow/run.sh): route_violations 0, setup_slack_ns 23.90 (the ready output path at the slow corner, its
-20 % output budget included), hold_slack_ns 0.103 (req_s2 to tail_en at the fast corner: a
-synchroniser on the free clock into a state flop behind the clock gate). The routed block: 11
-flip-flops, the clock gate, 5 hold buffers (sg13g2_dlygate4sd3_1), the clock tree's sg13g2_buf_2
-on clk and gclk.
+Sequencer with its synchronisers behind the clock gate (`bash flow/run.sh`, 87 s): route_violations
+0, setup_slack_ns 24.03 (the inj_en output path at the slow corner, its 20 % output budget included),
+hold_slack_ns 0.106 (cnt[2] into itself at the fast corner). The routed block: 11 flip-flops, the
+clock gate, 2 hold buffers (sg13g2_dlygate4sd3_1) and the clock tree's buffers. The first version,
+synchronisers on the free clock (commit ecf070c, `signoff sim signoff/purl_lock.toml flow`, 68 s):
+0, 23.90 and 0.103 ns, with 5 hold buffers.
 
-**Power-down current of the logic.** In power-down only the synchronisers' four flops and the clock
-gate's latch see the 32 MHz clock. At transistor level (pdown bench, 85 C) they draw far more than
-the ~0.7 uA first estimated (doc/design_review.rst, R18). The sequencer alone, scratch runs at 85 C
-of build/seq/burst_seq.spice with the clock running and stopped:
+**Power-down current of the logic.** With en low and the sequencer idle only the clock gate sees the
+32 MHz clock. The first version kept the synchronisers' four flops on the free clock; at transistor
+level (pdown bench, 85 C) they drew far more than the ~0.7 uA first estimated (doc/design_review.rst,
+R18; doc/failures.md, note 30). The sequencer alone, scratch runs at 85 C of that first netlist with
+the clock running and stopped:
 
 | | leakage, clock stopped | clock running: supply | clock pin | logic in all |
 |---|---|---|---|---|
@@ -374,8 +383,8 @@ of build/seq/burst_seq.spice with the clock running and stopped:
 | ff, 1.6 V | 0.58 uA | 4.32 uA | 1.13 uA | 5.44 uA |
 
 About 65 fF switched each count in the five clocked cells (their internal clock inverters) and 21 fF
-at the clock pins: C V f, not leakage. The budget (1 uA at tt, 3 uA at ff_hot) and, at ff_hot, the
-5 uA limit are missed; doc/failures.md, note 30.
+at the clock pins: C V f, not leakage. With the synchronisers behind the gate (Clock gating), the whole
+circuit's pdown figure fell to 0.824 uA at tt and 1.453 uA at ff_hot (How each row is measured, pdown).
 
 ## How each row is measured
 
@@ -482,9 +491,11 @@ transient, never an operating point, plus the clock pin's current: the mean of t
 clock source drives into clk while it is positive, the charge of each rising edge, as a driver on
 vdd would draw it (printed apart as ipd_clk_ua). enable_max_v is the highest of the four outputs.
 
-Sequencer, commit ecf070c, at 85 C (`signoff sim signoff/purl_lock.toml pdown --corner C --at
-temp=85`): tt 4.146 uA (clock pin 1.005 uA), ff_hot 5.398 uA (1.131 uA): over the limit at ff_hot.
-Before, with the sequencer in d_cosim (commit b5f4061): tt 0.057 uA, ff_hot 0.080 uA.
+At 85 C (`signoff sim signoff/purl_lock.toml pdown --corner C --at temp=85`), with the
+synchronisers behind the clock gate: tt 0.824 uA (clock pin 0.271 uA), ff_hot 1.453 uA (0.306 uA),
+each run about 10 minutes. The first netlist, synchronisers on the free clock (commit ecf070c): tt
+4.146 uA (1.005 uA), ff_hot 5.398 uA (1.131 uA), over the limit at ff_hot. With the sequencer in
+d_cosim, which draws nothing (commit b5f4061): tt 0.057 uA, ff_hot 0.080 uA.
 
 **model** (not built yet). One command bench at each corner. Block runs give the parameters: a
 free-running run (f_free, amplitude, tau_osc), a locked run at 2.40 GHz (w_L = 2 pi (f_in - f_free) /

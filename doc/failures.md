@@ -123,9 +123,10 @@ doc/design.md and the README.
     (85 C; limit 5 uA, budget 1 and 3 uA).** First estimated at ~0.7 uA of leakage and clock-pin
     current. Cause: with the 32 MHz clock running, the four synchroniser flops and the clock gate's
     latch switch ~65 fF of internal clock nodes each count and ~21 fF at their clock pins, about 4.1 uA
-    at 1.5 V; leakage is 0.09 uA at tt and 0.58 uA at ff. Fix: not made. Any fix stops the free clock
-    in power-down or takes clocked cells off it, which changes the RTL; held for review with these
-    figures.
+    at 1.5 V; leakage is 0.09 uA at tt and 0.58 uA at ff. Fix: the synchronisers moved behind the
+    clock gate, whose enable now holds en itself (rtl/burst_seq.sv; doc/design.md, Clock gating): with
+    en low and the sequencer idle only the clock gate sees the clock. pdown at 85 C then read 0.824 uA
+    at tt and 1.453 uA at ff_hot (clock pin 0.27 and 0.31 uA).
 31. **The flow's first run inserted 25 hold buffers into an 11-flop block.** The SDC's 0.25 ns clock
     uncertainty applied to hold as well as setup, and with HOLD_SLACK_MARGIN 0.1 ns every short path
     at the fast corner was repaired. Fix: 0.25 ns for setup and 0.05 ns for hold; 5 buffers remain, on
