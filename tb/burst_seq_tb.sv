@@ -254,6 +254,7 @@ module burst_seq_tb;
     end
     if (outs !== 4'b0000) fail("the sequencer did not return to idle");
     repeat (4) @(posedge clk);
+    #(8.0);  // inputs never move at a clock edge
   endtask
 
   // clock phases of an input edge: just after a rising edge, high phase, low phase, just before
@@ -319,6 +320,7 @@ module burst_seq_tb;
 
     #40 rst_n = 1'b1;
     repeat (3) @(posedge clk);
+    #(phases[1]);
 
     if ($value$plusargs("train=%d", train)) begin
       burst_train(train);
@@ -332,10 +334,12 @@ module burst_seq_tb;
       scene = "request alone";
       en = 1'b1;
       repeat (5) @(posedge clk);
+      #(phases[1]);
       foreach (phases[p]) begin
         at_phase(1, phases[p]);
         burst_req = 1'b1;
         repeat (READY_COUNTS + 20) @(posedge clk);
+        #(phases[1]);
         burst_end_check();
         burst_req = 1'b0;
         wait_idle();
@@ -368,6 +372,7 @@ module burst_seq_tb;
           wait_idle();
           burst_req = 1'b0;
           repeat (2) @(posedge clk);
+          #(phases[1]);
         end
 
       // a re-request at every count of the step back
@@ -385,6 +390,7 @@ module burst_seq_tb;
           #(phases[(p+3)%4]);
           burst_req = 1'b1;
           repeat (READY_COUNTS + 4) @(posedge clk);
+          #(phases[1]);
           burst_end_check();
           burst_req = 1'b0;
           wait_idle();
@@ -419,6 +425,7 @@ module burst_seq_tb;
                 end
               endcase
               repeat (READY_COUNTS + 2) @(posedge clk);
+              #(phases[1]);
               burst_req = 1'b0;
               wait_idle();
             end
