@@ -47,6 +47,12 @@ def fourier(t, v, f, t0, t1):
     return complex(integral(t, v * np.cos(wt), t0, t1), integral(t, v * np.sin(wt), t0, t1))
 
 
+def phasor(t, v, f, t0, t1):
+    """Peak phasor of v at f over [t0, t1]: v = |V| cos(2 pi f t + arg V)."""
+    tt, vv = window(t, v, t0, t1)
+    return complex(2.0 * np.trapezoid(vv * np.exp(-2j * np.pi * f * tt), tt) / (t1 - t0))
+
+
 def period_mins(t, v, t0, per, n):
     """Lowest value of v in each of n periods from t0."""
     return np.array([window(t, v, t0 + k * per, t0 + (k + 1) * per)[1].min() for k in range(n)])
@@ -100,6 +106,11 @@ def main():
     # third harmonic at the load
     h1 = fourier(tw, w["rfo"], fin, t0, t1)
     h3 = fourier(tw, w["rfo"], 3 * fin, t0, t1)
+    # lock phase and drain swing: the differential drain's fundamental against the source's
+    vd1 = phasor(t, r["outp"] - r["outn"], fin, t0, t1)
+    vs1 = phasor(t, r["src"], fin, t0, t1)
+    if abs(vs1) == 0:
+        fail(WHO, "the source has no fundamental in the window")
     # stress over the whole run
     vds = max(np.max(np.abs(r["outp"] - r["vt"])), np.max(np.abs(r["outn"] - r["vt"])),
               np.max(np.abs(r["outp"] - r["s3"])), np.max(np.abs(r["outn"] - r["s4"])))
@@ -128,6 +139,8 @@ def main():
         "tail_ma": tail * 1e3,
         "m5_sat_margin_v": margin,
         "trough_v": trough,
+        "vd1_v": abs(vd1),
+        "lock_phase_deg": float(np.degrees(np.angle(vd1 / vs1))),
     }
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")

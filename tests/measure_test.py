@@ -224,6 +224,25 @@ def rf_trough_other_drain():
     return near(f, "trough_v", VSUP - 0.7, 0.005)
 
 
+@test
+def rf_lock_phase_and_drain_swing():
+    f = rf(vd=0.5, vd2=0.6)
+    return "; ".join([near(f, "lock_phase_deg", np.degrees(0.7), 0.2), near(f, "vd1_v", 1.1, 0.005)])
+
+
+@test
+def rf_lock_phase_lagging():
+    f = rf(vd=0.9, vd2=0.9, phase=lambda t: -1.5 + 0 * t)
+    return "; ".join([near(f, "lock_phase_deg", np.degrees(-0.8), 0.2), near(f, "vd1_v", 1.8, 0.01)])
+
+
+@test
+def rf_lock_phase_swapped():
+    f = ok(*run(RFPOST, rf_files(rf_case(), swap=True)))
+    vsa = 2 * np.sqrt(2 * Z0 * PIN)
+    return "; ".join([near(f, "lock_phase_deg", -np.degrees(0.7), 0.2), near(f, "vd1_v", vsa, 0.003)])
+
+
 def spiked(**spike):
     """The default case with one point before the window set to the given values."""
     t, r, w = rf_case()
