@@ -16,6 +16,7 @@ LOCK_MAX_DEG = 36.0     # the lock row's drift bound: a block run past it is not
 SETTLE = 0.02           # bias settled within 2 % (doc/design.md, Wake-up sequence)
 DT_S = 100e-12          # the model's step (model/purl_lock_model.sv)
 WL_DT_MAX = 0.25        # w_L DT at -3 dBm: Euler stays monotone up to +9 dBm injected
+PD_FLOOR_A = -0.1e-6    # pdown's transient reads zero within about 0.03 uA below 85 C
 
 
 class Bad(Exception):
@@ -144,7 +145,7 @@ def fit(d):
                   f"gives K {k_inj:.4g}, not within 0 to 1")
     # drain load: the free-running fundamental against the power into the balun
     r_d = a_osc ** 2 / (2 * p_free * 10 ** (loss / 10))
-    if not (tau_osc > 0 and tau_bias > 0 and 0 < i_pd < i_bias < i_inj < i_lock and r_d > 0):
+    if not (tau_osc > 0 and tau_bias > 0 and PD_FLOOR_A < i_pd < i_bias < i_inj < i_lock and r_d > 0):
         raise Bad(f"a time constant, a current or the load is out of order: tau_osc {tau_osc:.4g} s, "
                   f"tau_bias {tau_bias:.4g} s, currents {i_pd:.4g} < {i_bias:.4g} < {i_inj:.4g} < "
                   f"{i_lock:.4g} A, R_d {r_d:.4g} ohm")

@@ -952,9 +952,9 @@ def model_fit_known_answer():
 def model_fit_other_answer():
     """f_free above the fitted point's other side: the slower bias node vgt, a weaker lock."""
     rc, f, err, _ = model_fit(mf_files(f_free=2.46e9, f_lock=80e6, tau_osc=4e-9, tau_vgt=60e-9, k=0.3,
-                                       ph0=-170.0))
+                                       ph0=-170.0, ipd_ua=-0.012))
     ok(rc, f, err)
-    return "; ".join([near(f, "W_L_RAD_S", 2 * np.pi * 80e6, 0.001 * 2 * np.pi * 80e6),
+    return "; ".join([near(f, "I_PD_A", -1.2e-8, 1e-15),near(f, "W_L_RAD_S", 2 * np.pi * 80e6, 0.001 * 2 * np.pi * 80e6),
                       near(f, "TAU_OSC_S", 4e-9, 0.08e-9), near(f, "TAU_BIAS_S", 60e-9, 1.2e-9),
                       near(f, "K_INJ", 0.3, 0.005), near(f, "PH_REF_DEG", -170.0, 1e-9)])
 
@@ -1000,6 +1000,11 @@ def model_fit_refuses_missing_pdown():
     files = mf_files()
     files["pdown/run.log"] = "enable_max_v = 0\n"
     return model_fit_refused(files, "0 'ipd_ua' lines")
+
+
+@test
+def model_fit_refuses_negative_pdown():
+    return model_fit_refused(mf_files(ipd_ua=-0.5), "out of order")
 
 
 @test
@@ -1065,6 +1070,76 @@ def model_weak_carrier_at_band_edges():
                                      f"f_free {got['F_FREE_HZ'] / 1e9:.4f} GHz, half-range {half / 1e6:.1f} MHz")
             said.append(f"{corner} {edge / 1e9:.4f} {'locked' if inside else 'not locked'}")
     return f"half-ranges at -20 dBm against the edges' offsets: {', '.join(said)}"
+
+
+# ---- model_sweep: the model's lock range from tb/model_sweep.sv's output ----
+MODEL_SWEEP = os.path.join(ROOT, "scripts", "model_sweep.py")
+
+
+def sweep_text(f_free, spans, drop=None, garble=None):
+    """Sweep output: at each level, locked on the offsets (MHz) within its span, over +-300 MHz."""
+    lines = [f"sweep_f_free = {f_free:.6f}"]
+    for lev, (lo, hi) in spans.items():
+        for k in range(-300, 301):
+            if k == drop:
+                continue
+            lk = 1 if lo <= k <= hi else 0
+            fin = f_free + k * 1e6
+            lines.append(f"point {lev:.1f} {fin:.1f} {lk} {fin if lk else fin - 5e6:.6f} 10.5")
+    if garble is not None:
+        lines[garble] = lines[garble].replace(" 10.5", " 10.5.1")
+    return "\n".join(lines) + "\n"
+
+
+def model_sweep(*corners):
+    """Run model_sweep.py on (corner, text): exit code, {(corner, level): columns}, stderr, CSV rows."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        args = []
+        for corner, text in corners:
+            path = os.path.join(d, f"{corner}.txt")
+            with open(path, "w") as f:
+                f.write(text)
+            args.append(f"{corner}={path}")
+        csv = os.path.join(d, "sweep.csv")
+        p = subprocess.run([sys.executable, MODEL_SWEEP, "--csv", csv] + args, cwd=ROOT, capture_output=True,
+                           text=True)
+        ncsv = len(open(csv).read().splitlines()) - 1 if os.path.isfile(csv) else 0
+    cols = ("f_free", "low", "high", "below", "above", "e240", "e24835")
+    rows = {}
+    for line in p.stdout.splitlines():
+        w = line.split()
+        if len(w) == 9 and w[0] in {c for c, _ in corners}:
+            rows[(w[0], w[1])] = dict(zip(cols, w[2:]))
+    return p.returncode, rows, p.stderr.strip(), ncsv
+
+
+@test
+def model_sweep_known_answer():
+    rc, rows, err, ncsv = model_sweep(("tt", sweep_text(2.44e9, {-3.0: (-100, 90), -20.0: (-14, 14)})),
+                                      ("ff_hot", sweep_text(2.41e9, {-3.0: (-60, 80), -20.0: (5, 9)})))
+    if rc != 0 or ncsv != 4 * 601:
+        raise AssertionError(f"exit {rc}, {ncsv} CSV rows: {err}")
+    want = {("tt", "-3"): ("2.3400", "2.5300", "100.0", "90.0", "yes", "yes"),
+            ("tt", "-20"): ("2.4260", "2.4540", "14.0", "14.0", "no", "no"),
+            ("ff_hot", "-3"): ("2.3500", "2.4900", "60.0", "80.0", "yes", "yes"),
+            ("ff_hot", "-20"): ("none", "none", "0.0", "0.0", "no", "no")}
+    for k, v in want.items():
+        got = rows.get(k)
+        if got is None or (got["low"], got["high"], got["below"], got["above"], got["e240"], got["e24835"]) != v:
+            raise AssertionError(f"{k}: {got}, want {v}")
+    return "edges, half-ranges and band edges at two corners and levels; a span off f_free reads none"
+
+
+@test
+def model_sweep_refuses_missing_point():
+    rc, rows, err, _ = model_sweep(("tt", sweep_text(2.44e9, {-3.0: (-100, 90)}, drop=37)))
+    return refused(rc, {k: 0 for k in rows}, err)
+
+
+@test
+def model_sweep_refuses_garbled_line():
+    rc, rows, err, _ = model_sweep(("tt", sweep_text(2.44e9, {-3.0: (-100, 90)}, garble=200)))
+    return refused(rc, {k: 0 for k in rows}, err)
 
 
 def listed_misses():

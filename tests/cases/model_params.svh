@@ -1,4 +1,3 @@
-// Round numbers for the model's known-answer case (tests/cases/model_check.sv), not a corner's fit.
 localparam real F_FREE_HZ = 2.44e9;
 localparam real A_OSC_V = 1.5;
 localparam real TAU_OSC_S = 5e-9;
