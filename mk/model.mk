@@ -15,9 +15,10 @@ model-params: seq extracted
 	  python3 scripts/model_fit.py $(MODEL_RUNS)/spec/model/$$c $$c model/params/$$c.svh > /dev/null || exit 1; \
 	done
 
-# the model's known-answer case in Icarus (also run by measure-test)
+# the model's known-answer case in Icarus (measure-test runs it too); Verilator -Wall lint
 model-test:
 	@mkdir -p build
+	verilator --lint-only -Wall --timing -DPURL_PARAMS='"model/params/tt.svh"' $(MODEL_SV)
 	iverilog -g2012 -DPURL_PARAMS='"tests/cases/model_params.svh"' -s model_check -o build/model_check.vvp \
 	  tests/cases/model_check.sv $(MODEL_SV)
 	vvp -n build/model_check.vvp

@@ -30,7 +30,7 @@ module purl_lock_model (
   localparam real DT_S = 100e-12;
   localparam real LOCK_DEG = 20.0;   // phase settled
   localparam real LOCK_DB = 1.0;     // envelope up
-  localparam real A_FLOOR_V = 1e-9;  // out_dbm's floor, about -200 dBm
+  localparam real A_FLOOR_V = 1e-9;  // out_dbm's floor, about -174 dBm
 
   localparam real P_PER_V2 = 10.0 ** (-LOSS_DB / 10.0) / (2.0 * R_D_OHM);  // load power over A^2, W/V^2
 

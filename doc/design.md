@@ -8,7 +8,9 @@ between blocks, never past a limit. Figures are marked with the run that printed
 - **schematic, commit caa492a**: `signoff sim` runs of one bench at each corner while the core was
   re-sized, on schematics with estimated wire loads;
 - **records**: the make targets of doc/records.md, schematic, commit d38e1b7;
-- **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing.
+- **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing;
+- **model bench**: `signoff sim signoff/purl_lock.toml model --corner C`, one corner at a time, on
+  the extracted core, at the commits named beside them (see Model).
 
 ## Overview
 
@@ -64,7 +66,7 @@ included by the benches.
 | balun_out | benches/baluns.spice | outp outn ct rf | output tank and balun, bench fixture; ct to vdd. Never drawn. |
 | burst_seq | rtl/burst_seq.sv | clk rst_n en burst_req; bias_en inj_en tail_en ready | the wake-up sequencer (see Burst sequencer). |
 | burst_seq_cosim | tb/burst_seq_cosim.sv | ins[3:0] = {clk, rst_n, en, burst_req}; outs[3:0] = {bias_en, inj_en, tail_en, ready} | the top module that ngspice's d_cosim runs in Icarus. |
-| purl_lock_model | model/purl_lock_model.sv | in_dbm, in_hz, in_phase (real); bias_en inj_en tail_en; out_dbm, out_phase, out_hz (real); locked; idd_a (real) | real-number model. Not built yet. |
+| purl_lock_model | model/purl_lock_model.sv | in_dbm, in_hz, in_phase (real); bias_en inj_en tail_en; out_dbm, out_phase, out_hz (real); locked; idd_a (real) | real-number model (see Model); phases in degrees. Parameters per corner in model/params/CORNER.svh. |
 
 Devices and supply:
 - One rail, 1.4 to 1.6 V. Analog devices are sg13_hv: Vth 0.63 to 0.77 V at 27 C, about 0.1 V more at
@@ -303,6 +305,119 @@ is checked as the kit draws it: a specify block that Verilator ignores, a UDP ta
 blocking assignments, and an undriven timing-check notifier. burst_seq.sv and the wrapper are linted
 with no waiver.
 
+## Model
+
+model/purl_lock_model.sv, one module, `purl_lock_model`, with real ports (phases in degrees). Its
+parameters are localparams in an include file, model/params/CORNER.svh, chosen by the define
+PURL_PARAMS (default model/params/tt.svh):
+
+    iverilog -g2012 -DPURL_PARAMS='"model/params/ss_hot.svh"' ... model/purl_lock_model.sv
+
+scripts/model_fit.py writes these files from the model bench's block runs at the same corner (`make
+model-params`: the bench at all five corners, then the fit on each run folder).
+
+**Equations.** One explicit Euler step every DT = 0.1 ns. With a = 10^((in_dbm + 3) / 20), the
+carrier's amplitude against -3 dBm, b the bias state, and tail_on = tail_en AND inj_en, as in the core:
+
+| quantity | equation |
+|---|---|
+| lock strength | w_L = W_L x a x b while inj_en, else 0 |
+| injection against oscillator current | K = K_INJ x a while inj_en, else 0 |
+| phase (Adler) | dphi/dt = 2 pi (f_in - f_free) - w_L sin(phi) while tail_on; phi = 0 with the tail off, as the drains then follow the carrier |
+| bias | db/dt = (bias_en - b) / tau_bias |
+| envelope | dA/dt = (A_ss - A) / tau_osc; A_ss = b A_osc (1 + K cos phi) with the tail on, b A_osc K with injection alone |
+| out_dbm | 10 log10(A^2 / (2 R_d) x 10^(-L/10) / 1 mW) |
+| out_phase | in_phase + PH_REF - phi, wrapped to (-180, 180] |
+| out_hz | f_in while \|dw\| <= w_L; else f_in - sign(dw) sqrt(dw^2 - w_L^2) / 2 pi, the mean beat, with dw = 2 pi (f_in - f_free); f_in with injection alone; 0 with inj_en low |
+| idd_a | I_PD + b [(I_BIAS - I_PD) + inj_en (I_INJ - I_BIAS) + tail_on (I_LOCK - I_INJ)] |
+
+- phi is the injection current's phase against the oscillator's. The pair's current is in phase
+  with the drains, so out_phase is the differential drain voltage's phase against the carrier at the
+  source, as rfpost's lock_phase_deg measures it; PH_REF is that phase locked at f_in = f_free, the
+  baluns' constant part.
+- A is the differential drain swing's fundamental. The drain current is I_osc,1 + I_inj,1 e^(j phi).
+  On the tank, whose magnitude off resonance is R_d cos psi (tan psi = K sin phi / (1 + K cos phi)),
+  the swing is R_d |I_osc,1 + I_inj,1 e^(j phi)| cos psi = R_d (I_osc,1 + I_inj,1 cos phi): the
+  injection's in-phase part adds K cos phi of the oscillator's swing.
+- The wake-up delay comes from the equations: bias_en starts b; inj_en closes the injection; with
+  tail_on the envelope rises with tau_osc from the injection's own swing.
+- The step: on Adler's equation explicit Euler is stable while w_L DT < 2 and free of overshoot while
+  w_L DT < 1. The fit refuses w_L DT > 0.25 at -3 dBm, which keeps it under 1 up to +9 dBm. The
+  fitted w_L DT is 0.053 (ss_hot) to 0.075 (ff_cold). At 300 MHz from f_free the integrated phase's
+  mean beat is within 0.01 % of the formula (model_check).
+
+**Lock rule.** `locked` is high while the tail is on, |dw| <= w_L with the bias settled, phi is within
+20 deg of its locked value asin(dw / w_L), and A is within 1 dB of its locked value A_osc (1 + K cos
+phi_lock), both with the bias settled. These are the wake bench's settle bounds (+-20 deg, 1 dB),
+applied to the model's own state.
+
+**Parameters** (model/params/tt.svh; model bench, commit 3b5b1e1). None comes from the runs the bench
+compares with.
+
+| parameter | meaning | block run | how | tt |
+|---|---|---|---|---|
+| F_FREE_HZ | f_free | freerun (benches/freerun.sp) | its fosc_ghz | 2.44341 GHz |
+| A_OSC_V | oscillator swing | freerun | the drains' fundamental, over each period of the last 40 ns | 1.574 V |
+| TAU_OSC_S | envelope time constant | freerun | 50 % to 90 % of the final swing, over ln 5 | 6.44 ns |
+| PH_REF_DEG | baluns' phase | rf at f_in = f_free | lock_phase_deg | 108.6 deg |
+| K_INJ | injection's in-phase swing | rf at f_in = f_free | vd1_v / A_OSC_V - 1 | 0.144 |
+| W_L_RAD_S | lock strength at -3 dBm | rf at 2.40 GHz | 2 pi (f_in - f_free) / sin(phi), phi = -(lock_phase_deg - PH_REF), on the stable branch | 2 pi x 99.0 MHz |
+| LOSS_DB | balun loss | rf at 2.40 GHz | balun_loss_db | 1.314 dB |
+| R_D_OHM | drain load, differential | freerun, and L from rf at 2.40 GHz | A_OSC_V^2 / 2 over the load power x 10^(L/10) | 102.3 ohm |
+| TAU_BIAS_S | bias settling | biasstep (benches/biasstep.sp) | the slower of vgt and vbinj to within 2 % of its settled value, over ln 50 | 15.9 ns |
+| I_PD_A | power-down current | pdown (benches/pdown.sp) | ipd_ua | 0.023 uA |
+| I_BIAS_A | bias only, the reference included | biasstep | supply current, 41 to 1 ns before inj_en | 0.448 mA |
+| I_INJ_A | bias and injection, no carrier | biasstep | supply current, last 40 ns | 2.88 mA |
+| I_LOCK_A | locked | rf at 2.40 GHz | idd_ma | 32.18 mA |
+
+biasstep is the rf bench's circuit with no carrier and the tail off: bias_en at 20 ns, inj_en at
+620 ns, to 720 ns. The fit refuses a block run that is not locked (drift_deg over 36), a lock phase off
+Adler's stable branch or of the wrong sign for its offset, K outside 0 to 1, a bias node still moving
+100 ns before inj_en, and currents out of the order I_PD < I_BIAS < I_INJ < I_LOCK. pdown's transient
+reads zero within about 0.03 uA below 85 C (ss_cold -0.012, ff_cold +0.021 uA), so the fit takes a
+reading above -0.1 uA as it stands.
+
+The fitted parameters at each corner (model bench; tt, ss_cold and ff_hot at commit 3b5b1e1, ss_hot
+and ff_cold at a96971e, whose bench differs only in the fit's power-down bound):
+
+| corner | f_free GHz | A_osc V | K | w_L / 2 pi MHz | tau_osc ns | tau_bias ns | R_d ohm | model Pout, 2.44 GHz | model phase, 2.4835 GHz | model wake ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4434 | 1.574 | 0.144 | 99.0 | 6.44 | 15.9 | 102.3 | 10.68 dBm | 84.7 deg | 232.1 |
+| ss_hot | 2.4447 | 1.476 | 0.169 | 84.7 | 11.6 | 12.7 | 102.3 | 10.31 dBm | 78.6 deg | 242.7 |
+| ss_cold | 2.4768 | 1.603 | 0.142 | 105.3 | 7.17 | 11.5 | 102.0 | 10.78 dBm | 102.9 deg | 233.6 |
+| ff_cold | 2.4288 | 1.610 | 0.160 | 119.3 | 7.07 | 16.6 | 102.2 | 11.00 dBm | 77.2 deg | 233.3 |
+| ff_hot | 2.4066 | 1.533 | 0.146 | 91.8 | 6.78 | 15.5 | 102.5 | 10.37 dBm | 54.4 deg | 232.7 |
+
+model wake: from bias_en to `locked`, with the sequencer's counts (inj_en 6 counts after bias_en,
+tail_en 1 count later). At ff_hot f_free sits 6.6 MHz above 2.40 GHz, so its w_L rests on a lock phase
+of a few degrees; at ss_cold the upper edge is 6.7 MHz from f_free.
+
+**The comparison** (model bench at tt). The model runs in Icarus (tb/model_point.sv), woken with the
+sequencer's counts, to 2 us, at 2.44 and 2.4835 GHz with -3 dBm; rf runs of the transistors at the
+same two points give Pout at 2.44 GHz and the lock phase at 2.4835 GHz. pout_err_db = |model -
+transistors| Pout; phase_err_deg = |model - transistors| drain phase against the carrier, both
+absolute (the model's carries PH_REF from its own block run). At tt f_free sits 3.4 MHz from 2.44 GHz,
+so the Pout comparison checks the output coupling (R_d from freerun, the loss from 2.40 GHz) and K (from
+f_free) near their own points; the phase at 2.4835 GHz, 40 MHz from f_free on the side the fit did not
+use, is the test of w_L (design review R10).
+
+| figure (tt, commit 3b5b1e1) | model | transistors | error | row |
+|---|---|---|---|---|
+| Pout, 2.44 GHz | 10.683 dBm | 10.696 dBm | 0.013 dB | model_agrees, <= 0.5 dB |
+| drain phase, 2.4835 GHz | 84.74 deg | 85.22 deg | 0.48 deg | model_phase, <= 10 deg |
+
+**Tests.** tests/cases/model_check.sv runs seven copies of the model on round parameters
+(tests/cases/model_params.svh: f_free 2.44 GHz, w_L 2 pi x 100 MHz) and checks 25 known answers: the
+beat 300 MHz above and below f_free, in out_hz and in the integrated phase, with its sign; out_hz =
+f_in, phi = 30 deg, out_phase and out_dbm 50 MHz inside; inj_en low gives w_L = 0, no lock, out_hz 0;
+w_L at -20 dBm is 10^(-17/20) of -3 dBm's, and 50 MHz off does not lock; -9 dBm locks 45 MHz off and
+not 55; b one tau_bias after bias_en; the supply current in each state. measure-test runs it (`make
+model-test` alone, with a Verilator -Wall lint of the model), and runs the model at each corner's fit
+with -20 dBm at both band edges: locked exactly where the edge lies within w_L 10^(-17/20) of f_free.
+Only two such cases lock, both a band edge within 7 MHz of f_free: ss_cold at 2.4835 GHz (half-range
+14.9 MHz at -20 dBm) and ff_hot at 2.40 GHz (12.9 MHz); the other eight are not locked. model_fit.py
+and model_sweep.py have known-answer and refusal tests in measure-test (model_fit_*, model_sweep_*).
+
 ## How each row is measured
 
 Every bench is a plain ngspice deck, one thread a run, printing `name = number`; a Python post script
@@ -329,7 +444,9 @@ place of a figure whose event is missing.
 Project rows, not locked: typical_pout, typical_lock, typical_wake (tt); stress_vds and stress_vgd (rf,
 <= 3.0 V); iref_headroom (rf, >= 0.35 V); tail_current (rf, 26.5 to 28.8 mA: +-4 % of tt);
 tail_loop_overshoot (tailstep, <= 10 %); unlocked_case (rf at 1.90 GHz, >= 360 deg); rereq_wake,
-rereq_ready, rereq_ready_not_early (wake_rereq, tt).
+rereq_ready, rereq_ready_not_early (wake_rereq, tt); model_pout (model, >= 10 dBm at every corner: the
+model's own Pout, the row a tail-ratio fault must move); model_phase (model, tt, <= 10 deg: design
+review R10).
 
 **rf** (benches/rf.sp, post benches/rfpost.py; param fin). -3 dBm available from a 50 ohm source
 through balun_in; balun_out into 50 ohm; iref 50 uA; every enable high from t = 0. The deck writes the
@@ -352,6 +469,8 @@ simulator's own time points.
   iref pin, least over the window); idd_ma; tail_ma (M5's mean drain current, the PSP instance's ids);
   m5_sat_margin_v (M5's mean Vds less its mean vdss; negative in triode); trough_v (the lower of the
   two drains' mean per-period minimum). A tail probe that can't be read voids the run.
+- For the model's fit: vd1_v, the differential drain swing's fundamental, and lock_phase_deg, its
+  phase against the source's fundamental (v(src)), both over the window.
 
 **tailstep** (benches/tailstep.sp, post benches/tailpost.py). The rf bench at 2.44 GHz with the
 reference stepped from 50 to 55 uA at 200 ns (1 ns edge), run to 450 ns. tailpost averages M5's
@@ -405,15 +524,25 @@ over 100 to 300 ns of a transient, never an operating point. The sequencer in d_
 its synthesised netlist of the kit's cells at transistor level joins the bench so that ipd_ua is the
 whole circuit's (not built yet).
 
-**model** (not built yet). One command bench at each corner. Block runs give the parameters: a
-free-running run (f_free, amplitude, tau_osc), a locked run at 2.40 GHz (w_L = 2 pi (f_in - f_free) /
-sin(phi) from its locked phase), bias settling and power-down current. The model then predicts Pout at
-2.44 GHz and the locked phase at 2.4835 GHz, compared with transistor runs of those points
-(pout_err_db; the phase error as a project row). Parameters never come from the run they are compared
-with. The model, per step of at most 1 ns: dphi/dt = 2 pi (f_in - f_free) - w_L sin(phi), locked while
-|2 pi (f_in - f_free)| <= w_L; w_L scales as 10^((in_dbm + 3)/20) and is zero with inj_en low;
-dA/dt = (A_ss - A) / tau_osc while the tail is on; the bias settles with tau_bias. Make targets run the
-full lock-range sweep (+-300 MHz in 1 MHz steps) and a long burst train, recorded here with their run.
+**model** (scripts/model_bench.py, a command bench with cell = pa_core, pa_bias). At each corner it
+writes its block decks in $SIGNOFF_DIR from the project's deck texts, each on $SIGNOFF_HEADER (the
+corner's model libraries, options, temperature and vdd) and $SIGNOFF_NETLIST (the extracted pa_core and
+pa_bias), and runs ngspice on them one after another, one thread each: freerun.sp (with its waveform
+written), rf.sp at f_in = f_free and at 2.40 GHz (rfpost on each), biasstep.sp and pdown.sp. Then
+scripts/model_fit.py writes CORNER.svh into $SIGNOFF_DIR, Icarus runs the model on it at 2.44 and
+2.4835 GHz with -3 dBm (tb/model_point.sv), and the bench prints model.pout_dbm (the model's own Pout
+at 2.44 GHz, row model_pout at every corner), the fitted figures, the model's phase at 2.4835 GHz and
+its wake time. At tt only it also runs rf at 2.44 and 2.4835 GHz and prints pout_err_db (row
+model_agrees) and phase_err_deg (row model_phase): see Model. It exits non-zero when a deck ends in an
+ngspice error, a post script or the fit refuses its input, or Icarus fails. With no locked phase to
+compare at 2.4835 GHz (the transistors' drift over 36 deg, or the model not locked) it prints
+phase_err_deg = 180 with the reason.
+
+**model-sweep** (`make model-sweep`, outside CI). The model alone (tb/model_sweep.sv) at each corner's
+fit, -3, -10 and -20 dBm, f_in over +-300 MHz of f_free in 1 MHz steps, every enable high: each point
+400 ns to settle from the last, then locked at every ns of 100 ns. scripts/model_sweep.py prints the
+unbroken locked run around f_free (edges and half-ranges, and whether each band edge lies in it) and
+writes build/model_sweep.csv. doc/records.md has the table.
 
 **seq, flow** (not built yet; command benches run once). seq: the self-checking Icarus bench around
 the model (order never tail without injection; every mode change: burst_req dropped mid-wake, en low
@@ -453,6 +582,7 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 | pdown | 57 s | alone |
 | rf_unlocked | 36 s | alone |
 | wake_rereq | 302 s | alone |
+| model | 386 s at tt (5 block runs, 2 compared rf runs), 264 to 296 s at the other corners | two model benches at once, extracted core, commits a96971e and 3b5b1e1 |
 
 ## Corners and mismatch
 
@@ -512,10 +642,16 @@ entry, and comes with the part it tests.
 |---|---|---|---|
 | cross-coupled gates tied to their own drains (tests/faults/cross_coupled_gates.patch, schematic and layout script alike, rebuilt by `make extracted`) | pa_core | spec:startup (signoff/purl_lock.toml) | built |
 | one tail finger's drain contact dropped in the layout script (tests/faults/tail_drain_contact.patch, `make layout`) | layout | lvs (signoff/pa_core.toml) | built |
-| tail mirror ratio cut by a finger-count slip | pa_bias | spec:model_agrees, and a project row on the model's own Pout | not built yet |
+| tail mirror ratio cut by a finger-count slip: MP1 at 36 fingers for 46 (tests/faults/tail_ratio.patch, `make extracted`) | pa_bias | spec:model_pout (signoff/purl_lock.toml) | built |
 | ready raised one count early | burst_seq | spec:seq_bench | not built yet |
 
 The planted unlocked case, tests/cases/rf_unlocked.sp, is a test input for the lock figure, not a fault.
+
+The tail-ratio slip, checked by hand on a patched copy of the tree (`signoff sim ... model --corner
+tt`, commit a96971e, 391 s): the tail falls to 21.60 mA (rf at f_free), f_free rises to 2.4916 GHz,
+and model.pout_dbm reads 8.92 dBm, so model_pout misses. The transistors give 8.96 dBm at 2.44 GHz:
+model_agrees (0.041 dB) and model_phase (0.14 deg) still hold, since the model is fitted to the
+faulty transistors and follows them. The model's own Pout is the row that catches the slip.
 
 ## Interface condition
 

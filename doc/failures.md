@@ -119,3 +119,17 @@ doc/design.md and the README.
     period around the first input crossing could miss the slower output, and the run could not be
     judged. Fix: the lag is taken from the output crossing nearest the first input crossing within two
     input periods; a known-answer test (output at 0.9 fin reads ~3600 deg) covers it.
+23. **The bias time constant read 3 to 10 % short on a known answer.** The first bias-step deck gave
+    the bias 300 ns before inj_en, and the fit took the settled value there; a node with tau 45 to
+    60 ns was still 0.3 to 0.7 % short of it, so the 2 % band measured from that value closed early
+    (model_fit_known_answer, model_fit_other_answer). Fix: 600 ns of bias before inj_en, and the fit
+    refuses a node still moving 100 ns before inj_en.
+24. **The model fit refused ss_cold.** pdown read -0.012 uA at -40 C, and the fit's order check asked
+    for a positive power-down current. Cause: pdown's transient average resolves about +-0.03 uA
+    below 85 C (ff_cold +0.021 uA); the leakage there is far smaller. Fix: the fit takes a reading
+    above -0.1 uA as it stands (known-answer test with -0.012 uA; a refusal test at -0.5 uA).
+25. **The tail-ratio slip leaves model_agrees met.** With MP1 at 36 fingers for 46 the tail falls to
+    21.6 mA and Pout to 8.96 dBm at tt, but the model, fitted from block runs of the same faulty
+    netlist, follows it within 0.041 dB. Fix: the project row model_pout on the model's own Pout
+    (>= 10 dBm at every corner) catches the slip at 8.92 dBm; model_agrees judges only the model's
+    agreement.

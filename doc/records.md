@@ -116,3 +116,48 @@ This is freerun at tt, with the reference current set through the deck's paramet
 - Moving the tail from -10 % to +10 % moves f_free by -43 MHz, about -2.2 MHz per percent of tail
   current. Against the swing this is about -0.16 GHz per volt.
 - The 50 uA run repeats lockrange's tt freerun exactly: 2.4436 GHz and 1.506 V.
+
+## The model's lock range (make model-sweep)
+
+The real-number model alone (doc/design.md, Model), on model/params/CORNER.svh as committed at
+commit 9098024, fitted from the model bench's block runs on the extracted core (not on the schematics
+of the sections above). Command, on 2026-12-22, with J = 2 (two Icarus runs at once):
+
+    make model-sweep J=2
+
+At each corner and level, f_in runs over +-300 MHz of f_free in 1 MHz steps (601 points), every enable
+high; each point has 400 ns to settle from the last and counts as locked when `locked` is high at every
+ns of the next 100 ns. The locked interval is the unbroken run of locked points around f_free; 2.40
+and 2.4835 say whether each band edge lies inside it. 9015 points went to build/model_sweep.csv.
+
+| corner | in_dbm | f_free GHz | locked GHz | below MHz | above MHz | 2.40 | 2.4835 |
+|---|---|---|---|---|---|---|---|
+| tt | -3 | 2.4434 | 2.3444 to 2.5424 | 99.0 | 99.0 | yes | yes |
+| tt | -10 | 2.4434 | 2.3994 to 2.4874 | 44.0 | 44.0 | yes | yes |
+| tt | -20 | 2.4434 | 2.4304 to 2.4564 | 13.0 | 13.0 | no | no |
+| ss_hot | -3 | 2.4447 | 2.3607 to 2.5287 | 84.0 | 84.0 | yes | yes |
+| ss_hot | -10 | 2.4447 | 2.4077 to 2.4817 | 37.0 | 37.0 | no | no |
+| ss_hot | -20 | 2.4447 | 2.4337 to 2.4557 | 11.0 | 11.0 | no | no |
+| ss_cold | -3 | 2.4768 | 2.3718 to 2.5817 | 105.0 | 105.0 | yes | yes |
+| ss_cold | -10 | 2.4768 | 2.4297 to 2.5238 | 47.0 | 47.0 | no | yes |
+| ss_cold | -20 | 2.4768 | 2.4628 to 2.4907 | 14.0 | 14.0 | no | yes |
+| ff_cold | -3 | 2.4288 | 2.3098 to 2.5478 | 119.0 | 119.0 | yes | yes |
+| ff_cold | -10 | 2.4288 | 2.3758 to 2.4818 | 53.0 | 53.0 | yes | no |
+| ff_cold | -20 | 2.4288 | 2.4128 to 2.4448 | 16.0 | 16.0 | no | no |
+| ff_hot | -3 | 2.4066 | 2.3156 to 2.4976 | 91.0 | 91.0 | yes | yes |
+| ff_hot | -10 | 2.4066 | 2.3656 to 2.4476 | 41.0 | 41.0 | yes | no |
+| ff_hot | -20 | 2.4066 | 2.3946 to 2.4186 | 12.0 | 12.0 | yes | no |
+
+- Run time: 372 s for the five corners, two at once (626 s of processor time), about 2 min a corner.
+- Each half-range is the fitted w_L x 10^((in_dbm + 3)/20) / 2 pi rounded down to the 1 MHz grid
+  (tt: 99.04 MHz at -3 dBm, 44.3 at -10, 13.99 at -20): every point inside Adler's range settled to
+  the lock rule within 400 ns, and no point outside read locked. The range is symmetric about f_free,
+  as Adler's equation is; the transistors' is not (the section above: tt 123.6 below and 116.4 above,
+  on the schematic at commit d38e1b7), and the model's w_L, fitted at 2.40 GHz, sits under both.
+- At -3 dBm both band edges lock at every corner. At -20 dBm a band edge locks only where f_free lies
+  within ~15 MHz of it: ss_cold at 2.4835 GHz (f_free 6.7 MHz away) and ff_hot at 2.40 GHz (6.6 MHz
+  away). At -10 dBm ss_hot locks at neither edge.
+- Failure on the way: the first version ran each point for 1 us with a 200 ns hold and evaluated the
+  lock targets inside the step; one corner took 340 s (5 min 40 s). The lock targets now follow the
+  inputs as continuous assignments and each point runs 400 + 100 ns: 2 min a corner, with the same
+  edges at tt.
