@@ -651,7 +651,9 @@ The tail-ratio slip, checked by hand on a patched copy of the tree (`signoff sim
 tt`, commit a96971e, 391 s): the tail falls to 21.60 mA (rf at f_free), f_free rises to 2.4916 GHz,
 and model.pout_dbm reads 8.92 dBm, so model_pout misses. The transistors give 8.96 dBm at 2.44 GHz:
 model_agrees (0.041 dB) and model_phase (0.14 deg) still hold, since the model is fitted to the
-faulty transistors and follows them. The model's own Pout is the row that catches the slip.
+faulty transistors and follows them. The model's own Pout is the row that catches the slip. At ss_hot
+and ss_cold (commit 5977c68, 238 and 253 s) it reads 8.41 and 8.91 dBm; at ss_cold f_free rises to
+2.5259 GHz, and the fit's run at 2.40 GHz, 126 MHz below it, still locks (half-range 134 MHz).
 
 ## Interface condition
 
