@@ -26,7 +26,13 @@ NG_ERROR = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no 
                       r"could not find|doanalyses|singular matrix", re.I | re.M)
 
 
+STARTED = []  # decks running beside the bench
+
+
 def fail(why):
+    for p in STARTED:
+        if p.poll() is None:
+            p.kill()
     sys.exit(f"{WHO}: {why}")
 
 
@@ -64,15 +70,29 @@ def deck(src, name, fin=None, after_tran=()):
     return d
 
 
-def ngspice(d):
-    """Run the folder's deck, one thread; its output is run.log. Exits on any error."""
-    with open(os.path.join(d, "run.log"), "w") as log:
-        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+def ngspice_start(d):
+    """Start the folder's deck, one thread; its output is run.log."""
+    log = open(os.path.join(d, "run.log"), "w")
+    p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+    STARTED.append(p)
+    return p, log
+
+
+def ngspice_wait(d, run):
+    """Wait for a started deck. Exits on any error."""
+    p, log = run
+    rc = p.wait()
+    log.close()
     text = open(os.path.join(d, "run.log"), errors="replace").read()
     m = NG_ERROR.search(text)
-    if p.returncode != 0 or m:
-        fail(f"ngspice in {d} ended with exit {p.returncode}" + (f": '{m.group(0).strip()}'" if m else ""))
+    if rc != 0 or m:
+        fail(f"ngspice in {d} ended with exit {rc}" + (f": '{m.group(0).strip()}'" if m else ""))
     print(f"{WHO}: ran {os.path.basename(d)}", file=sys.stderr)
+
+
+def ngspice(d):
+    """Run the folder's deck, one thread; its output is run.log. Exits on any error."""
+    ngspice_wait(d, ngspice_start(d))
 
 
 def rf_run(name, fin):
@@ -102,7 +122,9 @@ def model_point(vvp, fin, pin):
 def main():
     top = env("SIGNOFF_DIR")
     corner = env("SIGNOFF_CORNER")
-    # block runs
+    # block runs; pdown, the longest (the sequencer at transistor level), beside the others
+    pd = deck("benches/pdown.sp", "pdown")
+    pd_run = ngspice_start(pd)
     fr = deck("benches/freerun.sp", "freerun", after_tran=(
         "set wr_singlescale", "wrdata freerun_wave.txt v(outp) v(outn) v(rfo)",
         'echo "freerun_times = 250.1e-9 420e-9"'))
@@ -114,7 +136,7 @@ def main():
     rf_run("rf_ffree", round(f_free / 1e3) * 1e3)
     rf_run("rf_2p40", FIT_FIN)
     ngspice(deck("benches/biasstep.sp", "biasstep"))
-    ngspice(deck("benches/pdown.sp", "pdown"))
+    ngspice_wait(pd, pd_run)
     svh = os.path.join(top, f"{corner}.svh")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_fit.py"), top, corner, svh],
                        capture_output=True, text=True)

@@ -122,8 +122,8 @@ def biasstep(d):
 def fit(d):
     """Every parameter of the model from the block runs in folder d, as a dict."""
     f_free, a_osc, p_free, tau_osc = freerun(os.path.join(d, "freerun"))
-    f0, ph0, a0, _, _ = rf_point(os.path.join(d, "rf_ffree"))
-    f1, ph1, _, i_lock, loss = rf_point(os.path.join(d, "rf_2p40"))
+    f0, ph0, _, _, _ = rf_point(os.path.join(d, "rf_ffree"))
+    f1, ph1, a1, i_lock, loss = rf_point(os.path.join(d, "rf_2p40"))
     tau_bias, i_bias, i_inj = biasstep(os.path.join(d, "biasstep"))
     i_pd = figure(os.path.join(d, "pdown", "run.log"), "ipd_ua") * 1e-6
     if abs(f0 - f_free) > 1e3:
@@ -138,11 +138,11 @@ def fit(d):
     w_l = dw / math.sin(phi)
     if w_l * DT_S > WL_DT_MAX:
         raise Bad(f"w_L {w_l:.4g} rad/s: w_L DT {w_l * DT_S:.3g} past {WL_DT_MAX} for the model's step")
-    # in phase at f_free: the injection adds K of the oscillator's swing
-    k_inj = a0 / a_osc - 1.0
+    # locked at phase phi, the injection adds K cos(phi) of the oscillator's swing
+    k_inj = (a1 / a_osc - 1.0) / math.cos(phi)
     if not 0.0 <= k_inj < 1.0:
-        raise Bad(f"the locked swing at f_free {a0:.4g} V against the free-running {a_osc:.4g} V "
-                  f"gives K {k_inj:.4g}, not within 0 to 1")
+        raise Bad(f"the locked swing at {f1 / 1e9:.4g} GHz, {a1:.4g} V, against the free-running "
+                  f"{a_osc:.4g} V gives K {k_inj:.4g}, not within 0 to 1")
     # drain load: the free-running fundamental against the power into the balun
     r_d = a_osc ** 2 / (2 * p_free * 10 ** (loss / 10))
     if not (tau_osc > 0 and tau_bias > 0 and PD_FLOOR_A < i_pd < i_bias < i_inj < i_lock and r_d > 0):
@@ -154,7 +154,7 @@ def fit(d):
         "A_OSC_V": (a_osc, "freerun: differential drain fundamental, last 40 ns"),
         "TAU_OSC_S": (tau_osc, "freerun: 50 % to 90 % of the swing over ln 5"),
         "PH_REF_DEG": (ph0, "rf at f_free: drain against input phase"),
-        "K_INJ": (k_inj, "rf at f_free: locked drain swing over A_OSC_V, less 1"),
+        "K_INJ": (k_inj, f"rf at {f1 / 1e9:.4g} GHz: (locked drain swing over A_OSC_V, less 1) over cos(phi)"),
         "W_L_RAD_S": (w_l, f"rf at {f1 / 1e9:.4g} GHz: 2 pi (f_in - f_free) / sin(phi)"),
         "LOSS_DB": (loss, f"rf at {f1 / 1e9:.4g} GHz: balun_loss_db"),
         "R_D_OHM": (r_d, "freerun: A_OSC_V^2 / 2 over the power into the balun"),

@@ -884,8 +884,10 @@ def mf_files(m=None, **change):
     files["freerun/freerun_wave.txt"] = wrdata(t, [1.5 + vdo / 2, 1.5 - vdo / 2, rfo], paired=False)
     files["freerun/run.log"] = (f"fosc_ghz = {m['f_free'] / 1e9!r}\nswing_diff_v = 1.7\n"
                                 f"freerun_times = 250.1e-9 420e-9\n")
-    for name, fin, ph, vd1 in (("rf_ffree", m["f_free"], m["ph0"], m["a_osc"] * (1 + m["k"])),
-                               ("rf_2p40", 2.40e9, mf_phase(m), 1.7)):
+    # the swing at f_free is never used: K comes from the 2.40 GHz run's swing at its own phase
+    cos1 = float(np.cos(np.arcsin((2.40e9 - m["f_free"]) / m["f_lock"])))
+    for name, fin, ph, vd1 in (("rf_ffree", m["f_free"], m["ph0"], 2.9),
+                               ("rf_2p40", 2.40e9, mf_phase(m), m["a_osc"] * (1 + m["k"] * cos1))):
         files[f"{name}/run.log"] = f"rf_window = 488 300e-9\nrf_bench = {fin!r} 1.5 0.000501187 50\n"
         files[f"{name}/post.log"] = (f"pout_dbm = 10.6\nidd_ma = {m['i_lock'] * 1e3!r}\n"
                                      f"balun_loss_db = {m['loss']!r}\nvd1_v = {vd1!r}\n"
