@@ -224,6 +224,25 @@ def rf_trough_other_drain():
     return near(f, "trough_v", VSUP - 0.7, 0.005)
 
 
+@test
+def rf_lock_phase_and_drain_swing():
+    f = rf(vd=0.5, vd2=0.6)
+    return "; ".join([near(f, "lock_phase_deg", np.degrees(0.7), 0.2), near(f, "vd1_v", 1.1, 0.005)])
+
+
+@test
+def rf_lock_phase_lagging():
+    f = rf(vd=0.9, vd2=0.9, phase=lambda t: -1.5 + 0 * t)
+    return "; ".join([near(f, "lock_phase_deg", np.degrees(-0.8), 0.2), near(f, "vd1_v", 1.8, 0.01)])
+
+
+@test
+def rf_lock_phase_swapped():
+    f = ok(*run(RFPOST, rf_files(rf_case(), swap=True)))
+    vsa = 2 * np.sqrt(2 * Z0 * PIN)
+    return "; ".join([near(f, "lock_phase_deg", -np.degrees(0.7), 0.2), near(f, "vd1_v", vsa, 0.003)])
+
+
 def spiked(**spike):
     """The default case with one point before the window set to the given values."""
     t, r, w = rf_case()
@@ -839,6 +858,291 @@ def runfigs_refuses_run_count():
     if rc == 0 or "2 runs listed, not 3" not in err:
         raise AssertionError(f"exit {rc}: {err}")
     return f"exit {rc}: {err}"
+
+# ---- model_fit: the block runs of the model bench, as model_bench.py leaves them ----
+MODEL_FIT = os.path.join(ROOT, "scripts", "model_fit.py")
+MF = {"f_free": 2.45e9, "a_osc": 1.6, "tau_osc": 8e-9, "b_load": 0.55, "ph0": 110.0, "k": 0.15,
+      "f_lock": 120e6, "loss": 1.3, "tau_vgt": 30e-9, "tau_vbinj": 45e-9, "i_off": 5e-5, "i_bias": 5e-4,
+      "i_inj": 4.5e-3, "i_lock": 32e-3, "ipd_ua": 0.05}
+
+
+def mf_phase(m, f1=2.40e9):
+    """The drains' phase against the input at f1 for lock strength f_lock: ph0 less asin(df / f_lock)."""
+    return float(m["ph0"] - np.degrees(np.arcsin((f1 - m["f_free"]) / m["f_lock"])))
+
+
+def mf_files(m=None, **change):
+    """Folders of the model bench's block runs with known parameters: {relative path: text}."""
+    m = dict(MF, **(m or {}))
+    m.update(change)
+    files = {}
+    # freerun: a first-order swing from tail enable, rfo a sine of amplitude b_load
+    t = grid(420e-9, 3e-12, 9e-12, 5)
+    x = np.clip(t - 250.1e-9, 0.0, None)
+    vdo = m["a_osc"] * (1 - np.exp(-x / m["tau_osc"])) * np.sin(2 * np.pi * m["f_free"] * t)
+    rfo = m["b_load"] * np.where(t > 300e-9, 1.0, 0.3) * np.sin(2 * np.pi * m["f_free"] * t + 0.3)
+    files["freerun/freerun_wave.txt"] = wrdata(t, [1.5 + vdo / 2, 1.5 - vdo / 2, rfo], paired=False)
+    files["freerun/run.log"] = (f"fosc_ghz = {m['f_free'] / 1e9!r}\nswing_diff_v = 1.7\n"
+                                f"freerun_times = 250.1e-9 420e-9\n")
+    # the swing at f_free is never used: K comes from the 2.40 GHz run's swing at its own phase
+    cos1 = float(np.cos(np.arcsin((2.40e9 - m["f_free"]) / m["f_lock"])))
+    for name, fin, ph, vd1 in (("rf_ffree", m["f_free"], m["ph0"], 2.9),
+                               ("rf_2p40", 2.40e9, mf_phase(m), m["a_osc"] * (1 + m["k"] * cos1))):
+        files[f"{name}/run.log"] = f"rf_window = 488 300e-9\nrf_bench = {fin!r} 1.5 0.000501187 50\n"
+        files[f"{name}/post.log"] = (f"pout_dbm = 10.6\nidd_ma = {m['i_lock'] * 1e3!r}\n"
+                                     f"balun_loss_db = {m['loss']!r}\nvd1_v = {vd1!r}\n"
+                                     f"lock_phase_deg = {ph!r}\ndrift_deg = {m.get('drift', 0.5)!r}\n")
+    # bias step: vgt and vbinj first order from 20.1 ns, the supply current in each state
+    t = grid(720e-9, 0.05e-9, 0.2e-9, 6)
+    x = np.clip(t - 20.1e-9, 0.0, None)
+    vgt = 0.9 * (1 - np.exp(-x / m["tau_vgt"]))
+    vbinj = 0.7 * (1 - np.exp(-x / m["tau_vbinj"]))
+    idd = -np.where(t < 20.1e-9, m["i_off"], np.where(t < 620.1e-9, m["i_bias"], m["i_inj"]))
+    files["biasstep/biasstep.txt"] = wrdata(t, [vgt, vbinj, idd], paired=False)
+    files["biasstep/run.log"] = "biasstep_times = 20.1e-9 620.1e-9 720e-9\nbiasstep_bench = 1.5\n"
+    files["pdown/run.log"] = f"ipd_ua = {m['ipd_ua']!r}\nenable_max_v = 0\n"
+    return files
+
+
+def model_fit(files):
+    """Run model_fit.py on the folders: exit code, figures, stderr, and the .svh's first line."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        for name, text in files.items():
+            if text is not None:
+                os.makedirs(os.path.dirname(os.path.join(d, name)), exist_ok=True)
+                with open(os.path.join(d, name), "w") as f:
+                    f.write(text)
+        out = os.path.join(d, "tt.svh")
+        env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        p = subprocess.run([sys.executable, MODEL_FIT, d, "tt", out], cwd=ROOT, env=env, capture_output=True,
+                           text=True)
+        head = open(out).readline() if os.path.isfile(out) else ""
+    figs = {}
+    for line in p.stdout.splitlines():
+        mt = FIG.match(line)
+        if mt:
+            figs[mt.group(1)] = float(mt.group(2))
+    return p.returncode, figs, p.stderr.strip(), head
+
+
+@test
+def model_fit_known_answer():
+    rc, f, err, head = model_fit(mf_files())
+    ok(rc, f, err)
+    if not head.startswith("// Generated by scripts/model_fit.py"):
+        raise AssertionError(f"the .svh's first line: {head!r}")
+    m = MF
+    p_free = m["b_load"] ** 2 / 100.0
+    return "; ".join([
+        near(f, "F_FREE_HZ", m["f_free"], 1.0),
+        near(f, "A_OSC_V", m["a_osc"], 0.005),
+        near(f, "TAU_OSC_S", m["tau_osc"], 0.02 * m["tau_osc"]),
+        near(f, "PH_REF_DEG", m["ph0"], 1e-9),
+        near(f, "K_INJ", m["k"], 0.005),
+        near(f, "W_L_RAD_S", 2 * np.pi * m["f_lock"], 0.001 * 2 * np.pi * m["f_lock"]),
+        near(f, "LOSS_DB", m["loss"], 1e-9),
+        near(f, "R_D_OHM", m["a_osc"] ** 2 / (2 * p_free * 10 ** (m["loss"] / 10)), 0.5),
+        near(f, "TAU_BIAS_S", m["tau_vbinj"], 0.02 * m["tau_vbinj"]),
+        near(f, "I_PD_A", 5e-8, 1e-15),
+        near(f, "I_BIAS_A", m["i_bias"], 1e-7),
+        near(f, "I_INJ_A", m["i_inj"], 1e-7),
+        near(f, "I_LOCK_A", m["i_lock"], 1e-9),
+    ])
+
+
+@test
+def model_fit_other_answer():
+    """f_free above the fitted point's other side: the slower bias node vgt, a weaker lock."""
+    rc, f, err, _ = model_fit(mf_files(f_free=2.46e9, f_lock=80e6, tau_osc=4e-9, tau_vgt=60e-9, k=0.3,
+                                       ph0=-170.0, ipd_ua=-0.012))
+    ok(rc, f, err)
+    return "; ".join([near(f, "I_PD_A", -1.2e-8, 1e-15),near(f, "W_L_RAD_S", 2 * np.pi * 80e6, 0.001 * 2 * np.pi * 80e6),
+                      near(f, "TAU_OSC_S", 4e-9, 0.08e-9), near(f, "TAU_BIAS_S", 60e-9, 1.2e-9),
+                      near(f, "K_INJ", 0.3, 0.005), near(f, "PH_REF_DEG", -170.0, 1e-9)])
+
+
+def model_fit_refused(files, says):
+    rc, f, err, head = model_fit(files)
+    if head:
+        raise AssertionError(f"wrote {head!r} on bad input")
+    if says not in err:
+        raise AssertionError(f"exit {rc}, not refused with '{says}': {err}")
+    return refused(rc, f, err)
+
+
+@test
+def model_fit_refuses_swapped_phase_sign():
+    files = mf_files()
+    files["rf_2p40/post.log"] = files["rf_2p40/post.log"].replace(
+        f"lock_phase_deg = {mf_phase(MF)!r}", f"lock_phase_deg = {2 * MF['ph0'] - mf_phase(MF)!r}")
+    return model_fit_refused(files, "not on Adler's stable branch")
+
+
+@test
+def model_fit_refuses_unlocked_point():
+    return model_fit_refused(mf_files(drift=400.0), "not locked")
+
+
+@test
+def model_fit_refuses_missing_wave():
+    files = mf_files()
+    files["freerun/freerun_wave.txt"] = None
+    return model_fit_refused(files, "freerun_wave.txt is missing")
+
+
+@test
+def model_fit_refuses_garbled_figure():
+    files = mf_files()
+    files["rf_ffree/post.log"] = files["rf_ffree/post.log"].replace("vd1_v = ", "vd1_v = 1.2.")
+    return model_fit_refused(files, "does not parse")
+
+
+@test
+def model_fit_refuses_missing_pdown():
+    files = mf_files()
+    files["pdown/run.log"] = "enable_max_v = 0\n"
+    return model_fit_refused(files, "0 'ipd_ua' lines")
+
+
+@test
+def model_fit_refuses_negative_pdown():
+    return model_fit_refused(mf_files(ipd_ua=-0.5), "out of order")
+
+
+@test
+def model_fit_refuses_short_bias_line():
+    files = mf_files()
+    files["biasstep/biasstep.txt"] = broken_line(files["biasstep/biasstep.txt"], "short")
+    return model_fit_refused(files, "columns")
+
+
+# ---- the model itself: known-answer case in Icarus, and a weak carrier at each corner's band edges ----
+MODEL_SV = os.path.join(ROOT, "model", "purl_lock_model.sv")
+PARAMS = os.path.join(ROOT, "model", "params")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
+
+def icarus(top, tb, params, *plusargs):
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        vvp = os.path.join(d, "m.vvp")
+        p = subprocess.run(["iverilog", "-g2012", f'-DPURL_PARAMS="{params}"', "-s", top, "-o", vvp, tb, MODEL_SV],
+                           cwd=ROOT, capture_output=True, text=True)
+        if p.returncode != 0:
+            raise AssertionError(f"iverilog: {p.stdout.strip()} {p.stderr.strip()}")
+        p = subprocess.run(["vvp", "-n", vvp] + list(plusargs), cwd=ROOT, capture_output=True, text=True)
+    return p.returncode, p.stdout
+
+
+@test
+def model_known_answers():
+    rc, out = icarus("model_check", os.path.join(ROOT, "tests", "cases", "model_check.sv"),
+                     os.path.join(ROOT, "tests", "cases", "model_params.svh"))
+    passed = [ln for ln in out.splitlines() if ln.startswith("pass ")]
+    bad = [ln for ln in out.splitlines() if ln.startswith("FAIL ")]
+    if rc != 0 or bad or len(passed) != 25:
+        raise AssertionError(f"exit {rc}, {len(passed)} of 25 passed: {'; '.join(bad) or out[-300:]}")
+    return f"{len(passed)} checks: beat above and below, lock inside, inj_en low, -20 and -9 dBm, currents"
+
+
+@test
+def model_weak_carrier_at_band_edges():
+    """-20 dBm at 2.40 and 2.4835 GHz: locked exactly where the edge is within the half-range."""
+    said = []
+    for corner in CORNERS:
+        params = os.path.join(PARAMS, f"{corner}.svh")
+        if not os.path.isfile(params):
+            raise AssertionError(f"{params} is missing")
+        text = open(params).read()
+        got = {}
+        for name in ("F_FREE_HZ", "W_L_RAD_S"):
+            mt = re.search(rf"^localparam real {name} = (\S+);", text, re.M)
+            if not mt:
+                raise AssertionError(f"{params}: no {name}")
+            got[name] = float(mt.group(1))
+        half = got["W_L_RAD_S"] * 10 ** (-17 / 20) / (2 * np.pi)
+        for edge in (2.40e9, 2.4835e9):
+            rc, out = icarus("model_point", os.path.join(ROOT, "tb", "model_point.sv"), params,
+                             f"+fin={edge!r}", "+pin=-20.0")
+            mt = re.search(r"^locked = (\d)$", out, re.M)
+            if rc != 0 or not mt:
+                raise AssertionError(f"{corner} at {edge:.6g} Hz: exit {rc}: {out[-200:]}")
+            inside = abs(edge - got["F_FREE_HZ"]) <= half
+            if int(mt.group(1)) != int(inside):
+                raise AssertionError(f"{corner} at {edge / 1e9:.4f} GHz, -20 dBm: locked {mt.group(1)}, "
+                                     f"f_free {got['F_FREE_HZ'] / 1e9:.4f} GHz, half-range {half / 1e6:.1f} MHz")
+            said.append(f"{corner} {edge / 1e9:.4f} {'locked' if inside else 'not locked'}")
+    return f"half-ranges at -20 dBm against the edges' offsets: {', '.join(said)}"
+
+
+# ---- model_sweep: the model's lock range from tb/model_sweep.sv's output ----
+MODEL_SWEEP = os.path.join(ROOT, "scripts", "model_sweep.py")
+
+
+def sweep_text(f_free, spans, drop=None, garble=None):
+    """Sweep output: at each level, locked on the offsets (MHz) within its span, over +-300 MHz."""
+    lines = [f"sweep_f_free = {f_free:.6f}"]
+    for lev, (lo, hi) in spans.items():
+        for k in range(-300, 301):
+            if k == drop:
+                continue
+            lk = 1 if lo <= k <= hi else 0
+            fin = f_free + k * 1e6
+            lines.append(f"point {lev:.1f} {fin:.1f} {lk} {fin if lk else fin - 5e6:.6f} 10.5")
+    if garble is not None:
+        lines[garble] = lines[garble].replace(" 10.5", " 10.5.1")
+    return "\n".join(lines) + "\n"
+
+
+def model_sweep(*corners):
+    """Run model_sweep.py on (corner, text): exit code, {(corner, level): columns}, stderr, CSV rows."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        args = []
+        for corner, text in corners:
+            path = os.path.join(d, f"{corner}.txt")
+            with open(path, "w") as f:
+                f.write(text)
+            args.append(f"{corner}={path}")
+        csv = os.path.join(d, "sweep.csv")
+        p = subprocess.run([sys.executable, MODEL_SWEEP, "--csv", csv] + args, cwd=ROOT, capture_output=True,
+                           text=True)
+        ncsv = len(open(csv).read().splitlines()) - 1 if os.path.isfile(csv) else 0
+    cols = ("f_free", "low", "high", "below", "above", "e240", "e24835")
+    rows = {}
+    for line in p.stdout.splitlines():
+        w = line.split()
+        if len(w) == 9 and w[0] in {c for c, _ in corners}:
+            rows[(w[0], w[1])] = dict(zip(cols, w[2:]))
+    return p.returncode, rows, p.stderr.strip(), ncsv
+
+
+@test
+def model_sweep_known_answer():
+    rc, rows, err, ncsv = model_sweep(("tt", sweep_text(2.44e9, {-3.0: (-100, 90), -20.0: (-14, 14)})),
+                                      ("ff_hot", sweep_text(2.41e9, {-3.0: (-60, 80), -20.0: (5, 9)})))
+    if rc != 0 or ncsv != 4 * 601:
+        raise AssertionError(f"exit {rc}, {ncsv} CSV rows: {err}")
+    want = {("tt", "-3"): ("2.3400", "2.5300", "100.0", "90.0", "yes", "yes"),
+            ("tt", "-20"): ("2.4260", "2.4540", "14.0", "14.0", "no", "no"),
+            ("ff_hot", "-3"): ("2.3500", "2.4900", "60.0", "80.0", "yes", "yes"),
+            ("ff_hot", "-20"): ("none", "none", "0.0", "0.0", "no", "no")}
+    for k, v in want.items():
+        got = rows.get(k)
+        if got is None or (got["low"], got["high"], got["below"], got["above"], got["e240"], got["e24835"]) != v:
+            raise AssertionError(f"{k}: {got}, want {v}")
+    return "edges, half-ranges and band edges at two corners and levels; a span off f_free reads none"
+
+
+@test
+def model_sweep_refuses_missing_point():
+    rc, rows, err, _ = model_sweep(("tt", sweep_text(2.44e9, {-3.0: (-100, 90)}, drop=37)))
+    return refused(rc, {k: 0 for k in rows}, err)
+
+
+@test
+def model_sweep_refuses_garbled_line():
+    rc, rows, err, _ = model_sweep(("tt", sweep_text(2.44e9, {-3.0: (-100, 90)}, garble=200)))
+    return refused(rc, {k: 0 for k in rows}, err)
+
 
 def listed_misses():
     """measure:NAME rows of signoff/pending: tests known to fail, with their reasons."""

@@ -119,7 +119,21 @@ doc/design.md and the README.
     period around the first input crossing could miss the slower output, and the run could not be
     judged. Fix: the lag is taken from the output crossing nearest the first input crossing within two
     input periods; a known-answer test (output at 0.9 fin reads ~3600 deg) covers it.
-30. **The sequencer's power-down current at transistor level is 4.15 uA at tt and 5.40 uA at ff_hot
+23. **The bias time constant read 3 to 10 % short on a known answer.** The first bias-step deck gave
+    the bias 300 ns before inj_en, and the fit took the settled value there; a node with tau 45 to
+    60 ns was still 0.3 to 0.7 % short of it, so the 2 % band measured from that value closed early
+    (model_fit_known_answer, model_fit_other_answer). Fix: 600 ns of bias before inj_en, and the fit
+    refuses a node still moving 100 ns before inj_en.
+24. **The model fit refused ss_cold.** pdown read -0.012 uA at -40 C, and the fit's order check asked
+    for a positive power-down current. Cause: pdown's transient average resolves about +-0.03 uA
+    below 85 C (ff_cold +0.021 uA); the leakage there is far smaller. Fix: the fit takes a reading
+    above -0.1 uA as it stands (known-answer test with -0.012 uA; a refusal test at -0.5 uA).
+25. **The tail-ratio slip leaves model_agrees met.** With MP1 at 36 fingers for 46 the tail falls to
+    21.6 mA and Pout to 8.96 dBm at tt, but the model, fitted from block runs of the same faulty
+    netlist, follows it within 0.041 dB. Fix: the project row model_pout on the model's own Pout
+    (>= 10 dBm at every corner) catches the slip at 8.92 dBm; model_agrees judges only the model's
+    agreement.
+26. **The sequencer's power-down current at transistor level is 4.15 uA at tt and 5.40 uA at ff_hot
     (85 C; limit 5 uA, budget 1 and 3 uA).** First estimated at ~0.7 uA of leakage and clock-pin
     current. Cause: with the 32 MHz clock running, the four synchroniser flops and the clock gate's
     latch switch ~65 fF of internal clock nodes each count and ~21 fF at their clock pins, about 4.1 uA
@@ -127,11 +141,11 @@ doc/design.md and the README.
     clock gate, whose enable now holds en itself (rtl/burst_seq.sv; doc/design.md, Clock gating): with
     en low and the sequencer idle only the clock gate sees the clock. pdown at 85 C then read 0.824 uA
     at tt and 1.453 uA at ff_hot (clock pin 0.27 and 0.31 uA).
-31. **The flow's first run inserted 25 hold buffers into an 11-flop block.** The SDC's 0.25 ns clock
+27. **The flow's first run inserted 25 hold buffers into an 11-flop block.** The SDC's 0.25 ns clock
     uncertainty applied to hold as well as setup, and with HOLD_SLACK_MARGIN 0.1 ns every short path
     at the fast corner was repaired. Fix: 0.25 ns for setup and 0.05 ns for hold; 5 buffers remain, on
     the synchronisers' paths into the state flops behind the clock gate, and hold slack is 0.103 ns.
-32. **The reset test read 640 unknown outputs on a sequencer that resets cleanly.** Icarus's
+28. **The reset test read 640 unknown outputs on a sequencer that resets cleanly.** Icarus's
     $isunknown on one bit of an unpacked array's element returned true for 0. Fix: the test compares
     each bit with 0 and 1 (!==); two hand-made mutants (the RTL's ready left out of the reset, one
     netlist flop's RESET_B tied high) read 80 and the clean design 0.
