@@ -6,7 +6,7 @@ SEQ_WRAP    := tb/burst_seq_cosim.sv
 SEQ_CELLS   := $(SEQ_KIT_V)/sg13g2_udp.v $(SEQ_BUILD)/sg13g2_lgcp_1.v
 SEQ_KIT_SP  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: seq seq-lint seq-smoke seq-netlist seq-bench
+.PHONY: seq seq-lint seq-smoke seq-netlist seq-bench seq-train
 
 # Icarus image for d_cosim
 seq: $(SEQ_BUILD)/burst_seq_cosim.vvp
@@ -69,6 +69,35 @@ $(SEQ_BUILD)/burst_seq_reset.vvp: tb/burst_seq_reset.sv $(SEQ_RTL) $(SEQ_BUILD)/
 	iverilog -g2012 -gno-specify -s burst_seq_reset -o $@ tb/burst_seq_reset.sv $(SEQ_RTL) \
 	  $(SEQ_BUILD)/burst_seq_gates.v $(SEQ_BUILD)/sg13g2_cells.v $(SEQ_KIT_V)/sg13g2_udp.v
 
-# the seq bench of signoff/purl_lock.toml
-seq-bench: $(SEQ_BUILD)/burst_seq_reset.vvp
+# self-checking bench around the model: the RTL at each corner's parameters, the netlist at tt
+SEQ_TB       := tb/burst_seq_tb.sv
+SEQ_MODEL    := model/purl_lock_model.sv
+SEQ_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+SEQ_TB_RUNS  := $(SEQ_CORNERS) gates_tt
+
+$(SEQ_BUILD)/burst_seq_tb_%.vvp: $(SEQ_TB) $(SEQ_RTL) $(SEQ_MODEL) model/params/%.svh $(SEQ_CELLS)
+	iverilog -g2012 -gno-specify -DPURL_PARAMS='"model/params/$*.svh"' -s burst_seq_tb -o $@ \
+	  $(SEQ_TB) $(SEQ_RTL) $(SEQ_MODEL) $(SEQ_CELLS)
+
+$(SEQ_BUILD)/burst_seq_tb_gates_tt.vvp: $(SEQ_TB) $(SEQ_BUILD)/burst_seq_gates.v $(SEQ_MODEL) model/params/tt.svh \
+    $(SEQ_BUILD)/sg13g2_cells.v $(SEQ_KIT_V)/sg13g2_udp.v
+	iverilog -g2012 -gno-specify -DSEQ_GATES -DPURL_PARAMS='"model/params/tt.svh"' -s burst_seq_tb -o $@ \
+	  $(SEQ_TB) $(SEQ_BUILD)/burst_seq_gates.v $(SEQ_MODEL) $(SEQ_BUILD)/sg13g2_cells.v $(SEQ_KIT_V)/sg13g2_udp.v
+
+# the seq bench of signoff/purl_lock.toml: the reset test, then failures summed over the runs
+seq-bench: $(SEQ_BUILD)/burst_seq_reset.vvp $(foreach r,$(SEQ_TB_RUNS),$(SEQ_BUILD)/burst_seq_tb_$(r).vvp)
 	vvp -n $<
+	@total=0; for r in $(SEQ_TB_RUNS); do \
+	  out=$$(vvp -n $(SEQ_BUILD)/burst_seq_tb_$$r.vvp) || { echo "$$out"; echo "seq: the $$r run ended in error"; exit 1; }; \
+	  echo "$$out" | grep '^FAIL' | sed "s/^/$$r: /"; \
+	  n=$$(echo "$$out" | sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p'); \
+	  c=$$(echo "$$out" | sed -n 's/^checks = \([0-9][0-9]*\)$$/\1/p'); \
+	  [ -n "$$n" ] && [ -n "$$c" ] && [ "$$c" -gt 1000 ] || { echo "$$out" | tail -5; echo "seq: the $$r run printed no count"; exit 1; }; \
+	  echo "checks_$$r = $$c"; echo "failures_$$r = $$n"; total=$$((total + n)); \
+	done; echo "failures = $$total"
+
+# a long burst train at tt, outside CI: SEQ_TRAIN bursts, re-requests during the step back
+SEQ_TRAIN ?= 10000
+seq-train: $(SEQ_BUILD)/burst_seq_tb_tt.vvp
+	@start=$$(date +%s); vvp -n $< +train=$(SEQ_TRAIN) | tee $(SEQ_BUILD)/train.txt | tail -n 4; \
+	echo "seq-train: $(SEQ_TRAIN) bursts in $$(( $$(date +%s) - start )) s"

@@ -341,6 +341,36 @@ reset_high_outputs. The cell models come from the kit's Verilog less its ifnone 
 Icarus can't read (build/seq/sg13g2_cells.v; every path of the kit is a zero delay). Checked by hand:
 the RTL's ready left out of the reset, or one netlist flop's RESET_B tied high, reads 80.
 
+**Self-checking bench** (tb/burst_seq_tb.sv, `make seq-bench`, the `seq` bench). burst_seq drives
+the real-number model (Model) on the 32 MHz clock, and the bench checks, whatever the stimulus:
+
+- order: at every change the outputs are a thermometer code, bias_en >= inj_en >= tail_en >= ready,
+  never unknown, so the tail is never on without injection;
+- the count rule, at every clock edge, from the pins alone: a request is seen at edge n when en and
+  burst_req were both high at edge n - 2 (two-flop synchronisers). Seen low, the highest enable
+  drops; seen high from idle, bias_en rises; enable k + 1 rises at the first edge that is its
+  counted delay (N_BIAS, N_INJ, N_TAIL) after the later of the edge at which enable k rose and the
+  first edge of the present run of seen requests; ready holds. An asynchronous reset clears every
+  output at once;
+- ready high 13 counts after any request edge with the request held;
+- the model at ready: locked, and its output within 1 dB of its final value, read just before a long
+  burst ends, for the whole time ready is high, and never unlocked while ready is high;
+- a -20 dBm carrier at the band edge far from the corner's f_free, and a -100 dBm one at 2.44 GHz,
+  are never reported locked (doc/design_review.rst, second review, case 3).
+
+The cases: wakes at 2.40, 2.44 and 2.4835 GHz with en and burst_req rising together; requests with en
+already high; burst_req dropped at every count of the wake; en dropped at every count of the wake and
+of the burst; a re-request at every count from 0 to 9 after the request fell (the whole step back and
+past it); pulses of 5, 15 and 25 ns, shorter than a count, on burst_req, en and rst_n, from idle, mid-
+wake and ready; the weak carriers; reset in every state. Every input edge is tried in four phases of
+the clock (0.6 ns after a rising edge, 8 ns, 20 ns, and 0.65 ns before the next), never on an edge.
+It runs the RTL on each corner's model parameters (model/params, five runs) and the synthesised
+netlist at tt, and prints checks and failures for each run and failures summed (row seq_bench). The
+model checks of ready are not what catches a ready one count early: the model settles within two
+counts of tail_en at every corner; the count rule does (planted fault, ready_early).
+`make seq-train` (outside CI) runs a long train of bursts at tt from a fixed seed: random holds,
+requests dropped mid-wake, re-requests during the step back, random carrier frequency and phases.
+
 **Flow** (flow/run.sh with flow/config.mk, flow/constraint.sdc, flow/make_tracks.tcl,
 flow/fastroute.tcl; the `flow` bench). The stock OpenROAD flow in $FLOW_HOME, platform ihp-sg13g2, to
 `finish` in build/flow/ on two cores; flow/figures.py reads its own reports.
@@ -637,11 +667,10 @@ unbroken locked run around f_free (edges and half-ranges, and whether each band 
 writes build/model_sweep.csv. doc/records.md has the table.
 
 **seq** (command bench `make -s seq-bench`, no corners). The reset test of Burst sequencer:
-unknown_outputs and reset_high_outputs over 80 input cases, RTL and synthesised netlist. The
-self-checking Icarus bench around the model (order never tail without injection; every mode change:
-burst_req dropped mid-wake, en low mid-burst, glitches, a re-request at every count of the step
-back) is not built yet; it will print failures (row seq_bench) from the same bench. Sequencer, commit
-ecf070c: unknown_outputs 0, reset_high_outputs 0, in 1 s.
+unknown_outputs and reset_high_outputs over 80 input cases, RTL and synthesised netlist; then the
+self-checking bench around the model (Burst sequencer, Self-checking bench), six runs, each printing
+checks_RUN and failures_RUN, and failures, their sum (row seq_bench). A run that ends in error or
+prints no count fails the bench.
 
 **flow** (command bench `bash flow/run.sh`, no corners). The kit's stock OpenROAD flow of burst_seq
 at 1.5 V, slow and fast corners with a 5 % derate (Burst sequencer, Flow): route_violations,
@@ -743,7 +772,7 @@ entry, and comes with the part it tests.
 | cross-coupled gates tied to their own drains (tests/faults/cross_coupled_gates.patch, schematic and layout script alike, rebuilt by `make extracted`) | pa_core | spec:startup (signoff/purl_lock.toml) | built |
 | one tail finger's drain contact dropped in the layout script (tests/faults/tail_drain_contact.patch, `make layout`) | layout | lvs (signoff/pa_core.toml) | built |
 | tail mirror ratio cut by a finger-count slip: MP1 at 36 fingers for 46 (tests/faults/tail_ratio.patch, `make extracted`) | pa_bias | spec:model_pout (signoff/purl_lock.toml) | built |
-| ready raised one count early (tests/faults/ready_early.patch: the tail step waits N_TAIL - 1; `make seq-smoke` reads ready at 11.98 counts against 12.98) | burst_seq | spec:seq_bench | patch built; its `[[fault]]` entry waits for the seq_bench bench |
+| ready raised one count early (tests/faults/ready_early.patch: the tail step waits N_TAIL - 1; `make seq-smoke` reads ready at 11.98 counts against 12.98) | burst_seq | spec:seq_bench (signoff/purl_lock.toml; by hand at tt: 256 failures, every one the count rule at ready) | built |
 
 The planted unlocked case, tests/cases/rf_unlocked.sp, is a test input for the lock figure, not a fault.
 
