@@ -772,7 +772,7 @@ entry, and comes with the part it tests.
 | cross-coupled gates tied to their own drains (tests/faults/cross_coupled_gates.patch, schematic and layout script alike, rebuilt by `make extracted`) | pa_core | spec:startup (signoff/purl_lock.toml) | built |
 | one tail finger's drain contact dropped in the layout script (tests/faults/tail_drain_contact.patch, `make layout`) | layout | lvs (signoff/pa_core.toml) | built |
 | tail mirror ratio cut by a finger-count slip: MP1 at 36 fingers for 46 (tests/faults/tail_ratio.patch, `make extracted`) | pa_bias | spec:model_pout (signoff/purl_lock.toml) | built |
-| ready raised one count early (tests/faults/ready_early.patch: the tail step waits N_TAIL - 1; `make seq-smoke` reads ready at 11.98 counts against 12.98) | burst_seq | spec:seq_bench (signoff/purl_lock.toml; by hand at tt: 256 failures, every one the count rule at ready) | built |
+| ready raised one count early (tests/faults/ready_early.patch: the tail step waits N_TAIL - 1; `make seq-smoke` reads ready at 11.98 counts against 12.98) | burst_seq | spec:seq_bench (signoff/purl_lock.toml; by hand at tt: 256 failures; the 25 printed are each the count rule at ready) | built |
 
 The planted unlocked case, tests/cases/rf_unlocked.sp, is a test input for the lock figure, not a fault.
 
