@@ -15,6 +15,7 @@ TAILPOST = os.path.join(ROOT, "benches", "tailpost.py")
 MERGE = os.path.join(ROOT, "scripts", "merge_fingers.py")
 LOCKRANGE = os.path.join(ROOT, "scripts", "lockrange.py")
 RUNFIGS = os.path.join(ROOT, "scripts", "runfigs.py")
+DATASHEET = os.path.join(ROOT, "scripts", "datasheet.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -839,6 +840,272 @@ def runfigs_refuses_run_count():
     if rc == 0 or "2 runs listed, not 3" not in err:
         raise AssertionError(f"exit {rc}: {err}")
     return f"exit {rc}: {err}"
+
+
+# ---- datasheet: a small project, its configuration and a run's values.csv ----
+DS_LIMITS = """kind = "models"
+kit = "ihp-sg13g2"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.5
+temp = 27
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.4
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.6
+temp = -40
+[[spec]]
+name = "gain"
+figure = "rf.gain_db"
+min = 10
+unit = "dB"
+at = {fin = [2.40e9, 2.48e9]}
+[[spec]]
+name = "gain_mm"
+figure = "rf.gain_db"
+min = 10
+unit = "dB"
+samples = 4
+[[spec]]
+name = "ibias"
+figure = "bias.i_ua"
+max = 60
+unit = "uA"
+[[spec]]
+name = "err"
+figure = "model.err_db"
+max = 0.5
+unit = "dB"
+corners = ["tt"]
+reason = "once"
+[[spec]]
+name = "seq"
+figure = "seq.failures"
+max = 0
+corners = ["tt"]
+reason = "once"
+[[spec]]
+name = "late"
+figure = "rf.late_ns"
+max = 5
+unit = "ns"
+"""
+DS_CONFIG = """include = "signoff/x.limits.toml"
+[[cell]]
+name = "pa_core"
+schematic = "cells/pa_core.spice"
+extracted = "build/core_merged.spice"
+[[cell]]
+name = "pa_bias"
+schematic = "cells/pa_bias.spice"
+[[bench]]
+name = "rf"
+deck = "benches/rf.sp"
+[[bench]]
+name = "bias"
+deck = "benches/bias.sp"
+[[bench]]
+name = "model"
+command = "true"
+cell = "pa_core"
+[[spec]]
+name = "hot"
+figure = "rf.vds_v"
+max = 3
+unit = "V"
+"""
+DS_FILES = {
+    "cells/top.spice": ".subckt top a b\nXC a b pa_core\nXB a pa_bias\n.ends top\n",
+    "cells/pa_core.spice": ".subckt pa_core a b\nXM1 a b 0 0 sg13_hv_nmos w=1u l=1u\n.ends pa_core\n",
+    "cells/pa_bias.spice": ".subckt pa_bias a\nXM1 a a 0 0 sg13_hv_nmos w=1u l=1u\n.ends pa_bias\n",
+    "benches/rf.sp": "* rf\n.include $ROOT/cells/top.spice\nX1 n1 n2 top\n.end\n",
+    "benches/bias.sp": "* bias\nXB n1 pa_bias\n.end\n",
+    "signoff/pending": "x:spec:seq  not built yet: the sequencer bench\n",
+    "doc/sheet.md": "# sheet\n\nby hand\n\n" + "<!-- datasheet.py: generated part begins -->\nold\n"
+                    + "<!-- datasheet.py: generated part ends -->\n\nafter\n",
+}
+DS_VALUES = """row,where,value,unit,netlist
+gain,tt fin=2400000000.0,12.5,dB,schematic
+gain,ss fin=2400000000.0,9.5,dB,schematic
+gain,ff fin=2400000000.0,13.25,dB,schematic
+gain,tt fin=2480000000.0,12.0,dB,schematic
+gain,ss fin=2480000000.0,11.0,dB,schematic
+gain,ff fin=2480000000.0,12.75,dB,schematic
+gain_mm,tt sample 1,11.0,dB,schematic
+gain_mm,tt sample 2,12.0,dB,schematic
+gain_mm,tt sample 3,13.0,dB,schematic
+gain_mm,tt sample 4,14.0,dB,schematic
+ibias,tt,50.0,uA,schematic
+ibias,ss,45.0,uA,schematic
+err,tt,0.25,dB,schematic
+hot,tt,2.5,V,schematic
+hot,ff,2.75,V,schematic
+"""
+
+
+def datasheet(values=DS_VALUES, config=DS_CONFIG, files=None):
+    """Run datasheet.py on the small project: exit code, {(row, at): cells}, stderr, the doc's text."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        todo = dict(DS_FILES, **{"signoff/x.limits.toml": DS_LIMITS, "signoff/x.toml": config,
+                                 "values.csv": values}, **(files or {}))
+        for name, text in todo.items():
+            if text is None:
+                continue
+            os.makedirs(os.path.dirname(os.path.join(d, name)) or d, exist_ok=True)
+            with open(os.path.join(d, name), "w") as f:
+                f.write(text)
+        p = subprocess.run([sys.executable, DATASHEET, "--root", d, "--config", "signoff/x.toml",
+                            "--values", os.path.join(d, "values.csv"), "--run", "run 9",
+                            os.path.join(d, "doc/sheet.md")], cwd=ROOT, capture_output=True, text=True)
+        doc = open(os.path.join(d, "doc/sheet.md")).read()
+    rows = {}
+    for line in doc.splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and len(c) >= 8 and c[0] not in ("row", "corner"):
+            rows[(c[0], c[1])] = c
+    return p.returncode, rows, p.stderr.strip(), doc
+
+
+def ds_row(rc, rows, err, doc, key):
+    if rc != 0:
+        raise AssertionError(f"exit {rc}: {err}")
+    if key not in rows:
+        raise AssertionError(f"no line for {key}; lines {sorted(rows)}")
+    return rows[key]
+
+
+def ds_is(row, cols, want):
+    got = [row[k] for k in cols]
+    if got != want:
+        raise AssertionError(f"{got}, want {want}")
+    return f"{row[0]}, {row[1]}: " + ", ".join(want)
+
+
+@test
+def datasheet_min_typ_max_and_miss():
+    r = ds_row(*datasheet(), ("gain", "2.4 GHz"))
+    return ds_is(r, range(2, 9), ["9.500", "12.50", "13.25", ">= 10", "dB", "extracted (core)",
+                                  "**missed** at ss (9.500)"])
+
+
+@test
+def datasheet_second_fin_met():
+    r = ds_row(*datasheet(), ("gain", "2.48 GHz"))
+    return ds_is(r, range(2, 9), ["11.00", "12.00", "12.75", ">= 10", "dB", "extracted (core)", "met"])
+
+
+@test
+def datasheet_schematic_bench_and_missing_corner():
+    r = ds_row(*datasheet(), ("ibias", "-"))
+    return ds_is(r, range(2, 9), ["45.00", "50.00", "50.00", "<= 60", "uA", "schematic",
+                                  "met; not run at ff"])
+
+
+@test
+def datasheet_model_bench():
+    r = ds_row(*datasheet(), ("err", "-"))
+    return ds_is(r, range(2, 8), ["(tt only)", "0.2500", "(tt only)", "<= 0.5", "dB", "model"])
+
+
+@test
+def datasheet_not_run_with_pending_reason():
+    r = ds_row(*datasheet(), ("seq", "-"))
+    return ds_is(r, [3, 7, 8], ["not run", "-", "not run: not built yet: the sequencer bench"])
+
+
+@test
+def datasheet_not_run_without_value():
+    r = ds_row(*datasheet(), ("late", "-"))
+    return ds_is(r, [3, 7, 8], ["not run", "extracted (core)", "not run: no value in the run's values.csv"])
+
+
+@test
+def datasheet_mismatch_min_mean_max():
+    r = ds_row(*datasheet(), ("gain_mm", "-"))
+    return ds_is(r, range(2, 10), ["11.00", "12.50", "14.00", "4", ">= 10", "dB", "extracted (core)", "met"])
+
+
+@test
+def datasheet_project_row_and_hand_text_kept():
+    rc, rows, err, doc = datasheet()
+    r = ds_row(rc, rows, err, doc, ("hot", "-"))
+    for s in ("by hand", "after", "from run 9"):
+        if s not in doc:
+            raise AssertionError(f"'{s}' not in the written doc")
+    if "\nold\n" in doc:
+        raise AssertionError("the old generated part is still there")
+    return ds_is(r, range(2, 9), ["2.500", "2.500", "2.750", "<= 3", "V", "extracted (core)", "met; not run at ss"])
+
+
+@test
+def datasheet_whole_core_extracted():
+    cfg = DS_CONFIG.replace('schematic = "cells/pa_bias.spice"',
+                            'schematic = "cells/pa_bias.spice"\nextracted = "build/bias.spice"')
+    r = ds_row(*datasheet(config=cfg), ("gain", "2.48 GHz"))
+    return ds_is(r, [7], ["extracted"])
+
+
+def ds_refused(says, rc, rows, err, doc):
+    if rc == 0:
+        raise AssertionError("exit 0 on bad input")
+    if "\nold\n" not in doc:
+        raise AssertionError("the doc was rewritten on bad input")
+    if says not in err:
+        raise AssertionError(f"refused, but not with '{says}': {err}")
+    return f"exit {rc}: {err}"
+
+
+@test
+def datasheet_refuses_garbled_value():
+    return ds_refused("is not a number", *datasheet(DS_VALUES.replace("12.75", "12.7.5")))
+
+
+@test
+def datasheet_refuses_unknown_row():
+    return ds_refused("rows the configuration does not have: ['gian']",
+                      *datasheet(DS_VALUES.replace("gain,ss fin=2400000000.0", "gian,ss fin=2400000000.0")))
+
+
+@test
+def datasheet_refuses_bad_header():
+    return ds_refused("header", *datasheet(DS_VALUES.replace("row,where,value,unit,netlist",
+                                                             "row,where,value,unit")))
+
+
+@test
+def datasheet_refuses_unparsed_where():
+    return ds_refused("does not parse", *datasheet(DS_VALUES.replace("tt sample 2", "tt sampel 2")))
+
+
+@test
+def datasheet_refuses_missing_values_file():
+    return ds_refused("no such file", *datasheet(values=None))
+
+
+@test
+def datasheet_refuses_doc_without_markers():
+    rc, rows, err, doc = datasheet(files={"doc/sheet.md": "# sheet\n\nold\n"})
+    return ds_refused("not one pair of marker lines", rc, rows, err, doc)
+
+
+@test
+def datasheet_refuses_deck_with_no_cell():
+    return ds_refused("simulates no cell", *datasheet(files={"benches/bias.sp": "* bias\nR1 a 0 1k\n.end\n"}))
+
+
+@test
+def datasheet_refuses_wrong_unit():
+    return ds_refused("values in ['mA', 'uA']", *datasheet(DS_VALUES.replace("45.0,uA", "45.0,mA")))
+
 
 def listed_misses():
     """measure:NAME rows of signoff/pending: tests known to fail, with their reasons."""
