@@ -7,6 +7,7 @@ TYP     := build/typical
 .DEFAULT_GOAL := all
 include mk/seq.mk
 include mk/measure.mk
+include mk/datasheet.mk
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
