@@ -16,6 +16,7 @@ MERGE = os.path.join(ROOT, "scripts", "merge_fingers.py")
 LOCKRANGE = os.path.join(ROOT, "scripts", "lockrange.py")
 RUNFIGS = os.path.join(ROOT, "scripts", "runfigs.py")
 DATASHEET = os.path.join(ROOT, "scripts", "datasheet.py")
+PLOTS = os.path.join(ROOT, "scripts", "plots.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -1105,6 +1106,45 @@ def datasheet_refuses_deck_with_no_cell():
 @test
 def datasheet_refuses_wrong_unit():
     return ds_refused("values in ['mA', 'uA']", *datasheet(DS_VALUES.replace("45.0,uA", "45.0,mA")))
+
+
+
+# ---- plots: inputs refused before anything is drawn (matplotlib is not needed for these) ----
+def plots(args, sweep=None, drop=()):
+    """Run plots.py on synthetic lock-range folders of the five corners: exit code, stderr."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as root:
+        for c in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"):
+            lr_folders(root, c, 2.44, [(2.30, 2.60)], drop=drop)
+        if sweep is not None:
+            with open(os.path.join(root, "sweep.csv"), "w") as f:
+                f.write(sweep)
+        argv = [a.replace("LR", root).replace("SWEEP", os.path.join(root, "sweep.csv")) for a in args]
+        p = subprocess.run([sys.executable, PLOTS] + argv + [os.path.join(root, "out.png")], cwd=ROOT,
+                           capture_output=True, text=True)
+    return p.returncode, p.stderr.strip()
+
+
+def plots_refused(says, rc, err):
+    if rc == 0 or says not in err:
+        raise AssertionError(f"exit {rc}, want a refusal with '{says}': {err}")
+    return f"exit {rc}: {err}"
+
+
+@test
+def plots_band_refuses_run_without_pae():
+    return plots_refused("0 'pae_pct' lines", *plots(["band", "LR"]))
+
+
+@test
+def plots_lockmodel_refuses_bad_header():
+    return plots_refused("header is not corner, level_dbm, f_in, locked",
+                         *plots(["lockmodel", "SWEEP", "LR"], sweep="corner,level,f_in,locked\ntt,-3,2.4e9,1\n"))
+
+
+@test
+def plots_lockmodel_refuses_locked_not_0_or_1():
+    return plots_refused("out of range", *plots(["lockmodel", "SWEEP", "LR"],
+                                                sweep="corner,level_dbm,f_in,locked\ntt,-3,2.4e9,2\n"))
 
 
 def listed_misses():
