@@ -85,7 +85,7 @@ loaded Q. The loaded Q is set against the spread of f_free (Frequency plan): the
 +-4 % between the slow and fast corners, and the share of the tank that is device capacitance moves
 f_free with it.
 
-balun_out (present values): primary halves 0.9115 nH, secondary 1.622 nH, 1.0 pF across the secondary
+balun_out (present values): primary halves 0.919 nH, secondary 1.635 nH, 1.0 pF across the secondary
 and 0.3 pF across the drains, each capacitor with its Q-10 resistor. With the core's ~1.39 pF a side
 it presents ~103 ohm differential at a loaded Q of ~1.9 (nodal analysis of this network). The fixed
 capacitors are balun parts, fixture values with no process spread; the datasheet says so. A cap_cmim
@@ -524,3 +524,44 @@ window the core never drives the load unlocked: the tail switch's driver is on o
 and inj_en are high, and the sequencer drops the tail one count before the injection. A carrier
 detector that gates the tail is the first mode to add once the specification is built. The datasheet
 states the condition.
+
+## Datasheet
+
+doc/datasheet.md holds hand-written parts (what the IP is, pins, default conditions, the interface
+condition, the tank, how each figure is measured, the plots' captions) and tables between two marker
+lines that scripts/datasheet.py writes: `make datasheet DS_RUN='run N, commit C, date'` reads DS_VALUES
+(default build/signoff/purl_lock/spec/values.csv, which `signoff run` leaves) and writes the tables
+with the run's name.
+- It reads the configuration and the limits file it includes for rows, units, corners and limits,
+  and signoff/pending for the reason of a row with no value. Such a row is printed "not run" with its
+  reason, never left out.
+- Each row, at each of its `at` points: min, tt and max over the corners the row names, the limit and
+  whether every corner meets it; a missing corner is named. Mismatch rows: min, mean and max over the
+  samples. Specification rows, mismatch rows and project rows are three tables.
+- It fails on a values.csv it can't read: another header, a `where` it can't parse, a value that is not
+  a finite number, a row the configuration lacks, a unit other than the row's, a value at a corner
+  the row does not name. tests/measure_test.py holds its known-answer tests (datasheet_*).
+
+The source of each row is taken from the configuration. The row's bench deck is read with the
+project's own includes, and the [[cell]] blocks it reaches are what it simulates; a cell with an
+`extracted` netlist (or a layout with parasitics) is simulated extracted.
+- **extracted (core)**: some cells extracted, here pa_core as drawn, extracted by Magic and merged one
+  instance a device with its wiring capacitance (Layout), with pa_bias and the baluns as schematics.
+  Every bench of signoff/purl_lock.toml reaches both through cells/purl_lock.spice.
+- **extracted**: every cell the bench reaches is extracted; **schematic**: none is.
+- **model**: the bench named model, the real-number model's command bench. Another command bench takes
+  its `cell`'s view; one the script cannot place stops it.
+
+values.csv's netlist column reads "schematic" on every row, and signoff's table.md "met on the
+schematic", even where the run simulated the extracted core (run 5: pa_core's `extracted` key, whose
+netlist signoff matches against the schematic). The datasheet does not use that column.
+
+The plots are records, not CI runs: scripts/plots.py with matplotlib (`make plots LR=... WAKE=...`).
+- band: Pout and PAE at 2.40, 2.42, 2.44, 2.46, 2.48 and 2.4835 GHz at the five corners, from the rf
+  runs that `make lockrange` leaves in LR (each must be locked);
+- wake: one wake run at tt and 2.44 GHz (`make wake-record WAKE=...`), from what the deck writes for
+  wakepost (wake_wave.txt: output, vgt, tail_en, the switch drivers' inj_on and tail_on, ready);
+- lockmodel (`make plot-lockmodel SWEEP=...`): the model's lock-range sweep, a CSV of corner,
+  level_dbm, f_in and locked (0/1), against the lock-range runs' points; for when the model is built.
+
+Each caption in the datasheet names the run its plot comes from.
