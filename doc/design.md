@@ -7,7 +7,8 @@ between blocks, never past a limit. Figures are marked with the run that printed
   core (doc/design_review.rst, Runs cited; its table is the README's);
 - **schematic, commit caa492a**: `signoff sim` runs of one bench at each corner while the core was
   re-sized, on schematics with estimated wire loads;
-- **records**: the make targets of doc/records.md, schematic, commit d38e1b7;
+- **records**: the make targets of doc/records.md, on the extracted core at commit b5f4061, and on
+  the schematic at commit d38e1b7;
 - **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing.
 
 ## Overview
@@ -157,8 +158,9 @@ comes from the devices.
 
 Process dominates the spread: at tt's supply and temperature, ss moves f_free by +36 MHz and ff by -51
 MHz; 1.4 V and 85 C each move it ~-23 MHz (freerun, tt netlist with one condition changed). The tail
-moved by +-10 % at tt (make fsens, doc/records.md) moves f_free from 2.464 to 2.421 GHz, about -2.2
-MHz per per cent, as the swing grows from 1.37 to 1.63 V. The extracted core adds its wiring, and
+moved by +-10 % at tt (make fsens, doc/records.md, extracted core) moves f_free from 2.467 to 2.419
+GHz, about -2.4 MHz per per cent, as the swing grows from 1.42 to 1.69 V (schematic: -2.2 MHz per
+per cent). The extracted core adds its wiring, and
 f_free is re-centred there by balun_out's inductors.
 
 ## Injection and lock range
@@ -172,12 +174,14 @@ equation the lock half-range is
 | quantity | budget | schematic, commit caa492a |
 |---|---|---|
 | lock at the band edges | drift <= 36 deg at 2.40 and 2.4835 GHz | 0.03 to 4.4 deg at every corner |
-| lock half-range | >= 2 x the larger band-edge offset from f_free | shorter side 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold); twice the offset missed at ss_hot, ss_cold and ff_hot (doc/records.md, commit d38e1b7) |
+| lock half-range | >= 2 x the larger band-edge offset from f_free | shorter side 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold); twice the offset missed at ss_hot, ss_cold and ff_hot (records, schematic); extracted core: shorter side under 89.3 MHz at ss_hot, up to 128.8 MHz at ff_cold, missed at the same three (records, extracted) |
 | injection DC current | ~4 mA, counted in Pdc | 3.5 (ss_hot) to 4.7 mA (ff_cold) |
 | S11, large signal | <= -9 dB budget (limit -7 dB) | -8.4 (ff_hot, 2.4835 GHz) to -10.4 dB |
 
-`make lockrange CORNER=C` at each corner, commit d38e1b7 (doc/records.md): locked from 2.32 to
-2.56 GHz at tt around f_free 2.444 GHz; 2.36 to 2.54 GHz at ss_hot, the narrowest.
+`make lockrange CORNER=C` at each corner (doc/records.md). Extracted core, commit b5f4061: locked
+from 2.34 to 2.54 GHz at tt around f_free 2.443 GHz; 2.34 to 2.52 GHz at ss_hot, whose upper edge
+lies between 2.530 and 2.534 GHz. Schematic, commit d38e1b7: 2.32 to 2.56 GHz at tt; 2.36 to 2.54 GHz
+at ss_hot.
 
 S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the
 band. CN3/CN4 (~33 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the

@@ -119,3 +119,20 @@ doc/design.md and the README.
     period around the first input crossing could miss the slower output, and the run could not be
     judged. Fix: the lag is taken from the output crossing nearest the first input crossing within two
     input periods; a known-answer test (output at 0.9 fin reads ~3600 deg) covers it.
+
+## Records on the extracted core
+
+40. **The lock half-range stays under twice the band-edge offset at ss_hot, ss_cold and ff_hot.**
+    On the extracted core (doc/records.md, Extracted core) the shorter half-range is 85.3 to 89.3 MHz
+    at ss_hot (89.4 needed), 103.2 MHz at ss_cold (153.5) and 93.4 MHz at ff_hot (153.9); both band
+    edges lock at every corner. The locked interval is 180 to 260 MHz wide at 20 MHz resolution, the
+    same as on the schematic at three corners and 20 to 40 MHz narrower at tt and ff_cold; at ss_hot
+    f_free moved 10 MHz down with the re-centring, so the upper side shrank. Cause: the injection
+    ratio and the tank's loaded Q set a lock range of ~100 MHz a side, while f_free spreads 70 MHz
+    over the corners, so the corners far from the centre need ~150 MHz a side. Fix: none yet; it
+    stays pending (lock_half_range).
+41. **ff MOS at 1.4 V and 85 C still misses fosc and Pout on the extracted core.** f_free 2.3881 GHz
+    (11.9 MHz under the band) and Pout 9.949 dBm at 2.44 GHz (make crossings). Cause: that point
+    puts ff's low f_free together with 1.4 V, which moves f_free down further and lowers the swing
+    (doc/design.md, Frequency plan); none of the five corners combines them. Fix: none yet; it stays
+    pending (crossing_ff_1p4v_85c).

@@ -1,14 +1,139 @@
 # purl-lock: records outside CI
 
-The Makefile has three targets that CI doesn't run. This file records what they printed. Every figure
-here is **schematic**: pa_core and pa_bias were simulated as schematics, since nothing is drawn yet. All
-runs were made at commit d38e1b7 on 2026-12-21 and 2026-12-22 (UTC). That commit holds the present
-sizing of cells/ unchanged. Each `signoff sim` ran on two cores (J = 2, one ngspice run a thread) while
-other work shared the 8-core machine, so the run times are only a guide. `signoff sim` exits 1 whenever
-a row misses, which rows outside the band always do. The targets print that exit code and go on;
-scripts/lockrange.py and scripts/runfigs.py then judge the runs.
+The Makefile has three record targets that CI doesn't run: make lockrange, make crossings and make
+fsens. This file records what they printed, the latest run first. `signoff sim` exits 1 whenever a
+row misses, which rows outside the band always do. The targets print that exit code and go on;
+scripts/lockrange.py and scripts/runfigs.py then judge the runs. Each `signoff sim` ran on two cores
+(J = 2, one ngspice run a thread) while other work shared the 8-core machine, so the run times are
+only a guide.
 
-## Lock range at every corner (design review R15)
+## Extracted core, commit b5f4061
+
+pa_core as drawn, extracted by Magic and merged one instance a device with its wiring capacitance
+(build/extracted/pa_core_merged.spice, `make extracted`; doc/design.md, Layout), with pa_bias and the
+baluns as schematics. Each `signoff sim` closes with "Schematic of pa_bias". All runs were made at
+commit b5f4061 on 2026-12-22 (UTC); the commits after it up to this record change no cell, bench,
+layout or script that these runs use.
+
+### Lock range at every corner
+
+Commands, one corner after another, then the table from the saved runs:
+
+    make lockrange CORNER=C J=2 LR=/tmp/sheet/lockrange    # C = tt, ss_hot, ss_cold, ff_cold, ff_hot
+    make lockrange-table LR=/tmp/sheet/lockrange
+
+The sweep and its reading are those of the earlier run below: 27 rf runs a corner (2.20 to 2.70 GHz in
+20 MHz steps, and 2.4835 GHz) and one freerun; locked is drift_deg <= 36; the half-ranges are lower
+bounds, fine to 20 MHz. The run time is `time` of the whole make lockrange.
+
+| corner | run time | f_free GHz | locked GHz | below MHz | above MHz | larger edge offset MHz | need MHz | budget |
+|---|---|---|---|---|---|---|---|---|
+| tt | 911 s | 2.4434 | 2.34 to 2.54 | 103.4 | 96.6 | 43.4 | 86.8 | met |
+| ss_hot | 693 s | 2.4447 | 2.34 to 2.52 | 104.7 | 75.3 | 44.7 | 89.4 | **missed** |
+| ss_cold | 886 s | 2.4768 | 2.36 to 2.58 | 116.8 | 103.2 | 76.8 | 153.5 | **missed** |
+| ff_cold | 1028 s | 2.4288 | 2.30 to 2.56 | 128.8 | 131.2 | 54.7 | 109.3 | met |
+| ff_hot | 863 s | 2.4066 | 2.30 to 2.50 | 106.6 | 93.4 | 76.9 | 153.9 | **missed** |
+
+make lockrange-table printed the same five lines from the saved runs (0.3 s).
+
+- There is no gap at any corner: in each sweep the locked fin form a single run.
+- The first fin that slips, on each side: tt 2.32 and 2.56; ss_hot 2.32 and 2.54; ss_cold 2.34 and
+  2.60; ff_cold 2.28 and 2.58; ff_hot 2.28 and 2.52 GHz. With each edge put at the first fin that
+  slips, the short side is at most 123.2 MHz at ss_cold (153.5 needed) and 113.4 MHz at ff_hot (153.9
+  needed): those misses hold at the grid's resolution. At ss_hot it could be 95.3 MHz (89.4 needed),
+  so three more rf runs at ss_hot closed the gap (below).
+- doc/design.md also asks for a half-range of at least 150 MHz at the worst corner. No corner reaches
+  it: the shorter half-range runs from 75.3 MHz (ss_hot) to 128.8 MHz (ff_cold).
+- Against the schematic (the earlier run below) the extracted core locks over a narrower range: at tt
+  2.34 to 2.54 GHz against 2.32 to 2.56 GHz, and at ss_hot 2.34 to 2.52 against 2.36 to 2.54 GHz.
+- Slipping runs read 360 to 20160 deg. Locked runs read 0.0012 to 25.4 deg, the largest at ss_hot
+  (6.2 to 13.1 deg across its sweep's locked fin, 16.8 and 25.4 deg at 2.525 and 2.53 GHz).
+
+ss_hot's upper edge, at 5 MHz and then 1 MHz past the sweep's last locked fin (2026-12-22, 159 s and
+67 s):
+
+    signoff sim signoff/purl_lock.toml rf --corner ss_hot --samples 0 -j 1 \
+      --at fin=2.525e9,2.53e9,2.535e9 --out /tmp/sheet/refine/ss_hot
+    signoff sim signoff/purl_lock.toml rf --corner ss_hot --samples 0 -j 1 \
+      --at fin=2.534e9 --out /tmp/sheet/refine/ss_hot_2534
+
+| fin GHz | 2.525 | 2.53 | 2.534 | 2.535 |
+|---|---|---|---|---|
+| drift_deg | 16.8 | 25.36 | 360 | 1080 |
+| pout_dbm | 9.494 | 9.271 | 9.091 | 9.046 |
+
+So ss_hot locks to 2.530 GHz and slips at 2.534 GHz: its upper half-range is 85.3 to 89.3 MHz, under
+the 89.4 MHz needed, a miss by less than 4.1 MHz.
+
+The same runs at the band edges and the centre, the locked rows' points; all met except **pae at
+ff_hot**, as in run 5:
+
+| corner | drift_deg 2.40 / 2.4835 GHz | pout_dbm 2.44 GHz | pae_pct 2.44 GHz | s11_db, worst of three fin | tail_ma 2.44 GHz | freerun startup_ns | freerun swing_diff_v |
+|---|---|---|---|---|---|---|---|
+| tt | 0.03374 / 0.03818 | 10.70 | 23.25 | -8.62 | 27.64 | 23.3 | 1.559 |
+| ss_hot | 6.238 / 7.746 | 10.33 | 23.42 | -8.39 | 27.40 | 42.0 | 1.466 |
+| ss_cold | 1.249 / 0.9863 | 10.86 | 26.37 | -9.32 | 26.90 | 23.4 | 1.590 |
+| ff_cold | 0.0014 / 0.0012 | 10.99 | 22.61 | -8.31 | 28.01 | 19.1 | 1.585 |
+| ff_hot | 0.05913 / 0.01041 | 10.34 | **19.80** (limit 20) | -7.94 | 28.17 | 23.5 | 1.516 |
+
+- These runs repeat run 5's figures to the printed digits: all 60 values of its values.csv that they
+  share (pout, pae, lock, s11, stress_vds, tail_current, iref_headroom, fosc, startup) agree.
+- Across the band (2.40 to 2.4835 GHz, the sweep's 2.40, 2.42, 2.44, 2.46, 2.48 GHz and 2.4835 GHz):
+  S11 is -7.94 dB at worst (ff_hot, 2.4835 GHz). Pout is at least 10 dBm everywhere except at ff_hot
+  above the centre: 9.99 dBm at 2.48 GHz and 9.94 dBm at 2.4835 GHz. The specification's Pout row is at
+  2.44 GHz. PAE at ff_hot runs from 20.43 % at 2.40 GHz to 18.00 % at 2.4835 GHz.
+
+### Crossings between corners
+
+Command, 2026-12-22, 226 s (`time`):
+
+    make crossings J=2 XO=/tmp/sheet/crossings
+
+The configuration and the conditions are those of the earlier run below (tests/cases/crossings.toml);
+ss_cold is cited from the lock-range runs above.
+
+| figure | row, limit | ss_cold (cited) | ff_1p4_hot | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|---|
+| freerun.fosc_ghz | fosc, 2.40 to 2.4835 | 2.4768 | **2.3881 missed** | 2.4643 | 2.4134 |
+| freerun.startup_ns | startup, <= 100 | 23.39 | 27.23 | 23.06 | 24.25 |
+| freerun.swing_diff_v | (design figure) | 1.590 | 1.485 | 1.561 | 1.553 |
+| rf.tail_ma | tail_current, 26.5 to 28.8 | 26.90 | 27.84 | 27.41 | 27.87 |
+| rf.pout_dbm | pout, >= 10 | 10.86 | **9.949 missed** | 10.66 | 10.60 |
+| rf.pae_pct | pae, >= 20 | 26.37 | 20.98 | 23.47 | 22.34 |
+| rf.drift_deg | lock (here at 2.44 GHz), <= 36 | 1.16 | 1.04 | 0.29 | 0.015 |
+| rf.s11_db | s11, <= -7 | -10.15 | -8.53 | -9.84 | -8.63 |
+| rf.m5_sat_margin_v | (design figure) | -0.013 | -0.103 | -0.028 | 0.096 |
+
+- Both `signoff sim` runs exited 1: freerun for fosc at ff_1p4_hot; rf for pout there, and for rows
+  not judged at these corners (typical_pout and typical_lock, tt rows that --corner runs here too, and
+  the stretch rows).
+- ff_1p4_hot (ff MOS, 1.4 V, 85 C) still misses two rows on the extracted core: f_free 11.9 MHz below
+  the band, 18.5 MHz under ff_hot's 2.4066 GHz, and Pout 0.05 dB short. It lies inside the
+  specification's range (1.4 to 1.6 V, -40 to 85 C) but is none of the five corners.
+
+### f_free against the tail current
+
+Command, 2026-12-22, 113 s (`time`):
+
+    make fsens J=2 FS=/tmp/sheet/fsens
+
+| iref | fosc_ghz | swing_diff_v |
+|---|---|---|
+| 45 uA | 2.4668 | 1.4225 |
+| 50 uA | 2.4434 | 1.5591 |
+| 55 uA | 2.4187 | 1.6885 |
+
+- The tail from -10 % to +10 % moves f_free by -48.1 MHz, about -2.4 MHz per percent of tail current
+  (schematic: -2.2), and about -0.18 GHz per volt of swing.
+- The 50 uA run repeats lockrange's tt freerun exactly: 2.4434 GHz and 1.559 V.
+
+## Earlier run: schematic, commit d38e1b7
+
+Every figure in this section is **schematic**: pa_core and pa_bias were simulated as schematics, since
+nothing was drawn yet. All runs were made at commit d38e1b7 on 2026-12-21 and 2026-12-22 (UTC). That
+commit holds the sizing of cells/ that the drawn core keeps.
+
+### Lock range at every corner (design review R15)
 
 Commands, one corner after another, then the table from the saved runs:
 
@@ -57,7 +182,7 @@ The same runs at the band edges and the centre. These are the locked rows' point
 | ff_cold | 0.092 / 0.130 | 10.69 | 21.15 | -8.41 | 28.01 | 19.6 | 1.527 |
 | ff_hot | 0.045 / 0.015 | 10.07 | **18.64** (limit 20) | -8.32 | 28.17 | 24.2 | 1.459 |
 
-## Crossings between corners
+### Crossings between corners
 
 Command, 2026-12-22, 190 s:
 
@@ -97,7 +222,7 @@ ss_cold, and rf at 2.44 GHz from the ss_cold sweep).
   specification's range (1.4 to 1.6 V, -40 to 85 C), where the binding rows must hold, but it is none of
   the five corners.
 
-## f_free against the tail current
+### f_free against the tail current
 
 Command, 2026-12-22, 87 s:
 
