@@ -65,8 +65,8 @@ def pyplot():
     return plt
 
 
-def save(fig, out):
-    fig.tight_layout()
+def save(fig, out, right=1.0):
+    fig.tight_layout(rect=(0, 0, right, 1))
     fig.savefig(out)
     print(f"plots: {out}, {os.path.getsize(out) // 1024} kB")
 
@@ -83,7 +83,7 @@ def band(lr, out):
                 raise Bad(f"{c}: not locked at {p[0] / 1e9:g} GHz (drift {p[4]:g} deg)")
         data[c] = sel
     plt = pyplot()
-    fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.0, 2.9))
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.6, 2.9))
     for c, sel in data.items():
         f = [p[0] / 1e9 for p in sel]
         col, ls = STYLE[c]
@@ -93,8 +93,9 @@ def band(lr, out):
     a2.axhline(limit("pae"), color="grey", lw=0.8)
     a1.set(xlabel="fin (GHz)", ylabel="Pout (dBm)", title="Output power, -3 dBm in")
     a2.set(xlabel="fin (GHz)", ylabel="PAE (%)", title="PAE, -3 dBm in")
-    a2.legend(fontsize=7, ncol=2)
-    save(fig, out)
+    h, lab = a1.get_legend_handles_labels()
+    fig.legend(h, lab, loc="center right", fontsize=7)
+    save(fig, out, right=0.87)
 
 
 def wake(d, out):
