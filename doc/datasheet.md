@@ -1,12 +1,12 @@
 # purl-lock datasheet
 
-purl-lock is an injection-locked power amplifier for a 2.4 GHz transmitter, on IHP SG13G2. Locked to a
--3 dBm carrier anywhere in 2.40 to 2.4835 GHz, it delivers at least +10 dBm into 50 ohm at 2.44 GHz
-from a 1.4 to 1.6 V supply, and it wakes from power-down in under 500 ns. A cross-coupled sg13_hv pair oscillates on
-the output balun's tank; a second pair, driven by the carrier, locks it to the carrier's frequency. A
-bias block mirrors a 50 uA reference into the tail, and a SystemVerilog sequencer on a 32 MHz clock
-steps bias, injection and tail on, raises `ready`, and steps them back after the burst. The core
-(pa_core) is drawn; its figures below come from its extraction.
+purl-lock is an injection-locked power amplifier for a 2.4 GHz transmitter, on IHP SG13G2. Locked
+to a -3 dBm carrier anywhere in 2.40 to 2.4835 GHz, it delivers at least +10 dBm into 50 ohm at
+2.44 GHz from a 1.4 to 1.6 V supply, and it wakes from power-down in under 500 ns. A cross-coupled
+sg13_hv pair oscillates on the output balun's tank; a second pair, driven by the carrier, locks it to
+the carrier's frequency. A bias block mirrors a 50 uA reference into the tail, and a SystemVerilog
+sequencer on a 32 MHz clock steps bias, injection and tail on, raises `ready`, and steps them back
+after the burst. The core (pa_core) is drawn; its figures below come from its extraction.
 
 ## Pins
 
@@ -19,7 +19,7 @@ Top level cells/purl_lock.spice (pa_core and pa_bias) and the sequencer rtl/burs
 | inp, inn | purl_lock | RF, injection pair gates | in | from balun_in's secondary; DC at vbinj |
 | vbinj | purl_lock | injection bias | out | to balun_in's centre tap; grounded in power-down |
 | outp, outn | purl_lock | RF, oscillator drains | out | to balun_out's primary, centre tap at vdd; \|Vds\| <= 3.0 V (row stress_vds) |
-| iref | purl_lock | reference current | in | 50 uA sunk from a source at vdd; pin at least 0.35 V below vdd (row iref_headroom); 0 in power-down |
+| iref | purl_lock | reference current | in | 50 uA into the pin from a source at vdd; pin at least 0.35 V below vdd (row iref_headroom); 0 in power-down |
 | bias_en | purl_lock | logic | in | 0 / vdd, from burst_seq |
 | inj_en | purl_lock | logic | in | 0 / vdd, from burst_seq |
 | tail_en | purl_lock | logic | in | 0 / vdd, from burst_seq; the tail runs only while inj_en is high too |
@@ -36,7 +36,8 @@ primary, -3 dBm available; the supply; iref, 50 uA; clk, 32 MHz; en and burst_re
 
 Unless a row says otherwise: corner tt (1.5 V, 27 C); carrier at 2.44 GHz, -3 dBm available from 50
 ohm through balun_in; output through balun_out into 50 ohm; iref 50 uA; enables high from t = 0 (rf,
-tailstep) or stepped by burst_seq on the 32 MHz clock (wake, pdown). Corners and mismatch are those of
+tailstep; freerun raises tail_en at 250 ns, with no carrier) or stepped by burst_seq on the 32 MHz
+clock (wake, pdown). Corners and mismatch are those of
 doc/design.md, Corners and mismatch.
 
 ## Interface condition
@@ -56,8 +57,8 @@ spread. balun_out's inductors are 0.919 nH a primary half and 1.635 nH on the se
 
 ## How it is measured
 
-Every figure is a transient in ngspice on the kit's models, one bench a row, measured by the bench's
-deck or its post script (doc/design.md, How each row is measured):
+Every figure is a transient in ngspice on the kit's models, each row from one bench, measured by the
+bench's deck or its post script (doc/design.md, How each row is measured):
 - rf: locked at fin; Pout the mean power in the 50 ohm load over a 200 ns window ending at 300 ns,
   harmonics included; PAE (Pout - Pav) / Pdc with Pav the available -3 dBm; S11 at the source port on
   the fundamental; lock the largest excursion of the unwrapped output-to-input phase (360 deg a slip).
