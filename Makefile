@@ -8,6 +8,7 @@ TYP     := build/typical
 include mk/seq.mk
 include mk/measure.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 

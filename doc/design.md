@@ -7,7 +7,8 @@ between blocks, never past a limit. Figures are marked with the run that printed
   core (doc/design_review.rst, Runs cited; its table is the README's);
 - **schematic, commit caa492a**: `signoff sim` runs of one bench at each corner while the core was
   re-sized, on schematics with estimated wire loads;
-- **records**: the make targets of doc/records.md, schematic, commit d38e1b7;
+- **records**: the make targets of doc/records.md, on the extracted core at commit b5f4061, and on
+  the schematic at commit d38e1b7;
 - **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing;
 - **sequencer, commit ecf070c**: `signoff sim` runs of the seq, flow and pdown benches, the
   sequencer's logic in Icarus, the stock flow and, in pdown, its cells at transistor level.
@@ -89,7 +90,7 @@ loaded Q. The loaded Q is set against the spread of f_free (Frequency plan): the
 +-4 % between the slow and fast corners, and the share of the tank that is device capacitance moves
 f_free with it.
 
-balun_out (present values): primary halves 0.9115 nH, secondary 1.622 nH, 1.0 pF across the secondary
+balun_out (present values): primary halves 0.919 nH, secondary 1.635 nH, 1.0 pF across the secondary
 and 0.3 pF across the drains, each capacitor with its Q-10 resistor. With the core's ~1.39 pF a side
 it presents ~103 ohm differential at a loaded Q of ~1.9 (nodal analysis of this network). The fixed
 capacitors are balun parts, fixture values with no process spread; the datasheet says so. A cap_cmim
@@ -161,8 +162,9 @@ comes from the devices.
 
 Process dominates the spread: at tt's supply and temperature, ss moves f_free by +36 MHz and ff by -51
 MHz; 1.4 V and 85 C each move it ~-23 MHz (freerun, tt netlist with one condition changed). The tail
-moved by +-10 % at tt (make fsens, doc/records.md) moves f_free from 2.464 to 2.421 GHz, about -2.2
-MHz per per cent, as the swing grows from 1.37 to 1.63 V. The extracted core adds its wiring, and
+moved by +-10 % at tt (make fsens, doc/records.md, extracted core) moves f_free from 2.467 to 2.419
+GHz, about -2.4 MHz per per cent, as the swing grows from 1.42 to 1.69 V (schematic: -2.2 MHz per
+per cent). The extracted core adds its wiring, and
 f_free is re-centred there by balun_out's inductors.
 
 ## Injection and lock range
@@ -176,12 +178,14 @@ equation the lock half-range is
 | quantity | budget | schematic, commit caa492a |
 |---|---|---|
 | lock at the band edges | drift <= 36 deg at 2.40 and 2.4835 GHz | 0.03 to 4.4 deg at every corner |
-| lock half-range | >= 2 x the larger band-edge offset from f_free | shorter side 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold); twice the offset missed at ss_hot, ss_cold and ff_hot (doc/records.md, commit d38e1b7) |
+| lock half-range | >= 2 x the larger band-edge offset from f_free | shorter side 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold); twice the offset missed at ss_hot, ss_cold and ff_hot (records, schematic); extracted core: shorter side under 89.3 MHz at ss_hot, up to 128.8 MHz at ff_cold, missed at the same three (records, extracted) |
 | injection DC current | ~4 mA, counted in Pdc | 3.5 (ss_hot) to 4.7 mA (ff_cold) |
 | S11, large signal | <= -9 dB budget (limit -7 dB) | -8.4 (ff_hot, 2.4835 GHz) to -10.4 dB |
 
-`make lockrange CORNER=C` at each corner, commit d38e1b7 (doc/records.md): locked from 2.32 to
-2.56 GHz at tt around f_free 2.444 GHz; 2.36 to 2.54 GHz at ss_hot, the narrowest.
+`make lockrange CORNER=C` at each corner (doc/records.md). Extracted core, commit b5f4061: locked
+from 2.34 to 2.54 GHz at tt around f_free 2.443 GHz; 2.34 to 2.52 GHz at ss_hot, whose upper edge
+lies between 2.530 and 2.534 GHz. Schematic, commit d38e1b7: 2.32 to 2.56 GHz at tt; 2.36 to 2.54 GHz
+at ss_hot.
 
 S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the
 band. CN3/CN4 (~33 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the
@@ -791,3 +795,44 @@ window the core never drives the load unlocked: the tail switch's driver is on o
 and inj_en are high, and the sequencer drops the tail one count before the injection. A carrier
 detector that gates the tail is the first mode to add once the specification is built. The datasheet
 states the condition.
+
+## Datasheet
+
+doc/datasheet.md holds hand-written parts (what the IP is, pins, default conditions, the interface
+condition, the tank, how each figure is measured, the plots' captions) and tables between two marker
+lines that scripts/datasheet.py writes: `make datasheet DS_RUN='run N, commit C, date'` reads DS_VALUES
+(default build/signoff/purl_lock/spec/values.csv, which `signoff run` leaves) and writes the tables
+with the run's name.
+- It reads the configuration and the limits file it includes for rows, units, corners and limits,
+  and signoff/pending for the reason of a row with no value. Such a row is printed "not run" with its
+  reason, never left out.
+- Each row, at each of its `at` points: min, tt and max over the corners the row names, the limit and
+  whether every corner meets it; a missing corner is named. Mismatch rows: min, mean and max over the
+  samples. Specification rows, mismatch rows and project rows are three tables.
+- It fails on a values.csv it can't read: another header, a `where` it can't parse, a value that is not
+  a finite number, a row the configuration lacks, a unit other than the row's, a value at a corner
+  the row does not name. tests/measure_test.py holds its known-answer tests (datasheet_*).
+
+The source of each row is taken from the configuration. The row's bench deck is read with the
+project's own includes, and the [[cell]] blocks it reaches are what it simulates; a cell with an
+`extracted` netlist (or a layout with parasitics) is simulated extracted.
+- **extracted (core)**: some cells extracted, here pa_core as drawn, extracted by Magic and merged one
+  instance a device with its wiring capacitance (Layout), with pa_bias and the baluns as schematics.
+  Every bench of signoff/purl_lock.toml reaches both through cells/purl_lock.spice.
+- **extracted**: every cell the bench reaches is extracted; **schematic**: none is.
+- **model**: the bench named model, the real-number model's command bench. Another command bench takes
+  its `cell`'s view; one the script cannot place stops it.
+
+values.csv's netlist column reads "schematic" on every row, and signoff's table.md "met on the
+schematic", even where the run simulated the extracted core (run 5: pa_core's `extracted` key, whose
+netlist signoff matches against the schematic). The datasheet does not use that column.
+
+The plots are records, not CI runs: scripts/plots.py with matplotlib (`make plots LR=... WAKE=...`).
+- band: Pout and PAE at 2.40, 2.42, 2.44, 2.46, 2.48 and 2.4835 GHz at the five corners, from the rf
+  runs that `make lockrange` leaves in LR (each must be locked);
+- wake: one wake run at tt and 2.44 GHz (`make wake-record WAKE=...`), from what the deck writes for
+  wakepost (wake_wave.txt: output, vgt, tail_en, the switch drivers' inj_on and tail_on, ready);
+- lockmodel (`make plot-lockmodel SWEEP=...`): the model's lock-range sweep, a CSV of corner,
+  level_dbm, f_in and locked (0/1), against the lock-range runs' points; for when the model is built.
+
+Each caption in the datasheet names the run its plot comes from.

@@ -149,3 +149,17 @@ doc/design.md and the README.
     $isunknown on one bit of an unpacked array's element returned true for 0. Fix: the test compares
     each bit with 0 and 1 (!==); two hand-made mutants (the RTL's ready left out of the reset, one
     netlist flop's RESET_B tied high) read 80 and the clean design 0.
+29. **The lock half-range stays under twice the band-edge offset at ss_hot, ss_cold and ff_hot.**
+    On the extracted core (doc/records.md, Extracted core) the shorter half-range is 85.3 to 89.3 MHz
+    at ss_hot (89.4 needed), 103.2 MHz at ss_cold (153.5) and 93.4 MHz at ff_hot (153.9); both band
+    edges lock at every corner. The locked interval is 180 to 260 MHz wide at 20 MHz resolution, the
+    same as on the schematic at three corners and 20 to 40 MHz narrower at tt and ff_cold; at ss_hot
+    f_free moved 10 MHz down with the re-centring, so the upper side shrank. Cause: the injection
+    ratio and the tank's loaded Q set a lock range of ~100 MHz a side, while f_free spreads 70 MHz
+    over the corners, so the corners far from the centre need ~150 MHz a side. Fix: none yet; it
+    stays pending (lock_half_range).
+30. **ff MOS at 1.4 V and 85 C still misses fosc and Pout on the extracted core.** f_free 2.3881 GHz
+    (11.9 MHz under the band) and Pout 9.949 dBm at 2.44 GHz (make crossings). Cause: that point
+    puts ff's low f_free together with 1.4 V, which moves f_free down further and lowers the swing
+    (doc/design.md, Frequency plan); none of the five corners combines them. Fix: none yet; it stays
+    pending (crossing_ff_1p4v_85c).
