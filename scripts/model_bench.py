@@ -27,6 +27,7 @@ NG_ERROR = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no 
 
 
 STARTED = []  # decks running beside the bench
+PD_TEMP = 85  # power-down current, as the pdown row
 
 
 def fail(why):
@@ -43,7 +44,7 @@ def env(name):
     return v
 
 
-def deck(src, name, fin=None, after_tran=()):
+def deck(src, name, fin=None, after_tran=(), temp=None):
     """A block deck in its own folder: the project's deck text on the corner's header and cells."""
     with open(os.path.join(ROOT, src)) as f:
         lines = f.read().splitlines()
@@ -58,8 +59,10 @@ def deck(src, name, fin=None, after_tran=()):
         if len(k) != 1:
             fail(f"{src}: {len(k)} tran lines, not 1")
         body[k[0] + 1:k[0] + 1] = list(after_tran)
-    text = "\n".join([lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
-                     + body) + "\n"
+    head = [lines[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
+    if temp is not None:
+        head.append(f".temp {temp}")  # the last .temp holds
+    text = "\n".join(head + body) + "\n"
     d = os.path.join(env("SIGNOFF_DIR"), name)
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "run.sp"), "w") as f:
@@ -122,8 +125,9 @@ def model_point(vvp, fin, pin):
 def main():
     top = env("SIGNOFF_DIR")
     corner = env("SIGNOFF_CORNER")
-    # block runs; pdown, the longest (the sequencer at transistor level), beside the others
-    pd = deck("benches/pdown.sp", "pdown")
+    # block runs; pdown, the longest (the sequencer at transistor level), beside the others, at the
+    # specification's 85 C
+    pd = deck("benches/pdown.sp", "pdown", temp=PD_TEMP)
     pd_run = ngspice_start(pd)
     fr = deck("benches/freerun.sp", "freerun", after_tran=(
         "set wr_singlescale", "wrdata freerun_wave.txt v(outp) v(outn) v(rfo)",
