@@ -107,6 +107,13 @@ def short(name):
     return name[3:] if name.startswith("pa_") else name
 
 
+# the sequencer's command benches: what each simulates
+LOGIC_MARKS = {
+    "seq": "model, driven by the RTL and its netlist (Icarus)",
+    "flow": "extracted (routed sequencer, stock flow)",
+}
+
+
 def bench_sources(root, cfg):
     """{bench: mark}: model, schematic, extracted, or extracted (CELLS) where only some cells are."""
     cells = {c["name"]: c for c in cfg["cell"]}
@@ -115,6 +122,9 @@ def bench_sources(root, cfg):
         name = b["name"]
         if name == "model":
             marks[name] = "model"
+            continue
+        if name in LOGIC_MARKS and "deck" not in b:
+            marks[name] = LOGIC_MARKS[name]
             continue
         if "deck" not in b:
             c = b.get("cell")

@@ -1406,6 +1406,19 @@ def datasheet_refuses_deck_with_no_cell():
 
 
 @test
+def datasheet_logic_benches():
+    cfg = DS_CONFIG + '[[bench]]\nname = "seq"\ncommand = "true"\nno_corners = "logic"\n'
+    r = ds_row(*datasheet(DS_VALUES + "seq,tt,0,,schematic\n", cfg), ("seq", "-"))
+    return ds_is(r, [3, 7, 8], ["0", "model, driven by the RTL and its netlist (Icarus)", "met"])
+
+
+@test
+def datasheet_refuses_unknown_command_bench():
+    cfg = DS_CONFIG + '[[bench]]\nname = "trim"\ncommand = "true"\nno_corners = "once"\n'
+    return ds_refused("source can't be told", *datasheet(config=cfg))
+
+
+@test
 def datasheet_refuses_wrong_unit():
     return ds_refused("values in ['mA', 'uA']", *datasheet(DS_VALUES.replace("45.0,uA", "45.0,mA")))
 

@@ -820,8 +820,10 @@ project's own includes, and the [[cell]] blocks it reaches are what it simulates
   instance a device with its wiring capacitance (Layout), with pa_bias and the baluns as schematics.
   Every bench of signoff/purl_lock.toml reaches both through cells/purl_lock.spice.
 - **extracted**: every cell the bench reaches is extracted; **schematic**: none is.
-- **model**: the bench named model, the real-number model's command bench. Another command bench takes
-  its `cell`'s view; one the script cannot place stops it.
+- **model**: the bench named model, the real-number model's command bench.
+- the sequencer's benches: seq reads "model, driven by the RTL and its netlist (Icarus)" and flow
+  "extracted (routed sequencer, stock flow)". Another command bench takes its `cell`'s view; one the
+  script cannot place stops it.
 
 values.csv's netlist column reads "schematic" on every row, and signoff's table.md "met on the
 schematic", even where the run simulated the extracted core (run 5: pa_core's `extracted` key, whose
