@@ -65,13 +65,21 @@ bench's deck or its post script (doc/design.md, How each row is measured):
 - freerun: no carrier; f_free from 60 periods; start-up from tail enable to 90 % of the final swing.
 - wake: the sequencer in ngspice's d_cosim; settle is the end of the last input period whose output
   lies outside 1 dB or 20 deg of its final value; ready its rising edge.
-- pdown: supply current at 85 C, reference off, from a transient.
+- pdown: the whole circuit's supply current at 85 C, reference off, en low, the clock running into the
+  sequencer as its synthesised netlist of the kit's cells at transistor level, from a transient.
+- model: the real-number model (model/purl_lock_model.sv) with parameters fitted at each corner from
+  block runs of the transistors (freerun, rf at f_free and at 2.40 GHz, a bias step, pdown); its Pout
+  at 2.44 GHz against an rf run of the transistors at tt (model_agrees), and its lock phase at
+  2.4835 GHz likewise (model_phase).
+- seq: the sequencer's self-checking bench around the model, and its reset test, in Icarus (RTL and
+  synthesised netlist); flow: the stock OpenROAD flow of the sequencer at 1.5 V, slow and fast
+  Liberty corners, 5 % derate.
 - Mismatch rows: 10 fixed-seed samples at tt.
 
 The source column says what was simulated (doc/design.md, Datasheet): **extracted (core)** is pa_core
 as drawn and extracted by Magic, merged one instance a device with its wiring capacitance, with pa_bias
 and the baluns as schematics; **schematic** is every block as a schematic; **model** is the
-real-number model. The datasheet takes this from the configuration, never from values.csv's netlist
+real-number model; the sequencer's rows name the model with the RTL, or the routed sequencer. The datasheet takes this from the configuration, never from values.csv's netlist
 column.
 
 ## Tables
