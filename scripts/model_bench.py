@@ -140,6 +140,8 @@ def main():
     rf_run("rf_ffree", round(f_free / 1e3) * 1e3)
     rf_run("rf_2p40", FIT_FIN)
     ngspice(deck("benches/biasstep.sp", "biasstep"))
+    tc = rf_run("rf_2p44", CENTRE)
+    te = rf_run("rf_2p4835", BAND_EDGE)
     ngspice_wait(pd, pd_run)
     svh = os.path.join(top, f"{corner}.svh")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_fit.py"), top, corner, svh],
@@ -169,11 +171,7 @@ def main():
     print(f"phase_2p4835_deg = {me['phase_deg']:.3f}")
     print(f"wake_ns = {mc['wake_ns']:.4g}")
     print(f"idd_ma = {mc['idd_ma']:.4g}")
-    if corner != "tt":
-        return
-    # the transistors at the two compared points
-    tc = rf_run("rf_2p44", CENTRE)
-    te = rf_run("rf_2p4835", BAND_EDGE)
+    # the transistors at the two compared points (run before the fit, never read by it)
     try:
         p_tr = model_fit.figure(os.path.join(tc, "post.log"), "pout_dbm")
         ph_tr = model_fit.figure(os.path.join(te, "post.log"), "lock_phase_deg")

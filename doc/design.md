@@ -468,7 +468,7 @@ carrier's amplitude against -3 dBm, b the bias state, and tail_on = tail_en AND 
 phi_lock), both with the bias settled. These are the wake bench's settle bounds (+-20 deg, 1 dB),
 applied to the model's own state.
 
-**Parameters** (model/params/tt.svh; model bench, commit 3b5b1e1). None comes from the runs the bench
+**Parameters** (model/params/tt.svh; model bench, commit 154181a). None comes from the runs the bench
 compares with.
 
 | parameter | meaning | block run | how | tt |
@@ -477,12 +477,12 @@ compares with.
 | A_OSC_V | oscillator swing | freerun | the drains' fundamental, over each period of the last 40 ns | 1.574 V |
 | TAU_OSC_S | envelope time constant | freerun | 50 % to 90 % of the final swing, over ln 5 | 6.44 ns |
 | PH_REF_DEG | baluns' phase | rf at f_in = f_free | lock_phase_deg | 108.6 deg |
-| K_INJ | injection's in-phase swing | rf at f_in = f_free | vd1_v / A_OSC_V - 1 | 0.144 |
+| K_INJ | injection's in-phase swing | rf at 2.40 GHz | (vd1_v / A_OSC_V - 1) / cos(phi) | 0.160 |
 | W_L_RAD_S | lock strength at -3 dBm | rf at 2.40 GHz | 2 pi (f_in - f_free) / sin(phi), phi = -(lock_phase_deg - PH_REF), on the stable branch | 2 pi x 99.0 MHz |
 | LOSS_DB | balun loss | rf at 2.40 GHz | balun_loss_db | 1.314 dB |
 | R_D_OHM | drain load, differential | freerun, and L from rf at 2.40 GHz | A_OSC_V^2 / 2 over the load power x 10^(L/10) | 102.3 ohm |
 | TAU_BIAS_S | bias settling | biasstep (benches/biasstep.sp) | the slower of vgt and vbinj to within 2 % of its settled value, over ln 50 | 15.9 ns |
-| I_PD_A | power-down current | pdown (benches/pdown.sp) | ipd_ua | 0.023 uA |
+| I_PD_A | power-down current | pdown (benches/pdown.sp) at 85 C, as the pdown row | ipd_ua | 0.824 uA |
 | I_BIAS_A | bias only, the reference included | biasstep | supply current, 41 to 1 ns before inj_en | 0.448 mA |
 | I_INJ_A | bias and injection, no carrier | biasstep | supply current, last 40 ns | 2.88 mA |
 | I_LOCK_A | locked | rf at 2.40 GHz | idd_ma | 32.18 mA |
@@ -494,34 +494,39 @@ Adler's stable branch or of the wrong sign for its offset, K outside 0 to 1, a b
 reads zero within about 0.03 uA below 85 C (ss_cold -0.012, ff_cold +0.021 uA), so the fit takes a
 reading above -0.1 uA as it stands.
 
-The fitted parameters at each corner (model bench; tt, ss_cold and ff_hot at commit 3b5b1e1, ss_hot
-and ff_cold at a96971e, whose bench differs only in the fit's power-down bound):
+The fitted parameters at each corner (`make model-params J=3`, model bench at commit 154181a; the
+files model/params/CORNER.svh):
 
 | corner | f_free GHz | A_osc V | K | w_L / 2 pi MHz | tau_osc ns | tau_bias ns | R_d ohm | model Pout, 2.44 GHz | model phase, 2.4835 GHz | model wake ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4434 | 1.574 | 0.144 | 99.0 | 6.44 | 15.9 | 102.3 | 10.68 dBm | 84.7 deg | 232.1 |
-| ss_hot | 2.4447 | 1.476 | 0.169 | 84.7 | 11.6 | 12.7 | 102.3 | 10.31 dBm | 78.6 deg | 242.7 |
-| ss_cold | 2.4768 | 1.603 | 0.142 | 105.3 | 7.17 | 11.5 | 102.0 | 10.78 dBm | 102.9 deg | 233.6 |
-| ff_cold | 2.4288 | 1.610 | 0.160 | 119.3 | 7.07 | 16.6 | 102.2 | 11.00 dBm | 77.2 deg | 233.3 |
-| ff_hot | 2.4066 | 1.533 | 0.146 | 91.8 | 6.78 | 15.5 | 102.5 | 10.37 dBm | 54.4 deg | 232.7 |
+| tt | 2.4434 | 1.574 | 0.160 | 99.0 | 6.44 | 15.9 | 102.3 | 10.81 dBm | 84.7 deg | 232.0 |
+| ss_hot | 2.4447 | 1.476 | 0.201 | 84.7 | 11.6 | 12.7 | 102.3 | 10.55 dBm | 78.6 deg | 242.4 |
+| ss_cold | 2.4768 | 1.603 | 0.183 | 105.3 | 7.17 | 11.5 | 102.0 | 11.07 dBm | 102.9 deg | 233.3 |
+| ff_cold | 2.4288 | 1.610 | 0.172 | 119.3 | 7.07 | 16.6 | 102.2 | 11.09 dBm | 77.2 deg | 233.2 |
+| ff_hot | 2.4066 | 1.533 | 0.148 | 91.8 | 6.78 | 15.5 | 102.5 | 10.39 dBm | 54.4 deg | 232.7 |
 
 model wake: from bias_en to `locked`, with the sequencer's counts (inj_en 6 counts after bias_en,
 tail_en 1 count later). At ff_hot f_free sits 6.6 MHz above 2.40 GHz, so its w_L rests on a lock phase
 of a few degrees; at ss_cold the upper edge is 6.7 MHz from f_free.
 
-**The comparison** (model bench at tt). The model runs in Icarus (tb/model_point.sv), woken with the
-sequencer's counts, to 2 us, at 2.44 and 2.4835 GHz with -3 dBm; rf runs of the transistors at the
-same two points give Pout at 2.44 GHz and the lock phase at 2.4835 GHz. pout_err_db = |model -
-transistors| Pout; phase_err_deg = |model - transistors| drain phase against the carrier, both
-absolute (the model's carries PH_REF from its own block run). At tt f_free sits 3.4 MHz from 2.44 GHz,
-so the Pout comparison checks the output coupling (R_d from freerun, the loss from 2.40 GHz) and K (from
-f_free) near their own points; the phase at 2.4835 GHz, 40 MHz from f_free on the side the fit did not
-use, is the test of w_L (design review R10).
+**The comparison** (model bench, every corner; judged at tt). The model runs in Icarus
+(tb/model_point.sv), woken with the sequencer's counts, to 2 us, at 2.44 and 2.4835 GHz with -3 dBm;
+rf runs of the transistors at the same two points, made before the fit and never read by it, give
+Pout at 2.44 GHz and the lock phase at 2.4835 GHz. pout_err_db = |model - transistors| Pout;
+phase_err_deg = |model - transistors| drain phase against the carrier, both absolute (the model's
+carries PH_REF from its own block run). The rows judge them at tt, as the specification compares the
+model there; the other corners' are printed. K comes from the 2.40 GHz run's swing at its own lock
+phase, so at tt, where f_free sits 3.4 MHz from 2.44 GHz, the Pout comparison tests the swing that
+K predicts 40 MHz away; the phase at 2.4835 GHz, 40 MHz from f_free on the side the fit did not use,
+is the test of w_L (design review R10).
 
-| figure (tt, commit 3b5b1e1) | model | transistors | error | row |
+| figure (tt, commit 154181a) | model | transistors | error | row |
 |---|---|---|---|---|
-| Pout, 2.44 GHz | 10.683 dBm | 10.696 dBm | 0.013 dB | model_agrees, <= 0.5 dB |
+| Pout, 2.44 GHz | 10.808 dBm | 10.696 dBm | 0.112 dB | model_agrees, <= 0.5 dB |
 | drain phase, 2.4835 GHz | 84.74 deg | 85.22 deg | 0.48 deg | model_phase, <= 10 deg |
+
+With K taken from the f_free run's swing instead (commit 3b5b1e1), the Pout error at tt read 0.013 dB:
+that run sits beside the compared point, so the figure said little.
 
 **Tests.** tests/cases/model_check.sv runs seven copies of the model on round parameters
 (tests/cases/model_params.svh: f_free 2.44 GHz, w_L 2 pi x 100 MHz) and checks 25 known answers: the
@@ -715,7 +720,7 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 | flow | 68 to 83 s | two cores |
 | rf_unlocked | 36 s | alone |
 | wake_rereq | 302 s | alone |
-| model | 386 s at tt (5 block runs, 2 compared rf runs), 264 to 296 s at the other corners | two model benches at once, extracted core, commits a96971e and 3b5b1e1 |
+| model | about 12 min a corner: pdown at 85 C (the sequencer at transistor level) beside the other block runs, which take 4 to 6 min | three model benches at once, commit 154181a |
 
 ## Corners and mismatch
 
