@@ -30,7 +30,14 @@ Runs cited
   20 s; SIGNOFF PASS for pa_core, SIGNOFF OPEN for purl_lock (24 of 31 spec items; what fails is on
   signoff/pending).
 - **records**: ``make lockrange CORNER=C`` at the five corners, ``make crossings`` and ``make fsens``,
-  commit d38e1b7, schematic (doc/records.md).
+  commit d38e1b7, schematic; and again on the extracted core at commit b5f4061 (doc/records.md).
+- **pdown sims**: ``signoff sim signoff/purl_lock.toml pdown --corner C --at temp=85`` at tt and
+  ff_hot, the sequencer at transistor level, at commit ecf070c (synchronisers on the free clock) and
+  commit 10160dd (synchronisers behind the clock gate).
+- **model bench**: ``make model-params J=3`` (``signoff sim ... model`` at the five corners), commit
+  154181a.
+- **seq bench**: ``make seq-bench`` (the ``seq`` bench), the self-checking bench around the model on
+  the parameters of the model bench above.
 
 First review: the budgets (R1 to R11)
 =====================================
@@ -113,8 +120,12 @@ mode changes, budgets.
        re-request and end of burst. The self-checking sequencer bench (every mode change).
      - run 2: tail_without_inj_ns = 0 at every corner and frequency. seq-smoke: seq_tail_wo_inj_v =
        0; step back at 2.70, 3.70, 4.70 counts after the drop (ready, tail, injection).
-       Sequencer bench: not built yet.
-     - closed on transistors; sequencer bench not built yet (pending: seq_bench)
+       seq bench: failures 0 in six runs (RTL at the five corners' model parameters, netlist at
+       tt), 12176 checks each, order and count rule at every edge. By hand: ready one count early,
+       the planted fault, reads 256 failures with the model at tt; with a stand-in for the model,
+       on the RTL before the clock-gate change, tail_en decoded one step low read 14273 and a
+       step-back preset one count short 38.
+     - closed
    * - R6
      - Device stress: drains reach ~3.2 V at 1.6 V; M3/M4 see 3.1 to 3.4 V of Vgd, over the kit's
        3.0 V SOA bound. Only the drain had been checked, in steady state.
@@ -164,17 +175,21 @@ mode changes, budgets.
      - medium
      - Fit w_L from a locked run at 2.40 GHz (w_L = 2 pi df / sin phi); compare the model's locked
        phase at 2.4835 GHz with the transistors.
-     - Model bench: pout_err_db (row model_agrees) and the phase error at 2.4835 GHz (project row).
-     - not built yet
-     - open (pending: model, model_agrees)
+     - Model bench: pout_err_db (row model_agrees) and the phase error at 2.4835 GHz (project row
+       model_phase).
+     - model bench: w_L / 2 pi 99.0 MHz at tt from the 2.40 GHz run's lock phase; pout_err_db 0.112
+       dB (model 10.808, transistors 10.696 dBm); phase_err_deg 0.48 deg at 2.4835 GHz (model 84.74,
+       transistors 85.22 deg).
+     - closed
    * - R11
      - The sequencer runs in d_cosim and draws no supply current, so pdown leaves out its leakage
        and clock-pin current (~0.7 uA estimated).
      - low
      - Add the logic's own current to pdown, named apart (now by simulation: R18).
      - pdown at 85 C with the sequencer at transistor level (R18).
-     - run 2: pdown, analog part only, 0.002 to 0.025 uA at 85 C.
-     - open (pending: pdown_logic_current)
+     - run 2: pdown, analog part only, 0.002 to 0.025 uA at 85 C. pdown sims with the logic (R18):
+       0.824 uA at tt, 1.453 uA at ff_hot.
+     - closed by R18
 
 Second review: three cases
 ==========================
@@ -205,24 +220,33 @@ Cases filed after the first review, read against the design, not simulated by th
        bench (a re-request at every count of the step back).
      - run 2: settle 329.4 ns, ready 393.6 ns, margin 64.3 ns from the re-request edge.
        seq-smoke: ready 12.66 counts (395.6 ns) after the re-request, bias_en held at 1.5 V.
-       Sequencer bench: not built yet.
-     - closed on transistors at tt; sequencer bench not built yet (pending: seq_bench)
+       seq bench: a re-request at every count from 0 to 9 after the request fell, each edge in
+       four clock phases, at the five corners' model parameters and on the netlist: failures 0,
+       ready within 13 counts of every request edge.
+     - closed
    * - 2
      - The power-down row leaves out the sequencer's current.
      - medium
-     - The sequencer keeps only its four synchroniser flops and the clock gate's latch on the free
-       clock. Its own current is added by simulation (R18).
+     - Its own current is added by simulation (R18). Simulated, the four synchroniser flops on the
+       free clock drew 4.1 to 5.4 uA; they moved behind the clock gate, whose enable holds en, so
+       that with en low only the clock gate sees the clock (doc/failures.md, note 26).
      - pdown with the sequencer's cells at transistor level (R18).
-     - run 2: pdown, analog part only, 0.025 uA worst (ff, 85 C).
-     - open (pending: pdown_logic_current)
+     - run 2: pdown, analog part only, 0.025 uA worst (ff, 85 C). pdown sims: synchronisers on the
+       free clock 4.146 uA at tt, 5.398 uA at ff_hot (over the limit); behind the clock gate 0.824
+       uA at tt (clock pin 0.271 uA), 1.453 uA at ff_hot.
+     - closed
    * - 3
      - The model's lock range ignores input power: a weak carrier at a band edge would read locked.
      - medium
      - The model's w_L scales as 10^((in_dbm + 3)/20) and is zero with inj_en low; a check that a
        weak carrier at a band edge does not lock.
-     - Model bench.
-     - not built yet
-     - open (pending: model)
+     - The model's own test (tests/cases/model_check.sv, in measure-test); the seq bench's weak
+       carriers; the model bench's fits.
+     - model_check: w_L at -20 dBm is 10^(-17/20) of -3 dBm's, 50 MHz off does not lock, inj_en low
+       gives w_L = 0. seq bench: a -20 dBm carrier at the band edge far from f_free and a -100 dBm
+       one at 2.44 GHz never read locked, at the five corners' parameters. At ss_cold and ff_hot a
+       -20 dBm carrier at the band edge within 7 MHz of f_free does lock, as Adler's equation says.
+     - closed
 
 Review of the first whole circuit (R12 to R18)
 ==============================================
@@ -286,9 +310,11 @@ probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and i
      - medium
      - Half-range at least twice the larger band-edge offset at every corner, measured.
      - ``make lockrange`` at every corner (outside CI), its figures recorded in doc/ with the run.
-     - records: shorter half-range 85.5 (ss_hot) to 134.9 MHz (ff_cold); twice the larger band-edge
-       offset met at tt and ff_cold, missed at ss_hot, ss_cold and ff_hot. Both band edges lock at
-       every corner (run 5: drift at most 7.7 deg).
+     - records, schematic (d38e1b7): shorter half-range 85.5 (ss_hot) to 134.9 MHz (ff_cold); twice
+       the larger band-edge offset met at tt and ff_cold, missed at ss_hot, ss_cold and ff_hot.
+       records, extracted core (b5f4061): shorter half-range 85.3 to 89.3 MHz at ss_hot (89.4
+       needed), 103.2 at ss_cold (153.5), 93.4 at ff_hot (153.9); met at tt (96.6 against 86.8) and
+       ff_cold. Both band edges lock at every corner (run 5: drift at most 7.7 deg).
      - measured; the budget is missed at three corners (pending: lock_half_range)
    * - R16
      - The project's own measurements (rfpost, wakepost, waves, and rf's Pout, PAE, S11, HD3 and
@@ -306,12 +332,13 @@ probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and i
        work by number; the review table lived elsewhere under another name.
      - low
      - doc/ holds design.md (blocks, ports, budgets, how each row is measured), design_review.rst,
-       failures.md and later the datasheet; files cite doc/design.md by section and say what is not
+       failures.md and the datasheet; files cite doc/design.md by section and say what is not
        built yet rather than when it comes.
      - Read at the next review.
-     - doc/ holds design.md, design_review.rst, failures.md, records.md; cells/ and benches/
-       carry bare labels and size reasons only; no file names a piece of work by number.
-     - closed; the datasheet is not built yet
+     - doc/ holds design.md, design_review.rst, failures.md, records.md and datasheet.md with its
+       plots; cells/ and benches/ carry bare labels and size reasons only; no file names a piece of
+       work by number.
+     - closed
    * - R18
      - The sequencer's power-down current was to come from the flow's power report, whose Liberty
        views hold no 1.6 V, 85 C corner: a slow or cold library understates leakage.
@@ -320,8 +347,9 @@ probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and i
        (the kit's cell SPICE) in the pdown bench, clock running, en low, so that ipd_ua is the whole
        circuit's.
      - pdown at five corners at 85 C.
-     - to be run
-     - not built yet (pending: pdown_logic_current)
+     - pdown sims: 0.824 uA at tt and 1.453 uA at ff_hot with the synchronisers behind the clock
+       gate; 4.146 and 5.398 uA before (second review, case 2).
+     - closed at tt and ff_hot; the whole run's five corners are in the README
 
 Review of the revised budgets (R19 to R23)
 ==========================================
