@@ -21,8 +21,8 @@ plots:
 	python3 scripts/plots.py band $(LR) doc/plot_band.png
 	python3 scripts/plots.py wake $(WAKE_RUN) doc/plot_wake.png
 
-# model sweep (CSV: corner, level_dbm, f_in, locked) against the lock-range runs
-SWEEP ?= build/model/lock_sweep.csv
+# model sweep (make model-sweep's CSV) against the lock-range runs
+SWEEP ?= build/model_sweep.csv
 
 plot-lockmodel:
 	python3 scripts/plots.py lockmodel $(SWEEP) $(LR) doc/plot_lock_model.png

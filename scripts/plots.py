@@ -133,14 +133,17 @@ def wake(d, out):
     save(fig, out)
 
 
+SWEEP_HEAD = ["corner", "in_dbm", "f_in_hz", "locked"]
+
+
 def read_sweep(path):
-    """{corner: [(level_dbm, f_in, locked)]} from a model sweep's CSV."""
+    """{corner: [(in_dbm, f_in, locked)]} from make model-sweep's CSV (its first four columns)."""
     if not os.path.isfile(path):
         raise Bad(f"{path}: no such file")
     with open(path, newline="") as f:
         rows = list(csv.reader(f))
-    if not rows or [x.strip() for x in rows[0]] != ["corner", "level_dbm", "f_in", "locked"]:
-        raise Bad(f"{path}: header is not corner, level_dbm, f_in, locked")
+    if not rows or [x.strip() for x in rows[0][:4]] != SWEEP_HEAD:
+        raise Bad(f"{path}: header does not begin {', '.join(SWEEP_HEAD)}")
     out = {}
     for k, r in enumerate(rows[1:], start=2):
         if not r:
@@ -173,12 +176,12 @@ def lockmodel(sweep, lr, out):
         p = np.array(model[c])
         a.scatter(p[:, 1] / 1e9, p[:, 0], c=np.where(p[:, 2] > 0, "tab:green", "0.85"), s=2, lw=0)
         for lv, fi, ok in tran.get(c, []):
-            a.plot(fi / 1e9, lv, marker="o" if ok else "x", ms=3.5, color="k", mfc="k" if ok else "none")
+            a.plot(fi / 1e9, lv + 1.2, marker="o" if ok else "x", ms=3.5, color="k", mfc="k" if ok else "none")
         for e in band_edges:
             a.axvline(e / 1e9, color="grey", lw=0.8, ls="--")
         a.set(title=c, xlabel="f_in (GHz)")
     ax[0][0].set(ylabel="carrier (dBm)")
-    fig.suptitle("Lock: model (green locked) and transistor runs (o locked, x slipping)", fontsize=8)
+    fig.suptitle("Lock: model (green locked) and transistor rf runs at -3 dBm, drawn just above (o locked, x slipping)", fontsize=8)
     save(fig, out)
 
 
@@ -192,7 +195,7 @@ def main():
     p.add_argument("run", help="the run's folder, holding wake_wave.txt, run.log and post.log")
     p.add_argument("out")
     p = sub.add_parser("lockmodel", help="model sweep CSV against the lock-range runs")
-    p.add_argument("sweep", help="CSV: corner, level_dbm, f_in, locked (0/1)")
+    p.add_argument("sweep", help="CSV of make model-sweep: corner, in_dbm, f_in_hz, locked (0/1), ...")
     p.add_argument("lr", help="LR of make lockrange")
     p.add_argument("out")
     a = ap.parse_args()

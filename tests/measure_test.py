@@ -1452,14 +1452,14 @@ def plots_band_refuses_run_without_pae():
 
 @test
 def plots_lockmodel_refuses_bad_header():
-    return plots_refused("header is not corner, level_dbm, f_in, locked",
+    return plots_refused("header does not begin corner, in_dbm, f_in_hz, locked",
                          *plots(["lockmodel", "SWEEP", "LR"], sweep="corner,level,f_in,locked\ntt,-3,2.4e9,1\n"))
 
 
 @test
 def plots_lockmodel_refuses_locked_not_0_or_1():
     return plots_refused("out of range", *plots(["lockmodel", "SWEEP", "LR"],
-                                                sweep="corner,level_dbm,f_in,locked\ntt,-3,2.4e9,2\n"))
+                                                sweep="corner,in_dbm,f_in_hz,locked,out_hz\ntt,-3,2.4e9,2,2.4e9\n"))
 
 
 def listed_misses():

@@ -245,8 +245,8 @@ This is freerun at tt, with the reference current set through the deck's paramet
 ## The model's lock range (make model-sweep)
 
 The real-number model alone (doc/design.md, Model), on model/params/CORNER.svh as committed at
-commit 9098024, fitted from the model bench's block runs on the extracted core (not on the schematics
-of the sections above). Command, on 2026-12-22, with J = 2 (two Icarus runs at once):
+commit bd19a1f, fitted from the model bench's block runs on the extracted core (not on the schematics
+of the sections above). Command, on 2026-12-22, with J = 2 (two Icarus runs at once), 386 s:
 
     make model-sweep J=2
 
@@ -273,12 +273,15 @@ and 2.4835 say whether each band edge lies inside it. 9015 points went to build/
 | ff_hot | -10 | 2.4066 | 2.3656 to 2.4476 | 41.0 | 41.0 | yes | no |
 | ff_hot | -20 | 2.4066 | 2.3946 to 2.4186 | 12.0 | 12.0 | yes | no |
 
-- Run time: 372 s for the five corners, two at once (626 s of processor time), about 2 min a corner.
+- Run time: 386 s for the five corners, two at once (an earlier run at commit 9098024, with the same
+  f_free and w_L, gave the same table in 372 s).
 - Each half-range is the fitted w_L x 10^((in_dbm + 3)/20) / 2 pi rounded down to the 1 MHz grid
   (tt: 99.04 MHz at -3 dBm, 44.3 at -10, 13.99 at -20): every point inside Adler's range settled to
   the lock rule within 400 ns, and no point outside read locked. The range is symmetric about f_free,
-  as Adler's equation is; the transistors' is not (the section above: tt 123.6 below and 116.4 above,
-  on the schematic at commit d38e1b7), and the model's w_L, fitted at 2.40 GHz, sits under both.
+  as Adler's equation is; the transistors' is not (the extracted core above: tt 103.4 below and 96.6
+  above; ss_cold 116.8 and 103.2; ff_cold 128.8 and 131.2 MHz), and the model's w_L, fitted at
+  2.40 GHz, sits within about 10 % of both. doc/plot_lock_model.png draws the model's locked region
+  against those rf runs (`make plot-lockmodel LR=...`, scripts/plots.py).
 - At -3 dBm both band edges lock at every corner. At -20 dBm a band edge locks only where f_free lies
   within ~15 MHz of it: ss_cold at 2.4835 GHz (f_free 6.7 MHz away) and ff_hot at 2.40 GHz (6.6 MHz
   away). At -10 dBm ss_hot locks at neither edge.
