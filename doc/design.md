@@ -716,8 +716,8 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 | wake | 188 s | alone; 243 s with 6 runs sharing |
 | pdown | 57 s | alone, the sequencer in d_cosim |
 | pdown | 586 s (tt), 606 s (ff_hot) | the sequencer at transistor level; two runs side by side (sequencer, commit ecf070c) |
-| seq | 1 s | built already |
-| flow | 68 to 83 s | two cores |
+| seq | 1 s for the reset test; 236 s with the self-checking bench's six runs | built already, alone |
+| flow | 68 to 112 s | two cores |
 | rf_unlocked | 36 s | alone |
 | wake_rereq | 302 s | alone |
 | model | about 12 min a corner: pdown at 85 C (the sequencer at transistor level) beside the other block runs, which take 4 to 6 min | three model benches at once, commit 154181a |
