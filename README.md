@@ -6,8 +6,10 @@ supply and to wake from power-down in under 500 ns, so that the node can send sh
 sensor reads. A cross-coupled sg13_hv pair oscillates on the output balun; a parallel pair, driven
 by the input carrier, locks it to the input frequency, so -3 dBm of input gives about +10.7 dBm out at
 typical. A SystemVerilog sequencer on the 32 MHz clock steps bias, injection and tail on, raises
-`ready`, and steps them back at the end of a burst. The carrier must be present from the
-burst-request edge until the sequencer is idle again (doc/design.md, Interface condition).
+`ready`, and steps them back at the end of a burst. A real-number SystemVerilog model
+(model/purl_lock_model.sv), fitted at each corner from runs of the transistors, serves the chip's
+simulations; the datasheet is doc/datasheet.md. The carrier must be present from the burst-request
+edge until the sequencer is idle again (doc/design.md, Interface condition).
 
 ## Block diagram
 
@@ -33,7 +35,7 @@ burst-request edge until the sequencer is idle again (doc/design.md, Interface c
                  | cmim filters; power-down sw.|      |
                  +-----------------------------+      |
   clk 32 MHz, rst_n ----> burst_seq (rtl/burst_seq.sv) --> bias_en, inj_en, tail_en; ready out
-  en, burst_req           2-flop synchronisers, kit clock gate, counted delays 6 / 1 / 3
+  en, burst_req           2-flop synchronisers behind the kit clock gate, counted delays 6 / 1 / 3
 ```
 
 The top level `cells/purl_lock.spice` joins pa_core and pa_bias. The baluns (`benches/baluns.spice`)
@@ -109,9 +111,16 @@ faults and the datasheet.
                   # signoff/ through `signoff run`, then signoff/pending
 
 `.ci/run` installs what it can (NumPy, from PyPI or Debian), checks the other tools, stopping with a
-clear line if one is missing, and calls `make test`. Other targets: `make lockrange CORNER=C`, `make
-crossings` and `make fsens` (records outside CI, doc/records.md), `make seq-lint` (Icarus, Verilator
--Wall, Yosys), `make seq-smoke` (the sequencer alone in d_cosim).
+clear line if one is missing, and calls `make test`. Other targets, outside CI:
+- `make lockrange CORNER=C`, `make crossings`, `make fsens`: records (doc/records.md);
+- `make model-params J=3`: model/params/CORNER.svh from the model bench at the five corners;
+  `make model-sweep J=2`: the model's lock range over +-300 MHz at -3, -10 and -20 dBm; `make
+  model-test`: the model's known-answer case and a Verilator lint;
+- `make seq-bench`: the sequencer's reset test and self-checking bench; `make seq-train`: a long
+  burst train (10,000 bursts) of the sequencer and the model; `make seq-lint`, `make seq-smoke`;
+- `make datasheet DS_RUN='run N, commit C, date'`: the datasheet's tables from a whole run's values;
+  `make plots LR=... WAKE=...`, `make wake-record`, `make plot-lockmodel LR=...`: its plots (these
+  need matplotlib, `python3 -m pip install matplotlib`; .ci/run does not install it).
 
 Tools the project needs, all on this machine:
 - **`signoff`**, the project's tested sign-off command. Its last line is the verdict, and only
@@ -120,9 +129,10 @@ Tools the project needs, all on this machine:
 - ngspice 45, with XSPICE d_cosim and its Icarus shim.
 - Icarus Verilog.
 - Python 3 with NumPy.
-- The IHP SG13G2 kit under `$PDK_ROOT`.
+- The IHP SG13G2 kit under `$PDK_ROOT`, its standard cells' Liberty, Verilog and SPICE included.
 - KLayout (with the kit's PCells), Magic and netgen: the drawn core, its extraction and LVS.
-- Verilator and Yosys, for `make seq-lint` only.
+- Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
+  (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
 CI on a clean clone with an empty HOME: **run 7** (`bash .ci/run` on a clone of commit 396ffc1,
 2026-12-22, with the shared lock beside it) exited 0 in 28 min 20 s, within the specification's
@@ -138,4 +148,9 @@ window far from lock) was green too, in 34 min 35 s beside a `make` run; `make` 
 - doc/design.md: the blocks, ports and budgets, the sequencer, and how each row is measured.
 - doc/design_review.rst: each design-review finding, with its fix and the run that shows it.
 - doc/failures.md: each design failure met, with its cause and fix.
-- doc/records.md: the lock range at every corner, the crossings and f_free's sensitivity, as run.
+- doc/records.md: the lock range at every corner, the crossings and f_free's sensitivity, the model's
+  lock-range sweep and the sequencer's burst train, as run.
+- doc/datasheet.md: pins, conditions and every row over the five corners with its source (model,
+  schematic or extracted), with plots: doc/plot_band.png (Pout and PAE across the band),
+  doc/plot_lock_model.png (the model's lock range against the transistor runs), doc/plot_wake.png
+  (a wake-up), doc/pa_core_layout.png (the drawn core).
