@@ -289,3 +289,18 @@ and 2.4835 say whether each band edge lies inside it. 9015 points went to build/
   lock targets inside the step; one corner took 340 s (5 min 40 s). The lock targets now follow the
   inputs as continuous assignments and each point runs 400 + 100 ns: 2 min a corner, with the same
   edges at tt.
+
+## A long burst train (make seq-train)
+
+The sequencer's RTL driving the model on tt's parameters (model/params/tt.svh, commit bd19a1f), the
+self-checking bench of doc/design.md (Burst sequencer, Self-checking bench) with every check running,
+and a train of 10,000 bursts from a fixed seed in place of its listed cases. Each burst picks, with
+equal odds, a request dropped 0 to 13 counts into the wake, a burst held 14 to 33 counts, a burst
+re-requested 0 to 7 counts after the request fell (during the step back), or another held burst;
+the carrier frequency anywhere in 2.40 to 2.4835 GHz at -3 dBm, and each input edge in one of the
+four clock phases. Command, on 2026-12-22 at commit 9e29aeb, beside a whole CI run:
+
+    make seq-train
+
+It printed checks = 473576 and failures = 0, in 1534 s (11.2 ms of simulated time at the model's
+100 ps step).
