@@ -26,14 +26,10 @@ NG_ERROR = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no 
                       r"could not find|doanalyses|singular matrix", re.I | re.M)
 
 
-STARTED = []  # decks running beside the bench
 PD_TEMP = 85  # power-down current, as the pdown row
 
 
 def fail(why):
-    for p in STARTED:
-        if p.poll() is None:
-            p.kill()
     sys.exit(f"{WHO}: {why}")
 
 
@@ -73,29 +69,15 @@ def deck(src, name, fin=None, after_tran=(), temp=None):
     return d
 
 
-def ngspice_start(d):
-    """Start the folder's deck, one thread; its output is run.log."""
-    log = open(os.path.join(d, "run.log"), "w")
-    p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
-    STARTED.append(p)
-    return p, log
-
-
-def ngspice_wait(d, run):
-    """Wait for a started deck. Exits on any error."""
-    p, log = run
-    rc = p.wait()
-    log.close()
-    text = open(os.path.join(d, "run.log"), errors="replace").read()
-    m = NG_ERROR.search(text)
-    if rc != 0 or m:
-        fail(f"ngspice in {d} ended with exit {rc}" + (f": '{m.group(0).strip()}'" if m else ""))
-    print(f"{WHO}: ran {os.path.basename(d)}", file=sys.stderr)
-
-
 def ngspice(d):
     """Run the folder's deck, one thread; its output is run.log. Exits on any error."""
-    ngspice_wait(d, ngspice_start(d))
+    with open(os.path.join(d, "run.log"), "w") as log:
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(d, "run.log"), errors="replace").read()
+    m = NG_ERROR.search(text)
+    if p.returncode != 0 or m:
+        fail(f"ngspice in {d} ended with exit {p.returncode}" + (f": '{m.group(0).strip()}'" if m else ""))
+    print(f"{WHO}: ran {os.path.basename(d)}", file=sys.stderr)
 
 
 def rf_run(name, fin):
@@ -125,10 +107,7 @@ def model_point(vvp, fin, pin):
 def main():
     top = env("SIGNOFF_DIR")
     corner = env("SIGNOFF_CORNER")
-    # block runs; pdown, the longest (the sequencer at transistor level), beside the others, at the
-    # specification's 85 C
-    pd = deck("benches/pdown.sp", "pdown", temp=PD_TEMP)
-    pd_run = ngspice_start(pd)
+    # block runs, one at a time (one thread, as signoff schedules it)
     fr = deck("benches/freerun.sp", "freerun", after_tran=(
         "set wr_singlescale", "wrdata freerun_wave.txt v(outp) v(outn) v(rfo)",
         'echo "freerun_times = 250.1e-9 420e-9"'))
@@ -142,7 +121,8 @@ def main():
     ngspice(deck("benches/biasstep.sp", "biasstep"))
     tc = rf_run("rf_2p44", CENTRE)
     te = rf_run("rf_2p4835", BAND_EDGE)
-    ngspice_wait(pd, pd_run)
+    # pdown at the specification's 85 C
+    ngspice(deck("benches/pdown.sp", "pdown", temp=PD_TEMP))
     svh = os.path.join(top, f"{corner}.svh")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_fit.py"), top, corner, svh],
                        capture_output=True, text=True)
