@@ -720,7 +720,7 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 | flow | 68 to 112 s | two cores |
 | rf_unlocked | 36 s | alone |
 | wake_rereq | 302 s | alone |
-| model | about 12 min a corner: pdown at 85 C (the sequencer at transistor level) beside the other block runs, which take 4 to 6 min | three model benches at once, commit 154181a |
+| model | about 12 min a corner with pdown at 85 C (the sequencer at transistor level, about 10 min) beside the other block runs (4 to 6 min); the bench now runs them one after another, one thread | three model benches at once, commit 154181a |
 
 ## Corners and mismatch
 
