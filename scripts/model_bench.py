@@ -27,6 +27,7 @@ NG_ERROR = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no 
 
 
 PD_TEMP = 85  # power-down current, as the pdown row
+PD_PAV_DBM = -300.0  # no carrier
 
 
 def fail(why):
@@ -40,16 +41,18 @@ def env(name):
     return v
 
 
-def deck(src, name, fin=None, after_tran=(), temp=None):
+def deck(src, name, fin=None, after_tran=(), temp=None, pav_dbm=None):
     """A block deck in its own folder: the project's deck text on the corner's header and cells."""
     with open(os.path.join(ROOT, src)) as f:
         lines = f.read().splitlines()
     body = lines[1:]
-    if fin is not None:
-        k = [i for i, ln in enumerate(body) if ln.startswith(".param fin=")]
+    for par, value in (("fin", fin), ("pav_dbm", pav_dbm)):
+        if value is None:
+            continue
+        k = [i for i, ln in enumerate(body) if ln.startswith(f".param {par}=")]
         if len(k) != 1:
-            fail(f"{src}: {len(k)} '.param fin=' lines, not 1")
-        body[k[0]] = f".param fin={fin!r}"
+            fail(f"{src}: {len(k)} '.param {par}=' lines, not 1")
+        body[k[0]] = f".param {par}={value!r}"
     if after_tran:
         k = [i for i, ln in enumerate(body) if ln.startswith("tran ")]
         if len(k) != 1:
@@ -121,8 +124,8 @@ def main():
     ngspice(deck("benches/biasstep.sp", "biasstep"))
     tc = rf_run("rf_2p44", CENTRE)
     te = rf_run("rf_2p4835", BAND_EDGE)
-    # pdown at the specification's 85 C
-    ngspice(deck("benches/pdown.sp", "pdown", temp=PD_TEMP))
+    # pdown at the specification's 85 C, carrier off: it sets the step, 10 min against 2.5
+    ngspice(deck("benches/pdown.sp", "pdown", temp=PD_TEMP, pav_dbm=PD_PAV_DBM))
     svh = os.path.join(top, f"{corner}.svh")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_fit.py"), top, corner, svh],
                        capture_output=True, text=True)

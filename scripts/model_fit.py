@@ -159,7 +159,7 @@ def fit(d):
         "LOSS_DB": (loss, f"rf at {f1 / 1e9:.4g} GHz: balun_loss_db"),
         "R_D_OHM": (r_d, "freerun: A_OSC_V^2 / 2 over the power into the balun"),
         "TAU_BIAS_S": (tau_bias, "biasstep: slower of vgt, vbinj to 2 % over ln 50"),
-        "I_PD_A": (i_pd, "pdown at 85 C: ipd_ua"),
+        "I_PD_A": (i_pd, "pdown at 85 C, no carrier: ipd_ua"),
         "I_BIAS_A": (i_bias, "biasstep: bias settled, reference included"),
         "I_INJ_A": (i_inj, "biasstep: bias and injection on, no carrier"),
         "I_LOCK_A": (i_lock, f"rf at {f1 / 1e9:.4g} GHz: idd_ma"),

@@ -482,7 +482,7 @@ compares with.
 | LOSS_DB | balun loss | rf at 2.40 GHz | balun_loss_db | 1.314 dB |
 | R_D_OHM | drain load, differential | freerun, and L from rf at 2.40 GHz | A_OSC_V^2 / 2 over the load power x 10^(L/10) | 102.3 ohm |
 | TAU_BIAS_S | bias settling | biasstep (benches/biasstep.sp) | the slower of vgt and vbinj to within 2 % of its settled value, over ln 50 | 15.9 ns |
-| I_PD_A | power-down current | pdown (benches/pdown.sp) at 85 C, as the pdown row | ipd_ua | 0.824 uA |
+| I_PD_A | power-down current | pdown (benches/pdown.sp) at 85 C, as the pdown row, with the carrier off | ipd_ua | see model/params |
 | I_BIAS_A | bias only, the reference included | biasstep | supply current, 41 to 1 ns before inj_en | 0.448 mA |
 | I_INJ_A | bias and injection, no carrier | biasstep | supply current, last 40 ns | 2.88 mA |
 | I_LOCK_A | locked | rf at 2.40 GHz | idd_ma | 32.18 mA |
@@ -495,7 +495,8 @@ reads zero within about 0.03 uA below 85 C (ss_cold -0.012, ff_cold +0.021 uA), 
 reading above -0.1 uA as it stands.
 
 The fitted parameters at each corner (`make model-params J=3`, model bench at commit 154181a; the
-files model/params/CORNER.svh):
+files model/params/CORNER.svh). I_PD_A was fitted again from the same runs with their pdown run
+repeated carrier off, as the bench now runs it: 0.862 uA at tt, 0.676 at ss, 1.513 at ff (85 C).
 
 | corner | f_free GHz | A_osc V | K | w_L / 2 pi MHz | tau_osc ns | tau_bias ns | R_d ohm | model Pout, 2.44 GHz | model phase, 2.4835 GHz | model wake ns |
 |---|---|---|---|---|---|---|---|---|---|---|

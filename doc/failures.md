@@ -163,3 +163,11 @@ doc/design.md and the README.
     puts ff's low f_free together with 1.4 V, which moves f_free down further and lowers the swing
     (doc/design.md, Frequency plan); none of the five corners combines them. Fix: none yet; it stays
     pending (crossing_ff_1p4v_85c).
+31. **CI took 75 minutes and timed out a wake run (run 8).** With the sequencer at transistor level
+    each pdown run takes about 10 minutes, as the 2.44 GHz carrier sets the transient's step; the model
+    bench ran it beside its other block runs, and the tail-ratio fault reruns the model bench at five
+    corners. On the loaded machine wake_rereq (about 5 minutes alone) passed its 10-minute time-out.
+    Fix: the model bench runs its block runs one at a time, one thread as signoff schedules it, and
+    takes the power-down current from a pdown run with the carrier off (2.5 minutes; 1.513 against
+    1.453 uA at ff_hot, 85 C); wake, wake_rereq, pdown and model have time-outs of 20, 20, 30 and 40
+    minutes. The locked pdown row keeps its carrier.
