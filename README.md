@@ -45,16 +45,14 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 
 ## Results
 
-All figures come from **run 5**: `signoff run signoff/purl_lock.toml`, 2026-12-22, at commit abd5df0,
-on the **extracted core** (pa_core drawn, extracted by Magic, one instance a device with its wiring;
-doc/design.md, Layout) with pa_bias as a schematic. It took 29 min 25 s (spec check 1708 s) with other
-runs sharing the machine. At that commit it ended SIGNOFF FAIL, for its pending list alone:
-signoff/pending still listed five rows that had come to pass and lacked pae. The list was corrected
-after it; the verdict on the corrected list is run 7, below. Its spec check passed 24 items, every
-row but pae at ff_hot and the six rows of parts not built yet, and caught the planted start-up fault.
-`signoff run signoff/pa_core.toml` (DRC, LVS, the core's own row and the layout fault) ended SIGNOFF
-PASS on the same layout, in a run just before run 5 (35 s). Corners: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
-ff_cold (1.6 V, -40 C); ff_hot (1.6 V, 85 C). Mismatch: 10 fixed-seed samples at tt.
+All figures come from **run 9**: `bash .ci/run` on a clean clone of commit f1c1c23 with an empty
+HOME, 2026-12-22, which runs `make test`: `signoff run` of both configurations. The core is the
+**extracted core** (pa_core drawn, extracted by Magic, one instance a device with its wiring;
+doc/design.md, Layout) with pa_bias as a schematic; the sequencer acts in the wake runs through
+ngspice's d_cosim and is at transistor level in pdown; model rows come from the real-number model
+fitted at each corner. Corners: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
+ff_cold (1.6 V, -40 C); ff_hot (1.6 V, 85 C). Mismatch: 10 fixed-seed samples at tt. doc/datasheet.md
+has every row with min, typical and max and its source.
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
@@ -67,11 +65,14 @@ ff_cold (1.6 V, -40 C); ff_hot (1.6 V, 85 C). Mismatch: 10 fixed-seed samples at
 | wake (settle), three fin | 335.4 ns | ss_hot 2.40 GHz: 355.4 ns | <= 500 ns | met |
 | ready_in_time | 406.1 ns | 406.1 ns | <= 500 ns | met |
 | ready_not_early | 70.7 ns | ss_hot 2.40 GHz: 50.7 ns | >= 0 ns | met |
-| pdown, 85 C (analog part) | 0.057 uA | ff: 0.080 uA | <= 5 uA | met; the sequencer's own current not yet added (pending) |
+| pdown, 85 C, the sequencer's cells included | 0.82 uA | ff: 1.45 uA | <= 5 uA | met |
 | startup, no injection | 23.3 ns | ss_hot: 42.0 ns | <= 100 ns | met |
 | fosc, free running | 2.4434 GHz | ff_hot 2.4066; ss_cold 2.4768 GHz | 2.40 to 2.4835 GHz | met |
 | fosc_mismatch | 2.4408 to 2.4547 GHz | - | 2.40 to 2.4835 GHz | met |
-| model_agrees, seq_bench, seq_reset, flow_* | - | - | - | not built yet (pending) |
+| model_agrees: model against transistors, Pout at 2.44 GHz | 0.11 dB | (tt only) | <= 0.5 dB | met |
+| seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 12176 checks each) | - | 0 | met |
+| seq_reset: unknown outputs after reset | 0 (80 cases, RTL and netlist) | - | 0 | met |
+| flow_route / flow_setup / flow_hold | 0 / 24.03 ns / 0.106 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
 | pae_stretch (stretch) | 23.3 % | - | >= 35 % | unmet (stretch) |
 | hd3 (stretch) | -23.5 dBc | - | <= -35 dBc | unmet (stretch) |
 
@@ -79,6 +80,8 @@ Project rows (not locked):
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
+| model_pout: the model's own Pout, 2.44 GHz | 10.81 dBm | ff_hot: 10.39 dBm | >= 10 dBm | met |
+| model_phase: lock phase at 2.4835 GHz, model against transistors | 0.48 deg | (tt only) | <= 10 deg | met |
 | tail_current, 2.44 GHz | 27.64 mA | ss_cold 26.89; ff_hot 28.17 mA | 26.5 to 28.8 mA (+-4 %) | met |
 | tail_loop_overshoot | 0.002 % | ss_hot: 2.9 % | <= 10 % | met |
 | typical_pout / typical_lock / typical_wake | 10.70 dBm / 0.04 deg / 335.4 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
@@ -87,22 +90,26 @@ Project rows (not locked):
 | unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
 | rereq_wake / rereq_ready / rereq_ready_not_early | 323.6 / 393.6 / 70.0 ns | (tt only) | 500 / 500 / 0 ns | met |
 
-Design figures of run 5: balun loss 1.30 to 1.33 dB at 2.44 GHz; tail_without_inj_ns 0 everywhere; vgt droop
-at tail_en 25 to 39 %, inside the tail step; at ss_hot the tail is near the end of its range (a 10 %
-reference step moves it 0.75 mA, 2.7 mA elsewhere).
+Planted faults, each caught in its `signoff run`: the cross-coupled gates tied to their own drains
+(spec:startup), a tail finger's drain contact dropped in the layout script (lvs, signoff/pa_core.toml),
+the tail mirror cut from 46 to 36 fingers in pa_bias (the model's own Pout falls to 8.55 to 9.80
+dBm: spec:model_pout), and ready raised one count early (spec:seq_bench).
 
 **What is open.** PAE at ff_hot: a current-limited pair's PAE falls as 1/vdd, and at 85 C the swing
 per mA of tail is ~6 % lower; the 50 mW limit at tt caps the tail and the spread of f_free caps the
-drain load (doc/failures.md, note 19). Outside CI (doc/records.md, schematic): the lock half-range is
-under twice the band-edge offset at three corners, though both band edges lock everywhere; at ff MOS,
-1.4 V, 85 C, inside the specification's range but not one of its corners, fosc reads 2.3915 GHz and
-Pout 9.75 dBm. The per-finger form of the extracted core reads f_free ~200 MHz higher than the merged
-form signed off; the cause is not established. All of these are rows of `signoff/pending`.
+drain load (doc/failures.md, note 19). Outside CI (doc/records.md, extracted core): the lock
+half-range is under twice the band-edge offset at three corners, though both band edges lock
+everywhere; at ff MOS, 1.4 V, 85 C, inside the specification's range but not one of its corners, fosc
+reads 2.3881 GHz and Pout 9.95 dBm. The per-finger form of the extracted core reads f_free ~200 MHz
+higher than the merged form signed off; the cause is not established. All of these are rows of
+`signoff/pending`, with one `tool:` row: signoff's values.csv labels every row "schematic" where the
+core was simulated extracted, so the datasheet takes each row's source from the configuration.
 
-**Status.** The whole circuit is built at transistor level with its core drawn, DRC and LVS clean,
-and simulated extracted at the five corners; the sequencer acts in the wake-up runs through ngspice's
-d_cosim (Icarus). Not built yet: the model, the sequencer's own bench and flow, two of the four planted
-faults and the datasheet.
+**Status.** Every part of the specification is built: the whole circuit at transistor level with its
+core drawn, DRC and LVS clean, and simulated extracted at the five corners; the sequencer as logic
+(self-checking bench around the model, reset test, stock flow) and at transistor level in
+power-down; the real-number model with its parameters from block runs at each corner; the datasheet;
+the four planted faults.
 
 ## Commands
 

@@ -3,15 +3,17 @@
 The blocks, their ports and budgets, and how each row of the specification is measured. Budgets are
 what each block must meet so that the whole meets the specification at every corner; they may move
 between blocks, never past a limit. Figures are marked with the run that printed them:
+- **run 9**: `bash .ci/run` on a clean clone of commit f1c1c23 (`signoff run` of both
+  configurations), on the extracted core: the README's table of results and the datasheet's;
 - **run 5**: `signoff run signoff/purl_lock.toml` of 2026-12-22 at commit abd5df0, on the extracted
-  core (doc/design_review.rst, Runs cited; its table is the README's);
+  core, before the model and the sequencer's benches (doc/design_review.rst, Runs cited);
 - **schematic, commit caa492a**: `signoff sim` runs of one bench at each corner while the core was
   re-sized, on schematics with estimated wire loads;
 - **records**: the make targets of doc/records.md, on the extracted core at commit b5f4061, and on
   the schematic at commit d38e1b7;
 - **run 2**: the first whole circuit, on schematics, commit 02259b4, before the re-sizing;
-- **sequencer, commit ecf070c**: `signoff sim` runs of the seq, flow and pdown benches, the
-  sequencer's logic in Icarus, the stock flow and, in pdown, its cells at transistor level.
+- **sequencer, commits ecf070c and 10160dd**: `signoff sim` runs of the seq, flow and pdown benches,
+  the sequencer's logic in Icarus, the stock flow and, in pdown, its cells at transistor level;
 - **model bench**: `signoff sim signoff/purl_lock.toml model --corner C`, one corner at a time, on
   the extracted core, at the commits named beside them (see Model).
 
