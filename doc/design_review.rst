@@ -29,6 +29,13 @@ Runs cited
 - **run 7**: ``bash .ci/run`` on a clean clone of commit 396ffc1 with an empty HOME: exit 0 in 28 min
   20 s; SIGNOFF PASS for pa_core, SIGNOFF OPEN for purl_lock (24 of 31 spec items; what fails is on
   signoff/pending).
+- **run 8**: ``bash .ci/run`` on a clean clone of commit 9e29aeb with an empty HOME: exit 2 after
+  4491 s. pa_core SIGNOFF PASS; purl_lock SIGNOFF FAIL: 29 of 33 spec items passed, pae at ff_hot on
+  signoff/pending, and the three rows of wake_rereq not measured, its run past its 10-minute time-out
+  on a machine loaded by the model benches (doc/failures.md, note 31); all three planted faults
+  caught.
+- **run 9**: ``bash .ci/run`` on a clean clone of commit f1c1c23 with an empty HOME (the README's
+  results).
 - **records**: ``make lockrange CORNER=C`` at the five corners, ``make crossings`` and ``make fsens``,
   commit d38e1b7, schematic; and again on the extracted core at commit b5f4061 (doc/records.md).
 - **pdown sims**: ``signoff sim signoff/purl_lock.toml pdown --corner C --at temp=85`` at tt and
