@@ -34,8 +34,10 @@ Runs cited
   signoff/pending, and the three rows of wake_rereq not measured, its run past its 10-minute time-out
   on a machine loaded by the model benches (doc/failures.md, note 31); all three planted faults
   caught.
-- **run 9**: ``bash .ci/run`` on a clean clone of commit f1c1c23 with an empty HOME (the README's
-  results).
+- **run 9**: ``bash .ci/run`` on a clean clone of commit f1c1c23 with an empty HOME: exit 0 after
+  3539 s; pa_core SIGNOFF PASS; purl_lock SIGNOFF OPEN, 32 of 33 spec items passed (pae at ff_hot on
+  signoff/pending), all three planted faults caught; 111 measurement tests passed. Its figures are the
+  README's and the datasheet's.
 - **records**: ``make lockrange CORNER=C`` at the five corners, ``make crossings`` and ``make fsens``,
   commit d38e1b7, schematic; and again on the extracted core at commit b5f4061 (doc/records.md).
 - **pdown sims**: ``signoff sim signoff/purl_lock.toml pdown --corner C --at temp=85`` at tt and

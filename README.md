@@ -93,7 +93,7 @@ Project rows (not locked):
 Planted faults, each caught in its `signoff run`: the cross-coupled gates tied to their own drains
 (spec:startup), a tail finger's drain contact dropped in the layout script (lvs, signoff/pa_core.toml),
 the tail mirror cut from 46 to 36 fingers in pa_bias (the model's own Pout falls to 8.55 to 9.80
-dBm: spec:model_pout), and ready raised one count early (spec:seq_bench).
+dBm over the five corners: spec:model_pout), and ready raised one count early (spec:seq_bench).
 
 **What is open.** PAE at ff_hot: a current-limited pair's PAE falls as 1/vdd, and at 85 C the swing
 per mA of tail is ~6 % lower; the 50 mW limit at tt caps the tail and the spread of f_free caps the
@@ -141,14 +141,16 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 7** (`bash .ci/run` on a clone of commit 396ffc1,
-2026-12-22, with the shared lock beside it) exited 0 in 28 min 20 s, within the specification's
-30-minute aim. It printed 72 passed, 0 failed for the measurement tests; SIGNOFF PASS for
-signoff/pa_core.toml; and SIGNOFF OPEN for signoff/purl_lock.toml: the lock compared and passed, 24 of
-31 spec items passed in 1545 s, the planted start-up fault caught, and every failing item stands on
-signoff/pending with run 5's figures. Run 6 (commit d4d3bdd, the commit before a fix to rfpost's drift
-window far from lock) was green too, in 34 min 35 s beside a `make` run; `make` alone took 12 min
-40 s beside it.
+CI on a clean clone with an empty HOME: **run 9** (`bash .ci/run` on a clone of commit f1c1c23,
+2026-12-22, with the shared lock beside it) exited 0 in 3539 s (59 min), over the specification's
+30-minute aim: the spec check took 2171 s and the planted faults 1253 s, most of both in the model
+bench, whose block runs include a power-down run with the sequencer at transistor level, and which
+the tail-ratio fault runs again at five corners. It printed 111 passed, 0 failed for the measurement
+tests; SIGNOFF PASS for signoff/pa_core.toml; and SIGNOFF OPEN for signoff/purl_lock.toml: the lock
+compared and passed, 32 of 33 spec items passed (pae at ff_hot is on signoff/pending), all three
+planted faults caught. Run 8, on commit 9e29aeb, exited 2 after 4491 s: a wake run passed its
+time-out on a machine loaded by the model benches (doc/failures.md, note 31). Commits after f1c1c23
+change only README, doc/ and the wording of signoff/pending (its keys are unchanged).
 
 ## Documents
 
