@@ -334,7 +334,8 @@ probe of the locked rf bench at 2.44 GHz that saved M5's terminal voltages and i
      - ``make measure-test``, run by ``make test`` before the sign-off; it ends with ``N passed,
        N failed``.
      - ``make measure-test``: 72 passed, 0 failed (run 7), including tests that fail on the drift
-       measure's earlier window (doc/failures.md, note 17).
+       measure's earlier window (doc/failures.md, note 17); 111 passed, 0 failed (run 9), with the
+       model's fit and sweep, the datasheet generator and the plots' input checks.
      - closed
    * - R17
      - The project does not stand alone: files cited an outside plan's sections and named pieces of
