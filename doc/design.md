@@ -387,7 +387,7 @@ flow/fastroute.tcl; the `flow` bench). The stock OpenROAD flow in $FLOW_HOME, pl
 | corners | CORNERS = slow fast: slow 1.35 V 125 C, fast 1.65 V -40 C | the kit's 1.5 V views; the flow repairs both |
 | clock | 31.25 ns; uncertainty 0.25 ns setup, 0.05 ns hold | 32 MHz |
 | derate | set_timing_derate -early 0.95, -late 1.05 | 5 % on every delay |
-| inputs | en, burst_req false paths; rst_n 20 % of the period, from sg13g2_buf_1 | en and burst_req are asynchronous, into the synchronisers; rst_n released in the clock's domain |
+| inputs | en, burst_req false paths; rst_n 20 % of the period, from sg13g2_buf_1 | en and burst_req are asynchronous, into the synchronisers, and en into the clock gate's latch; rst_n released in the clock's domain |
 | outputs | 20 % of the period, 20 fF | into the core's hv drivers |
 | HOLD_SLACK_MARGIN | 0.1 ns | repair past zero at both corners |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty's fanout limit of 8 binds the tree |
