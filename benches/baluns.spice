@@ -1,6 +1,6 @@
 .subckt balun_out outp outn ct rf
 * k 0.8; every L and C at Q 10 (2.44 GHz); ~100 ohm differential, loaded Q ~1.9
-.param f0=2.44e9 q=10 kk=0.8 lh=0.919n ls=1.635n cs=1.0p cf=0.3p
+.param f0=2.44e9 q=10 kk=0.8 lh=0.919n ls=1.635n cs=1.0p cf=0.46p
 L1 outp a1 {lh}
 R1 a1 ct {6.283185307*f0*lh/q}
 L2 ct a2 {lh}

@@ -13,7 +13,9 @@ VTE tail_en 0 pwl(0 0 250n 0 250.1n {vdd})
 * input balun terminated: the 50 ohm source resistance, no carrier
 RS rfi 0 50
 XBI rfi inp inn vbinj balun_in
-XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en purl_lock
+* tail ground, its current the tail's
+VTG vsst 0 0
+XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst purl_lock
 XBO outp outn vdd rfo balun_out
 RL rfo 0 50
 * the kick: 6 uA for 1 ns into outp and out of outn at tail enable, ~1 mV on the ~175 ohm tank

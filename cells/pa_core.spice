@@ -1,17 +1,17 @@
-.subckt pa_core outp outn inp inn vgt vt tail_en inj_en vdd vss
+.subckt pa_core outp outn inp inn vgt vt tail_en inj_en vdd vss vsst
 
 * cross-coupled pair
-* 260 um: carries the 27 mA tail at ss_hot with vt 0.13 V; 200 um carried 22 mA there
-XM1 outp outn vt vss sg13_hv_nmos w=260u l=0.45u ng=26
-XM2 outn outp vt vss sg13_hv_nmos w=260u l=0.45u ng=26
+* 13 cells of 2 x 10 um, 260 um: the tail at ss_hot with vt 0.13 V; 200 um carried 22 mA there
+XM1 outp outn vt vss sg13_hv_nmos w=20u l=0.45u ng=2 m=13
+XM2 outn outp vt vss sg13_hv_nmos w=20u l=0.45u ng=2 m=13
 
 * injection pair
-* 100 um: ~4 mA mean at vbinj, lock held 80 MHz from f_free at every corner
-XM3 outp inp s3 vss sg13_hv_nmos w=100u l=0.45u ng=10
-XM4 outn inn s4 vss sg13_hv_nmos w=100u l=0.45u ng=10
-* source switches, ~17 ohm on
-XS3 s3 inj_on vss vss sg13_hv_nmos w=200u l=0.45u ng=20
-XS4 s4 inj_on vss vss sg13_hv_nmos w=200u l=0.45u ng=20
+* 5 cells of 2 x 10 um: ~4 mA mean at vbinj, lock held 80 MHz from f_free at every corner
+XM3 outp inp s3 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=5
+XM4 outn inn s4 vss sg13_hv_nmos w=20u l=0.45u ng=2 m=5
+* source switches, 10 cells of 2 x 10 um, ~17 ohm on
+XS3 s3 inj_on vss vss sg13_hv_nmos w=20u l=0.45u ng=2 m=10
+XS4 s4 inj_on vss vss sg13_hv_nmos w=20u l=0.45u ng=2 m=10
 
 * neutralisation, ~33 fF: M3/M4's Cgd
 XCN3 inp outn cap_cmim w=4.7u l=4.7u
@@ -21,10 +21,11 @@ XCN4 inn outp cap_cmim w=4.7u l=4.7u
 XRT inp inn vss rppd w=1u l=10u
 
 * tail
-* thin oxide, 240 x 3 um: 27 mA in triode at ss_hot with vgt 0.94 V; vt copied in pa_bias
-XM5 vt vgt st vss sg13_lv_nmos w=720u l=0.3u ng=240
-* 240 x 15 um, ~0.9 ohm on: 25 mV at 27 mA; more leaves vt room at ss_hot
-XS5 st tail_on vss vss sg13_hv_nmos w=3600u l=0.45u ng=240
+* thin oxide, 120 cells of 2 x 3 um: 27 mA in triode at ss_hot with vgt 0.94 V; vt copied in pa_bias
+XM5 vt vgt st vss sg13_lv_nmos w=6u l=0.3u ng=2 m=120
+* 120 cells of 2 x 15 um, ~0.9 ohm on: 25 mV at 27 mA; more leaves vt room at ss_hot
+* sources on the tail's own ground pin, vsst
+XS5 st tail_on vsst vss sg13_hv_nmos w=30u l=0.45u ng=2 m=120
 
 * tail_on = tail_en and inj_en
 XNA1 tn tail_en na vss sg13_hv_nmos w=10u l=0.45u ng=2
