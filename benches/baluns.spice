@@ -1,6 +1,6 @@
 .subckt balun_out outp outn ct rf
-* k 0.8; every L and C at Q 10 (2.44 GHz); ~100 ohm differential, loaded Q ~1.9
-.param f0=2.44e9 q=10 kk=0.8 lh=0.919n ls=1.635n cs=1.0p cf=0.46p
+* k 0.8; every L and C at Q 10 (2.44 GHz); inductors 15 % down, fixed C up: devices a smaller share of the tank
+.param f0=2.44e9 q=10 kk=0.8 lh=0.799n ls=1.422n cs=1.15p cf=0.59p
 L1 outp a1 {lh}
 R1 a1 ct {6.283185307*f0*lh/q}
 L2 ct a2 {lh}
@@ -18,8 +18,8 @@ RCF b2 outn {1/(6.283185307*f0*cf*q)}
 .ends balun_out
 
 .subckt balun_in rf inp inn ct
-* k 0.8; every L at Q 10 (2.44 GHz); 50 ohm to the ~3 kohm gate termination
-.param f0=2.44e9 q=10 kk=0.8 lp=4.7n lh=38.5n
+* k 0.8; every L at Q 10 (2.44 GHz); 50 ohm to the gates, 23 nH halves: S11 best at the band edges
+.param f0=2.44e9 q=10 kk=0.8 lp=4.7n lh=23n
 L1 rf a1 {lp}
 R1 a1 0 {6.283185307*f0*lp/q}
 L2 inp a2 {lh}

@@ -9,27 +9,28 @@ XI2P en enb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 * input diode and its copy
 * 40 um / 2 um: iref pin 0.90 V at ss_cold; L 2 um holds the copy within ~2 %
 XMN0 iref iref vss vss sg13_hv_nmos w=40u l=2u ng=4
-XMN1 pg iref vss vss sg13_hv_nmos w=40u l=2u ng=4
+* 4 x: 200 uA into MP0, pg's ~22 pF slews in ~70 ns at wake
+XMN1 pg iref vss vss sg13_hv_nmos w=160u l=2u ng=16
 
 * pmos mirror, weak inversion
-* 200 um / 1 um at 50 uA: Vsd down to ~0.15 V
-XMP0 pg pg vdd vdd sg13_hv_pmos w=200u l=1u ng=20
-* 2.3 x: 115 uA into the tail reference, 240 x 115 uA = 27.6 mA
-XMP1 g pg vdd vdd sg13_hv_pmos w=460u l=1u ng=46
-* 0.192 x: 9.6 uA, MC's current density in MB
+* 800 um / 1 um at 200 uA: Vsd down to ~0.15 V
+XMP0 pg pg vdd vdd sg13_hv_pmos w=800u l=1u ng=80
+* 4.19 x: 838 uA into the 8-finger tail reference, 30 x 838 uA = 25.1 mA
+XMP1 g pg vdd vdd sg13_hv_pmos w=3350u l=1u ng=335
+* 0.048 x: 9.6 uA, MC's current density in MB
 XMP2 vc pg vdd vdd sg13_hv_pmos w=38.4u l=1u ng=8
-* 4.5 x: 225 uA into the injection replica
+* 1.125 x: 225 uA into the injection replica
 XMP3 vj pg vdd vdd sg13_hv_pmos w=900u l=1u ng=90
 * power-down: every pmos off
 XPU pg en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * tail reference, tracking M5's drain
-* one finger of M5
-XMR x g sr vss sg13_lv_nmos w=3u l=0.3u ng=1
-* one 15 um finger of S5, always on while enabled
-XSR sr en vss vss sg13_hv_nmos w=15u l=0.45u ng=1
-* cascode, 120 um at 115 uA: x = vc - Vgs(MC)
-XMC g vc x vss sg13_hv_nmos w=120u l=0.45u ng=12
+* 8 fingers of M5, 4 of its cells: tail sigma ~0.8 %
+XMR x g sr vss sg13_lv_nmos w=6u l=0.3u ng=2 m=4
+* 8 fingers of S5, always on while enabled
+XSR sr en vss vss sg13_hv_nmos w=30u l=0.45u ng=2 m=4
+* cascode, 870 um at 838 uA: x = vc - Vgs(MC)
+XMC g vc x vss sg13_hv_nmos w=870u l=0.45u ng=87
 * level shift at MC's density: vc = y + Vgs(MB), so x = y
 XMB vc vc y vss sg13_hv_nmos w=10u l=0.45u ng=1
 * y follows vt's mean; RF/CF 0.7 kohm, 3 pF: 2 f0 ripple down 90 x
