@@ -55,7 +55,7 @@ LR_FIN := 2.20e9 2.22e9 2.24e9 2.26e9 2.28e9 2.30e9 2.32e9 2.34e9 2.36e9 2.38e9 
           2.46e9 2.48e9 2.50e9 2.52e9 2.54e9 2.56e9 2.58e9 2.60e9 2.62e9 2.64e9 2.66e9 2.68e9 2.70e9 \
           2.4835e9
 LR_FINS := $(subst $(space),$(comma),$(strip $(LR_FIN)))
-LR_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+LR_CORNERS := tt ss_hot ss_cold_1v6 ff_hot_1v4 ff_hot
 
 lockrange: seq extracted
 	@mkdir -p $(LR)

@@ -1,6 +1,6 @@
 # real-number model (doc/design.md, Model)
 MODEL_SV      := model/purl_lock_model.sv
-MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MODEL_CORNERS := tt ss_hot ss_cold_1v6 ff_hot_1v4 ff_hot
 MODEL_RUNS    ?= build/model
 MODEL_SWEEP   ?= build/model_sweep
 

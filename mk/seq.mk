@@ -72,7 +72,7 @@ $(SEQ_BUILD)/burst_seq_reset.vvp: tb/burst_seq_reset.sv $(SEQ_RTL) $(SEQ_BUILD)/
 # self-checking bench around the model: the RTL at each corner's parameters, the netlist at tt
 SEQ_TB       := tb/burst_seq_tb.sv
 SEQ_MODEL    := model/purl_lock_model.sv
-SEQ_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+SEQ_CORNERS  := tt ss_hot ss_cold_1v6 ff_hot_1v4 ff_hot
 SEQ_TB_RUNS  := $(SEQ_CORNERS) gates_tt
 
 $(SEQ_BUILD)/burst_seq_tb_%.vvp: $(SEQ_TB) $(SEQ_RTL) $(SEQ_MODEL) model/params/%.svh $(SEQ_CELLS)

@@ -15,11 +15,11 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from lockrange import Bad, figure, lock_row  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+CORNERS = ["tt", "ss_hot", "ss_cold_1v6", "ff_hot_1v4", "ff_hot"]
 BAND = [2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9, 2.4835e9]
 RUN = re.compile(r"^(\w+?)_fin_([0-9.eE+-]+)$")
-STYLE = {"tt": ("k", "-"), "ss_hot": ("tab:red", "--"), "ss_cold": ("tab:blue", "--"),
-         "ff_cold": ("tab:blue", ":"), "ff_hot": ("tab:red", ":")}
+STYLE = {"tt": ("k", "-"), "ss_hot": ("tab:red", "--"), "ss_cold_1v6": ("tab:blue", "--"),
+         "ff_hot_1v4": ("tab:blue", ":"), "ff_hot": ("tab:red", ":")}
 
 
 def rf_points(d):

@@ -1021,7 +1021,7 @@ def model_fit_refuses_short_bias_line():
 # ---- the model itself: known-answer case in Icarus, and a weak carrier at each corner's band edges ----
 MODEL_SV = os.path.join(ROOT, "model", "purl_lock_model.sv")
 PARAMS = os.path.join(ROOT, "model", "params")
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+CORNERS = ("tt", "ss_hot", "ss_cold_1v6", "ff_hot_1v4", "ff_hot")
 
 
 def icarus(top, tb, params, *plusargs):
@@ -1428,7 +1428,7 @@ def datasheet_refuses_wrong_unit():
 def plots(args, sweep=None, drop=()):
     """Run plots.py on synthetic lock-range folders of the five corners: exit code, stderr."""
     with tempfile.TemporaryDirectory(prefix="measure_test.") as root:
-        for c in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"):
+        for c in ("tt", "ss_hot", "ss_cold_1v6", "ff_hot_1v4", "ff_hot"):
             lr_folders(root, c, 2.44, [(2.30, 2.60)], drop=drop)
         if sweep is not None:
             with open(os.path.join(root, "sweep.csv"), "w") as f:
