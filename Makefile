@@ -12,7 +12,7 @@ include mk/datasheet.mk
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical lockrange lockrange-table crossings fsens layout extracted layout-png clean
+.PHONY: all test typical lockrange lockrange-table grid fixture fsens layout extracted layout-png clean
 
 # default
 all: typical
@@ -69,19 +69,47 @@ lockrange: seq extracted
 lockrange-table:
 	python3 scripts/lockrange.py --fin $(LR_FINS) $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
 
-# freerun and rf at 2.44 GHz at three crossings between corners
-XCONFIG  := tests/cases/crossings.toml
-XCORNERS := ff_1p4_hot,ss_rc_bcs,ff_rc_wcs
-XO       ?= build/crossings
+# the specification's range: 27 crossings of process, supply and temperature (tests/cases/grid.toml), a row
+# each. GRID, GRID_BENCHES: some of them; CORE=schematic: the core's schematic, for a core not yet drawn
+GCONFIG      := tests/cases/grid.toml
+GRID_ALL     := $(foreach p,tt ss ff,$(foreach v,1v4 1v5 1v6,$(foreach t,m40 27 85,$(p)_$(v)_$(t))))
+GRID         ?= $(GRID_ALL)
+GRID_BENCHES ?= freerun rf wake
+GO           ?= build/grid
+CORE         ?= extracted
+CORE_DEP     := $(if $(filter schematic,$(CORE)),,extracted)
+CORE_FLAG    := $(if $(filter schematic,$(CORE)),--schematic)
+BAND         := 2.40e9 2.44e9 2.4835e9
+EDGES        := 2.40e9 2.4835e9
+GRID_CS      := $(subst $(space),$(comma),$(strip $(GRID)))
+GRID_SIM      = signoff sim $(GCONFIG) $(1) --corner $(GRID_CS) --samples 0 -j $(J) $(CORE_FLAG) $(2) \
+                --out $(GO)/$(1) | tee $(GO)/$(1).txt; $(SIM_EXIT)
+GRID_COLS_freerun := freerun.fosc_ghz freerun.startup_ns
+GRID_COLS_rf      := $(foreach f,$(BAND),rf.pout_dbm@fin=$(f) rf.pae_pct@fin=$(f) rf.s11_db@fin=$(f)) \
+                     $(foreach f,$(EDGES),rf.drift_deg@fin=$(f)) rf.tail_ma@fin=2.44e9 rf.iref_headroom_v@fin=2.44e9
+GRID_COLS_wake    := wake.settle_ns@fin=2.44e9 wake.ready_ns@fin=2.44e9
 
-crossings: seq extracted
-	@mkdir -p $(XO)
-	signoff sim $(XCONFIG) freerun --corner $(XCORNERS) --samples 0 -j $(J) \
-	  --out $(XO)/freerun | tee $(XO).freerun.txt; $(SIM_EXIT)
-	signoff sim $(XCONFIG) rf --corner $(XCORNERS) --samples 0 -j $(J) --at fin=2.44e9 \
-	  --out $(XO)/rf | tee $(XO).rf.txt; $(SIM_EXIT)
-	python3 scripts/runfigs.py $(XO).freerun.txt 3 fosc_ghz startup_ns swing_diff_v
-	python3 scripts/runfigs.py $(XO).rf.txt 3 tail_ma pout_dbm pae_pct drift_deg s11_db
+grid: seq $(CORE_DEP)
+	@mkdir -p $(GO)
+	$(if $(filter freerun,$(GRID_BENCHES)),$(call GRID_SIM,freerun))
+	$(if $(filter rf,$(GRID_BENCHES)),$(call GRID_SIM,rf,--at fin=$(subst $(space),$(comma),$(BAND))))
+	$(if $(filter wake,$(GRID_BENCHES)),$(call GRID_SIM,wake,--at fin=2.44e9))
+	python3 scripts/runfigs.py grid --corners $(GRID_CS) --csv $(GO).csv \
+	  $(addprefix --col ,$(foreach b,$(GRID_BENCHES),$(GRID_COLS_$(b)))) $(addsuffix .txt,$(addprefix $(GO)/,$(GRID_BENCHES)))
+
+# the fixture's tolerance: the lock at the band edges with every L and C of both baluns at FX times its
+# value (fx in benches/baluns.spice); FX_CORNERS, FX_FIN: some of them
+FX_CORNERS ?= tt,ss_cold_1v6,ff_hot_1v4
+FX_FIN     ?= $(subst $(space),$(comma),$(EDGES))
+FX         ?= 0.98,1.02
+FO         ?= build/fixture
+
+fixture: seq $(CORE_DEP)
+	@mkdir -p $(dir $(FO))
+	signoff sim $(CONFIG) rf --corner $(FX_CORNERS) --samples 0 -j $(J) $(CORE_FLAG) --at fin=$(FX_FIN) --at fx=$(FX) \
+	  --out $(FO) | tee $(FO).txt; $(SIM_EXIT)
+	python3 scripts/runfigs.py grid --corners $(FX_CORNERS) --csv $(FO).csv \
+	  $(foreach f,$(subst $(comma),$(space),$(FX_FIN)),$(foreach x,$(subst $(comma),$(space),$(FX)),--col rf.drift_deg@fin=$(f)$(comma)fx=$(x))) $(FO).txt
 
 # f_free against the reference current at tt: 45, 50 and 55 uA
 FS ?= build/fsens

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """measure_test: known-answer tests of the benches' post scripts on synthetic waveforms."""
+import csv
 import os
 import re
 import subprocess
@@ -860,6 +861,123 @@ def runfigs_refuses_run_count():
     if rc == 0 or "2 runs listed, not 3" not in err:
         raise AssertionError(f"exit {rc}: {err}")
     return f"exit {rc}: {err}"
+
+
+# ---- runfigs grid: a row a corner from several saved outputs ----
+GRID_FREERUN = """freerun ss_1v4_m40: amp_fin=1.5, startup_ns=27.3, fosc_ghz=2.4512, swing_diff_v=1.5
+freerun ff_1v6_85: amp_fin=1.4, startup_ns=22.1, fosc_ghz=2.4038, swing_diff_v=1.4
+row fosc, met on the schematic: 2.4038 GHz (at least 2.4, at most 2.4835) at ff_1v6_85; 2 values
+Not a sign-off. Schematic of pa_core, pa_bias; runs in build/grid/freerun/spec
+"""
+GRID_RF = """rf ss_1v4_m40 fin=2400000000.0: pout_dbm=10.41, drift_deg=1.2, tail_ma=27.1
+rf ss_1v4_m40 fin=2440000000.0: pout_dbm=10.52, drift_deg=0.4, tail_ma=27.3
+rf ff_1v6_85 fin=2400000000.0: pout_dbm=9.87, drift_deg=2.5, tail_ma=28.2
+rf ff_1v6_85 fin=2440000000.0: pout_dbm=10.03, drift_deg=0.3, tail_ma=28.4
+row pout, missed on the schematic: 9.87 dBm (at least 10) at ff_1v6_85 fin=2400000000.0; 4 values
+Not a sign-off. Schematic of pa_core, pa_bias; runs in build/grid/rf/spec
+"""
+GRID_COLS = ["freerun.fosc_ghz", "rf.pout_dbm@fin=2.40e9", "rf.drift_deg@fin=2.40e9", "rf.tail_ma@fin=2.44e9"]
+GRID_HEAD = ["corner", "fosc_ghz", "pout_dbm@2.40e9", "drift_deg@2.40e9", "tail_ma@2.44e9"]
+
+
+def runfigs_grid(texts, corners="ss_1v4_m40,ff_1v6_85", cols=GRID_COLS):
+    """Run runfigs.py grid on saved outputs: exit, table rows, notes, CSV rows, stderr."""
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        paths = []
+        for k, text in enumerate(texts):
+            paths.append(os.path.join(d, f"sim{k}.txt"))
+            with open(paths[-1], "w") as f:
+                f.write(text)
+        out = os.path.join(d, "grid.csv")
+        args = ["grid", "--corners", corners, "--csv", out] + [w for c in cols for w in ("--col", c)]
+        p = subprocess.run([sys.executable, RUNFIGS] + args + paths, cwd=ROOT, capture_output=True, text=True)
+        rows = [ln for ln in open(out).read().splitlines()] if os.path.exists(out) else None
+    lines = p.stdout.splitlines()
+    table = [ln.split() for ln in lines if not ln.startswith("[")]
+    notes = [ln for ln in lines if ln.startswith("[")]
+    return p.returncode, table, notes, rows, p.stderr.strip()
+
+
+@test
+def runfigs_grid_table():
+    rc, table, notes, rows, err = runfigs_grid([GRID_FREERUN, GRID_RF])
+    want = [GRID_HEAD, ["ss_1v4_m40", "2.4512", "10.41", "1.2", "27.3"],
+            ["ff_1v6_85", "2.4038", "9.87", "2.5", "28.4"]]
+    csv_want = ["corner,freerun.fosc_ghz,rf.pout_dbm@2.40e9,rf.drift_deg@2.40e9,rf.tail_ma@2.44e9",
+                "ss_1v4_m40,2.4512,10.41,1.2,27.3", "ff_1v6_85,2.4038,9.87,2.5,28.4"]
+    if rc != 0 or table != want or notes or rows != csv_want:
+        raise AssertionError(f"exit {rc}, {table}, {notes}, {rows}: {err}")
+    return "two corners from two outputs, freerun and rf at two fin, table and CSV"
+
+
+@test
+def runfigs_grid_reports_missing():
+    rf = (GRID_RF.replace("pout_dbm=9.87, ", "")
+          .replace("rf ss_1v4_m40 fin=2400000000.0: pout_dbm=10.41, drift_deg=1.2, tail_ma=27.1",
+                   "rf ss_1v4_m40 fin=2400000000.0: ngspice: timestep too small; see build/grid/rf/spec/rf/x/run.log")
+          .replace("drift_deg=2.5", "drift_deg=none"))
+    fr = GRID_FREERUN.replace("freerun ff_1v6_85: amp_fin=1.4, startup_ns=22.1, fosc_ghz=2.4038, swing_diff_v=1.4\n", "")
+    rc, table, notes, rows, err = runfigs_grid([fr, rf])
+    want = [GRID_HEAD, ["ss_1v4_m40", "2.4512", "[1]", "[2]", "27.3"], ["ff_1v6_85", "[3]", "[4]", "[5]", "28.4"]]
+    reasons = ["no figures: ngspice: timestep too small", "no figures: ngspice: timestep too small",
+               "no run listed", "not printed by the run", "printed, but not a number"]
+    if rc == 0 or table != want or len(notes) != 5 or "5 figures missing" not in err:
+        raise AssertionError(f"exit {rc}, {table}, {notes}: {err}")
+    for note, why in zip(notes, reasons):
+        if why not in note:
+            raise AssertionError(f"{note!r} does not say {why!r}")
+    cells = [c for r in csv.reader(rows[1:]) for c in r[1:]]
+    if sum(c.startswith("missing: ") for c in cells) != 5 or any(c in ("", "0") for c in cells):
+        raise AssertionError(f"CSV {rows}")
+    return f"exit {rc}; five reasons in the table's notes and in the CSV"
+
+
+@test
+def runfigs_grid_refuses_garbled():
+    cases = {"cut short": GRID_RF.replace("drift_deg=1.2, tail_ma=27.1", "drift_deg=1.2, tail_m"),
+             "not a number": GRID_RF.replace("pout_dbm=10.52", "pout_dbm=10.5x2"),
+             "no colon": GRID_RF.replace("rf ff_1v6_85 fin=2440000000.0:", "rf ff_1v6_85 fin=2440000000.0"),
+             "stray line": GRID_RF + "signoff sim: exit 1\n",
+             "a figure twice": GRID_RF.replace("tail_ma=28.2", "tail_ma=28.2, pout_dbm=9.9")}
+    said = []
+    for what, text in cases.items():
+        rc, table, notes, rows, err = runfigs_grid([GRID_FREERUN, text])
+        if rc == 0 or table or rows is not None or "runfigs:" not in err:
+            raise AssertionError(f"{what}: exit {rc}, {table}, {rows}: {err}")
+        said.append(f"{what}: {err.split(': ', 2)[-1]}")
+    return "; ".join(said)
+
+
+@test
+def runfigs_grid_refuses_run_twice():
+    rc, table, notes, rows, err = runfigs_grid([GRID_FREERUN, GRID_RF, GRID_RF])
+    if rc == 0 or "listed 2 times" not in err:
+        raise AssertionError(f"exit {rc}: {err}")
+    return f"exit {rc}: {err.split(': ', 1)[-1]}"
+
+
+@test
+def runfigs_grid_fixture_columns():
+    rf = "\n".join(f"rf tt fin={f} fx={x}: drift_deg={d}" for f, x, d in
+                   [("2400000000.0", 0.98, 3.1), ("2400000000.0", 1.02, 4.2),
+                    ("2483500000.0", 0.98, 5.3), ("2483500000.0", 1.02, 6.4)]) + "\n"
+    cols = [f"rf.drift_deg@fin={f},fx={x}" for f in ("2.40e9", "2.4835e9") for x in ("0.98", "1.02")]
+    rc, table, notes, rows, err = runfigs_grid([rf], corners="tt", cols=cols)
+    want = [["corner"] + [c.split(".", 1)[1].replace("fin=", "").replace("fx=", "") for c in cols],
+            ["tt", "3.1", "4.2", "5.3", "6.4"]]
+    if rc != 0 or table != want:
+        raise AssertionError(f"exit {rc}, {table}: {err}")
+    return "fin and fx together pick each run"
+
+
+@test
+def runfigs_table_says_why():
+    text = SIM_OUT.replace("amp_fin=1.52, startup_ns=22.9, fosc_ghz=2.4431, swing_diff_v=1.52",
+                           "ngspice: timestep too small; see run.log")
+    rc, rows, err = runfigs(text, 2, "fosc_ghz")
+    if rc == 0 or rows[2][-1] != "[1]" or "no figures: ngspice: timestep too small" not in " ".join(rows[3]):
+        raise AssertionError(f"exit {rc}, {rows}: {err}")
+    return f"exit {rc}: {' '.join(rows[3])}"
 
 # ---- model_fit: the block runs of the model bench, as model_bench.py leaves them ----
 MODEL_FIT = os.path.join(ROOT, "scripts", "model_fit.py")

@@ -119,7 +119,8 @@ the four planted faults.
 
 `.ci/run` installs what it can (NumPy, from PyPI or Debian), checks the other tools, stopping with a
 clear line if one is missing, and calls `make test`. Other targets, outside CI:
-- `make lockrange CORNER=C`, `make crossings`, `make fsens`: records (doc/records.md);
+- `make lockrange CORNER=C`, `make grid` (the specification's 27 crossings), `make fixture` (the
+  baluns' L and C at +-2 %), `make fsens`: records (doc/records.md);
 - `make model-params J=3`: model/params/CORNER.svh from the model bench at the five corners;
   `make model-sweep J=2`: the model's lock range over +-300 MHz at -3, -10 and -20 dBm; `make
   model-test`: the model's known-answer case and a Verilator lint;
@@ -157,8 +158,8 @@ change only README, doc/ and the wording of signoff/pending (its keys are unchan
 - doc/design.md: the blocks, ports and budgets, the sequencer, and how each row is measured.
 - doc/design_review.rst: each design-review finding, with its fix and the run that shows it.
 - doc/failures.md: each design failure met, with its cause and fix.
-- doc/records.md: the lock range at every corner, the crossings and f_free's sensitivity, the model's
-  lock-range sweep and the sequencer's burst train, as run.
+- doc/records.md: the lock range at every corner, the grid of crossings, the fixture's tolerance and
+  f_free's sensitivity, the model's lock-range sweep and the sequencer's burst train, as run.
 - doc/datasheet.md: pins, conditions and every row over the five corners with its source (model,
   schematic or extracted), with plots: doc/plot_band.png (Pout and PAE across the band),
   doc/plot_lock_model.png (the model's lock range against the transistor runs), doc/plot_wake.png

@@ -694,9 +694,31 @@ folders: locked is drift_deg <= 36, the locked interval is the unbroken run of l
 f_free (a slip ends it), and it prints the half-ranges against twice the larger band-edge offset.
 `make lockrange-table` prints every corner already run.
 
-**crossings** (`make crossings`, tests/cases/crossings.toml, outside CI). freerun and rf at 2.44 GHz at
-ff MOS 1.4 V 85 C, and at 1.5 V 27 C with ss MOS and res, cap bcs, and with ff MOS and res, cap wcs.
-The configuration includes signoff/purl_lock.toml and adds only corners.
+**grid** (`make grid`, tests/cases/grid.toml, outside CI). The specification's range: the 27 crossings
+of tt, ss, ff MOS, 1.4, 1.5, 1.6 V and -40, 27, 85 C, corners named PROCESS_VDD_TEMP (ss_1v4_m40) beside
+the lock's five; ss MOS with res, cap, hbt at bcs and ff MOS at wcs, the ends of f_free's spread, tt at
+the default. The configuration includes signoff/purl_lock.toml and adds only corners. At each: freerun;
+rf at 2.40, 2.44 and 2.4835 GHz; wake at 2.44 GHz; J runs at once, one --out folder a bench under
+build/grid/. `scripts/runfigs.py grid` prints a row a crossing (fosc_ghz, startup_ns; pout_dbm,
+pae_pct, s11_db at the three fin; drift_deg at the band edges; tail_ma, iref_headroom_v, settle_ns,
+ready_ns at 2.44 GHz) and writes build/grid.csv. GRID and GRID_BENCHES run a part; CORE=schematic runs
+the core's schematic (--schematic) where the drawn core lags it. One crossing, all three benches, took
+5.3 min on one core (schematic).
+
+**fixture** (`make fixture`, outside CI; design review R28, R37). The lock (rf drift_deg) at 2.40 and
+2.4835 GHz at tt, ss_cold_1v6 and ff_hot_1v4 with every L and C of balun_out and balun_in at 0.98 and
+1.02 of its value: benches/baluns.spice scales them by the global parameter fx (default 1), which
+`--at fx=...` sets; each Q-10 resistor follows its scaled part, so Q stays 10. FX, FX_FIN and FX_CORNERS
+run a part; the table is a row a corner, a column a fin and fx, and build/fixture.csv.
+
+**runfigs** (scripts/runfigs.py). Reads a saved `signoff sim` output: a line a run, "BENCH CORNER
+NAME=VALUE...: name=value, ...", or signoff's reason where the run gave no figures. `runfigs.py FILE
+RUNS FIGURE...` prints a row a run; `runfigs.py grid` a row a corner from several outputs, each column
+BENCH.FIGURE@NAME=VALUE,... matching one run's conditions. A missing figure reads [n] in the table and
+"missing: reason" in the CSV, with the reason: the run's fault, not printed, printed as no number
+("none"), or no run listed; it never reads blank or zero, and the script exits 1. A line that is not a
+run, a row or signoff's closing line, or a figure that is not name=number, stops it with the line's
+number.
 
 **fsens** (`make fsens`, outside CI). freerun at tt with the reference at 45, 50 and 55 uA (the deck's
 iref_dc).

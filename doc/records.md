@@ -1,11 +1,11 @@
 # purl-lock: records outside CI
 
-The Makefile has three record targets that CI doesn't run: make lockrange, make crossings and make
-fsens. This file records what they printed, the latest run first. `signoff sim` exits 1 whenever a
-row misses, which rows outside the band always do. The targets print that exit code and go on;
-scripts/lockrange.py and scripts/runfigs.py then judge the runs. Each `signoff sim` ran on two cores
-(J = 2, one ngspice run a thread) while other work shared the 8-core machine, so the run times are
-only a guide.
+The Makefile has four record targets that CI doesn't run: make lockrange, make grid, make fixture and
+make fsens; the runs below marked make crossings used the three corners that make grid replaced. This
+file records what they printed, the latest run first. `signoff sim` exits 1 whenever a row misses,
+which rows outside the band always do. The targets print that exit code and go on; scripts/lockrange.py
+and scripts/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
+a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
 ## Extracted core, commit b5f4061
 
