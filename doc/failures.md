@@ -171,3 +171,34 @@ doc/design.md and the README.
     takes the power-down current from a pdown run with the carrier off (2.5 minutes; 1.513 against
     1.453 uA at ff_hot, 85 C); wake, wake_rereq, pdown and model have time-outs of 20, 20, 30 and 40
     minutes. The locked pdown row keeps its carrier.
+32. **Run 9 signed off a netlist that the layout does not make.** The schematic and the merged
+    extraction wrote M1 and M2 as one instance of 26 fingers; the kit's PSP models charge the gate
+    resistance (rgo, rshg) and the bulk and well resistances once per instance, NF x RGO for NF
+    fingers, so each device of the pair carried 36.4 ohm of gate resistance that the 13 drawn cells of
+    2 fingers do not have (their contacts and poly give about 2.5 to 4 ohm). f_free at tt read 2.4434
+    GHz merged, 2.6195 GHz on Magic's own one-device-a-finger netlist, 2.6146 GHz with one instance a
+    drawn cell (w=20u ng=2 m=13), 2.6545 GHz merged with the gate resistance removed, and 2.4455 GHz
+    with 36.4 ohm put back in series with the gates; the junction capacitance was the same in every
+    form (34.7 fF simulated, 34.6 fF by hand). On the per-cell netlist the rf bench at tt slipped at
+    all three frequencies (drift 12960, 9360 and 4680 deg). The ~200 MHz that run 9 listed as
+    extracted_per_finger with its cause unknown was this. Fix: every device written as drawn, one
+    cell's w, ng and areas with m cells, in cells/pa_core.spice and in the merge, which fails where the
+    extracted fingers do not add up; the tank re-centred on it (note 33); `make perfinger` compares
+    the merged netlist with Magic's own at tt.
+33. **Re-centred by balun_out's capacitor alone, f_free spread 75 MHz and S11 failed.** With only CF
+    raised from 0.30 to 0.46 pF on the per-cell core, f_free ran 2.4049 (ff_hot_1v4) to 2.4802 GHz
+    (ss_cold_1v6), 6 of 20 mismatch samples at those two corners fell outside the band (2.4037 to
+    2.4912 GHz), and S11 at ff_hot_1v4, 2.4835 GHz read -6.06 dB. Causes: the devices were ~70 % of the
+    tank capacitance, so their process, supply and temperature terms moved f_free almost in full; the
+    tail's reference was one finger (tail sigma 2.2 %, -2.4 MHz of f_free per per cent of tail); and
+    balun_in's 38.5 nH secondary halves mismatched the gates (S11 -7.7 to -8.7 dB at every corner's
+    upper edge on the schematic). Fixes, each measured on the schematic at the five corners: balun_out's
+    inductors 15 % down with CS and CF up (0.59 pF), spread 69.7 to 59.7 MHz at 0.3 dB of Pout; a tail
+    reference of 8 fingers (mismatch at the two ends -3.3 to +5.5 MHz); balun_in's halves 23 nH (S11
+    -12.5 dB or better, Pout and PAE up 0.3 to 0.4 dB and 1 to 2 points, as the gates swing more).
+34. **The 8-finger reference and the stronger injection raised the supply current to 32.2 mA at tt.**
+    The reference copies M5's finger at M5's own current density, so 8 fingers draw 0.9 mA, and the
+    larger gate swing raised the injection pair's current. Fix: the tail from 27.6 to 25.1 mA (MP1
+    4.19 x MP0, 30 x the reference): 31.3 mA and 47.0 mW at tt, Pout at 2.44 GHz 10.56 dBm or more at
+    every corner (schematic). The pmos mirror's input runs at 200 uA so that its ~22 pF gate node slews
+    within the bias step.
