@@ -12,7 +12,7 @@ include mk/datasheet.mk
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all test typical lockrange lockrange-table crossings fsens layout extracted layout-png clean
+.PHONY: all test typical lockrange lockrange-table crossings fsens perfinger layout extracted layout-png clean
 
 # default
 all: typical
@@ -91,6 +91,25 @@ fsens: seq extracted
 	signoff sim $(CONFIG) freerun --corner tt --samples 0 -j $(J) --at iref_dc=45e-6,50e-6,55e-6 \
 	  --out $(FS) | tee $(FS).txt; $(SIM_EXIT)
 	python3 scripts/runfigs.py $(FS).txt 3 fosc_ghz swing_diff_v
+
+# the core per finger (Magic's own netlist) against the merged one, at tt: freerun and rf at the band
+# edges and centre; f_free within 10 MHz and Pout within 0.2 dB
+PCONFIG := tests/cases/perfinger.toml
+PF      ?= build/perfinger
+PF_FINS := 2.40e9,2.44e9,2.4835e9
+
+perfinger: seq extracted
+	@mkdir -p $(PF)
+	signoff sim $(CONFIG) freerun --corner tt --samples 0 -j 1 \
+	  --out $(PF)/merged/freerun | tee $(PF)/merged.freerun.txt; $(SIM_EXIT)
+	signoff sim $(CONFIG) rf --corner tt --samples 0 -j $(J) --at fin=$(PF_FINS) \
+	  --out $(PF)/merged/rf | tee $(PF)/merged.rf.txt; $(SIM_EXIT)
+	signoff sim $(PCONFIG) freerun --corner tt --samples 0 -j 1 \
+	  --out $(PF)/perfinger/freerun | tee $(PF)/perfinger.freerun.txt; $(SIM_EXIT)
+	signoff sim $(PCONFIG) rf --corner tt --samples 0 -j $(J) --at fin=$(PF_FINS) \
+	  --out $(PF)/perfinger/rf | tee $(PF)/perfinger.rf.txt; $(SIM_EXIT)
+	python3 scripts/perfinger.py --fin $(PF_FINS) $(PF)/merged $(PF)/perfinger | tee $(PF).txt; \
+	  exit $${PIPESTATUS[0]}
 
 # drawn core
 layout: build/pa_core.gds

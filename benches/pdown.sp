@@ -28,7 +28,7 @@ RRDY ready 0 1meg
 
 .control
 set num_threads=1
-save i(vdd) i(vclk) v(bias_en) v(inj_en) v(tail_en) v(ready)
+save i(vdd) i(vclk) v(bias_en) v(inj_en) v(tail_en) v(ready) v(xpl.vt) v(xpl.vgt) v(xpl.xcore.st)
 tran 10p 300n 0 25p
 * six whole clock periods
 meas tran m_idd avg i(vdd) from=100n to=287.5n
@@ -47,5 +47,14 @@ let ipd_clk_ua = m_iclk*1e6
 echo "ipd_ua = $&ipd_ua"
 echo "ipd_clk_ua = $&ipd_clk_ua"
 echo "enable_max_v = $&m_en"
+* M5, thin oxide: drain vt, gate vgt, source st, over the whole run (design review R31)
+let m5ds = abs(v(xpl.vt) - v(xpl.xcore.st))
+let m5gd = abs(v(xpl.vgt) - v(xpl.vt))
+let m5gs = abs(v(xpl.vgt) - v(xpl.xcore.st))
+meas tran pk_m5ds max m5ds
+meas tran pk_m5gd max m5gd
+meas tran pk_m5gs max m5gs
+let m5_vmax_v = max(pk_m5ds, max(pk_m5gd, pk_m5gs))
+echo "m5_vmax_v = $&m5_vmax_v"
 .endc
 .end

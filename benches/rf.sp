@@ -33,25 +33,20 @@ let per = 1/fin
 let nwin = floor(200n/per)
 let tw1 = 300n
 let tw0 = tw1 - nwin*per
-* tail device probes
-set tail_ids = @n.xpl.xcore.xm5.nsg13_lv_nmos[ids]
-set tail_vdss = @n.xpl.xcore.xm5.nsg13_lv_nmos[vdss]
-save $tail_ids $tail_vdss
-save v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
-+ v(rfi) v(rfo) v(vdd) i(vdd) v(iref) i(l.xbo.l1) i(l.xbo.l2) v(xpl.xcore.st)
+save v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.vt) v(xpl.vgt) v(xpl.xcore.s3) v(xpl.xcore.s4)
++ v(rfi) v(rfo) v(vdd) i(vdd) v(iref) i(l.xbo.l1) i(l.xbo.l2) v(xpl.xcore.st) i(vtg)
 tran 4p 300n 0 8p
 set wr_singlescale
 * whole run
 wrdata rf_run.txt v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
++ v(xpl.vgt) v(xpl.xcore.st)
 * window: last point before tw0 to the end
-let m5_ids = $tail_ids
-let m5_vdss = $tail_vdss
 let i1 = length(time) - 1
 let i0 = i1 - floor(length(time)*mean(time ge tw0) + 0.5)
 let tw = time[i0,i1]
 setscale tw
 wrdata rf_win.txt v(rfi)[i0,i1] v(rfo)[i0,i1] v(vdd)[i0,i1] i(vdd)[i0,i1] v(iref)[i0,i1]
-+ i(l.xbo.l1)[i0,i1] i(l.xbo.l2)[i0,i1] v(xpl.xcore.st)[i0,i1] m5_ids[i0,i1] m5_vdss[i0,i1]
++ i(l.xbo.l1)[i0,i1] i(l.xbo.l2)[i0,i1] i(vtg)[i0,i1]
 echo "rf_window = $&nwin 300e-9"
 echo "rf_bench = $&fin $&vsup $&pav $&z0"
 .endc

@@ -7,8 +7,8 @@ import numpy as np
 from waves import crossings, fail, integral, mean, read_wrdata, run_log_values, window
 
 WHO = "rfpost"
-RUN = ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4")
-WIN = ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "st", "ids", "vdss")
+RUN = ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4", "vgt", "st")
+WIN = ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "itail")
 
 
 def rising(t, v, t0, t1):
@@ -82,11 +82,8 @@ def main():
     i0 = int(np.searchsorted(t, tw[0]))
     if i0 >= len(t) or len(t) - i0 != len(tw) or np.any(t[i0:] != tw):
         fail(WHO, "rf_win.txt does not hold the last points of rf_run.txt")
-    for k in ("src", "outp", "outn", "vt"):
+    for k in ("src", "outp", "outn"):
         w[k] = r[k][i0:]
-    for k in ("ids", "vdss"):
-        if not np.any(w[k]):
-            fail(WHO, f"the tail probe {k} reads zero at every point")
 
     dr, cycles = drift(t, r["outp"] - r["outn"], r["src"], nwin, t1)
 
@@ -117,10 +114,15 @@ def main():
     vgd = max(np.max(np.abs(r["outp"] - r["outn"])), np.max(np.abs(r["inp"] - r["outp"])),
               np.max(np.abs(r["inn"] - r["outn"])))
     vgs = max(np.max(np.abs(r["outn"] - r["vt"])), np.max(np.abs(r["outp"] - r["vt"])))
+    # M5, thin oxide: drain vt, gate vgt, source st
+    m5 = max(np.max(np.abs(r["vt"] - r["st"])), np.max(np.abs(r["vgt"] - r["vt"])),
+             np.max(np.abs(r["vgt"] - r["st"])))
     ihr = float(window(tw, w["vdd"] - w["iref"], t0, t1)[1].min())
-    # tail device and drain trough
-    tail = mean(tw, w["ids"], t0, t1)
-    margin = mean(tw, w["vt"] - w["st"], t0, t1) - mean(tw, w["vdss"], t0, t1)
+    # tail current: out of the core's vsst pin into VTG
+    tail = mean(tw, w["itail"], t0, t1)
+    if not tail > 0:
+        fail(WHO, f"the tail current through VTG reads {tail * 1e3:.4g} mA, not positive")
+    # drain trough
     trough = min(period_mins(tw, w["outp"], t0, per, nwin).mean(),
                  period_mins(tw, w["outn"], t0, per, nwin).mean())
 
@@ -134,10 +136,10 @@ def main():
         "vds_peak_v": vds,
         "vgd_peak_v": vgd,
         "vgs_peak_v": vgs,
+        "m5_vmax_v": m5,
         "idd_ma": -idd * 1e3,
         "iref_headroom_v": ihr,
         "tail_ma": tail * 1e3,
-        "m5_sat_margin_v": margin,
         "trough_v": trough,
         "vd1_v": abs(vd1),
         "lock_phase_deg": float(np.degrees(np.angle(vd1 / vs1))),

@@ -25,13 +25,11 @@ RL rfo 0 {z0}
 
 .control
 set num_threads=1
-* tail device probe
-set tail_ids = @n.xpl.xcore.xm5.nsg13_lv_nmos[ids]
-save $tail_ids v(src)
+* tail current: out of the core's vsst pin into VTG
+save i(vtg) v(src)
 tran 4p 450n 0 8p
 set wr_singlescale
-let m5_ids = $tail_ids
-wrdata tailstep.txt v(src) m5_ids
+wrdata tailstep.txt v(src) i(vtg)
 echo "tailstep_times = $&t_step 450e-9"
 .endc
 .end

@@ -44,7 +44,7 @@ RRDY ready 0 1meg
 set num_threads=1
 save v(src) v(outp) v(outn) v(inp) v(inn) v(ready) v(bias_en) v(inj_en) v(tail_en)
 + v(xpl.vgt) v(vbinj) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on)
-+ v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
++ v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4) v(xpl.xcore.st)
 tran 10p $&tstop 0 12p
 * ---- stress over the whole run: wake, burst and step back (design review R6) ----
 let vdo = v(outp) - v(outn)
@@ -66,6 +66,15 @@ let vds_peak_v = max(max(pk_vds1, pk_vds2), max(pk_vds3, pk_vds4))
 let vgd_peak_v = max(pk_vgd12, max(pk_vgd3, pk_vgd4))
 echo "vds_peak_v = $&vds_peak_v"
 echo "vgd_peak_v = $&vgd_peak_v"
+* M5, thin oxide: drain vt, gate vgt, source st (design review R31)
+let m5ds = abs(v(xpl.vt) - v(xpl.xcore.st))
+let m5gd = abs(v(xpl.vgt) - v(xpl.vt))
+let m5gs = abs(v(xpl.vgt) - v(xpl.xcore.st))
+meas tran pk_m5ds max m5ds
+meas tran pk_m5gd max m5gd
+meas tran pk_m5gs max m5gs
+let m5_vmax_v = max(pk_m5ds, max(pk_m5gd, pk_m5gs))
+echo "m5_vmax_v = $&m5_vmax_v"
 * ---- waveforms for benches/wakepost.py ----
 wrdata wake_wave.txt vdo v(src) v(ready) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on) v(xpl.vgt) v(tail_en)
 echo "wake_times = $&t_edge $&t_end"

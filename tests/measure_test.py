@@ -17,6 +17,7 @@ LOCKRANGE = os.path.join(ROOT, "scripts", "lockrange.py")
 RUNFIGS = os.path.join(ROOT, "scripts", "runfigs.py")
 DATASHEET = os.path.join(ROOT, "scripts", "datasheet.py")
 PLOTS = os.path.join(ROOT, "scripts", "plots.py")
+PERFINGER = os.path.join(ROOT, "scripts", "perfinger.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -98,7 +99,7 @@ W = 2 * np.pi * FIN
 
 
 def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, phase=None,
-            ids=20e-3, vt=0.2, vdss=0.3, seed=1):
+            itail=20e-3, vt=0.2, vgt=0.8, st=0.05, seed=1):
     """Synthetic rf waveforms with known figures in the window and other values before it."""
     t = grid(T1, 2e-12, 8e-12, seed)
     win = t >= T0
@@ -121,12 +122,12 @@ def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, 
         "src": src, "outp": outp, "outn": outn,
         "inp": 0.6 + 0.3 * s, "inn": 0.6 - 0.3 * s,
         "vt": np.where(win, vt, vt + 0.3) + 0.05 * c2, "s3": 0.05 + 0 * t, "s4": 0.05 + 0 * t,
+        "vgt": vgt + 0 * t, "st": st + 0 * t,
     }
     w = {
         "rfi": rfi, "rfo": rfo, "vdd": VSUP + 0 * t, "idd": -k * i0 * (1 + 0.2 * c2),
         "iref": VSUP - np.where(t > T0 - 1e-9, 0.7 + 0.05 * np.cos(W * t), 0.3), "il1": il1, "il2": il2,
-        "st": np.where(win, 0.05, 0.1), "ids": k * ids * (1 + 0.3 * c2),
-        "vdss": np.where(win, vdss, vdss + 0.2) + 0.02 * c2,
+        "itail": k * itail * (1 + 0.3 * c2),
     }
     return t, r, w
 
@@ -138,8 +139,8 @@ def rf_files(case, log=None, swap=False):
         vdo = r["outp"] - r["outn"]
         r["src"], r["outp"], r["outn"] = vdo, VSUP + r["src"] / 2, VSUP - r["src"] / 2
     i0 = int(np.searchsorted(t, T0)) - 1
-    run_cols = [r[k] for k in ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4")]
-    win_cols = [w[k][i0:] for k in ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "st", "ids", "vdss")]
+    run_cols = [r[k] for k in ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4", "vgt", "st")]
+    win_cols = [w[k][i0:] for k in ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "itail")]
     if log is None:
         log = f"rf_window = {NWIN} {T1!r}\nrf_bench = {FIN!r} {VSUP!r} {PIN!r} {Z0!r}\n"
     return {
@@ -203,15 +204,18 @@ def rf_iref_headroom_in_window():
 
 
 @test
-def rf_tail_current_and_margin():
-    f = rf(ids=20e-3, vt=0.2, vdss=0.3)
-    return "; ".join([near(f, "tail_ma", 20.0, 0.02), near(f, "m5_sat_margin_v", 0.15 - 0.3, 0.002)])
+def rf_tail_current():
+    return near(rf(itail=20e-3), "tail_ma", 20.0, 0.02)
 
 
 @test
-def rf_tail_margin_positive():
-    f = rf(ids=31e-3, vt=0.45, vdss=0.3)
-    return "; ".join([near(f, "tail_ma", 31.0, 0.03), near(f, "m5_sat_margin_v", 0.4 - 0.3, 0.002)])
+def rf_tail_current_other_level():
+    return near(rf(itail=31e-3), "tail_ma", 31.0, 0.03)
+
+
+@test
+def rf_refuses_tail_current_reversed():
+    return refused(*run(RFPOST, rf_files(rf_case(itail=-20e-3))))
 
 
 @test
@@ -277,6 +281,26 @@ def rf_stress_vgd_inp_outp():
 @test
 def rf_stress_vgs_outn_vt():
     return near(spiked(vt=-1.5, outn=1.5, outp=1.5), "vgs_peak_v", 3.0, 1e-6)
+
+
+@test
+def rf_m5_vmax_quiet():
+    return near(rf(vt=0.2, vgt=0.8, st=0.05), "m5_vmax_v", 0.8 - 0.05, 1e-6)
+
+
+@test
+def rf_m5_vmax_vds():
+    return near(spiked(vt=1.6, vgt=0.8, st=0.05), "m5_vmax_v", 1.55, 1e-6)
+
+
+@test
+def rf_m5_vmax_vgd():
+    return near(spiked(vt=-0.7, vgt=0.8, st=-0.1), "m5_vmax_v", 1.5, 1e-6)
+
+
+@test
+def rf_m5_vmax_vgs():
+    return near(spiked(vgt=1.4, vt=0.7, st=-0.05), "m5_vmax_v", 1.45, 1e-6)
 
 
 def lock_phase(kind):
@@ -388,7 +412,7 @@ def rf_refuses_no_crossings():
 
 
 @test
-def rf_refuses_missing_probe_column():
+def rf_refuses_missing_tail_column():
     t, r, w = rf_case()
     files = rf_files((t, r, w))
     files["rf_win.txt"] = "\n".join(" ".join(x.split()[:-1]) for x in files["rf_win.txt"].splitlines())
@@ -396,9 +420,9 @@ def rf_refuses_missing_probe_column():
 
 
 @test
-def rf_refuses_zero_probe():
+def rf_refuses_zero_tail_current():
     t, r, w = rf_case()
-    w["ids"] = 0 * t
+    w["itail"] = 0 * t
     return refused(*run(RFPOST, rf_files((t, r, w))))
 
 
@@ -408,22 +432,37 @@ def rf_refuses_missing_log_line():
     return refused(*run(RFPOST, files))
 
 
-# ---- merge_fingers: one instance a multi-finger device ----
-FINGERS = """* test
-.subckt c a b g vss
-X0 a g b vss sg13_hv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.45u pre_layout=0
-X1 b g a vss sg13_hv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.45u pre_layout=0
-X2 a g b vss sg13_hv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.45u pre_layout=0
-X3 a b g vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=0.3u pre_layout=0
-X4 a b g vss cap_cmim l=3u w=3u
-C0 a vss 2.5e-15
-.ends c
-"""
+# ---- merge_fingers: each device as the schematic draws it, one cell's w, ng and areas with m cells ----
+def cell_fingers(drain, gate, source, model, fw, l, k0):
+    """Two fingers of one cell as Magic writes them: the shared drain halved, each in its own orientation."""
+    return [f"X{k0} {drain} {gate} {source} vss {model} ad=1.9p pd=10.38u as=3.4p ps=20.68u w={fw} l={l} "
+            "pre_layout=0",
+            f"X{k0 + 1} {source} {gate} {drain} vss {model} ad=3.4p pd=20.68u as=1.9p ps=10.38u w={fw} l={l} "
+            "pre_layout=0"]
+
+
+def fingers_text(cells_a=13, widths=None, l_a="0.45u"):
+    """13 cells of 2 fingers of A (drain b, source a), interleaved with one 2-finger cell of B, a MIM and
+    a wiring capacitor."""
+    lines = ["* test", ".subckt c a b g vss"]
+    fa = []
+    for k in range(cells_a):
+        fa += cell_fingers("b", "g", "a", "sg13_hv_nmos", "10u", l_a, 2 * k)
+    for k, w in (widths or {}).items():
+        fa[k] = fa[k].replace("w=10u", f"w={w}")
+    lines += fa[:6] + cell_fingers("a", "b", "g", "sg13_lv_nmos", "3u", "0.3u", 100) + fa[6:]
+    lines += ["X200 a b g vss cap_cmim l=3u w=3u", "C0 a vss 2.5e-15", ".ends c"]
+    return "\n".join(lines) + "\n"
+
+
+FINGERS = fingers_text()
 SCHEM = """.subckt c a b g vss
-XMA b g a vss sg13_hv_nmos w=30u l=0.45u ng=3
-XMB a b g vss sg13_lv_nmos w=3u l=0.3u ng=1
+XMA b g a vss sg13_hv_nmos w=20u l=0.45u ng=2 m=13
+XMB a b g vss sg13_lv_nmos w=6u l=0.3u ng=2
 .ends c
 """
+WANT_A = "XMA b g a vss sg13_hv_nmos w=20u l=0.45u ng=2 m=13 ad=3.8p as=6.8p pd=20.76u ps=41.36u pre_layout=0"
+WANT_B = "XMB a b g vss sg13_lv_nmos w=6u l=0.3u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u pre_layout=0"
 
 
 def merged(text, schem=SCHEM):
@@ -435,26 +474,76 @@ def merged(text, schem=SCHEM):
         return p.returncode, (open(dst).read() if p.returncode == 0 else ""), p.stderr.strip()
 
 
-@test
-def merge_fingers_known_answer():
-    rc, out, err = merged(FINGERS)
+def merged_devices(text, schem=SCHEM):
+    rc, out, err = merged(text, schem)
     if rc != 0:
         raise AssertionError(err)
-    xf = [ln for ln in out.splitlines() if ln.startswith("XM")]
-    want = ["XMA a g b vss sg13_hv_nmos w=30u l=0.45u ng=3 ad=5.7p as=10.2p pd=31.14u ps=62.04u pre_layout=0",
-            "XMB a b g vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1p as=1p pd=4u ps=4u pre_layout=0"]
-    if xf != want:
+    return [ln for ln in out.splitlines() if ln.startswith("XM")], out
+
+
+def merge_refused(says, rc, err):
+    if rc == 0 or says not in err:
+        raise AssertionError(f"exit {rc}, want a refusal with '{says}': {err}")
+    return f"exit {rc}: {err}"
+
+
+@test
+def merge_cells_known_answer():
+    xf, out = merged_devices(FINGERS)
+    if xf != [WANT_A, WANT_B]:
         raise AssertionError(f"got {xf}")
-    for keep in ("X4 a b g vss cap_cmim l=3u w=3u", "C0 a vss 2.5e-15", ".ends c"):
+    for keep in ("X200 a b g vss cap_cmim l=3u w=3u", "C0 a vss 2.5e-15", ".ends c"):
         if keep not in out:
             raise AssertionError(f"lost: {keep}")
-    return "3 fingers merged, areas summed on each net, schematic names; others kept"
+    if len(out.splitlines()) != 7:
+        raise AssertionError(f"{len(out.splitlines())} lines, want 7")
+    return "13 cells of 2 fingers: m=13 with one cell's w and areas; schematic names and net order; others kept"
+
+
+@test
+def merge_single_cell_no_m():
+    xf, _ = merged_devices(FINGERS)
+    if xf[1] != WANT_B or " m=" in xf[1]:
+        raise AssertionError(f"got {xf[1]}")
+    return "one 2-finger cell: ng=2, no m"
+
+
+@test
+def merge_width_within_tolerance():
+    xf, _ = merged_devices(fingers_text(widths={3: "12u"}))
+    if xf[0] != WANT_A.replace("w=20u", "w=20.1538u"):
+        raise AssertionError(f"got {xf[0]}")
+    return "262 um for 260 (0.8 %): w=20.1538u, the total over m"
+
+
+@test
+def merge_refuses_finger_count():
+    text = fingers_text(widths={3: "20u"}).replace("X25 ", "* X25 ")
+    return merge_refused("25 fingers extracted where the schematic has ng=2 x m=13", *merged(text)[::2])
+
+
+@test
+def merge_refuses_width():
+    return merge_refused("264 um extracted where the schematic has w=20u x m=13",
+                         *merged(fingers_text(widths={3: "14u"}))[::2])
+
+
+@test
+def merge_refuses_other_l():
+    text = fingers_text().replace("X7 a g b vss sg13_hv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.45u",
+                                  "X7 a g b vss sg13_hv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.5u")
+    return merge_refused("l=0.5u where the schematic has l=0.45u", *merged(text)[::2])
 
 
 @test
 def merge_refuses_device_not_in_schematic():
-    rc, _, err = merged(FINGERS, SCHEM.replace("XMB a b g vss", "XMB a b vss vss"))
-    return refused(rc, {}, err)
+    return merge_refused("no schematic device", *merged(FINGERS, SCHEM.replace("XMB a b g vss", "XMB a b vss vss"))[::2])
+
+
+@test
+def merge_refuses_schematic_device_not_extracted():
+    schem = SCHEM.replace(".ends", "XMC a g vss vss sg13_hv_nmos w=10u l=0.45u ng=1\n.ends")
+    return merge_refused("no extracted device for XMC", *merged(FINGERS, schem)[::2])
 
 
 @test
@@ -486,17 +575,18 @@ def tail_response(kind, t):
     return 1.0 - np.exp(-zeta * wn * x) * np.sin(wd * x + phi) / np.sin(phi)
 
 
-def tail_files(kind="first", step=2e-3, flat=False, log=True, seed=3):
+def tail_files(kind="first", step=2e-3, flat=False, log=True, seed=3, sign=1.0):
     t = grid(TS_END, 2e-12, 8e-12, seed)
     src = np.zeros_like(t) if flat else np.sin(W * t)
-    ids = 27e-3 + step * tail_response(kind, t - TS_STEP) + 4e-3 * np.cos(2 * W * t)
-    return {"tailstep.txt": wrdata(t, [src, ids], paired=False),
+    itail = sign * (27e-3 + step * tail_response(kind, t - TS_STEP) + 4e-3 * np.cos(2 * W * t))
+    return {"tailstep.txt": wrdata(t, [src, itail], paired=False),
             "run.log": f"tailstep_times = {TS_STEP} {TS_END}\n" if log else "nothing\n"}
 
 
 @test
 def tail_step_first_order():
     f = ok(*run(TAILPOST, tail_files("first")))
+    near(f, "tail_before_ma", 27.0, 0.01)
     near(f, "tail_step_ma", 2.0, 0.01)
     near(f, "tail_step_overshoot_pct", 0.0, 0.2)
     return near(f, "tail_step_settle_ns", 10.0 * np.log(10.0), 1.0)
@@ -515,6 +605,11 @@ def tail_step_falling_second_order():
     near(f, "tail_step_ma", -2.0, 0.01)
     want = 100.0 * np.exp(-np.pi * 0.5 / np.sqrt(1 - 0.25))
     return near(f, "tail_step_overshoot_pct", want, 1.0)
+
+
+@test
+def tail_refuses_reversed_current():
+    return refused(*run(TAILPOST, tail_files(sign=-1.0)))
 
 
 @test
@@ -1422,6 +1517,68 @@ def datasheet_refuses_unknown_command_bench():
 def datasheet_refuses_wrong_unit():
     return ds_refused("values in ['mA', 'uA']", *datasheet(DS_VALUES.replace("45.0,uA", "45.0,mA")))
 
+
+
+# ---- perfinger: the per-finger netlist's runs against the merged one's ----
+PF_FINS = (2.40e9, 2.44e9, 2.4835e9)
+
+
+def pf_folder(root, name, f_ghz, pout, drop=None, garble=None):
+    """make perfinger's folder of one netlist: freerun at tt, rf at the three fin, Pout in pout[k]."""
+    d = os.path.join(root, name)
+    fr = os.path.join(d, "freerun", "spec", "freerun", "tt")
+    os.makedirs(fr)
+    with open(os.path.join(fr, "run.log"), "w") as f:
+        f.write(f"startup_ns = 40\nfosc_ghz = {f_ghz!r}\n")
+    for k, fin in enumerate(PF_FINS):
+        if k == drop:
+            continue
+        r = os.path.join(d, "rf", "spec", "rf", f"tt_fin_{fin!r}")
+        os.makedirs(r)
+        with open(os.path.join(r, "run.log"), "w") as f:
+            f.write(f"rf_window = 488 300e-9\nrf_bench = {fin!r} 1.5 0.000501187 50\n")
+        post = f"pout_dbm = {pout[k]!r}\ns11_db = -8.5\ntail_ma = 27.6\ndrift_deg = {1.0 + k}\n"
+        if k == garble:
+            post = post.replace("s11_db = -8.5", "s11_db = -8.5.1")
+        with open(os.path.join(r, "post.log"), "w") as f:
+            f.write(post)
+    return d
+
+
+def perfinger(merged, per, **kw):
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as root:
+        a = pf_folder(root, "merged", *merged)
+        b = pf_folder(root, "perfinger", *per, **kw)
+        p = subprocess.run([sys.executable, PERFINGER, "--fin", ",".join(repr(f) for f in PF_FINS), a, b],
+                           cwd=ROOT, capture_output=True, text=True)
+    figs = {m.group(1): float(m.group(2)) for m in map(FIG.match, p.stdout.splitlines()) if m}
+    return p.returncode, figs, p.stderr.strip()
+
+
+@test
+def perfinger_within_limits():
+    f = ok(*perfinger((2.4301, [11.6, 11.65, 11.5]), (2.4385, [11.5, 11.62, 11.45])))
+    return "; ".join([near(f, "perfinger_df_mhz", 8.4, 1e-6), near(f, "perfinger_dpout_db", 0.1, 1e-6)])
+
+
+@test
+def perfinger_over_limits():
+    rc, f, err = perfinger((2.4301, [11.6, 11.65, 11.5]), (2.4190, [11.6, 11.65, 11.25]))
+    near(f, "perfinger_df_mhz", 11.1, 1e-6)
+    near(f, "perfinger_dpout_db", 0.25, 1e-6)
+    if rc == 0 or "f_free differs by 11.1 MHz" not in err or "Pout differs by up to 0.250 dB" not in err:
+        raise AssertionError(f"exit {rc}: {err}")
+    return f"exit {rc}: {err}"
+
+
+@test
+def perfinger_refuses_missing_run():
+    return refused(*perfinger((2.43, [11.6] * 3), (2.43, [11.6] * 3), drop=1))
+
+
+@test
+def perfinger_refuses_garbled_figure():
+    return refused(*perfinger((2.43, [11.6] * 3), (2.43, [11.6] * 3), garble=2))
 
 
 # ---- plots: inputs refused before anything is drawn (matplotlib is not needed for these) ----

@@ -125,8 +125,8 @@ to 0.2 V at ss_hot to pass its current (doc/failures.md, notes 10 and 11). So th
 current instead:
 
 - M5 is thin oxide (sg13_lv_nmos), 240 fingers of 3 um / 0.3 um, so that it carries the tail in triode
-  with vgt at most ~1.05 V. Its terminals never exceed vdd, within the kit's 1.6 V bounds for the
-  device.
+  with vgt at most ~1.05 V. Its terminal voltages are held to 1.32 V, 1.1 x its 1.2 V rating (rows
+  m5_rating_rf, m5_rating_wake and m5_rating_pdown; design review R31).
 - The reference in pa_bias is one finger of M5 (MR) over one finger of S5 (XSR). Its cascode MC holds
   MR's drain at the tail node's mean: MB, at MC's current density, takes its source from the tail node
   through RF/CF, so vc = v(vt) + Vgs(MB) and x = vc - Vgs(MC) = v(vt). MR then sees M5's gate, source
@@ -140,7 +140,7 @@ current instead:
 |---|---|---|
 | tail current at 2.44 GHz | 27.65 mA at tt, within +-4 % at every corner (row tail_current) | 26.9 (ss_hot) to 28.2 mA (ff_hot) |
 | tail loop: overshoot after a 10 % reference step | <= 10 % (row tail_loop_overshoot) | 0.0 to 2.7 % |
-| M5 mean Vds less its vdss (printed, no row) | - | -0.40 V at ss_hot (triode) to +0.28 V at ff_cold |
+| M5 mean Vds less its vdss (printed then, no longer) | - | -0.40 V at ss_hot (triode) to +0.28 V at ff_cold |
 | drain trough (printed) | - | 0.50 V at ss_cold to 0.75 V at ff_hot |
 | injection pair DC current | ~4 mA | 3.5 (ss_hot) to 4.7 mA (ff_cold) |
 | bias block current | <= 0.5 mA | ~0.46 mA |
@@ -591,15 +591,19 @@ simulator's own time points.
   difference; else the largest excursion of the unwrapped phase. Never a difference of two wrapped
   phases.
 - Design figures: vds_peak_v, vgd_peak_v, vgs_peak_v over the whole run; iref_headroom_v (vdd less the
-  iref pin, least over the window); idd_ma; tail_ma (M5's mean drain current, the PSP instance's ids);
-  m5_sat_margin_v (M5's mean Vds less its mean vdss; negative in triode); trough_v (the lower of the
-  two drains' mean per-period minimum). A tail probe that can't be read voids the run.
+  iref pin, least over the window); idd_ma; tail_ma (the mean of i(VTG), the current out of the core's
+  vsst pin, the sources of S5: it reads alike on every netlist of the core, where a probe of M5's PSP
+  instance exists only while M5 is one instance); trough_v (the lower of the two drains' mean
+  per-period minimum). A tail current that does not read positive voids the run.
+- m5_vmax_v: the largest of |Vds|, |Vgd| and |Vgs| of M5 over the whole run, from v(xpl.vt),
+  v(xpl.vgt) and v(xpl.xcore.st); wake and pdown print it too, over their whole runs.
 - For the model's fit: vd1_v, the differential drain swing's fundamental, and lock_phase_deg, its
   phase against the source's fundamental (v(src)), both over the window.
 
 **tailstep** (benches/tailstep.sp, post benches/tailpost.py). The rf bench at 2.44 GHz with the
-reference stepped from 50 to 55 uA at 200 ns (1 ns edge), run to 450 ns. tailpost averages M5's
-current over each input period: tail_step_ma is the step (the last 50 ns against the 50 ns before the
+reference stepped from 50 to 55 uA at 200 ns (1 ns edge), run to 450 ns. tailpost averages the tail
+current, i(VTG), over each input period: tail_before_ma is its mean in the 50 ns before the step,
+tail_step_ma the step (the last 50 ns against the 50 ns before the
 step), tail_step_overshoot_pct the largest excursion past the final value against the step, and
 tail_step_settle_ns the last time it lies outside 10 % of the step. The loop's stability is the row
 tail_loop_overshoot (at most 10 %).
@@ -631,7 +635,7 @@ clock: no stand-in sources for its outputs. Carrier on at fin and iref on throug
 - ready_ns: ready's rising crossing of vdd/2. ready_margin_ns: ready_ns less settle_ns.
 - vgt_droop_pct: vgt's largest fall in the 100 ns after tail_en, against its value just before.
 - tail_without_inj_ns: time S5's gate is above vdd/2 while S3/S4's is below it, whole run (0 by design).
-- The deck prints the stress peaks over the whole run: wake, burst and step back.
+- The deck prints the stress peaks over the whole run: wake, burst and step back, and M5's m5_vmax_v.
 
 **wake_rereq** (tests/cases/wake_rereq.sp). The wake bench with the request dropped at 465.75 ns,
 after ready; the step back starts at 546.9 ns; the request returns at 559.5 ns, three counts after it
@@ -651,6 +655,7 @@ ipd_ua is the supply current averaged over six whole clock periods (100 to 287.5
 transient, never an operating point, plus the clock pin's current: the mean of the current that the
 clock source drives into clk while it is positive, the charge of each rising edge, as a driver on
 vdd would draw it (printed apart as ipd_clk_ua). enable_max_v is the highest of the four outputs.
+m5_vmax_v is M5's largest terminal voltage over the run: disabled, vt floats up while vgt is at 0.
 
 At 85 C (`signoff sim signoff/purl_lock.toml pdown --corner C --at temp=85`), with the
 synchronisers behind the clock gate: tt 0.824 uA (clock pin 0.271 uA), ff_hot 1.453 uA (0.306 uA),
@@ -762,17 +767,25 @@ DRC (the kit's KLayout deck, zero errors), LVS (Magic and netgen) and one row on
 **The extracted core that the whole circuit simulates.** Magic extracts one device a finger: about
 650 devices for the core's 18, which made each bench 10 to 13 times slower (freerun 10 min 44 s at tt
 on the earlier layout), past CI's time. `make extracted` runs `signoff extract` and then
-scripts/merge_fingers.py, which writes build/extracted/pa_core_merged.spice: one instance for each
-device, with w summed, ng the finger count, and the drain and source areas and perimeters summed from
-Magic's per-finger values, and every wiring capacitor Magic extracted. Both configurations simulate
-it (`extracted` key); signoff checks that it matches the schematic and holds Magic's capacitance.
+scripts/merge_fingers.py, which writes build/extracted/pa_core_merged.spice: each device as the
+schematic draws it, one cell's w (the extracted width over m), the schematic's ng and m, and one cell's
+drain and source areas and perimeters (Magic's per-finger values summed, over m), with every wiring
+capacitor Magic extracted. Fingers are matched to the schematic's device by model, gate, bulk and the
+two other nets; the script stops where the fingers are not ng x m, the width is more than 1 % off
+w x m, or l differs. Both configurations simulate it (`extracted` key); signoff checks that it matches
+the schematic and holds Magic's capacitance.
 
 A per-finger netlist and a merged one do not simulate alike in the kit's PSP model: on the earlier
 layout, f_free at tt read 2.657 GHz per finger and 2.430 GHz merged (schematic 2.456 GHz with 30 fF
 estimated wire loads). One M1 as 20 single fingers gave 104 fF of drain capacitance against 212 fF as
-one ng=20 instance at the same bias. The merged form is the one the kit's model is written for
-(ng with its own finger-sharing of the diffusions); the per-finger figure is recorded here and not
-signed off.
+one ng=20 instance at the same bias. Part of that gap was the merge itself: the kit's model charges
+the gate resistance and the bulk and well resistances once per instance, so one instance of all 26
+fingers of M1 gave the pair 36 ohm of gate resistance that the drawn 13 cells do not have. The merged
+netlist is now written as drawn, m cells of one cell, like the schematic. `make perfinger` (outside CI,
+tests/cases/perfinger.toml: signoff/purl_lock.toml's cells, benches and options without `extracted`)
+runs freerun and rf at 2.40, 2.44 and 2.4835 GHz at tt on both netlists and prints f_free, Pout,
+drift, S11 and the tail current side by side (scripts/perfinger.py); it fails beyond 10 MHz of f_free
+or 0.2 dB of Pout. Its figures are in doc/records.md.
 
 ## Planted faults
 
