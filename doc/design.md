@@ -745,15 +745,23 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 
 ## Layout
 
-layout/pa_core.py (klayout.db, the kit's PCells; `make layout` writes build/pa_core.gds, `make
-layout-png` the picture doc/pa_core_layout.png) draws the core, 105.7 x 217.5 um:
-- outp and outn leave on the top edge as stacked Metal3 to Metal5 straps, with CN3/CN4 beside them;
-- below them the M1/M2 row, interleaved finger by finger (ABBA, the right half mirroring the left with
-  A and B exchanged), then RT, the M3/M4 row interleaved likewise, and S3/S4;
+layout/pa_core.py (klayout.db, the kit's PCells; `make layout` writes build/pa_core.gds and the
+current-density table build/pa_core_dc.md, `make layout-png` the picture doc/pa_core_layout.png) draws
+the core, 105.7 x 230.2 um:
+- outp and outn leave on the top edge on TopMetal1 trunks, with CN3/CN4 between them and the inp/inn
+  trunks;
+- the M1/M2 row, interleaved finger by finger (ABBA, the right half mirroring the left with A and B
+  exchanged): M1's drains rise on Metal2 straps to the outp bus above the row, M2's fall to the outn
+  bus below it, each unit's gate lands on the other drain's bus, and vt is collected by a Metal3 to
+  Metal5 bus across the middle of the fingers;
+- then RT, the M3/M4 row interleaved likewise (drains up to its own outp and outn buses, gates on inn
+  and inp lines above them), and S3/S4 below it, the two rows sharing the s3 and s4 buses between them;
 - then the tail rows: M5 units (3 um fingers, thin oxide) alternating with S5 units (15 um fingers),
-  with a vss source between every M5 unit;
+  with a vsst source between every M5 unit; S5's sources on the vsst lines and TopMetal1 trunks to the
+  vsst pins on the bottom edge, apart from vss (ties, S3/S4, drivers, every bulk);
 - then the switch drivers, the pmos in their own well with a 1 um ntap1;
-- a ptap1 row under every device row; every port, vt included, labelled on metal in the top cell.
+- a ptap1 row under the M1/M2 row's outn bus, under S3/S4 and under every tail row; every port
+  labelled on metal in the top cell.
 
 The baluns stay outside and are reattached in the benches. `signoff run signoff/pa_core.toml` checks
 DRC (the kit's KLayout deck, zero errors), LVS (Magic and netgen) and one row on the core alone
@@ -773,6 +781,89 @@ estimated wire loads). One M1 as 20 single fingers gave 104 fF of drain capacita
 one ng=20 instance at the same bias. The merged form is the one the kit's model is written for
 (ng with its own finger-sharing of the diffusions); the per-finger figure is recorded here and not
 signed off.
+
+### Current density
+
+Every DC path of the core is sized for the largest currents, 30 mA in the tail and 7 mA in the
+injection pair, against the SG13G2 process specification's limits (section 2.15, 11 years at 105 C):
+Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um; a contact 0.3 mA, Via1 to Via4 0.4 mA,
+TopVia1 1.4 mA. The table is the one `make layout` writes (build/pa_core_dc.md): widths and via counts
+are those drawn, and each piece carries the current of what it collects where it sits:
+- a finger strap carries its unit's drain current, or one finger's source current, at its end;
+  Metal1 and Metal2 side by side share it by sheet resistance (110 and 88 mohm, Magic's), so the
+  Metal1 stripe is the one near its limit;
+- a bus carries the largest current along it with its taps at one potential; a via array at a tap
+  carries the tap's whole share; a trunk carries the sum of the rows it collects;
+- a tail stripe's Metal1 carries the part of its finger beyond its line; its contacts and Via1 carry
+  the whole stripe;
+- the pieces of one half are the worst of that half; mirrored pieces share a line.
+
+A stacked bus counts each metal at its share; a tap counts all of its current through each of its
+via levels. vdd feeds only the drivers, static CMOS, and carries no DC current.
+
+| net | piece | metal (stack), width um | vias | current mA | density / limit | of limit |
+|---|---|---|---|---|---|---|
+| vt | row A source stripes, in the fingers | M1 0.51 | 29 Cont, 6 V1 | 0.58 | M1 0.40 / 1 mA/um; V1 0.096 / 0.4 mA | 40% |
+| vt | row A source pad under its bus | M2 0.70 | 6 V2 | 1.15 | V2 0.192 / 0.4 mA | 48% |
+| outp, outn | row A drain strap, narrow end | M1 0.30 + M2 0.36 | - | 0.64 | M1 0.85 / 1 mA/um | 85% |
+| outp, outn | row A drain strap, in the fingers | M1 0.30 + M2 0.90 | 29 Cont, 21 V1 | 1.15 | M1 0.81 / 1 mA/um; V1 0.055 / 0.4 mA | 81% |
+| outp, outn | row A drain strap, to its bus | M2 0.90 | - | 1.15 | M2 1.28 / 2 mA/um | 64% |
+| s3, s4 | row B source stripes, in the fingers | M1 0.51 | 29 Cont, 3 V1 | 0.35 | M1 0.58 / 1 mA/um; V1 0.117 / 0.4 mA | 58% |
+| s3, s4 | row B source strap, to its bus | M2 0.70 | 3 V2 | 0.70 | M2 1.00 / 2 mA/um; V2 0.233 / 0.4 mA | 58% |
+| outp, outn | row B drain strap, narrow end | M1 0.30 + M2 0.36 | - | 0.64 | M1 0.85 / 1 mA/um | 85% |
+| outp, outn | row B drain strap, in the fingers | M1 0.30 + M2 0.60 | 29 Cont, 21 V1 | 0.70 | M1 0.67 / 1 mA/um; V1 0.033 / 0.4 mA | 67% |
+| outp | row B drain strap, to its bus | M2 0.60 | - | 0.70 | M2 1.17 / 2 mA/um | 58% |
+| outn | row B drain strap, to its bus | M2 0.60 | 3 V2 | 0.70 | M2 1.17 / 2 mA/um; V2 0.233 / 0.4 mA | 58% |
+| vss | row C source stripes, in the fingers | M1 0.51 | 29 Cont, 3 V1 | 0.17 | M1 0.29 / 1 mA/um; V1 0.058 / 0.4 mA | 29% |
+| vss | row C source strap, to its bus | M2 0.70 | - | 0.35 | M2 0.50 / 2 mA/um | 25% |
+| s3, s4 | row C drain strap, narrow end | M1 0.30 + M2 0.36 | - | 0.35 | M1 0.47 / 1 mA/um | 47% |
+| s3, s4 | row C drain strap, in the fingers | M1 0.30 + M2 0.50 | 29 Cont, 21 V1 | 0.35 | M1 0.38 / 1 mA/um; V1 0.017 / 0.4 mA | 38% |
+| s3, s4 | row C drain strap, to its bus | M2 0.50 | 3 V2 | 0.35 | M2 0.70 / 2 mA/um; V2 0.117 / 0.4 mA | 35% |
+| st | tail M5 source stripe, beyond its line | M1 0.16 | 8 Cont, 11 V1 | 0.12 | M1 0.78 / 1 mA/um; Cont 0.016 / 0.3 mA | 78% |
+| vt | tail M5 drain stripe, beyond its line | M1 0.16 | 8 Cont, 4 V1 | 0.25 | M1 0.21 / 1 mA/um; V1 0.062 / 0.4 mA | 21% |
+| vsst | tail S5 source stripe, beyond its line | M1 0.16 | 44 Cont, 11 V1 | 0.12 | M1 0.48 / 1 mA/um; V1 0.011 / 0.4 mA | 48% |
+| st | tail S5 drain stripe, beyond its line | M1 0.16 | 44 Cont, 11 V1 | 0.25 | M1 0.65 / 1 mA/um; V1 0.023 / 0.4 mA | 65% |
+| outp, outn | trunk, pin to row A | TM1 2.60 | - | 18.50 | TM1 7.12 / 15 mA/um | 47% |
+| outp, outn | trunk, row A to row B | TM1 2.60 | - | 3.50 | TM1 1.35 / 15 mA/um | 9% |
+| outp, outn | row A bus | M2 2.50 + M3 2.50 + M4 2.50 + M5 2.50 | - | 9.23 | M2 0.92 / 2 mA/um | 46% |
+| outp, outn | row A bus, tap to its trunk | TM1 5.20 | 55 V2, 55 V3, 55 V4, 15 TV1 | 15.00 | TM1 2.88 / 15 mA/um; TV1 1.000 / 1.4 mA | 71% |
+| outp | row B bus | M2 1.50 + M3 1.50 + M4 1.50 + M5 1.50 | - | 2.80 | M2 0.47 / 2 mA/um | 23% |
+| outp | row B bus, tap to its trunk | TM1 5.20 | 33 V2, 33 V3, 33 V4, 10 TV1 | 3.50 | TM1 0.67 / 15 mA/um; V4 0.106 / 0.4 mA | 27% |
+| vt | row A bus | M3 3.00 + M4 3.00 + M5 3.00 | - | 8.65 | M3 0.96 / 2 mA/um | 48% |
+| vt | row A bus, tap to its trunk | TM1 5.20 | 72 V3, 72 V4, 15 TV1 | 15.00 | TM1 2.88 / 15 mA/um; TV1 1.000 / 1.4 mA | 71% |
+| outn | row B bus | M3 1.50 + M4 1.50 + M5 1.50 | - | 2.80 | M3 0.62 / 2 mA/um | 31% |
+| outn | row B bus, tap to its trunk | TM1 5.20 | 33 V3, 33 V4, 10 TV1 | 3.50 | TM1 0.67 / 15 mA/um; V4 0.106 / 0.4 mA | 27% |
+| vss | row C bus | M2 1.50 + M3 1.50 | - | 3.50 | M2 1.17 / 2 mA/um | 58% |
+| vss | row C bus, tap to its trunk | M3 2.50 | 15 V2 | 3.50 | M3 1.40 / 2 mA/um; V2 0.233 / 0.4 mA | 70% |
+| vss | trunk, row C to pin | M3 2.50 | - | 3.50 | M3 1.40 / 2 mA/um | 70% |
+| s3, s4 | bus between rows B and C | M3 1.50 + M4 1.50 + M5 1.50 | - | 1.05 | M3 0.23 / 2 mA/um | 12% |
+| vt | tail row line | M2 2.20 | - | 1.75 | M2 0.80 / 2 mA/um | 40% |
+| vt | tail row stack onto its trunk | M3 2.60 + M4 2.60 + M5 2.60 | 20 V2, 25 V3, 25 V4, 6 TV1 | 2.56 | M3 0.33 / 2 mA/um; V2 0.128 / 0.4 mA | 32% |
+| vt | trunk, row A down to the tail rows | TM1 2.60 | - | 15.00 | TM1 5.77 / 15 mA/um | 38% |
+| vsst | tail row line | M2 5.30 | - | 1.69 | M2 0.32 / 2 mA/um | 16% |
+| vsst | tail row stack onto its trunk | M3 2.60 + M4 2.60 + M5 2.60 | 55 V2, 55 V3, 55 V4, 12 TV1 | 2.56 | M3 0.33 / 2 mA/um; TV1 0.213 / 1.4 mA | 16% |
+| vsst | trunk, tail rows down to the pin | TM1 2.60 | - | 15.35 | TM1 5.91 / 15 mA/um | 39% |
+| st | tail row line | M2 5.30 | - | 0.25 | M2 0.05 / 2 mA/um | 2% |
+| vdd | drivers' trunk and lines (no static current) | M3 2.00 | - | 0.00 | M3 0.00 / 2 mA/um | 0% |
+
+The previous drawing carried the tail on one 2 um Metal3 trunk a side (6.9 mA/um at 27.6 mA), and its
+M1/M2 drains reached horizontal Metal2 bands through bare 0.16 um Metal1 stripes (about 5 mA/um).
+
+**Wiring capacitance on the drains** (Magic, build/extracted/pa_core.spice, all of a net's wiring
+capacitors):
+
+| net | previous drawing, fF | this drawing, fF | of which to vt / vss / the other drain |
+|---|---|---|---|
+| outp | 105.6 | 128.9 | 44.0 / 38.8 / 27.7 (was 39.1 / 27.9 / 21.0) |
+| outn | 106.8 | 128.0 | 46.0 / 36.8 / 27.7 (was 37.9 / 29.4 / 21.0) |
+
+In the differential tank the coupling between the drains counts twice: about 157 fF a side against
+127 fF before. Most of the coupling between the drains is in the M1/M2 row, whose drain wiring lies
+over the cross-coupled gates: 21.6 fF there against 19.0 fF in the previous drawing's row. The drain
+straps are full width only where their current needs it, and the outp and outn buses lie on opposite
+sides of the row. The core
+bench (signoff/pa_core.toml) reads f_free 2.2988 GHz at tt on the core alone on balun_out
+(2.2753 GHz at ss_hot, 2.3010 at ff_cold), start-up 5.05 ns at tt and 9.09 ns at ss_hot.
 
 ## Planted faults
 

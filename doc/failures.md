@@ -171,3 +171,15 @@ doc/design.md and the README.
     takes the power-down current from a pdown run with the carrier off (2.5 minutes; 1.513 against
     1.453 uA at ff_hot, 85 C); wake, wake_rereq, pdown and model have time-outs of 20, 20, 30 and 40
     minutes. The locked pdown row keeps its carrier.
+32. **The drawn core's DC paths over the metal's current limits.** The tail's vt and vss trunks were
+    one 2 um Metal3 line a side (6.9 mA/um at 27.6 mA, limit 2), and each M1/M2 drain reached its
+    Metal2 band through a bare 0.16 um Metal1 stripe carrying most of its 1.15 mA. Cause: the wiring was
+    drawn for connectivity, with no current budget. Fix: layout/pa_core.py sizes every DC piece from
+    its current and writes the table (doc/design.md, Current density): full-length Metal2 straps on
+    the drains, Metal2 to Metal5 buses, TopMetal1 trunks for outp, outn, vt and vsst.
+33. **The first redrawn core doubled the drains' wiring capacitance (outp 210 fF, 76 fF between the
+    drains, against 106 and 21).** Full-width Metal2 straps on every source sat 0.28 um from the drain
+    straps, and the outp and outn buses ran side by side above the M1/M2 row. Fix: the sources keep
+    Metal1 in the fingers, with Metal2 pads only under their bus; the drain straps widen only where
+    their current needs it; outp's bus is above the row and outn's below, each pair's gates on the
+    other drain's bus. 129 and 128 fF, 27.7 fF between the drains.
