@@ -202,3 +202,15 @@ doc/design.md and the README.
     4.19 x MP0, 30 x the reference): 31.3 mA and 47.0 mW at tt, Pout at 2.44 GHz 10.56 dBm or more at
     every corner (schematic). The pmos mirror's input runs at 200 uA so that its ~22 pF gate node slews
     within the bias step.
+35. **The drawn core's DC paths over the metal's current limits.** The tail's vt and vss trunks were
+    one 2 um Metal3 line a side (6.9 mA/um at 27.6 mA, limit 2), and each M1/M2 drain reached its
+    Metal2 band through a bare 0.16 um Metal1 stripe carrying most of its 1.15 mA. Cause: the wiring was
+    drawn for connectivity, with no current budget. Fix: layout/pa_core.py sizes every DC piece from
+    its current and writes the table (doc/design.md, Current density): full-length Metal2 straps on
+    the drains, Metal2 to Metal5 buses, TopMetal1 trunks for outp, outn, vt and vsst.
+36. **The first redrawn core doubled the drains' wiring capacitance (outp 210 fF, 76 fF between the
+    drains, against 106 and 21).** Full-width Metal2 straps on every source sat 0.28 um from the drain
+    straps, and the outp and outn buses ran side by side above the M1/M2 row. Fix: the sources keep
+    Metal1 in the fingers, with Metal2 pads only under their bus; the drain straps widen only where
+    their current needs it; outp's bus is above the row and outn's below, each pair's gates on the
+    other drain's bus. 129 and 128 fF, 27.7 fF between the drains.
