@@ -70,7 +70,8 @@ def main():
     for n, label, unit in RF_FIGS:
         for f in fins:
             x, y = rm[f][n], rp[f][n]
-            rows.append([f"{label} {unit}", f"{f / 1e9:.4f}", f"{x:.3f}", f"{y:.3f}", f"{y - x:+.3f} {unit}"])
+            rows.append([f"{label} {unit}", f"{f / 1e9:.4f}", f"{x:.3f}", f"{y:.3f}",
+                         f"{y - x:+.3f} {'dB' if unit == 'dBm' else unit}"])
     w = [max(len(r[k]) for r in rows) for k in range(5)]
     for r in rows:
         print("  ".join(x.ljust(w[k]) for k, x in enumerate(r)).rstrip())

@@ -785,7 +785,7 @@ netlist is now written as drawn, m cells of one cell, like the schematic. `make 
 tests/cases/perfinger.toml: signoff/purl_lock.toml's cells, benches and options without `extracted`)
 runs freerun and rf at 2.40, 2.44 and 2.4835 GHz at tt on both netlists and prints f_free, Pout,
 drift, S11 and the tail current side by side (scripts/perfinger.py); it fails beyond 10 MHz of f_free
-or 0.2 dB of Pout. Its figures are in doc/records.md.
+or 0.2 dB of Pout.
 
 ## Planted faults
 
