@@ -64,9 +64,9 @@ included by the benches.
 
 | block | file | ports, in order | contents |
 |---|---|---|---|
-| pa_core | cells/pa_core.spice | outp outn inp inn vgt vt tail_en inj_en vdd vss | M1/M2 cross-coupled pair (drains outp/outn, sources vt, a port so that the bias block can copy it); M3/M4 injection pair, gates inp/inn, each with a series source switch (S3/S4) on inj_en; M5 thin-oxide tail, gate on vgt, with series source switch S5; hv CMOS drivers: S5 on only while tail_en and inj_en are both high; CN3/CN4 neutralisation (inp to outn, inn to outp); RT rppd gate termination. The block to be drawn. |
-| pa_bias | cells/pa_bias.spice | iref vgt vbinj vts bias_en inj_en vdd vss | input diode and pmos mirror; tail reference (one finger of M5 over one of S5) whose cascode holds it at the tail node vts; injection-bias replica; rppd/cap_cmim filters on vgt and vbinj; power-down switches. inj_en is unused (no charge boost, see Bias block). Schematic only. |
-| purl_lock | cells/purl_lock.spice | vdd vss inp inn vbinj outp outn iref bias_en inj_en tail_en | top level: pa_core and pa_bias, with estimated wire loads at the core's ports (each marked "wire load"), removed once the core is drawn. Not listed in the configuration. |
+| pa_core | cells/pa_core.spice | outp outn inp inn vgt vt tail_en inj_en vdd vss vsst | M1/M2 cross-coupled pair (drains outp/outn, sources vt, a port so that the bias block can copy it); M3/M4 injection pair, gates inp/inn, each with a series source switch (S3/S4) on inj_en; M5 thin-oxide tail, gate on vgt, with series source switch S5, whose sources are the tail's own ground pin vsst (the benches read the tail current there); hv CMOS drivers: S5 on only while tail_en and inj_en are both high; CN3/CN4 neutralisation (inp to outn, inn to outp); RT rppd gate termination. Every device written as drawn: one cell's w and ng, m cells. Drawn. |
+| pa_bias | cells/pa_bias.spice | iref vgt vbinj vts bias_en inj_en vdd vss | input diode and pmos mirror; tail reference (8 fingers of M5 over 8 of S5) whose cascode holds it at the tail node vts; injection-bias replica; rppd/cap_cmim filters on vgt and vbinj; power-down switches. inj_en is unused (no charge boost, see Bias block). Schematic only. |
+| purl_lock | cells/purl_lock.spice | vdd vss inp inn vbinj outp outn iref bias_en inj_en tail_en vsst | top level: pa_core and pa_bias, with one estimated wire load on vgt (marked "wire load"). Not listed in the configuration. The benches tie vsst to ground through a 0 V source, VTG. |
 | balun_in | benches/baluns.spice | rf inp inn ct | input balun, bench fixture; ct to vbinj. Never drawn. |
 | balun_out | benches/baluns.spice | outp outn ct rf | output tank and balun, bench fixture; ct to vdd. Never drawn. |
 | burst_seq | rtl/burst_seq.sv | clk rst_n en burst_req; bias_en inj_en tail_en ready | the wake-up sequencer (see Burst sequencer). |
@@ -77,9 +77,13 @@ Devices and supply:
 - One rail, 1.4 to 1.6 V. Analog devices are sg13_hv: Vth 0.63 to 0.77 V at 27 C, about 0.1 V more at
   -40 C on slow process. nmos L >= 0.45 um, pmos L >= 0.40 um; fingers are multiples of 10 nm.
 - The kit's models bound |Vds|, |Vgd| and |Vgs| at 3.0 V (SOA). Budget: 3.0 V on every device at
-  ff_cold and ff_hot, transients included. run 5: 2.54 V Vds, 2.23 V Vgd at ff_cold (rf).
-- Junction areas are left to the kit, which computes them from w and ng: drain capacitance is
-  modelled.
+  every corner, transients included. Design runs (commit b76f691): 2.59 V Vds at ss_cold_1v6, 2.20 V Vgd
+  at ff_hot (rf, 2.44 GHz).
+- Netlisted as drawn: a device drawn as several cells is one instance of one cell's w and ng with m
+  cells, in the schematic and in the merged extraction, since the kit's PSP models charge the gate,
+  bulk and well resistances once per instance (doc/failures.md, note 32). The schematic leaves the
+  junction areas to the kit, which computes them from w and ng; the extracted netlist takes one
+  cell's areas from Magic.
 - The sequencer is built from the kit's sg13g2 cells at 1.5 V and drives the core's enables
   directly. Liberty views: typ 1.50 V 25 C, slow 1.35 V 125 C, fast 1.65 V -40 C.
 
@@ -92,29 +96,35 @@ loaded Q. The loaded Q is set against the spread of f_free (Frequency plan): the
 +-4 % between the slow and fast corners, and the share of the tank that is device capacitance moves
 f_free with it.
 
-balun_out (present values): primary halves 0.919 nH, secondary 1.635 nH, 1.0 pF across the secondary
-and 0.3 pF across the drains, each capacitor with its Q-10 resistor. With the core's ~1.39 pF a side
-it presents ~103 ohm differential at a loaded Q of ~1.9 (nodal analysis of this network). The fixed
-capacitors are balun parts, fixture values with no process spread; the datasheet says so. A cap_cmim
-in the core would move with the cap corners (+-10 %) and carry them into f_free.
+balun_out (present values): primary halves 0.799 nH, secondary 1.422 nH, 1.15 pF across the
+secondary and 0.60 pF across the drains, each capacitor with its Q-10 resistor. The inductors were
+15 % lower than before and the fixed capacitors larger, so that the devices are a smaller share of
+the tank and their process, supply and temperature terms move f_free less (doc/failures.md, note
+33). The fixed capacitors are balun parts, fixture values with no process spread; the datasheet
+says so. A cap_cmim in the core would move with the cap corners (+-10 %) and carry them into f_free.
 
-| quantity | budget | schematic, commit caa492a |
+Design runs: `signoff sim signoff/purl_lock.toml rf|freerun --corner tt,ss_hot,ss_cold_1v6,ff_hot_1v4,ff_hot`
+on the extracted core at commit b76f691 (rf at 2.40, 2.44 and 2.4835 GHz).
+
+| quantity | budget | design runs, commit b76f691 |
 |---|---|---|
-| drain load, differential | ~100 ohm | ~103 ohm (nodal design) |
-| loaded tank Q | as low as the spread of f_free allows | ~1.9 (nodal design) |
-| device capacitance a side | - | ~1.39 pF (fitted to the freerun frequency) |
-| balun loss (rf prints it) | <= 1.5 dB | 1.31 to 1.34 dB |
-| differential drain swing, locked | set by the tail | 1.69 V (ss_hot) to 1.84 V (ss_cold) at 2.44 GHz |
-| Pout, 2.44 GHz, -3 dBm in | >= 10 dBm at every corner | 9.92 (ss_hot) to 10.53 dBm |
-| PAE | >= 20 % | 18.5 % at ff_hot (pending) to 24.7 % (ss_cold) |
-| DC power at tt | <= 50 mW | 48.2 mW |
+| balun loss (rf prints it) | <= 1.5 dB | 1.29 to 1.31 dB |
+| differential drain swing, locked, fundamental (vd1_v) | set by the tail | 1.76 V (ff_hot_1v4) to 1.93 V (ss_cold_1v6) at 2.44 GHz |
+| free-running swing (swing_diff_v, peak) | - | 1.48 to 1.53 V |
+| Pout, 2.44 GHz, -3 dBm in | >= 10.2 dBm at ss_hot and ff_hot_1v4, >= 10.7 dBm at tt | 10.61 (ff_hot_1v4), 10.75 (ss_hot), 11.09 (tt) to 11.44 dBm |
+| PAE, 2.44 GHz | >= 20 % | 22.9 % (ff_hot) to 26.7 % (ss_hot) |
+| supply current at tt (tail, injection, bias) | <= 31 mA | 31.5 mA: 0.5 mA over; Pdc leaves 2.8 mW of the 50 mW limit |
+| DC power at tt | <= 50 mW | 47.2 mW |
 
 A current-switched pair bounds PAE at about (1 - balun loss) x (I_T / I_dd) x V_diff / (pi x vdd): at
 a fixed tail it falls as 1/vdd, which is why ff_hot (1.6 V, 85 C) is the worst corner for PAE.
 
-balun_in: a 4.7 nH primary and two 38.5 nH secondary halves; it matches 50 ohm to the gates' ~3 kohm
-termination and gives ~0.65 V peak on each gate from -3 dBm. It was sized by nodal analysis with the
-core's large-signal input admittance taken from the rf bench at tt (doc/failures.md, note 2).
+balun_in: a 4.7 nH primary and two 23 nH secondary halves, which match 50 ohm to the gates (RT's
+~3 kohm, the gates' capacitance and the pair's large-signal input admittance). The halves were first
+38.5 nH, sized by nodal analysis at tt (doc/failures.md, note 2); rf runs at 38.5, 37.5, 36.5, 34, 32,
+29, 26, 23 and 20 nH at tt and ff_hot_1v4 (schematic, both band edges) put the best S11 at 23 nH
+(-12.1 dB at ff_hot_1v4, 2.4835 GHz, against -6.7 dB at 38.5 nH), and the larger gate swing raised
+Pout and PAE (note 33).
 
 ## Tail and headroom
 
@@ -124,30 +134,29 @@ a wide hv M5 at 25 to 28 mA is 0.20 to 0.33 V, while the cross-coupled pair pull
 to 0.2 V at ss_hot to pass its current (doc/failures.md, notes 10 and 11). So the tail is a regulated
 current instead:
 
-- M5 is thin oxide (sg13_lv_nmos), 240 fingers of 3 um / 0.3 um, so that it carries the tail in triode
+- M5 is thin oxide (sg13_lv_nmos), 120 cells of 2 fingers of 3 um / 0.3 um, so that it carries the tail in triode
   with vgt at most ~1.05 V. Its terminal voltages are held to 1.32 V, 1.1 x its 1.2 V rating (rows
   m5_rating_rf, m5_rating_wake and m5_rating_pdown; design review R31).
-- The reference in pa_bias is one finger of M5 (MR) over one finger of S5 (XSR). Its cascode MC holds
+- The reference in pa_bias is 8 fingers of M5 (MR, 4 of its cells) over 8 fingers of S5 (XSR); one
+  finger gave a tail sigma of 2.2 % over mismatch (design review R27). Its cascode MC holds
   MR's drain at the tail node's mean: MB, at MC's current density, takes its source from the tail node
   through RF/CF, so vc = v(vt) + Vgs(MB) and x = vc - Vgs(MC) = v(vt). MR then sees M5's gate, source
-  and drain voltages, and the tail is 240 times MR's current, saturated or not. MS sinks MB's current,
+  and drain voltages, and the tail is 30 times MR's current, saturated or not. MS sinks MB's current,
   so RF carries none.
 - This is a loop: raising vgt lowers the tail node, which lowers MR's drain. Its DC gain is below one
   (the tail node moves less than vgt), and the step bench shows it settles without overshoot at every
   corner (tailstep below).
 
-| quantity | budget | schematic, commit caa492a |
+| quantity | budget | design runs, commit b76f691 (rf at 2.44 GHz) |
 |---|---|---|
-| tail current at 2.44 GHz | 27.65 mA at tt, within +-4 % at every corner (row tail_current) | 26.9 (ss_hot) to 28.2 mA (ff_hot) |
-| tail loop: overshoot after a 10 % reference step | <= 10 % (row tail_loop_overshoot) | 0.0 to 2.7 % |
-| M5 mean Vds less its vdss (printed then, no longer) | - | -0.40 V at ss_hot (triode) to +0.28 V at ff_cold |
-| drain trough (printed) | - | 0.50 V at ss_cold to 0.75 V at ff_hot |
-| injection pair DC current | ~4 mA | 3.5 (ss_hot) to 4.7 mA (ff_cold) |
-| bias block current | <= 0.5 mA | ~0.46 mA |
+| tail current at 2.44 GHz | 25.2 mA at tt, within +-4 % at every corner (row tail_current) | 25.09 (ss_cold_1v6) to 25.68 mA (ff_hot) |
+| tail loop: overshoot after a 10 % reference step | <= 10 % (row tail_loop_overshoot) | see the sign-off run |
+| drain trough (trough_v) | >= 0.5 V at 1.4 V | 0.51 V (ss_hot) to 0.71 V (ff_hot) |
+| M5's largest terminal voltage (m5_vmax_v) | <= 1.32 V | 0.56 to 1.05 V (rf); power-down in the sign-off run |
+| bias block current | ~1.3 mA (the 8-finger reference, 0.84 mA) | - |
 
-At ss_hot the tail is near the end of its range: a 10 % step of the reference moves it by 0.67 mA,
-against 2.7 mA at the other corners, as the pair there cannot pass much more current. S5 is 240 x 10
-um, ~1.3 ohm on, 35 mV at 27 mA.
+S5 is 120 cells of 2 x 15 um, ~0.9 ohm on, about 25 mV at 25 mA. The tail's DC path from vt through
+M5 and S5 to the vsst pin is drawn within the metal's current limits (Layout, Current density).
 
 ## Frequency plan
 
@@ -155,39 +164,41 @@ The band is 2.40 to 2.4835 GHz and there is no trim, so f_free must sit inside t
 inside the lock range, at every corner and over mismatch. The balun's inductors centre it; its spread
 comes from the devices.
 
-| quantity | budget | schematic, commit caa492a |
+| quantity | budget | design runs, commit b76f691 |
 |---|---|---|
-| f_free at tt | 2.442 GHz | 2.4436 GHz |
-| f_free, corners | inside 2.40 to 2.4835 GHz | 2.408 (ff_hot) to 2.476 GHz (ss_cold) |
-| f_free over 10 mismatch samples at tt | inside the band | 2.4425 to 2.4526 GHz (sigma 3.8 MHz) |
-| device share of the tank capacitance | as low as Pout and PAE allow | ~70 % |
+| f_free at tt | 2.442 GHz | 2.4424 GHz |
+| f_free, corners | inside 2.40 to 2.4835 GHz, aiming at 2.442 +- 38 MHz | 2.4097 (ff_hot_1v4) to 2.4720 GHz (ss_cold_1v6): -32.5 / +29.8 MHz |
+| f_free over 10 mismatch samples at ss_cold_1v6 and ff_hot_1v4 | inside the band | 2.4071 to 2.4775 GHz |
 
-Process dominates the spread: at tt's supply and temperature, ss moves f_free by +36 MHz and ff by -51
-MHz; 1.4 V and 85 C each move it ~-23 MHz (freerun, tt netlist with one condition changed). The tail
-moved by +-10 % at tt (make fsens, doc/records.md, extracted core) moves f_free from 2.467 to 2.419
-GHz, about -2.4 MHz per per cent, as the swing grows from 1.42 to 1.69 V (schematic: -2.2 MHz per
-per cent). The extracted core adds its wiring, and
-f_free is re-centred there by balun_out's inductors.
+On the schematic as drawn (commit a8574b7 and before, freerun at tt with one condition changed):
+f_free moved +54 MHz/V with vdd (2.4149 to 2.4257 GHz over 1.4 to 1.6 V) and -0.106 MHz/C with
+temperature (2.4282 to 2.4149 GHz over -40 to 85 C), so supply and temperature give about +-12 MHz
+at the two ends; process with its passive corner gives about +-23 MHz. The first re-centring, with
+the devices ~70 % of the tank, spread f_free over 75 MHz at the five corners and 87.5 MHz with
+mismatch (doc/failures.md, note 33). Three levers brought it to 62.3 MHz at the corners and 70.4 MHz
+with mismatch: balun_out's inductors 15 % down with its fixed capacitors up (the devices' share
+smaller: 69.7 to 59.7 MHz on the schematic), an 8-finger tail reference (the tail's mismatch had
+moved f_free ~5 MHz per sigma through the swing, -2.4 MHz per per cent of tail), and balun_out's CF
+set on the extracted core (0.59 to 0.60 pF moved the centre from 2.4493 to 2.4409 GHz). The supply
+and temperature terms are not cancelled by design. Worked by hand, not simulated: a tail that tracks
+vdd through a resistor takes (vdd - Vgs)/R, whose Vgs term lowers the tail at ss and at -40 C, the
+high end of f_free, and raises it at ff and 85 C, against the cancellation; a varactor on a PTAT
+control would add devices to the drawn core. Both stay open; make grid records every crossing
+(doc/records.md).
 
 ## Injection and lock range
 
-M3/M4 (100 um each) sit in parallel with the cross-coupled pair. Their gates are driven by balun_in
+M3/M4 (5 cells of 2 x 10 um each) sit in parallel with the cross-coupled pair. Their gates are driven by balun_in
 and biased at vbinj through its centre tap; series source switches S3/S4 close with inj_en. By Adler's
 equation the lock half-range is
 
     df_L = f0 / (2 Q_L) x K / sqrt(1 - K^2),   K = I_inj,1 / I_osc
 
-| quantity | budget | schematic, commit caa492a |
+| quantity | budget | design runs, commit b76f691 |
 |---|---|---|
-| lock at the band edges | drift <= 36 deg at 2.40 and 2.4835 GHz | 0.03 to 4.4 deg at every corner |
-| lock half-range | >= 2 x the larger band-edge offset from f_free | shorter side 85.5 MHz (ss_hot) to 134.9 MHz (ff_cold); twice the offset missed at ss_hot, ss_cold and ff_hot (records, schematic); extracted core: shorter side under 89.3 MHz at ss_hot, up to 128.8 MHz at ff_cold, missed at the same three (records, extracted) |
-| injection DC current | ~4 mA, counted in Pdc | 3.5 (ss_hot) to 4.7 mA (ff_cold) |
-| S11, large signal | <= -9 dB budget (limit -7 dB) | -8.4 (ff_hot, 2.4835 GHz) to -10.4 dB |
-
-`make lockrange CORNER=C` at each corner (doc/records.md). Extracted core, commit b5f4061: locked
-from 2.34 to 2.54 GHz at tt around f_free 2.443 GHz; 2.34 to 2.52 GHz at ss_hot, whose upper edge
-lies between 2.530 and 2.534 GHz. Schematic, commit d38e1b7: 2.32 to 2.56 GHz at tt; 2.36 to 2.54 GHz
-at ss_hot.
+| lock at the band edges | drift <= 36 deg at 2.40 and 2.4835 GHz | 0.0002 to 4.24 deg at every corner (most at ss_hot) |
+| lock half-range | >= 2 x the larger band-edge offset from f_free | schematic, commit a8574b7: ff_hot_1v4 locked from 2.32 to 2.54 GHz (upper half 129 to 149 MHz against 145 MHz needed), ss_cold_1v6 from 2.32 to 2.62 GHz (each half at least 148 MHz against 136) |
+| S11, large signal | <= -9 dB budget (limit -7 dB) | -10.15 (ff_hot_1v4, 2.4835 GHz) to -18.0 dB |
 
 S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the
 band. CN3/CN4 (~33 fF cap_cmim, about M3/M4's Cgd) neutralise it, and RT (~3 kohm rppd across the
@@ -197,14 +208,15 @@ so that the two sources stay independent.
 ## Bias block
 
 ```
-iref --> MN0 (input diode) --MN1--> MP0 (pmos diode, pg) --+-- MP1 115 uA --> g --RG--> vgt
+iref --> MN0 (input diode) --MN1 (4 x)--> MP0 (pmos diode, pg, 200 uA) --+-- MP1 838 uA --> g --RG--> vgt
    |                                                       +-- MP2 9.6 uA --> vc (MB, level shift)
    +--> MS (sinks 9.6 uA at y)                             +-- MP3 225 uA --> vj --RJ--> vbinj
-g: MC (cascode, gate vc) over MR (one finger of M5) over XSR (one finger of S5)
+g: MC (cascode, gate vc) over MR (8 fingers of M5) over XSR (8 fingers of S5)
 y: MB's source, tied to the core's tail node vt through RF (0.7 kohm) and CF (3 pF)
 ```
 
-- Tail reference: see Tail and headroom. 240 x 115 uA = 27.6 mA.
+- Tail reference: see Tail and headroom. 30 x 838 uA = 25.1 mA. MN1 copies iref 4 times into MP0,
+  so that pg, ~22 pF of pmos gates, slews within the bias step.
 - Injection bias: MJ is two 10 um fingers of M3 with a fifth of S3, at 225 uA, so vbinj tracks M3's
   threshold over process and temperature.
 - Filters: RG (~2 kohm) and CG (~0.5 pF) at g; M5's gate lies beyond RG. RF/CF keep the tail node's
@@ -213,10 +225,10 @@ y: MB's source, tied to the core's tail node vt through RF (0.7 kohm) and CF (3 
   and vc grounded. With iref at 0 no branch conducts (pdown 0.02 to 0.07 uA at 85 C).
 - No charge boost: a switched copy of iref disturbed the mirror (doc/failures.md, note 7).
 
-| quantity | budget | schematic, commit caa492a |
+| quantity | budget | measured |
 |---|---|---|
-| iref pin at ss_cold | <= vdd - 0.35 V | iref_headroom_v 0.499 V |
-| block current | <= 0.5 mA | ~0.46 mA |
+| iref pin | >= 0.35 V below vdd | iref_headroom_v 0.56 V (ss_hot) to 0.86 V (design runs, commit b76f691) |
+| block current | ~1.3 mA, the 8-finger reference included | - |
 | wake: settle and ready at every corner | <= 500 ns, ready not early | see Wake-up sequence |
 
 ## Wake-up sequence and timing budget
