@@ -426,3 +426,174 @@ One reader, on the budgets written after R12 to R18.
        balun_loss_db, fosc_ghz.
      - run 5: balun_loss_db 1.30 to 1.33 dB at 2.44 GHz; tail_ma, trough_v, fosc_ghz as above.
      - closed at ~103 ohm and Q_L ~1.9, with the regulated tail
+
+Third review: the drawn core as signed off (R24 to R39)
+=======================================================
+
+Held on run 9 by three reviewers side by side: the extracted netlist's truth, a grid of the
+specification's whole range, and netlists and waveforms read as a designer would. R29, R32, R33, R35
+and R39 concern the carrier detector and the fixture's loss count, which are not built yet
+(signoff/pending: carrier_det); they are listed here with that status. Runs cited below:
+
+- **design runs**: ``signoff sim signoff/purl_lock.toml rf|freerun`` at the five corners on the
+  extracted core as drawn, commit b76f691 (rf at 2.40, 2.44 and 2.4835 GHz; freerun with 10 mismatch
+  samples at ss_cold_1v6 and ff_hot_1v4).
+- **perfinger**: ``make perfinger`` at tt, Magic's own one-device-a-finger netlist against the merged
+  one, on the layout with S5's sources on vsst before its DC paths were widened.
+- **run 10**: ``bash .ci/run`` on a clean clone, named in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - R24
+     - The kit's MOS models charge gate, bulk and well resistance once per instance; the schematic
+       and the merged extraction wrote M1/M2 as one instance of 26 fingers, 36.4 ohm of gate
+       resistance each, which the 13 drawn cells do not have. f_free at tt 2.4434 GHz merged against
+       2.6195 GHz on Magic's own netlist.
+     - high
+     - Every device written as drawn, one cell's w, ng and areas with m cells, in cells/pa_core.spice
+       and in scripts/merge_fingers.py, which fails where the extracted fingers or width do not add up
+       to the schematic's (known-answer tests in make measure-test); the tank re-centred on it
+       (doc/failures.md, notes 32 and 33).
+     - freerun and rf at the five corners on the extracted core as drawn; ``make perfinger`` at tt.
+     - perfinger: f_free 2.4419 GHz merged, 2.4456 GHz per finger (+3.7 MHz); Pout +0.025 / +0.044 /
+       +0.063 dB at 2.40 / 2.44 / 2.4835 GHz (limits 10 MHz and 0.2 dB).
+     - closed
+   * - R25
+     - Run 9's corners paired ss with 1.4 V and ff with 1.6 V, which pull f_free back to the centre;
+       over the range f_free ran 2.3881 to 2.4962 GHz and Pout fell to 9.95 dBm at ff, 1.4 V, 85 C.
+     - high
+     - The lock's new corners (tt, ss_hot, ss_cold_1v6 with bcs passives, ff_hot_1v4 with wcs
+       passives, ff_hot) in every configuration, make target, model parameter file and document;
+       ``make grid`` records the 27 crossings.
+     - signoff run at the five corners; make grid (doc/records.md).
+     - design runs: fosc 2.4097 (ff_hot_1v4) to 2.4720 GHz (ss_cold_1v6); Pout at 2.44 GHz 10.61
+       dBm (ff_hot_1v4) to 11.44 dBm. Grid: doc/records.md.
+     - closed at the corners; the grid's misses, if any, on signoff/pending
+   * - R26
+     - f_free's spread over the range, 108 MHz, was wider than the 83.5 MHz band: +52 to +137 MHz/V,
+       -0.18 to -0.34 MHz/C, process about +-30 MHz.
+     - high
+     - The devices a smaller share of the tank (balun_out's inductors 15 % down, its fixed
+       capacitors up), a tail reference of 8 fingers, balun_in retuned; the supply and temperature
+       terms are smaller but not cancelled by design (doc/design.md, Frequency plan).
+     - fosc and fosc_mismatch at the lock's corners; the grid's f_free column.
+     - design runs: 62.3 MHz at the five corners, 2.4071 to 2.4775 GHz with mismatch at the two
+       ends; schematic at tt: +54 MHz/V and -0.106 MHz/C.
+     - partly: inside the band at every signed corner and sample; the terms are not cancelled
+   * - R27
+     - Mismatch ran at tt only; at ss_cold 3 of 10 samples put f_free above the band. The tail's
+       reference was one finger mirrored 240:1 (tail sigma 2.2 %).
+     - high
+     - fosc_mismatch at tt, ss_cold_1v6 and ff_hot_1v4 and pout_mismatch at tt and ff_hot_1v4 (the
+       lock); a reference of 8 fingers (30:1).
+     - signoff run: fosc_mismatch and pout_mismatch.
+     - design runs: f_free over 10 samples 2.4071 to 2.4164 GHz at ff_hot_1v4 and 2.4657 to 2.4775
+       GHz at ss_cold_1v6.
+     - closed
+   * - R28
+     - The tank's fixed capacitors are fixture parts with no spread; at +5 % the rf bench slipped at
+       2.4835 GHz at ff_hot.
+     - medium
+     - ``make fixture``: the lock at both band edges with every L and C of both baluns at +-2 % at
+       tt, ss_cold_1v6 and ff_hot_1v4; the datasheet states the tolerance the lock holds.
+     - make fixture (doc/records.md).
+     - see doc/records.md, Fixture tolerance
+     - see doc/records.md
+   * - R29
+     - With no carrier, a late one or a lost one, the tail runs and the core free-runs into the load
+       with ready high.
+     - high
+     - A carrier detector in the tail's AND and the sequencer.
+     - none yet
+     - -
+     - open: signoff/pending (carrier_det, fault_detector_stuck_high)
+   * - R30
+     - The tail's vt and vss trunks were one 2 um Metal3 line a side, 13.8 mA each: 6.9 mA/um
+       against 2 mA/um (SG13G2 Process Specification, section 2.15).
+     - high
+     - Every DC path of the core widened or stacked (TopMetal1 trunks for outp, outn, vt and vsst),
+       each piece and via array within the limits at 30 + 7 mA; a table from the layout script's own
+       widths and via counts (doc/design.md, Current density; doc/failures.md, notes 35 and 36).
+     - ``make layout`` writes build/pa_core_dc.md; signoff run signoff/pa_core.toml.
+     - the worst piece at 85 % of its limit (a drain finger's Metal1 strap); SIGNOFF PASS for pa_core.
+     - closed
+   * - R31
+     - M5 is a 1.2 V thin-oxide device; in power-down its drain-gate voltage read 1.21 V at ff_hot.
+     - medium
+     - Rows m5_rating_rf, m5_rating_wake and m5_rating_pdown: the largest of |Vds|, |Vgd| and |Vgs|
+       of M5 over each run, at most 1.32 V, at every corner.
+     - signoff run: the three rows.
+     - design runs: 0.56 to 1.05 V in rf at 2.44 GHz; wake and pdown in run 10.
+     - see run 10
+   * - R32
+     - balun_loss_db counts the primary inductors only.
+     - low
+     - Count every fixture part.
+     - none yet
+     - -
+     - open
+   * - R33
+     - The third harmonic reaches about -12.8 dBm at the load; the datasheet did not say so.
+     - low
+     - State it and the filtering a chip needs.
+     - rf hd3_dbc at tt.
+     - design runs: -24.2 dBc at tt, 2.44 GHz.
+     - open in the datasheet
+   * - R34
+     - signoff/pending's tool row values_netlist_column was not a fault of the command: a row reads
+       "schematic" when any cell of its bench is simulated from its schematic, and pa_bias is.
+     - low
+     - The row removed; the datasheet names which cells are extracted (its source column reads
+       "extracted (pa_core)").
+     - read.
+     - signoff/pending has no tool row.
+     - closed
+   * - R35
+     - With the detector in the tail's AND, the free-running benches would not oscillate.
+     - high
+     - A carrier port tied high in the free-running benches, with the detector.
+     - none yet
+     - -
+     - open with carrier_det
+   * - R36
+     - The plan's budgets contradicted each other: tt Pout +11.5 dBm against a 0.5 V trough at 1.4
+       V; 28 + 7 + 0.5 mA at 1.5 V is 53 mW; the PAE bound left out the injection pair.
+     - medium
+     - tt Pout >= 10.7 dBm; supply current <= 31 mA; PAE bound with the injection's term.
+     - pout, pdc and pae rows.
+     - design runs: tt Pout 11.09 dBm; supply 31.5 mA at tt (0.5 mA over the budget), Pdc 47.2 mW;
+       PAE 22.9 % or more.
+     - partly: the supply current is 0.5 mA over its budget, within the 50 mW limit
+   * - R37
+     - With the fixture's L and C both +5 %, f falls 3.6 %, past the lock; the spread's budget was
+       short of the sum of its parts.
+     - medium
+     - fosc and the half-range rule at nominal fixture values; at +-2 % only the lock at both edges.
+     - make fixture.
+     - see R28
+     - see R28
+   * - R38
+     - The first revision of the corners dropped ss_hot, where run 9 had its least Pout, its slowest
+       wake and start-up and its smallest ready margin.
+     - medium
+     - ss_hot kept among the lock's corners; the grid covers the rest.
+     - signoff run at the five corners.
+     - design runs: ss_hot Pout 10.75 dBm, start-up 26.7 ns, drift up to 4.24 deg.
+     - closed
+   * - R39
+     - With the carrier dropped, the core's own swing reaches the injection gates at the detector's
+       release threshold.
+     - high
+     - A release threshold at least 10 dB above that feedthrough, with the detector.
+     - none yet
+     - -
+     - open with carrier_det
