@@ -770,14 +770,20 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 |---|---|---|---|---|
 | tt | tt | 1.5 V | 27 C | default |
 | ss_hot | ss | 1.4 V | 85 C | wcs |
-| ss_cold | ss | 1.4 V | -40 C | wcs |
-| ff_cold | ff | 1.6 V | -40 C | bcs |
+| ss_cold_1v6 | ss | 1.6 V | -40 C | bcs |
+| ff_hot_1v4 | ff | 1.4 V | 85 C | wcs |
 | ff_hot | ff | 1.6 V | 85 C | bcs |
 
+- These are the lock's corners: ss_hot has the least headroom and the slowest start-up and wake;
+  ss_cold_1v6 the highest f_free, ff_hot_1v4 the lowest f_free and Pout; ff_hot the least PAE and the
+  most leakage. The other crossings of the range are recorded by make grid (doc/records.md).
 - Every binding row holds at every corner unless it names its own: pdc at tt; pdown at 85 C at each
   corner; model_agrees, seq and flow rows once, at tt; stretch rows at tt.
-- Mismatch: 10 fixed-seed samples at tt for pout_mismatch and fosc_mismatch. Devices that must
-  mismatch independently (the two halves of each pair, S3 and S4) are separate instances.
+- Mismatch: 10 fixed-seed samples: pout_mismatch at tt and ff_hot_1v4, fosc_mismatch at tt,
+  ss_cold_1v6 and ff_hot_1v4. Devices that must mismatch independently (the two halves of each
+  pair, S3 and S4) are separate instances; the kit scales each instance's Vth and mobility mismatch
+  by 1/sqrt(m w l), so one instance of m cells has the whole device's mismatch, one draw for all its
+  cells, as matched cells drawn interleaved would.
 - Simulator options: gear integration, reltol 1e-4 (the kit's hv MOS otherwise stops with "timestep
   too small"), trtol 20. At tt, trtol 20 against 7 ran rf 32 % faster and moved Pout by 0.01 dB and
   S11 by 0.1 dB.
