@@ -16,6 +16,7 @@ Top level cells/purl_lock.spice (pa_core and pa_bias) and the sequencer rtl/burs
 |---|---|---|---|---|
 | vdd | purl_lock | supply | in | 1.4 to 1.6 V |
 | vss | purl_lock | ground | - | 0 V |
+| vsst | purl_lock | the tail's ground | - | 0 V; carries the tail current, about 25 mA (row tail_current) |
 | inp, inn | purl_lock | RF, injection pair gates | in | from balun_in's secondary; DC at vbinj |
 | vbinj | purl_lock | injection bias | out | to balun_in's centre tap; grounded in power-down |
 | outp, outn | purl_lock | RF, oscillator drains | out | to balun_out's primary, centre tap at vdd; \|Vds\| <= 3.0 V (row stress_vds) |
@@ -51,9 +52,16 @@ and inj_en are both high, and the sequencer drops the tail one count before the 
 
 The baluns are bench fixtures, not part of the IP: lumped transformers with k = 0.8, every inductor
 and capacitor at Q 10 (2.44 GHz), in benches/baluns.spice. The tank's fixed capacitance is a
-balun_out part: 1.0 pF across the secondary and 0.3 pF across the drains, each at Q 10, with no process
-spread. balun_out's inductors are 0.919 nH a primary half and 1.635 nH on the secondary; balun_in's,
-4.7 nH primary and 38.5 nH a secondary half.
+balun_out part: 1.15 pF across the secondary and 0.60 pF across the drains, each at Q 10, with no
+process spread. balun_out's inductors are 0.799 nH a primary half and 1.422 nH on the secondary;
+balun_in's, 4.7 nH primary and 23 nH a secondary half. f_free and the lock are held with these parts
+at their nominal values; the lock at both band edges with every L and C of both baluns at +-2 % is
+recorded in doc/records.md (Fixture tolerance).
+
+The output network passes the third harmonic almost unfiltered: the rf bench reads hd3_dbc -24.2 dBc
+at tt, 2.44 GHz (design runs on the extracted core, commit b76f691), about -13 dBm at 7.3 GHz into
+the load. A transmitter that must meet a harmonic limit needs a low-pass or a 7.3 GHz trap after
+the balun.
 
 ## How it is measured
 
@@ -74,13 +82,16 @@ bench's deck or its post script (doc/design.md, How each row is measured):
 - seq: the sequencer's self-checking bench around the model, and its reset test, in Icarus (RTL and
   synthesised netlist); flow: the stock OpenROAD flow of the sequencer at 1.5 V, slow and fast
   Liberty corners, 5 % derate.
-- Mismatch rows: 10 fixed-seed samples at tt.
+- Mismatch rows: 10 fixed-seed samples at each corner the row names (pout_mismatch at tt and
+  ff_hot_1v4; fosc_mismatch at tt, ss_cold_1v6 and ff_hot_1v4).
 
 The source column says what was simulated (doc/design.md, Datasheet): **extracted (core)** is pa_core
 as drawn and extracted by Magic, merged one instance a device with its wiring capacitance, with pa_bias
 and the baluns as schematics; **schematic** is every block as a schematic; **model** is the
-real-number model; the sequencer's rows name the model with the RTL, or the routed sequencer. The datasheet takes this from the configuration, never from values.csv's netlist
-column.
+real-number model; the sequencer's rows name the model with the RTL, or the routed sequencer. The datasheet takes this from
+the configuration, which names the cells that are extracted (pa_core) and those simulated from their
+schematics (pa_bias); values.csv's netlist column reads "schematic" for a bench in which any cell is a
+schematic.
 
 ## Tables
 
