@@ -823,13 +823,24 @@ two other nets; the script stops where the fingers are not ng x m, the width is 
 w x m, or l differs. Both configurations simulate it (`extracted` key); signoff checks that it matches
 the schematic and holds Magic's capacitance.
 
-A per-finger netlist and a merged one do not simulate alike in the kit's PSP model: on the earlier
-layout, f_free at tt read 2.657 GHz per finger and 2.430 GHz merged (schematic 2.456 GHz with 30 fF
-estimated wire loads). One M1 as 20 single fingers gave 104 fF of drain capacitance against 212 fF as
-one ng=20 instance at the same bias. Part of that gap was the merge itself: the kit's model charges
-the gate resistance and the bulk and well resistances once per instance, so one instance of all 26
-fingers of M1 gave the pair 36 ohm of gate resistance that the drawn 13 cells do not have. The merged
-netlist is now written as drawn, m cells of one cell, like the schematic. `make perfinger` (outside CI,
+**Netlisted as drawn.** The kit's PSP models charge the gate resistance (rgo 35 ohm, rshg) and the
+bulk and well resistances once per instance: NF fingers of one instance get NF x RGO. Run 9's
+schematic and merge wrote M1 and M2 as one instance of 26 fingers, 36.4 ohm of gate resistance each,
+which the 13 drawn cells of 2 fingers do not have (doc/failures.md, note 32). f_free at tt through
+`signoff sim ... freerun` on run 9's circuit, pa_bias as its schematic:
+
+| netlist of the core | f_free, tt |
+|---|---|
+| merged, as run 9 signed off: one instance of 26 fingers | 2.4434 GHz |
+| Magic's own: one device a finger | 2.6195 GHz |
+| one instance per drawn cell: w=20u ng=2 m=13 with one cell's areas | 2.6146 GHz |
+| merged, the kit's gate resistance removed | 2.6545 GHz |
+| that, with 36.4 ohm put back in series with M1/M2's gates | 2.4455 GHz |
+| schematic as then committed / with only M1, M2 written w=20u ng=2 m=13 | 2.4498 / 2.5956 GHz |
+
+The junction and overlap capacitances were the same in every form (M1's drain junction 34.7 fF
+simulated, 34.6 fF by hand from the drawn strips). The schematic and the merged netlist are now
+written as drawn, m cells of one cell, and the tank was re-centred on them (Frequency plan). `make perfinger` (outside CI,
 tests/cases/perfinger.toml: signoff/purl_lock.toml's cells, benches and options without `extracted`)
 runs freerun and rf at 2.40, 2.44 and 2.4835 GHz at tt on both netlists and prints f_free, Pout,
 drift, S11 and the tail current side by side (scripts/perfinger.py); it fails beyond 10 MHz of f_free
