@@ -7,6 +7,95 @@ which rows outside the band always do. The targets print that exit code and go o
 and scripts/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## The core as drawn, commit 1aca4d8
+
+pa_core netlisted as drawn (one cell's w and ng with m cells), extracted by Magic and merged as drawn
+(build/extracted/pa_core_merged.spice), with pa_bias and the baluns as schematics, at commit 1aca4d8
+(the circuit of commit b76f691; the commits between change the model's parameters and documents),
+2026-12-22 (UTC). Every `signoff sim` closes with "Schematic of pa_bias".
+
+### The 27 crossings
+
+    make grid J=5     # 27 crossings: freerun; rf at 2.40, 2.44, 2.4835 GHz; wake at 2.44 GHz
+
+tests/cases/grid.toml: tt, ss and ff MOS at 1.4, 1.5 and 1.6 V and -40, 27 and 85 C; ss MOS with bcs
+passives, ff with wcs, tt at the default. Names read PROCESS_VDD_TEMP (m40 is -40 C). ss_1v6_m40 is
+the condition of the corner ss_cold_1v6, ff_1v4_85 that of ff_hot_1v4. About 40 minutes beside the
+model bench. Columns: f_free and start-up (freerun); Pout and PAE at 2.44 GHz and the least of the
+three frequencies; S11 and drift, the worst of the three and of the two edges; the tail current and
+iref's headroom at 2.44 GHz; wake's settle and ready at 2.44 GHz.
+
+| crossing | f_free GHz | start-up ns | Pout 2.44 GHz dBm | Pout, least of three | PAE 2.44 GHz % | PAE, least | S11, worst dB | drift, worst deg | tail mA | iref headroom V | settle ns | ready ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v4_m40 | 2.4491 | 15.1 | 11.22 | 11.04 | 28.9 | 27.6 | -12.70 | 0.14 | 24.84 | 0.548 | 328.1 | 406.1 |
+| tt_1v4_27 | 2.4362 | 16.8 | 10.92 | 10.69 | 27.3 | 25.7 | -12.36 | 0.09 | 25.03 | 0.581 | 329.3 | 406.1 |
+| tt_1v4_85 | 2.4242 | 20.3 | 10.66 | 10.35 | 25.9 | 23.9 | -11.90 | 0.87 | 25.25 | 0.612 | 331.7 | 406.1 |
+| tt_1v5_m40 | 2.4533 | 14.9 | 11.41 | 11.24 | 27.7 | 26.5 | -12.67 | 0.00 | 25.07 | 0.648 | 328.1 | 406.1 |
+| tt_1v5_27 | 2.4424 | 16.1 | 11.09 | 10.87 | 26.1 | 24.7 | -12.39 | 0.11 | 25.21 | 0.681 | 328.9 | 406.1 |
+| tt_1v5_85 | 2.4313 | 17.6 | 10.80 | 10.52 | 24.7 | 23.0 | -11.97 | 0.03 | 25.36 | 0.712 | 330.5 | 406.1 |
+| tt_1v6_m40 | 2.4564 | 15.3 | 11.57 | 11.40 | 26.6 | 25.5 | -12.66 | 0.11 | 25.28 | 0.748 | 327.6 | 406.1 |
+| tt_1v6_27 | 2.4463 | 16.3 | 11.23 | 11.03 | 25.0 | 23.8 | -12.39 | 0.05 | 25.39 | 0.781 | 328.5 | 406.1 |
+| tt_1v6_85 | 2.4365 | 17.8 | 10.93 | 10.67 | 23.6 | 22.1 | -12.01 | 0.01 | 25.49 | 0.812 | 330.1 | 406.1 |
+| ss_1v4_m40 | 2.4623 | 13.6 | 11.12 | 11.01 | 29.0 | 28.1 | -14.86 | 0.05 | 24.60 | 0.499 | 327.2 | 406.1 |
+| ss_1v4_27 | 2.4465 | 16.2 | 10.89 | 10.71 | 27.7 | 26.4 | -14.46 | 0.79 | 24.86 | 0.532 | 329.3 | 406.1 |
+| ss_1v4_85 | 2.4352 | 22.4 | 10.68 | 10.43 | 26.4 | 24.8 | -13.96 | 3.76 | 25.15 | 0.563 | 334.2 | 406.1 |
+| ss_1v5_m40 | 2.4685 | 13.3 | 11.29 | 11.20 | 27.6 | 26.9 | -14.87 | 0.00 | 24.87 | 0.599 | 326.8 | 406.1 |
+| ss_1v5_27 | 2.4551 | 14.7 | 11.01 | 10.87 | 26.2 | 25.3 | -14.56 | 0.05 | 25.02 | 0.632 | 328.1 | 406.1 |
+| ss_1v5_85 | 2.4419 | 17.9 | 10.77 | 10.56 | 24.9 | 23.6 | -14.06 | 0.29 | 25.21 | 0.663 | 330.1 | 406.1 |
+| ss_1v6_m40 | 2.4720 | 13.1 | 11.44 | 11.32 | 26.4 | 25.7 | -14.88 | 0.00 | 25.09 | 0.699 | 326.8 | 406.1 |
+| ss_1v6_27 | 2.4604 | 14.3 | 11.13 | 11.01 | 24.9 | 24.2 | -14.61 | 0.00 | 25.21 | 0.732 | 327.6 | 406.1 |
+| ss_1v6_85 | 2.4488 | 16.4 | 10.86 | 10.68 | 23.6 | 22.6 | -14.16 | 0.04 | 25.33 | 0.763 | 328.9 | 406.1 |
+| ff_1v4_m40 | 2.4287 | 17.2 | 11.26 | 11.00 | 28.4 | 26.6 | -10.82 | 0.00 | 25.06 | 0.600 | 329.3 | 406.1 |
+| ff_1v4_27 | 2.4191 | 18.7 | 10.91 | 10.60 | 26.7 | 24.7 | -10.54 | 0.01 | 25.22 | 0.632 | 330.1 | 406.1 |
+| ff_1v4_85 | 2.4097 | 21.2 | 10.61 | 10.21 | 25.1 | 22.7 | -10.15 | 0.11 | 25.39 | 0.664 | 331.7 | 406.1 |
+| ff_1v5_m40 | 2.4322 | 17.1 | 11.45 | 11.19 | 27.3 | 25.6 | -10.78 | 0.08 | 25.28 | 0.700 | 328.5 | 406.1 |
+| ff_1v5_27 | 2.4236 | 18.4 | 11.10 | 10.80 | 25.7 | 23.8 | -10.52 | 0.00 | 25.40 | 0.732 | 329.3 | 406.1 |
+| ff_1v5_85 | 2.4153 | 20.1 | 10.78 | 10.41 | 24.2 | 22.0 | -10.18 | 0.01 | 25.52 | 0.764 | 330.9 | 406.1 |
+| ff_1v6_m40 | 2.4360 | 15.7 | 11.63 | 11.38 | 26.3 | 24.7 | -10.76 | 0.12 | 25.54 | 0.800 | 327.6 | 406.1 |
+| ff_1v6_27 | 2.4264 | 17.2 | 11.26 | 10.97 | 24.7 | 22.9 | -10.49 | 0.09 | 25.61 | 0.832 | 328.5 | 406.1 |
+| ff_1v6_85 | 2.4191 | 18.9 | 10.93 | 10.57 | 23.2 | 21.2 | -10.17 | 0.00 | 25.68 | 0.864 | 329.3 | 406.1 |
+
+fosc (2.4097, 'ff_1v4_85') (2.472, 'ss_1v6_m40')
+
+Over the 27 crossings: f_free 2.4097 GHz (ff_1v4_85) to 2.4720 GHz (ss_1v6_m40); Pout at 2.44 GHz
+10.61 dBm (ff_1v4_85) or more, and 10.21 dBm at 2.4835 GHz there, the least of all 81 rf runs; PAE at
+2.44 GHz 23.2 % (ff_1v6_85) or more; S11 -10.15 dB or better; drift at most 3.76 deg (ss_1v4_85);
+start-up at most 22.4 ns; settle 326.8 to 334.2 ns, ready 406.1 ns. Every binding row holds at every
+crossing (pdc, a row at tt, reads 47.2 mW at tt_1v5_27 and up to 53.7 mW at 1.6 V). So the lock's five
+corners hold the ends of the range: f_free's lowest and highest are at ff_hot_1v4 and ss_cold_1v6.
+
+### The fixture's tolerance
+
+    make fixture J=3    # rf at 2.40 and 2.4835 GHz, every L and C of both baluns at 0.98 and 1.02
+
+| corner | drift, 2.40 GHz, 0.98 | 2.40 GHz, 1.02 | 2.4835 GHz, 0.98 | 2.4835 GHz, 1.02 |
+|---|---|---|---|---|
+| tt | 0.059 deg | 0.002 deg | 0.002 deg | 0.002 deg |
+| ss_cold_1v6 | 0.0001 deg | 0.0002 deg | 0.162 deg | 0.0002 deg |
+| ff_hot_1v4 | 0.096 deg | 0.099 deg | 0.095 deg | 0.141 deg |
+
+The lock holds at both band edges with the fixture at +-2 % at the three corners (limit 36 deg).
+
+### Per finger against merged
+
+    make perfinger J=2    # freerun and rf at 2.40, 2.44, 2.4835 GHz at tt on both netlists
+
+Run on the core with S5's sources on vsst before its DC paths were widened, pa_bias with one reference
+finger and balun_out's CF at 0.46 pF (26.5 minutes): f_free 2.4419 GHz merged and 2.4456 GHz on
+Magic's own one-device-a-finger netlist (+3.7 MHz, limit 10 MHz); Pout 11.695 / 11.650 / 11.424 dBm
+merged against 11.720 / 11.694 / 11.487 dBm per finger at 2.40 / 2.44 / 2.4835 GHz (at most +0.063
+dB, limit 0.2 dB); S11 within 0.03 dB, drift within 0.14 deg, tail within 0.016 mA. It was not run
+again on the present layout.
+
+### Lock range at the two ends of f_free's spread (schematic)
+
+rf on the schematic (`signoff sim signoff/purl_lock.toml rf --schematic`, commit a8574b7's circuit
+with the tail at 25.1 mA), fin every 20 to 40 MHz: ff_hot_1v4 (f_free 2.4108 GHz on that netlist)
+locks from 2.32 to 2.54 GHz and slips at 2.28 and 2.56 GHz: the upper half-range is 129 to 149 MHz,
+against the 145 MHz that twice the 2.4835 GHz offset asks. ss_cold_1v6 (2.4677 GHz) locks from 2.32
+to 2.62 GHz and slips at 2.28 and 2.66 GHz: each half at least 148 MHz, against 136 MHz. make
+lockrange was not run on the extracted core as drawn.
+
 ## Extracted core, commit b5f4061
 
 pa_core as drawn, extracted by Magic and merged one instance a device with its wiring capacitance
