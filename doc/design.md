@@ -508,21 +508,22 @@ Adler's stable branch or of the wrong sign for its offset, K outside 0 to 1, a b
 reads zero within about 0.03 uA below 85 C (ss_cold -0.012, ff_cold +0.021 uA), so the fit takes a
 reading above -0.1 uA as it stands.
 
-The fitted parameters at each corner (`make model-params J=3`, model bench at commit 154181a; the
-files model/params/CORNER.svh). I_PD_A was fitted again from the same runs with their pdown run
-repeated carrier off, as the bench now runs it: 0.862 uA at tt, 0.676 at ss, 1.513 at ff (85 C).
+The fitted parameters at each corner (`make model-params J=3`, model bench at commit b76f691's
+circuit, on the core as drawn; the files model/params/CORNER.svh). w_L / 2 pi is the model's lock
+half-range at -3 dBm.
 
 | corner | f_free GHz | A_osc V | K | w_L / 2 pi MHz | tau_osc ns | tau_bias ns | R_d ohm | model Pout, 2.44 GHz | model phase, 2.4835 GHz | model wake ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4434 | 1.574 | 0.160 | 99.0 | 6.44 | 15.9 | 102.3 | 10.81 dBm | 84.7 deg | 232.0 |
-| ss_hot | 2.4447 | 1.476 | 0.201 | 84.7 | 11.6 | 12.7 | 102.3 | 10.55 dBm | 78.6 deg | 242.4 |
-| ss_cold | 2.4768 | 1.603 | 0.183 | 105.3 | 7.17 | 11.5 | 102.0 | 11.07 dBm | 102.9 deg | 233.3 |
-| ff_cold | 2.4288 | 1.610 | 0.172 | 119.3 | 7.07 | 16.6 | 102.2 | 11.09 dBm | 77.2 deg | 233.2 |
-| ff_hot | 2.4066 | 1.533 | 0.148 | 91.8 | 6.78 | 15.5 | 102.5 | 10.39 dBm | 54.4 deg | 232.7 |
+| tt | 2.4424 | 1.535 | 0.239 | 103.5 | 2.93 | 35.1 | 99.9 | 11.28 dBm | 92.7 deg | 224.6 |
+| ss_hot | 2.4377 | 1.518 | 0.207 | 83.2 | 5.06 | 32.4 | 100.2 | 10.94 dBm | 86.9 deg | 229.0 |
+| ss_cold_1v6 | 2.4720 | 1.554 | 0.301 | 113.2 | 2.00 | 37.1 | 99.5 | 11.75 dBm | 111.9 deg | 222.6 |
+| ff_hot_1v4 | 2.4097 | 1.515 | 0.188 | 93.6 | 4.87 | 32.1 | 100.2 | 10.71 dBm | 62.4 deg | 228.6 |
+| ff_hot | 2.4168 | 1.519 | 0.214 | 97.3 | 3.72 | 34.1 | 100.2 | 10.96 dBm | 74.8 deg | 226.2 |
 
 model wake: from bias_en to `locked`, with the sequencer's counts (inj_en 6 counts after bias_en,
-tail_en 1 count later). At ff_hot f_free sits 6.6 MHz above 2.40 GHz, so its w_L rests on a lock phase
-of a few degrees; at ss_cold the upper edge is 6.7 MHz from f_free.
+tail_en 1 count later). At ff_hot_1v4 f_free sits 9.7 MHz above 2.40 GHz, so its w_L rests on a
+lock phase of a few degrees. The transistors lock further than w_L says: at ff_hot_1v4 the schematic
+held 2.54 GHz, 129 MHz above f_free, against the model's 93.6 MHz (doc/records.md).
 
 **The comparison** (model bench, every corner; judged at tt). The model runs in Icarus
 (tb/model_point.sv), woken with the sequencer's counts, to 2 us, at 2.44 and 2.4835 GHz with -3 dBm;
@@ -535,10 +536,13 @@ phase, so at tt, where f_free sits 3.4 MHz from 2.44 GHz, the Pout comparison te
 K predicts 40 MHz away; the phase at 2.4835 GHz, 40 MHz from f_free on the side the fit did not use,
 is the test of w_L (design review R10).
 
-| figure (tt, commit 154181a) | model | transistors | error | row |
+| figure (tt, make model-params on b76f691's circuit) | model | transistors | error | row |
 |---|---|---|---|---|
-| Pout, 2.44 GHz | 10.808 dBm | 10.696 dBm | 0.112 dB | model_agrees, <= 0.5 dB |
-| drain phase, 2.4835 GHz | 84.74 deg | 85.22 deg | 0.48 deg | model_phase, <= 10 deg |
+| Pout, 2.44 GHz | 11.282 dBm | 11.085 dBm | 0.198 dB | model_agrees, <= 0.5 dB |
+| drain phase, 2.4835 GHz | 92.69 deg | 94.25 deg | 1.56 deg | model_phase, <= 10 deg |
+
+At the other corners the Pout error reads 0.099 (ff_hot_1v4) to 0.316 dB (ss_cold_1v6), and the phase
+error 0.17 (ss_cold_1v6) to 8.26 deg (ff_hot_1v4, where 2.4835 GHz lies 74 MHz from f_free).
 
 With K taken from the f_free run's swing instead (commit 3b5b1e1), the Pout error at tt read 0.013 dB:
 that run sits beside the compared point, so the figure said little.
