@@ -942,18 +942,19 @@ entry, and comes with the part it tests.
 |---|---|---|---|
 | cross-coupled gates tied to their own drains (tests/faults/cross_coupled_gates.patch, schematic and layout script alike, rebuilt by `make extracted`) | pa_core | spec:startup (signoff/purl_lock.toml) | built |
 | one tail finger's drain contact dropped in the layout script (tests/faults/tail_drain_contact.patch, `make layout`) | layout | lvs (signoff/pa_core.toml) | built |
-| tail mirror ratio cut by a finger-count slip: MP1 at 36 fingers for 46 (tests/faults/tail_ratio.patch, `make extracted`) | pa_bias | spec:model_pout (signoff/purl_lock.toml) | built |
+| tail mirror ratio cut by a finger-count slip: MP1 at 265 fingers for 335 (tests/faults/tail_ratio.patch, `make extracted`) | pa_bias | spec:model_pout (signoff/purl_lock.toml) | built |
 | ready raised one count early (tests/faults/ready_early.patch: the tail step waits N_TAIL - 1; `make seq-smoke` reads ready at 11.98 counts against 12.98) | burst_seq | spec:seq_bench (signoff/purl_lock.toml; by hand at tt: 256 failures; the 25 printed are each the count rule at ready) | built |
 
 The planted unlocked case, tests/cases/rf_unlocked.sp, is a test input for the lock figure, not a fault.
 
-The tail-ratio slip, checked by hand on a patched copy of the tree (`signoff sim ... model --corner
-tt`, commit a96971e, 391 s): the tail falls to 21.60 mA (rf at f_free), f_free rises to 2.4916 GHz,
-and model.pout_dbm reads 8.92 dBm, so model_pout misses. The transistors give 8.96 dBm at 2.44 GHz:
-model_agrees (0.041 dB) and model_phase (0.14 deg) still hold, since the model is fitted to the
-faulty transistors and follows them. The model's own Pout is the row that catches the slip. At ss_hot
-and ss_cold (commit 5977c68, 238 and 253 s) it reads 8.41 and 8.91 dBm; at ss_cold f_free rises to
-2.5259 GHz, and the fit's run at 2.40 GHz, 126 MHz below it, still locks (half-range 134 MHz).
+The tail-ratio slip as it now is (MP1 at 265 fingers for 335), checked by hand on a patched copy of
+the tree with rf on the schematic (`signoff sim ... rf --schematic`): the tail falls from 25.1 to
+19.9 mA and Pout at 2.44 GHz to 9.58 dBm at tt, 9.14 dBm at ff_hot_1v4 and 9.90 dBm at ss_cold_1v6,
+each still locked at 2.40 GHz (drift under 0.06 deg), so the fit's block runs stand and the model's
+own Pout, which follows the transistors within the model_agrees error, falls under 10 dBm. The first
+version of the slip (MP1 at 36 fingers for 46, one reference finger) read model.pout_dbm 8.92 dBm at
+tt (commit a96971e) while model_agrees and model_phase held: the model is fitted to the faulty
+transistors and follows them, so its own Pout is the row that catches the slip.
 
 ## Interface condition
 
