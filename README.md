@@ -20,25 +20,28 @@ edge until the sequencer is idle again (doc/design.md, Interface condition).
                  ct ^                    v                  v
                     |      +-------------------------------------------------+
                     |      |  pa_core (cells/pa_core.spice, drawn)           |
-                    |      |   M1/M2 260 um cross-coupled pair (oscillator)  |
-                    |      |   M3/M4 100 um injection pair + source switches |
+                    |      |   M1/M2 13 x 20 um cross-coupled pair (osc.)    |
+                    |      |   M3/M4 5 x 20 um injection pair + S3/S4        |
                     |      |   CN3/CN4 neutralisation, RT 3 kohm gate term.  |
-                    |      |   M5 720 um thin-oxide tail + S5 switch         |
+                    |      |   M5 120 x 6 um thin-oxide tail + S5 switch     |
+                    |      |   S5's sources on their own pin vsst            |
                     |      |   drivers: tail on = tail_en AND inj_en         |
                     |      +------^---------^---------^----------------------+
                     | vbinj       | vgt     | vt      | tail_en, inj_en
                  +--+-------------+---------+-+       |
   iref 50 uA --->| pa_bias                     |<-- bias_en
-                 | cascode mirror whose        |      |
-                 | reference copies the tail   |      |
-                 | node vt; M3 replica; rppd/  |      |
-                 | cmim filters; power-down sw.|      |
+                 | cascode mirror whose 8-     |      |
+                 | finger reference copies the |      |
+                 | tail node vt; M3 replica;   |      |
+                 | rppd/cmim filters;          |      |
+                 | power-down switches         |      |
                  +-----------------------------+      |
   clk 32 MHz, rst_n ----> burst_seq (rtl/burst_seq.sv) --> bias_en, inj_en, tail_en; ready out
   en, burst_req           2-flop synchronisers behind the kit clock gate, counted delays 6 / 1 / 3
 ```
 
-The top level `cells/purl_lock.spice` joins pa_core and pa_bias. The baluns (`benches/baluns.spice`)
+The top level `cells/purl_lock.spice` joins pa_core and pa_bias; every device is written as drawn,
+one cell's width and fingers with m cells. The baluns (`benches/baluns.spice`)
 are lumped bench fixtures with k = 0.8 and every inductor and capacitor at Q 10 (2.44 GHz); the tank's
 fixed capacitance is a balun_out part, taken at its nominal value. The core is drawn by
 `layout/pa_core.py` (picture: doc/pa_core_layout.png) and simulated extracted.
