@@ -2,34 +2,19 @@
 """The core extracted one device a finger (Magic's netlist) against the merged one, from make perfinger's runs."""
 import argparse
 import glob
-import math
 import os
-import re
 import sys
 
-NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lockrange import Bad, figure as figures  # noqa: E402
+
 RF_FIGS = [("pout_dbm", "Pout", "dBm"), ("drift_deg", "drift", "deg"), ("s11_db", "S11", "dB"),
            ("tail_ma", "tail", "mA")]
 
 
-class Bad(Exception):
-    pass
-
-
 def figure(path, name, count=1):
-    """The count numbers of the one line 'name = ...' in path."""
-    if not os.path.isfile(path):
-        raise Bad(f"{path} is missing")
-    with open(path, errors="replace") as f:
-        lines = [ln for ln in f.read().splitlines() if re.match(rf"^{name}\s*=", ln)]
-    if len(lines) != 1:
-        raise Bad(f"{path}: {len(lines)} '{name}' lines, not 1")
-    m = re.match(rf"^{name}\s*=\s*" + r"\s+".join([NUM] * count) + r"\s*$", lines[0])
-    if not m:
-        raise Bad(f"{path}: '{lines[0]}' does not parse")
-    v = [float(x) for x in m.groups()]
-    if not all(math.isfinite(x) for x in v):
-        raise Bad(f"{path}: '{lines[0]}' is not finite")
+    """The count numbers of the one line 'name = ...' in path; one number as a float."""
+    v = figures(path, name, count)
     return v if count > 1 else v[0]
 
 
