@@ -3,8 +3,15 @@
 The blocks, their ports and budgets, and how each row of the specification is measured. Budgets are
 what each block must meet so that the whole meets the specification at every corner; they may move
 between blocks, never past a limit. Figures are marked with the run that printed them:
-- **run 9**: `bash .ci/run` on a clean clone of commit f1c1c23 (`signoff run` of both
-  configurations), on the extracted core: the README's table of results and the datasheet's;
+- **run 10**: `bash .ci/run` on a clean clone of commit ce40595 (`signoff run` of both
+  configurations), on the core netlisted as drawn and extracted at the lock's five corners: the
+  README's table of results and the datasheet's;
+- **design runs, commit b76f691**: `signoff sim` of rf (2.40, 2.44 and 2.4835 GHz) and freerun (with
+  10 mismatch samples at ss_cold_1v6 and ff_hot_1v4) at the five corners on the extracted core as
+  drawn, the circuit of run 10; the model's fit at the five corners (`make model-params`) and the
+  records (`make grid`, `make fixture`, `make perfinger`; doc/records.md) on the same circuit;
+- **run 9**: `bash .ci/run` on a clean clone of commit f1c1c23, on the extracted core with each device
+  merged into one instance of all its fingers (doc/failures.md, note 32), at the earlier corners;
 - **run 5**: `signoff run signoff/purl_lock.toml` of 2026-12-22 at commit abd5df0, on the extracted
   core, before the model and the sequencer's benches (doc/design_review.rst, Runs cited);
 - **schematic, commit caa492a**: `signoff sim` runs of one bench at each corner while the core was
