@@ -80,12 +80,21 @@ The lock holds at both band edges with the fixture at +-2 % at the three corners
 
     make perfinger J=2    # freerun and rf at 2.40, 2.44, 2.4835 GHz at tt on both netlists
 
-Run on the core with S5's sources on vsst before its DC paths were widened, pa_bias with one reference
-finger and balun_out's CF at 0.46 pF (26.5 minutes): f_free 2.4419 GHz merged and 2.4456 GHz on
-Magic's own one-device-a-finger netlist (+3.7 MHz, limit 10 MHz); Pout 11.695 / 11.650 / 11.424 dBm
-merged against 11.720 / 11.694 / 11.487 dBm per finger at 2.40 / 2.44 / 2.4835 GHz (at most +0.063
-dB, limit 0.2 dB); S11 within 0.03 dB, drift within 0.14 deg, tail within 0.016 mA. It was not run
-again on the present layout.
+On this circuit (commit ce40595), about 40 minutes beside a CI run; per-finger runs take about 7
+(freerun) and 8 minutes (rf) each:
+
+| figure | fin GHz | merged | per finger | per finger - merged |
+|---|---|---|---|---|
+| f_free | - | 2.4424 GHz | 2.4455 GHz | +3.1 MHz (limit 10) |
+| Pout | 2.40 | 11.116 dBm | 11.153 dBm | +0.037 dB (limit 0.2) |
+| Pout | 2.44 | 11.085 dBm | 11.133 dBm | +0.048 dB |
+| Pout | 2.4835 | 10.871 dBm | 10.927 dBm | +0.056 dB |
+| drift | 2.40 / 2.44 / 2.4835 | 0.100 / 0.023 / 0.109 deg | 0.079 / 0.032 / 0.078 deg | |
+| S11 | 2.40 / 2.44 / 2.4835 | -15.24 / -13.76 / -12.39 dB | -14.99 / -13.52 / -12.17 dB | +0.21 to +0.26 dB |
+| tail | 2.40 to 2.4835 | 25.211 to 25.215 mA | 25.226 to 25.227 mA | +0.015 mA |
+
+An earlier run on the layout with S5's sources on vsst before its DC paths were widened (pa_bias with
+one reference finger, CF 0.46 pF) read +3.7 MHz and at most +0.063 dB.
 
 ### Lock range at the two ends of f_free's spread (schematic)
 
