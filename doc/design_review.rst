@@ -439,7 +439,7 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
   extracted core as drawn, commit b76f691 (rf at 2.40, 2.44 and 2.4835 GHz; freerun with 10 mismatch
   samples at ss_cold_1v6 and ff_hot_1v4).
 - **perfinger**: ``make perfinger`` at tt, Magic's own one-device-a-finger netlist against the merged
-  one, on the layout with S5's sources on vsst before its DC paths were widened.
+  one, on the circuit of run 10 (commit ce40595; doc/records.md).
 - **run 10**: ``bash .ci/run`` on a clean clone, named in the README's table of results.
 
 .. list-table::
@@ -464,8 +464,8 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
        to the schematic's (known-answer tests in make measure-test); the tank re-centred on it
        (doc/failures.md, notes 32 and 33).
      - freerun and rf at the five corners on the extracted core as drawn; ``make perfinger`` at tt.
-     - perfinger: f_free 2.4419 GHz merged, 2.4456 GHz per finger (+3.7 MHz); Pout +0.025 / +0.044 /
-       +0.063 dB at 2.40 / 2.44 / 2.4835 GHz (limits 10 MHz and 0.2 dB).
+     - perfinger: f_free 2.4424 GHz merged, 2.4455 GHz per finger (+3.1 MHz); Pout +0.037 /
+       +0.048 / +0.056 dB at 2.40 / 2.44 / 2.4835 GHz (limits 10 MHz and 0.2 dB).
      - closed
    * - R25
      - Run 9's corners paired ss with 1.4 V and ff with 1.6 V, which pull f_free back to the centre;
