@@ -311,16 +311,18 @@ def mismatch_lines(spec, vals, source, reason):
         return [[name, "-", "-", "-", "-", "0", lim, unit, source, f"not run: {reason}"]]
     lines = []
     for at in sorted({a for _, a, _, _, _ in vals}):
-        vs = [v for c, a, s, v, _ in vals if a == at and s is not None]
-        nominal = [v for c, a, s, v, _ in vals if a == at and s is None]
-        if nominal and not vs:
-            raise Bad(f"row {name}: a mismatch row with no sample values")
-        bad = sum(not holds(spec, v) for v in vs)
-        status = "met" if not bad else f"**missed** by {bad} of {len(vs)} samples"
-        if len(vs) != n:
-            status += f"; {len(vs)} samples, not {n}"
-        lines.append([name, fmt_at(at), fmt(min(vs), unit), fmt(sum(vs) / len(vs), unit), fmt(max(vs), unit),
-                      str(len(vs)), lim, unit, source, status])
+        for corner in sorted({c for c, a, _, _, _ in vals if a == at}):
+            vs = [v for c, a, s, v, _ in vals if a == at and c == corner and s is not None]
+            nominal = [v for c, a, s, v, _ in vals if a == at and c == corner and s is None]
+            if nominal and not vs:
+                raise Bad(f"row {name}: a mismatch row with no sample values at {corner}")
+            bad = sum(not holds(spec, v) for v in vs)
+            status = "met" if not bad else f"**missed** by {bad} of {len(vs)} samples"
+            if len(vs) != n:
+                status += f"; {len(vs)} samples, not {n}"
+            where = corner if fmt_at(at) == "-" else f"{fmt_at(at)}, {corner}"
+            lines.append([name, where, fmt(min(vs), unit), fmt(sum(vs) / len(vs), unit), fmt(max(vs), unit),
+                          str(len(vs)), lim, unit, source, status])
     return lines
 
 
@@ -376,8 +378,8 @@ def generate(root, config, values, run, pending):
     out += table(["corner", "MOS", "vdd", "temp", "res, cap, hbt"], corner_lines)
     out += ["", "Rows of the specification (min and max over the corners each row names):", ""]
     out += table(head, groups["spec"])
-    out += ["", "Mismatch rows (fixed-seed samples at tt):", ""]
-    out += table(["row", "at", "min", "mean", "max", "samples", "limit", "unit", "source", "status"],
+    out += ["", "Mismatch rows (fixed-seed samples at each corner the row names):", ""]
+    out += table(["row", "at, corner", "min", "mean", "max", "samples", "limit", "unit", "source", "status"],
                  groups["mismatch"])
     out += ["", "Project rows:", ""]
     out += table(head, groups["project"])

@@ -1546,8 +1546,17 @@ def datasheet_not_run_without_value():
 
 @test
 def datasheet_mismatch_min_mean_max():
-    r = ds_row(*datasheet(), ("gain_mm", "-"))
+    r = ds_row(*datasheet(), ("gain_mm", "tt"))
     return ds_is(r, range(2, 10), ["11.00", "12.50", "14.00", "4", ">= 10", "dB", "extracted (core)", "met"])
+
+
+@test
+def datasheet_mismatch_each_corner_apart():
+    more = "".join(f"gain_mm,ss sample {k},{v},dB,schematic\n" for k, v in ((1, 9.0), (2, 10.0), (3, 11.0), (4, 12.0)))
+    rc, rows, err, doc = datasheet(values=DS_VALUES + more)
+    ds_is(ds_row(rc, rows, err, doc, ("gain_mm", "tt")), range(2, 6), ["11.00", "12.50", "14.00", "4"])
+    return ds_is(ds_row(rc, rows, err, doc, ("gain_mm", "ss")), [2, 3, 4, 5, 9],
+                 ["9.000", "10.50", "12.00", "4", "**missed** by 1 of 4 samples"])
 
 
 @test

@@ -48,71 +48,79 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 
 ## Results
 
-All figures come from **run 9**: `bash .ci/run` on a clean clone of commit f1c1c23 with an empty
+All figures come from **run 10**: `bash .ci/run` on a clean clone of commit ce40595 with an empty
 HOME, 2026-12-22, which runs `make test`: `signoff run` of both configurations. The core is the
-**extracted core** (pa_core drawn, extracted by Magic, one instance a device with its wiring;
-doc/design.md, Layout) with pa_bias as a schematic; the sequencer acts in the wake runs through
-ngspice's d_cosim and is at transistor level in pdown; model rows come from the real-number model
-fitted at each corner. Corners: tt (1.5 V, 27 C); ss_hot (1.4 V, 85 C); ss_cold (1.4 V, -40 C);
-ff_cold (1.6 V, -40 C); ff_hot (1.6 V, 85 C). Mismatch: 10 fixed-seed samples at tt. doc/datasheet.md
-has every row with min, typical and max and its source.
+**extracted core** netlisted as drawn (pa_core drawn, extracted by Magic, each device written as one
+cell's width and fingers with m cells and its wiring capacitance; doc/design.md, Layout) with pa_bias
+as a schematic; the sequencer acts in the wake runs through ngspice's d_cosim and is at transistor
+level in pdown; model rows come from the real-number model fitted at each corner. Corners, the ends
+of the specification's range: tt (1.5 V, 27 C); ss_hot (ss, 1.4 V, 85 C); ss_cold_1v6 (ss, 1.6 V,
+-40 C, bcs passives); ff_hot_1v4 (ff, 1.4 V, 85 C, wcs passives); ff_hot (ff, 1.6 V, 85 C).
+Mismatch: 10 fixed-seed samples at each corner a row names. doc/datasheet.md has every row with
+min, typical and max and its source; doc/records.md has all 27 crossings of the range.
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| pout, 2.44 GHz, -3 dBm in | 10.70 dBm | ss_hot: 10.33 dBm | >= 10 dBm | met |
-| pout_mismatch | 10.34 to 10.78 dBm | - | >= 10 dBm | met |
-| pae, 2.44 GHz | 23.3 % | ff_hot: 19.80 % | >= 20 % | **unmet** at ff_hot (pending) |
-| lock, 2.40 and 2.4835 GHz | 0.04 deg | ss_hot 2.4835 GHz: 7.7 deg | <= 36 deg | met |
-| s11, 2.40 / 2.44 / 2.4835 GHz | -9.5 dB | ff_hot 2.4835 GHz: -7.94 dB | <= -7 dB | met |
-| pdc, 2.44 GHz | 48.3 mW | (tt only) | <= 50 mW | met |
-| wake (settle), three fin | 335.4 ns | ss_hot 2.40 GHz: 355.4 ns | <= 500 ns | met |
+| pout, 2.44 GHz, -3 dBm in | 11.08 dBm | ff_hot_1v4: 10.61 dBm | >= 10 dBm | met |
+| pout_mismatch, tt and ff_hot_1v4 | 10.81 to 11.17 dBm | ff_hot_1v4: 10.38 to 10.68 dBm | >= 10 dBm | met |
+| pae, 2.44 GHz | 26.1 % | ff_hot: 22.88 % | >= 20 % | met |
+| lock, 2.40 and 2.4835 GHz | 0.11 deg | ss_hot 2.4835 GHz: 4.24 deg | <= 36 deg | met |
+| s11, 2.40 / 2.44 / 2.4835 GHz | -15.2 / -13.8 / -12.4 dB | ff_hot_1v4 2.4835 GHz: -10.15 dB | <= -7 dB | met |
+| pdc, 2.44 GHz | 47.2 mW | (tt only) | <= 50 mW | met |
+| wake (settle), three fin | 330.0 ns | ss_hot 2.40 GHz: 339.2 ns | <= 500 ns | met |
 | ready_in_time | 406.1 ns | 406.1 ns | <= 500 ns | met |
-| ready_not_early | 70.7 ns | ss_hot 2.40 GHz: 50.7 ns | >= 0 ns | met |
-| pdown, 85 C, the sequencer's cells included | 0.82 uA | ff: 1.45 uA | <= 5 uA | met |
-| startup, no injection | 23.3 ns | ss_hot: 42.0 ns | <= 100 ns | met |
-| fosc, free running | 2.4434 GHz | ff_hot 2.4066; ss_cold 2.4768 GHz | 2.40 to 2.4835 GHz | met |
-| fosc_mismatch | 2.4408 to 2.4547 GHz | - | 2.40 to 2.4835 GHz | met |
-| model_agrees: model against transistors, Pout at 2.44 GHz | 0.11 dB | (tt only) | <= 0.5 dB | met |
-| seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 12176 checks each) | - | 0 | met |
+| ready_not_early | 76.1 ns | ss_hot 2.40 GHz: 66.95 ns | >= 0 ns | met |
+| pdown, 85 C, the sequencer's cells included | 0.50 uA | ff_hot: 1.23 uA | <= 5 uA | met |
+| startup, no injection | 16.1 ns | ss_hot: 26.7 ns | <= 100 ns | met |
+| fosc, free running | 2.4424 GHz | ff_hot_1v4 2.4098; ss_cold_1v6 2.4720 GHz | 2.40 to 2.4835 GHz | met |
+| fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4401 to 2.4479 GHz | ff_hot_1v4 2.4071; ss_cold_1v6 2.4775 GHz | 2.40 to 2.4835 GHz | met |
+| model_agrees: model against transistors, Pout at 2.44 GHz | 0.20 dB | (tt only) | <= 0.5 dB | met |
+| seq_bench: failures of the sequencer's bench around the model | 0 | - | 0 | met |
 | seq_reset: unknown outputs after reset | 0 (80 cases, RTL and netlist) | - | 0 | met |
 | flow_route / flow_setup / flow_hold | 0 / 24.03 ns / 0.106 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
-| pae_stretch (stretch) | 23.3 % | - | >= 35 % | unmet (stretch) |
-| hd3 (stretch) | -23.5 dBc | - | <= -35 dBc | unmet (stretch) |
+| pae_stretch (stretch) | 26.1 % | - | >= 35 % | unmet (stretch) |
+| hd3 (stretch) | -24.2 dBc | - | <= -35 dBc | unmet (stretch) |
 
 Project rows (not locked):
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| model_pout: the model's own Pout, 2.44 GHz | 10.81 dBm | ff_hot: 10.39 dBm | >= 10 dBm | met |
-| model_phase: lock phase at 2.4835 GHz, model against transistors | 0.48 deg | (tt only) | <= 10 deg | met |
-| tail_current, 2.44 GHz | 27.64 mA | ss_cold 26.89; ff_hot 28.17 mA | 26.5 to 28.8 mA (+-4 %) | met |
-| tail_loop_overshoot | 0.002 % | ss_hot: 2.9 % | <= 10 % | met |
-| typical_pout / typical_lock / typical_wake | 10.70 dBm / 0.04 deg / 335.4 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
-| stress_vds, stress_vgd (kit SOA) | 2.44 V Vds, 2.08 V Vgd | ff_cold: 2.53 V Vds, 2.22 V Vgd | <= 3.0 V | met |
-| iref_headroom | 0.68 V | ss_cold: 0.50 V | >= 0.35 V | met |
+| model_pout: the model's own Pout, 2.44 GHz | 11.28 dBm | ff_hot_1v4: 10.71 dBm | >= 10 dBm | met |
+| model_phase: lock phase at 2.4835 GHz, model against transistors | 1.56 deg | (tt only) | <= 10 deg | met |
+| tail_current, 2.44 GHz | 25.21 mA | ss_cold_1v6 25.09; ff_hot 25.68 mA | 24.2 to 26.2 mA (+-4 %) | met |
+| tail_loop_overshoot | 0.02 % | ss_hot: 0.62 % | <= 10 % | met |
+| typical_pout / typical_lock / typical_wake | 11.08 dBm / 0.11 deg / 328.9 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
+| stress_vds, stress_vgd (kit SOA) | 2.44 V Vds, 2.08 V Vgd | ss_cold_1v6: 2.59 V Vds; ff_hot: 2.19 V Vgd | <= 3.0 V | met |
+| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.64 / 0.71 / 1.12 V | ss_hot 1.05; ff_hot 0.89; ff_hot 1.21 V | <= 1.32 V | met |
+| iref_headroom | 0.68 V | ss_hot: 0.56 V | >= 0.35 V | met |
 | unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
-| rereq_wake / rereq_ready / rereq_ready_not_early | 323.6 / 393.6 / 70.0 ns | (tt only) | 500 / 500 / 0 ns | met |
+| rereq_wake / rereq_ready / rereq_ready_not_early | 315.9 / 393.6 / 77.8 ns | (tt only) | 500 / 500 / 0 ns | met |
+
+Outside CI, on the same circuit (doc/records.md): every binding row holds at all 27 crossings of
+process, supply and temperature (`make grid`: f_free 2.4097 to 2.4720 GHz, Pout 10.21 dBm or more at
+any fin); the lock holds at both band edges with every fixture L and C at +-2 % (`make fixture`); and
+Magic's own one-device-a-finger netlist agrees with the merged one within 3.1 MHz of f_free and 0.056
+dB of Pout (`make perfinger`).
 
 Planted faults, each caught in its `signoff run`: the cross-coupled gates tied to their own drains
 (spec:startup), a tail finger's drain contact dropped in the layout script (lvs, signoff/pa_core.toml),
-the tail mirror cut from 46 to 36 fingers in pa_bias (the model's own Pout falls to 8.55 to 9.80
-dBm over the five corners: spec:model_pout), and ready raised one count early (spec:seq_bench).
+the tail mirror cut from 335 to 265 fingers in pa_bias (the model's own Pout falls under 10 dBm:
+spec:model_pout), and ready raised one count early (spec:seq_bench).
 
-**What is open.** PAE at ff_hot: a current-limited pair's PAE falls as 1/vdd, and at 85 C the swing
-per mA of tail is ~6 % lower; the 50 mW limit at tt caps the tail and the spread of f_free caps the
-drain load (doc/failures.md, note 19). Outside CI (doc/records.md, extracted core): the lock
-half-range is under twice the band-edge offset at three corners, though both band edges lock
-everywhere; at ff MOS, 1.4 V, 85 C, inside the specification's range but not one of its corners, fosc
-reads 2.3881 GHz and Pout 9.95 dBm. The per-finger form of the extracted core reads f_free ~200 MHz
-higher than the merged form signed off; the cause is not established. All of these are rows of
-`signoff/pending`, with one `tool:` row: signoff's values.csv labels every row "schematic" where the
-core was simulated extracted, so the datasheet takes each row's source from the configuration.
+**What is open** (signoff/pending). The carrier detector: the core never drives the load unlocked
+only while the carrier is present from the burst-request edge until the sequencer is idle
+(doc/design.md, Interface condition); with no carrier, a late one or a lost one the tail runs and the
+core free-runs into the load. The lock half-range against twice the band-edge offset was measured on
+the schematic only, where ff_hot_1v4's upper half (129 to 149 MHz) may fall short of 145 MHz. The
+stretch rows. f_free's supply and temperature terms are made smaller by the tank, not cancelled by
+design (doc/design.md, Frequency plan). The supply current at tt is 31.5 mA against a 31 mA budget
+(Pdc 47.2 mW against the 50 mW limit).
 
-**Status.** Every part of the specification is built: the whole circuit at transistor level with its
-core drawn, DRC and LVS clean, and simulated extracted at the five corners; the sequencer as logic
-(self-checking bench around the model, reset test, stock flow) and at transistor level in
-power-down; the real-number model with its parameters from block runs at each corner; the datasheet;
-the four planted faults.
+**Status.** Every part of the specification is built but the carrier detector (and its planted
+fault): the whole circuit at transistor level with its core drawn, DRC and LVS clean, netlisted as
+drawn and simulated extracted at the lock's five corners; the sequencer as logic (self-checking bench
+around the model, reset test, stock flow) and at transistor level in power-down; the real-number
+model with its parameters from block runs at each corner; the datasheet; four planted faults.
 
 ## Commands
 
