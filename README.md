@@ -153,16 +153,16 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 9** (`bash .ci/run` on a clone of commit f1c1c23,
-2026-12-22, with the shared lock beside it) exited 0 in 3539 s (59 min), over the specification's
-30-minute aim: the spec check took 2171 s and the planted faults 1253 s, most of both in the model
-bench, whose block runs include a power-down run with the sequencer at transistor level, and which
-the tail-ratio fault runs again at five corners. It printed 111 passed, 0 failed for the measurement
-tests; SIGNOFF PASS for signoff/pa_core.toml; and SIGNOFF OPEN for signoff/purl_lock.toml: the lock
-compared and passed, 32 of 33 spec items passed (pae at ff_hot is on signoff/pending), all three
-planted faults caught. Run 8, on commit 9e29aeb, exited 2 after 4491 s: a wake run passed its
-time-out on a machine loaded by the model benches (doc/failures.md, note 31). Commits after f1c1c23
-change only README, doc/ and the wording of signoff/pending (its keys are unchanged).
+CI on a clean clone with an empty HOME: **run 10** (`bash .ci/run` on a clone of commit ce40595,
+2026-12-22, with the shared lock beside it) exited 0 in 2567 s (43 min), over the specification's
+30-minute aim, while `make perfinger` shared the machine on two cores: the spec check took 1692 s and
+the planted faults 790 s, most of both in the model bench, which the tail-ratio fault runs again at
+five corners. It printed 133 passed, 0 failed for the measurement tests; SIGNOFF PASS for
+signoff/pa_core.toml; and SIGNOFF PASS for signoff/purl_lock.toml: the lock compared and passed, 36 of
+36 spec items passed, all three planted faults caught. Commits after ce40595 change README, doc/, the
+wording of signoff/pending, scripts/perfinger.py (its figure reader taken from scripts/lockrange.py)
+and scripts/datasheet.py (mismatch rows a corner each), with their measurement tests: 134 passed, 0
+failed.
 
 ## Documents
 
