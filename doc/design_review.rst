@@ -440,7 +440,9 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
   samples at ss_cold_1v6 and ff_hot_1v4).
 - **perfinger**: ``make perfinger`` at tt, Magic's own one-device-a-finger netlist against the merged
   one, on the circuit of run 10 (commit ce40595; doc/records.md).
-- **run 10**: ``bash .ci/run`` on a clean clone, named in the README's table of results.
+- **run 10**: ``bash .ci/run`` on a clean clone of commit ce40595 with an empty HOME: exit 0 after
+  2567 s; SIGNOFF PASS for pa_core and for purl_lock (36 of 36 spec items, all three planted faults
+  caught); 133 measurement tests passed. Its figures are the README's and the datasheet's.
 
 .. list-table::
    :header-rows: 1
@@ -475,9 +477,10 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
        passives, ff_hot) in every configuration, make target, model parameter file and document;
        ``make grid`` records the 27 crossings.
      - signoff run at the five corners; make grid (doc/records.md).
-     - design runs: fosc 2.4097 (ff_hot_1v4) to 2.4720 GHz (ss_cold_1v6); Pout at 2.44 GHz 10.61
-       dBm (ff_hot_1v4) to 11.44 dBm. Grid: doc/records.md.
-     - closed at the corners; the grid's misses, if any, on signoff/pending
+     - run 10: fosc 2.4098 (ff_hot_1v4) to 2.4720 GHz (ss_cold_1v6); Pout at 2.44 GHz 10.61 dBm
+       (ff_hot_1v4) to 11.44 dBm. make grid: every binding row met at all 27 crossings, f_free
+       2.4097 to 2.4720 GHz.
+     - closed
    * - R26
      - f_free's spread over the range, 108 MHz, was wider than the 83.5 MHz band: +52 to +137 MHz/V,
        -0.18 to -0.34 MHz/C, process about +-30 MHz.
@@ -496,8 +499,8 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
      - fosc_mismatch at tt, ss_cold_1v6 and ff_hot_1v4 and pout_mismatch at tt and ff_hot_1v4 (the
        lock); a reference of 8 fingers (30:1).
      - signoff run: fosc_mismatch and pout_mismatch.
-     - design runs: f_free over 10 samples 2.4071 to 2.4164 GHz at ff_hot_1v4 and 2.4657 to 2.4775
-       GHz at ss_cold_1v6.
+     - run 10: f_free over 10 samples 2.4071 to 2.4146 GHz at ff_hot_1v4, 2.4698 to 2.4775 GHz at
+       ss_cold_1v6, 2.4401 to 2.4479 at tt; Pout 10.38 dBm or more over the samples at ff_hot_1v4.
      - closed
    * - R28
      - The tank's fixed capacitors are fixture parts with no spread; at +5 % the rf bench slipped at
@@ -505,9 +508,10 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
      - medium
      - ``make fixture``: the lock at both band edges with every L and C of both baluns at +-2 % at
        tt, ss_cold_1v6 and ff_hot_1v4; the datasheet states the tolerance the lock holds.
-     - make fixture (doc/records.md).
-     - see doc/records.md, Fixture tolerance
-     - see doc/records.md
+     - make fixture (doc/records.md, Fixture tolerance).
+     - drift at most 0.162 deg at 2.40 and 2.4835 GHz with the fixture at 0.98 and 1.02, at tt,
+       ss_cold_1v6 and ff_hot_1v4.
+     - closed at +-2 %
    * - R29
      - With no carrier, a late one or a lost one, the tail runs and the core free-runs into the load
        with ready high.
@@ -532,8 +536,9 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
      - Rows m5_rating_rf, m5_rating_wake and m5_rating_pdown: the largest of |Vds|, |Vgd| and |Vgs|
        of M5 over each run, at most 1.32 V, at every corner.
      - signoff run: the three rows.
-     - design runs: 0.56 to 1.05 V in rf at 2.44 GHz; wake and pdown in run 10.
-     - see run 10
+     - run 10: rf 0.56 to 1.05 V (ss_hot), wake 0.69 to 0.89 V (ff_hot), pdown at 85 C 1.02 to 1.21
+       V (ff_hot, the drain-gate voltage with vgt grounded).
+     - closed
    * - R32
      - balun_loss_db counts the primary inductors only.
      - low

@@ -251,9 +251,11 @@ so vgt and vbinj charge once, during N_BIAS, and no switch discharges them after
 | tail_en: locked and within 1 dB at all three fin (N_TAIL) | 3 | 94 ns |
 | ready | <= 13 | <= 406 ns, with >= 90 ns to 500 ns |
 
-run 5: settle 330.9 to 355.4 ns at every corner and fin (worst ss_hot, 2.40 GHz), ready 406.1 ns,
-margin 50.7 ns or more. vgt droops 25 to 39 % when S5 closes, as the tail loop's reference follows the
-tail node from its idle value, and recovers inside the tail step.
+run 10: settle 326.1 to 339.2 ns at every corner and fin (worst ss_hot, 2.40 GHz), ready 406.1 ns,
+margin 66.95 ns or more (run 5, before the core was netlisted as drawn: settle up to 355.4 ns). vgt
+droops when S5 closes (46 to 50 % at ss_hot and tt, schematic design runs at 2.40 GHz; 25 to 39 % in
+run 5), as the tail loop's reference follows the tail node from its idle value, and recovers inside
+the tail step.
 
 ## Burst sequencer
 
@@ -441,7 +443,8 @@ the clock running and stopped:
 
 About 65 fF switched each count in the five clocked cells (their internal clock inverters) and 21 fF
 at the clock pins: C V f, not leakage. With the synchronisers behind the gate (Clock gating), the whole
-circuit's pdown figure fell to 0.824 uA at tt and 1.453 uA at ff_hot (How each row is measured, pdown).
+circuit's pdown figure fell to 0.824 uA at tt and 1.453 uA at ff_hot on run 9's circuit, and reads
+0.50 and 1.23 uA in run 10 (How each row is measured, pdown).
 
 ## Model
 
@@ -681,8 +684,9 @@ vdd would draw it (printed apart as ipd_clk_ua). enable_max_v is the highest of 
 m5_vmax_v is M5's largest terminal voltage over the run: disabled, vt floats up while vgt is at 0.
 
 At 85 C (`signoff sim signoff/purl_lock.toml pdown --corner C --at temp=85`), with the
-synchronisers behind the clock gate: tt 0.824 uA (clock pin 0.271 uA), ff_hot 1.453 uA (0.306 uA),
-each run about 10 minutes. The first netlist, synchronisers on the free clock (commit ecf070c): tt
+synchronisers behind the clock gate: run 10 reads 0.50 uA at tt and 1.23 uA at ff_hot (0.23 to 1.23
+uA over the five corners); on run 9's circuit, tt 0.824 uA (clock pin 0.271 uA) and ff_hot 1.453 uA
+(0.306 uA), each run about 10 minutes. The first netlist, synchronisers on the free clock (commit ecf070c): tt
 4.146 uA (1.005 uA), ff_hot 5.398 uA (1.131 uA), over the limit at ff_hot. With the sequencer in
 d_cosim, which draws nothing (commit b5f4061): tt 0.057 uA, ff_hot 0.080 uA.
 
