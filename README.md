@@ -110,8 +110,9 @@ spec:model_pout), and ready raised one count early (spec:seq_bench).
 **What is open** (signoff/pending). The carrier detector: the core never drives the load unlocked
 only while the carrier is present from the burst-request edge until the sequencer is idle
 (doc/design.md, Interface condition); with no carrier, a late one or a lost one the tail runs and the
-core free-runs into the load. The lock half-range against twice the band-edge offset was measured on
-the schematic only, where ff_hot_1v4's upper half (129 to 149 MHz) may fall short of 145 MHz. The
+core free-runs into the load. The lock half-range is under twice the band-edge offset at ff_hot_1v4 (130 to 140 MHz
+against 147.5 MHz; `make lockrange`, doc/records.md), and at the rule's edge at ff_hot, though both
+band edges lock at every corner. The
 stretch rows. f_free's supply and temperature terms are made smaller by the tank, not cancelled by
 design (doc/design.md, Frequency plan). The supply current at tt is 31.5 mA against a 31 mA budget
 (Pdc 47.2 mW against the 50 mW limit).

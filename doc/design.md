@@ -204,7 +204,7 @@ equation the lock half-range is
 | quantity | budget | design runs, commit b76f691 |
 |---|---|---|
 | lock at the band edges | drift <= 36 deg at 2.40 and 2.4835 GHz | 0.0002 to 4.24 deg at every corner (most at ss_hot) |
-| lock half-range | >= 2 x the larger band-edge offset from f_free | schematic, commit a8574b7: ff_hot_1v4 locked from 2.32 to 2.54 GHz (upper half 129 to 149 MHz against 145 MHz needed), ss_cold_1v6 from 2.32 to 2.62 GHz (each half at least 148 MHz against 136) |
+| lock half-range | >= 2 x the larger band-edge offset from f_free | make lockrange on the extracted core (doc/records.md): met at tt, ss_hot and ss_cold_1v6; ff_hot_1v4's upper half 130.2 to 140.3 MHz against 147.5 (missed); ff_hot's 133.2 to 138.2 against 133.3 (at the edge) |
 | S11, large signal | <= -9 dB budget (limit -7 dB) | -10.15 (ff_hot_1v4, 2.4835 GHz) to -18.0 dB |
 
 S11: M3/M4's Cgd feeds the drain swing back to the gates with the lock phase, which moves across the

@@ -96,14 +96,27 @@ On this circuit (commit ce40595), about 40 minutes beside a CI run; per-finger r
 An earlier run on the layout with S5's sources on vsst before its DC paths were widened (pa_bias with
 one reference finger, CF 0.46 pF) read +3.7 MHz and at most +0.063 dB.
 
-### Lock range at the two ends of f_free's spread (schematic)
+### Lock range at every corner
 
-rf on the schematic (`signoff sim signoff/purl_lock.toml rf --schematic`, commit a8574b7's circuit
-with the tail at 25.1 mA), fin every 20 to 40 MHz: ff_hot_1v4 (f_free 2.4108 GHz on that netlist)
-locks from 2.32 to 2.54 GHz and slips at 2.28 and 2.56 GHz: the upper half-range is 129 to 149 MHz,
-against the 145 MHz that twice the 2.4835 GHz offset asks. ss_cold_1v6 (2.4677 GHz) locks from 2.32
-to 2.62 GHz and slips at 2.28 and 2.66 GHz: each half at least 148 MHz, against 136 MHz. make
-lockrange was not run on the extracted core as drawn.
+    make lockrange CORNER=C J=7 LR=build/lockrange    # C = tt, ss_hot, ss_cold_1v6, ff_hot_1v4, ff_hot
+    make lockrange-table LR=build/lockrange
+
+On this circuit (commit 7dae108, the circuit of run 10), about 3 minutes a corner. Half-ranges are
+lower bounds at 20 MHz resolution.
+
+| corner | f_free GHz | locked GHz | below MHz | above MHz | larger edge offset MHz | need MHz | budget |
+|---|---|---|---|---|---|---|---|
+| tt | 2.4424 | 2.32 to 2.58 | 122.4 | 137.6 | 42.4 | 84.8 | met |
+| ss_hot | 2.4377 | 2.34 to 2.54 | 97.7 | 102.3 | 45.9 | 91.7 | met |
+| ss_cold_1v6 | 2.4720 | 2.32 to 2.62 | 152.0 | 148.0 | 72.0 | 144.0 | met |
+| ff_hot_1v4 | 2.4097 | 2.30 to 2.54 | 109.8 | 130.2 | 73.8 | 147.5 | **missed** |
+| ff_hot | 2.4168 | 2.30 to 2.54 | 116.8 | 123.2 | 66.7 | 133.3 | see below |
+
+Finer rf runs above 2.54 GHz (`signoff sim ... rf --corner ff_hot_1v4,ff_hot --at
+fin=2.55e9,2.555e9,2.5585e9`): ff_hot_1v4 slips at 2.55 GHz (4680 deg), so its upper half-range is
+130.2 to 140.3 MHz against 147.5 needed: missed by 7 to 17 MHz. ff_hot locks at 2.55 GHz (0.11 deg)
+and slips at 2.555 GHz (1800 deg): its upper half-range is 133.2 to 138.2 MHz against 133.3 needed,
+at the rule's edge. Both band edges lock at every corner (the lock row).
 
 ## Extracted core, commit b5f4061
 
