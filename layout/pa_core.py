@@ -1,4 +1,6 @@
 import os
+import sys
+
 import pya
 
 # ---- sizes (cells/pa_core.spice) ----
@@ -764,10 +766,6 @@ for net, slot, sgn in [("tn", "b", -1), ("ib", "b", 1), ("tail_en", "o", -1), ("
     if net in ("tail_en", "inj_en", "vdd"):
         label(net, "M3", sgn * SLOT[slot][0], lo + 0.3)
 
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-ly.write(OUT)
-b = top.bbox()
-print("pa_core: %s, %.1f x %.1f um" % (OUT, b.width() * ly.dbu, b.height() * ly.dbu))
 
 # the worst of each piece, at the largest currents; mirrored pieces on one line
 worst = {}
@@ -779,6 +777,7 @@ rows = {}
 for r in worst.values():
     k = (r["what"], r["stack"], r["cuts"], round(r["i"], 2), round(r["ratio"], 2))
     rows.setdefault(k, []).append(r)
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 DC = OUT[:-4] + "_dc.md" if OUT.endswith(".gds") else OUT + "_dc.md"
 with open(DC, "w") as f:
     f.write("| net | piece | metal (stack), width um | vias | current mA | density / limit | of limit |\n")
@@ -798,3 +797,9 @@ print("current density: %d pieces, worst %.0f%% of its limit (%s); table %s"
          max(worst.values(), key=lambda r: r["ratio"])["what"], DC))
 for r in over:
     print("over the limit: %s %s %.0f%%" % (r["net"], r["what"], 100 * r["ratio"]))
+if over:
+    print("pa_core: %d pieces over the metal's current limits; no GDS written" % len(over))
+    sys.exit(1)
+ly.write(OUT)
+b = top.bbox()
+print("pa_core: %s, %.1f x %.1f um" % (OUT, b.width() * ly.dbu, b.height() * ly.dbu))

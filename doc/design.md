@@ -806,8 +806,8 @@ fault's 5, extracted core) took 1708 s beside other runs, and run 7 1545 s alone
 ## Layout
 
 layout/pa_core.py (klayout.db, the kit's PCells; `make layout` writes build/pa_core.gds and the
-current-density table build/pa_core_dc.md, `make layout-png` the picture doc/pa_core_layout.png) draws
-the core, 105.7 x 230.2 um:
+current-density table build/pa_core_dc.md, and stops with no GDS written where a piece is over its
+limit; `make layout-png` the picture doc/pa_core_layout.png) draws the core, 105.7 x 232.7 um:
 - outp and outn leave on the top edge on TopMetal1 trunks, with CN3/CN4 between them and the inp/inn
   trunks;
 - the M1/M2 row, interleaved finger by finger (ABBA, the right half mirroring the left with A and B
