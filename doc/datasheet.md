@@ -201,4 +201,4 @@ bias_en is not in the run's waveform file; vgt rises with it.
 
 ![The drawn core](pa_core_layout.png)
 
-The drawn core, 105.7 x 217.5 um (`make layout-png`, from layout/pa_core.py).
+The drawn core, 105.7 x 232.7 um (`make layout-png`, from layout/pa_core.py).
