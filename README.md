@@ -160,10 +160,13 @@ CI on a clean clone with an empty HOME: **run 10** (`bash .ci/run` on a clone of
 the planted faults 790 s, most of both in the model bench, which the tail-ratio fault runs again at
 five corners. It printed 133 passed, 0 failed for the measurement tests; SIGNOFF PASS for
 signoff/pa_core.toml; and SIGNOFF PASS for signoff/purl_lock.toml: the lock compared and passed, 36 of
-36 spec items passed, all three planted faults caught. Commits after ce40595 change README, doc/, the
-wording of signoff/pending, scripts/perfinger.py (its figure reader taken from scripts/lockrange.py)
-and scripts/datasheet.py (mismatch rows a corner each), with their measurement tests: 134 passed, 0
-failed.
+36 spec items passed, all three planted faults caught. **Run 11**, the same on a clean clone of
+commit fcf30a4 (after the datasheet's and perfinger's script changes, docs and pending), exited 0 in
+2287 s (38 min) on an otherwise idle machine: 134 passed, 0 failed; SIGNOFF PASS for both
+configurations (36 of 36 spec items in 1424 s, the three faults in 771 s), its figures equal to run 10's where read. The commits after fcf30a4
+make layout/pa_core.py stop with no GDS written where a DC piece is over the metal's limit (checked
+by hand: exit 1 with the tail doubled; with the design's currents the same GDS size as before) and
+change doc/ and README.
 
 ## Documents
 
