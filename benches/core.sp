@@ -9,7 +9,8 @@ VTE tail_en 0 pwl(0 0 20n 0 20.1n {vdd})
 * balun_in terminated, no carrier
 RS rfi 0 50
 XBI rfi inp inn vbinj balun_in
-XCORE outp outn inp inn vgt vt tail_en inj_en vdd 0 0 pa_core
+* carrier input tied high: free running
+XCORE outp outn inp inn vgt vt tail_en inj_en vdd vdd 0 0 pa_core
 XBO outp outn vdd rfo balun_out
 RL rfo 0 50
 * 1 mV differential kick

@@ -1,4 +1,4 @@
-.subckt pa_bias iref vgt vbinj vts bias_en inj_en vdd vss
+.subckt pa_bias iref vgt vbinj vts ibd bias_en inj_en vdd vss
 
 * enable inverters; en drives ~80 um of dummy gates
 XI1N enb bias_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -8,9 +8,13 @@ XI2P en enb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 
 * input diode and its copy
 * 40 um / 2 um: iref pin 0.90 V at ss_cold; L 2 um holds the copy within ~2 %
-XMN0 iref iref vss vss sg13_hv_nmos w=40u l=2u ng=4
+XMN0 iref iref s0 vss sg13_hv_nmos w=40u l=2u ng=4
+* always on: MN1's and MS's switches copied, ~8 mV at 50 uA
+XSN0 s0 vdd vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 * 4 x: 200 uA into MP0, pg's ~22 pF slews in ~70 ns at wake
-XMN1 pg iref vss vss sg13_hv_nmos w=160u l=2u ng=16
+XMN1 pg iref s1 vss sg13_hv_nmos w=160u l=2u ng=16
+* 4 x SN0: off with en low, so iref alone flows (no current into pg)
+XSN1 s1 en vss vss sg13_hv_nmos w=80u l=0.45u ng=8
 
 * pmos mirror, weak inversion
 * 800 um / 1 um at 200 uA: Vsd down to ~0.15 V
@@ -23,6 +27,8 @@ XMP2 vc pg vdd vdd sg13_hv_pmos w=38.4u l=1u ng=8
 XMP3 vj pg vdd vdd sg13_hv_pmos w=900u l=1u ng=90
 * power-down: every pmos off
 XPU pg en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+* carrier detector's bias, 0.025 x: 5 uA out of ibd
+XMPD ibd pg vdd vdd sg13_hv_pmos w=20u l=1u ng=2
 
 * tail reference, tracking M5's drain
 * 8 fingers of M5, 4 of its cells: tail sigma ~0.8 %
@@ -37,7 +43,9 @@ XMB vc vc y vss sg13_hv_nmos w=10u l=0.45u ng=1
 XRF y vts vss rppd w=1u l=2.6u
 XCF y vss cap_cmim w=45u l=45u
 * sinks MB's 9.6 uA: RF carries no DC
-XMS y iref vss vss sg13_hv_nmos w=7.68u l=2u ng=1
+XMS y iref ss vss sg13_hv_nmos w=7.68u l=2u ng=1
+* 0.192 x SN0: off with en low, no current from vdd through the core into y
+XSS ss en vss vss sg13_hv_nmos w=3.84u l=0.45u ng=1
 
 * injection bias replica
 * two fingers of M3 at 225 uA: vbinj tracks M3's threshold

@@ -1,4 +1,4 @@
-.subckt pa_core outp outn inp inn vgt vt tail_en inj_en vdd vss vsst
+.subckt pa_core outp outn inp inn vgt vt tail_en inj_en carrier vdd vss vsst
 
 * cross-coupled pair
 * 13 cells of 2 x 10 um, 260 um: the tail at ss_hot with vt 0.13 V; 200 um carried 22 mA there
@@ -27,11 +27,13 @@ XM5 vt vgt st vss sg13_lv_nmos w=6u l=0.3u ng=2 m=120
 * sources on the tail's own ground pin, vsst
 XS5 st tail_on vsst vss sg13_hv_nmos w=30u l=0.45u ng=2 m=120
 
-* tail_on = tail_en and inj_en
+* tail_on = tail_en and inj_en and carrier
 XNA1 tn tail_en na vss sg13_hv_nmos w=10u l=0.45u ng=2
-XNA2 na inj_en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+XNA2 na inj_en nb vss sg13_hv_nmos w=10u l=0.45u ng=2
+XNA3 nb carrier vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 XPA1 tn tail_en vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2
 XPA2 tn inj_en vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2
+XPA3 tn carrier vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2
 * S5 gate driver, ~5 pF: edges of ~3 ns
 XNT tail_on tn vss vss sg13_hv_nmos w=50u l=0.45u ng=10
 XPT tail_on tn vdd vdd sg13_hv_pmos w=140u l=0.4u ng=28

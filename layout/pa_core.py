@@ -25,11 +25,13 @@ RT_L = 10.0
 # drivers: name, pcell, w, l, ng, source, drain, gate
 DRV_N = [("NI1", "nmosHV", 4, L_HV, 1, "vss", "ib", "inj_en"),
          ("NI2", "nmosHV", 10, L_HV, 2, "vss", "inj_on", "ib"),
-         ("NA2", "nmosHV", 10, L_HV, 2, "vss", "na", "inj_en"),
+         ("NA3", "nmosHV", 10, L_HV, 2, "vss", "nb", "carrier"),
+         ("NA2", "nmosHV", 10, L_HV, 2, "nb", "na", "inj_en"),
          ("NA1", "nmosHV", 10, L_HV, 2, "na", "tn", "tail_en"),
          ("NT", "nmosHV", 50, L_HV, 10, "vss", "tail_on", "tn")]
 DRV_P = [("PI1", "pmosHV", 8, L_HVP, 2, "vdd", "ib", "inj_en"),
          ("PI2", "pmosHV", 30, L_HVP, 6, "vdd", "inj_on", "ib"),
+         ("PA3", "pmosHV", 10, L_HVP, 2, "vdd", "tn", "carrier"),
          ("PA2", "pmosHV", 10, L_HVP, 2, "vdd", "tn", "inj_en"),
          ("PA1", "pmosHV", 10, L_HVP, 2, "vdd", "tn", "tail_en"),
          ("PT", "pmosHV", 140, L_HVP, 28, "vdd", "tail_on", "tn")]
@@ -642,11 +644,11 @@ for r in rows_t:
 # ---- drivers ----
 half_d = SLOT["t"][0] + 2.0
 rN = row(y, [(k, w, l, ng, s, d, g) for _, k, w, l, ng, s, d, g in DRV_N],
-         ["vss", "na", "tn", "tail_on", "ib", "inj_on"], ["tail_en", "inj_en", "tn", "ib"],
+         ["vss", "nb", "na", "tn", "tail_on", "ib", "inj_on"], ["carrier", "tail_en", "inj_en", "tn", "ib"],
          below=True, half=half_d)
 ytn = tie("ptap1", rN["bottom"] - 1.2, half_d, "vss")
 rP = row(ytn - 2.0, [(k, w, l, ng, s, d, g) for _, k, w, l, ng, s, d, g in DRV_P],
-         ["vdd", "tn", "tail_on", "ib", "inj_on"], ["tail_en", "inj_en", "tn", "ib"],
+         ["vdd", "tn", "tail_on", "ib", "inj_on"], ["carrier", "tail_en", "inj_en", "tn", "ib"],
          below=True, half=half_d)
 ynt = tie("ntap1", rP["bottom"] - 0.8, rP["half"], "vdd")
 rect("NWell", -rP["half"] - 1.0, ynt - 1.0, rP["half"] + 1.0, rP["top"] + 2.0)
@@ -760,10 +762,10 @@ trunk("tail_on", "a", 1, *span("tail_on"))
 trunk("vgt", "a", -1, *span("vgt"))
 label("vgt", "M3", -SLOT["a"][0], span("vgt")[0] + 0.3)
 for net, slot, sgn in [("tn", "b", -1), ("ib", "b", 1), ("tail_en", "o", -1), ("inj_en", "o", 1),
-                       ("vdd", "t", 1)]:
+                       ("carrier", "t", -1), ("vdd", "t", 1)]:
     lo, hi = span(net)
     trunk(net, slot, sgn, lo, hi)
-    if net in ("tail_en", "inj_en", "vdd"):
+    if net in ("tail_en", "inj_en", "carrier", "vdd"):
         label(net, "M3", sgn * SLOT[slot][0], lo + 0.3)
 
 
