@@ -1,11 +1,16 @@
-// Real-number model of purl-lock: Adler phase, first-order envelope and bias, supply current.
+// Real-number model of purl-lock: Adler phase, first-order envelope and bias, carrier detector, supply current.
 `timescale 1ps / 1fs
 
 `ifndef PURL_PARAMS
 `define PURL_PARAMS "model/params/tt.svh"
 `endif
 
-module purl_lock_model (
+module purl_lock_model #(
+  parameter real DET_ON_DBM  = -6.7,   // detector rises above
+  parameter real DET_OFF_DBM = -9.1,   // detector falls below
+  parameter real DET_RISE_S  = 5.5e-9,  // held above, to rise
+  parameter real DET_FALL_S  = 18.7e-9  // held below, to fall
+) (
   input  real  in_dbm,     // carrier available at rf_in, dBm
   input  real  in_hz,      // carrier frequency, Hz
   input  real  in_phase,   // carrier phase, degrees
@@ -16,6 +21,7 @@ module purl_lock_model (
   output real  out_phase,  // differential drain phase, degrees, (-180, 180]
   output real  out_hz,     // mean output frequency, Hz
   output logic locked,
+  output logic carrier,    // carrier detector, to the sequencer
   output real  idd_a       // supply current, A
 );
 
@@ -45,6 +51,8 @@ module purl_lock_model (
   real k;         // injection against oscillator current
   real phi_lock;  // locked phase, bias settled
   real a_lock;    // locked envelope, bias settled
+  real t_on;      // time above DET_ON_DBM, bias on
+  real t_off;     // time below DET_OFF_DBM, bias on
   logic tail_on;
   logic in_range;
 
@@ -62,7 +70,7 @@ module purl_lock_model (
     return x < 0.0 ? -x : x;
   endfunction
 
-  assign tail_on = tail_en & inj_en;
+  assign tail_on = tail_en & inj_en & carrier;
   assign a_in = 10.0 ** ((in_dbm + 3.0) / 20.0);
   assign dw = 2.0 * PI * (in_hz - F_FREE_HZ);
   assign w_lf = inj_en ? W_L_RAD_S * a_in : 0.0;
@@ -77,6 +85,9 @@ module purl_lock_model (
     a_env = 0.0;
     b = 0.0;
     locked = 1'b0;
+    carrier = 1'b0;
+    t_on = 0.0;
+    t_off = 0.0;
     out_dbm = -200.0;
     out_phase = 0.0;
     out_hz = 0.0;
@@ -84,6 +95,13 @@ module purl_lock_model (
   end
 
   always #(DT_S * 1e12) begin
+    // detector: high after DET_RISE_S above DET_ON, low after DET_FALL_S below DET_OFF; low, bias off
+    t_on = (bias_en && in_dbm > DET_ON_DBM) ? t_on + DT_S : 0.0;
+    t_off = (bias_en && in_dbm < DET_OFF_DBM) ? t_off + DT_S : 0.0;
+    if (!bias_en) carrier = 1'b0;
+    else if (t_on > DET_RISE_S + DT_S / 2.0) carrier = 1'b1;  // a whole DET_RISE_S, on the step
+    else if (t_off > DET_FALL_S + DT_S / 2.0) carrier = 1'b0;
+
     w_l = w_lf * b;
 
     // Adler: dphi/dt = dw - w_L sin(phi); with the tail off the drains follow the carrier

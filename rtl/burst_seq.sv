@@ -11,6 +11,7 @@ module burst_seq #(
     input  logic rst_n,      // async reset, active low
     input  logic en,         // async; low: power-down
     input  logic burst_req,  // async burst request
+    input  logic carrier,    // async, carrier detector
     output logic bias_en,
     output logic inj_en,
     output logic tail_en,
@@ -27,7 +28,7 @@ module burst_seq #(
 
   // kit clock gate: stopped with en low and all flops idle
   logic busy, gate, gclk;
-  logic en_s1, en_s2, req_s1, req_s2;
+  logic en_s1, en_s2, req_s1, req_s2, car_s1, car_s2;
   assign busy = bias_en | inj_en | tail_en | ready;  // any enable high
   assign gate = en | en_s1 | en_s2 | busy;  // en: the only pin
 
@@ -44,16 +45,21 @@ module burst_seq #(
       en_s2  <= 1'b0;
       req_s1 <= 1'b0;
       req_s2 <= 1'b0;
+      car_s1 <= 1'b0;
+      car_s2 <= 1'b0;
     end else begin
       en_s1  <= en;  // may go metastable
       en_s2  <= en_s1;
       req_s1 <= burst_req;
       req_s2 <= req_s1;
+      car_s1 <= carrier;
+      car_s2 <= car_s1;
     end
   end
 
-  logic go;  // request seen
-  assign go = en_s2 & req_s2;
+  logic go, lit;  // request seen, carrier seen
+  assign go  = en_s2 & req_s2;
+  assign lit = car_s2;
 
   // state, gated clock
   logic [CW-1:0] cnt, cnt_n;  // counts left at step
@@ -80,13 +86,15 @@ module burst_seq #(
   always_comb begin
     s_n   = s;
     cnt_n = cnt;
-    if (!go) begin
-      // step back, one a count
+    if (!go || (s >= 3'd3 && !lit)) begin
+      // step back, one a count; tail and ready need the carrier seen
       if (s != 3'd0) s_n = s - 3'd1;
       cnt_n = wait_at(s_n);
     end else if (s == 3'd0) begin
       s_n   = 3'd1;  // bias_en at once
       cnt_n = wait_at(3'd1) - CW'(1);  // inj_en after N_BIAS
+    end else if (s == 3'd2 && !lit) begin
+      s_n = 3'd2;  // no carrier: hold at bias + injection
     end else if (s != 3'd4) begin
       if (cnt == '0) begin
         s_n   = s + 3'd1;
@@ -97,6 +105,8 @@ module burst_seq #(
     end else begin
       cnt_n = '0;  // ready: hold
     end
+    // at bias + injection with no carrier seen, the tail's whole delay is left
+    if (go && s_n == 3'd2 && !lit) cnt_n = wait_at(3'd2);
   end
 
   always_ff @(posedge gclk or negedge rst_n) begin

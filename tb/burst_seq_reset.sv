@@ -5,7 +5,7 @@
 module burst_seq_reset;
 
   localparam real T = 31.25;  // 32 MHz
-  localparam int NC = 80;  // clk 5 ways, en and burst_req 4 ways each
+  localparam int NC = 320;  // clk 5 ways, en, burst_req and carrier 4 ways each
 
   // value codes: 0, 1, x, z, and the running clock
   localparam int V0 = 0, V1 = 1, VX = 2, VZ = 3, VRUN = 4;
@@ -33,24 +33,28 @@ module burst_seq_reset;
   always #(T / 2) clk_run = ~clk_run;
 
   logic rst_n;
-  logic released;  // running clock, en and burst_req low
+  logic released;  // running clock, en and burst_req low, carrier as before
+  logic en_after;  // en once released: the clock runs, no request
 
   logic [7:0] q[NC];  // {rtl, gates} x {bias_en, inj_en, tail_en, ready}
 
   for (genvar k = 0; k < NC; k++) begin : g_case
-    localparam int CV = (k / 16 == 0) ? VRUN : k / 16 - 1;
-    localparam int EV = (k / 4) % 4;
-    localparam int RV = k % 4;
+    localparam int CV = (k / 64 == 0) ? VRUN : k / 64 - 1;
+    localparam int EV = (k / 16) % 4;
+    localparam int RV = (k / 4) % 4;
+    localparam int AV = k % 4;
 
     wire clk = released || CV == VRUN ? clk_run : level(CV);
-    wire en = released ? 1'b0 : level(EV);
+    wire en = released ? en_after : level(EV);
     wire burst_req = released ? 1'b0 : level(RV);
+    wire carrier = level(AV);  // held through reset and after
 
     burst_seq u_rtl (
         .clk(clk),
         .rst_n(rst_n),
         .en(en),
         .burst_req(burst_req),
+        .carrier(carrier),
         .bias_en(q[k][7]),
         .inj_en(q[k][6]),
         .tail_en(q[k][5]),
@@ -62,6 +66,7 @@ module burst_seq_reset;
         .rst_n(rst_n),
         .en(en),
         .burst_req(burst_req),
+        .carrier(carrier),
         .bias_en(q[k][3]),
         .inj_en(q[k][2]),
         .tail_en(q[k][1]),
@@ -79,8 +84,8 @@ module burst_seq_reset;
   endfunction
 
   function automatic string inputs(input int k);
-    inputs = $sformatf("clk %s, en %s, burst_req %s", name(k / 16 == 0 ? VRUN : k / 16 - 1),
-                       name((k / 4) % 4), name(k % 4));
+    inputs = $sformatf("clk %s, en %s, burst_req %s, carrier %s", name(k / 64 == 0 ? VRUN : k / 64 - 1),
+                       name((k / 16) % 4), name((k / 4) % 4), name(k % 4));
   endfunction
   logic [7:0] bad_x[NC], bad_1[NC];  // each output counted once
   int unknown = 0, high = 0, entered_x = 0;
@@ -106,6 +111,7 @@ module burst_seq_reset;
   initial begin
     rst_n = 1'b1;
     released = 1'b0;
+    en_after = 1'b0;
     for (int k = 0; k < NC; k++) begin
       bad_x[k] = '0;
       bad_1[k] = '0;
@@ -120,7 +126,7 @@ module burst_seq_reset;
       #(T);
       look("in reset");
     end
-    // released on the running clock, en and burst_req low
+    // released on the running clock, en and burst_req low, carrier still as under test
     @(posedge clk_run);
     released = 1'b1;
     @(negedge clk_run);
@@ -128,6 +134,12 @@ module burst_seq_reset;
     repeat (4) begin
       @(negedge clk_run);
       look("after release");
+    end
+    // en high with no request: the carrier's synchroniser clocked, its unknowns kept from the outputs
+    en_after = 1'b1;
+    repeat (8) begin
+      @(negedge clk_run);
+      look("en high, no request");
     end
     $display("reset: %0d cases, RTL and netlist; %0d entered with every output unknown", NC, entered_x);
     $display("unknown_outputs = %0d", unknown);

@@ -12,6 +12,8 @@ module burst_seq_tb;
   localparam real FIN_LO = 2.40e9;
   localparam real FIN_MID = 2.44e9;
   localparam real FIN_HI = 2.4835e9;
+  localparam real P_ON = -3.0;  // carrier present
+  localparam real P_OFF = -200.0;  // carrier absent
 
   // ---- bench and devices ----
   logic clk = 1'b0;
@@ -19,6 +21,7 @@ module burst_seq_tb;
   logic en = 1'b0;
   logic burst_req = 1'b0;
   wire bias_en, inj_en, tail_en, ready;
+  wire car;  // the model's detector into burst_seq
 
   real in_dbm = -3.0;
   real in_hz = FIN_MID;
@@ -41,6 +44,7 @@ module burst_seq_tb;
       .rst_n    (rst_n),
       .en       (en),
       .burst_req(burst_req),
+      .carrier  (car),
       .bias_en  (bias_en),
       .inj_en   (inj_en),
       .tail_en  (tail_en),
@@ -58,8 +62,17 @@ module burst_seq_tb;
       .out_phase(out_phase),
       .out_hz   (out_hz),
       .locked   (locked),
+      .carrier  (car),
       .idd_a    (idd_a)
   );
+
+  // the detector's thresholds and delays, ns
+  real det_rise, det_fall, p_mid;
+  initial begin
+    det_rise = core.DET_RISE_S * 1e9;
+    det_fall = core.DET_FALL_S * 1e9;
+    p_mid = (core.DET_ON_DBM + core.DET_OFF_DBM) / 2.0;  // between them: hysteresis
+  end
 
   // ---- failures ----
   int failures = 0;
@@ -110,10 +123,12 @@ module burst_seq_tb;
   end
 
   // ---- count rule at every clock edge ----
-  // request seen at edge n: en and burst_req as sampled two edges before (two-flop synchronisers)
-  logic s1_en = 1'b0, s2_en = 1'b0, s1_req = 1'b0, s2_req = 1'b0;
+  // request seen at edge n: en and burst_req as sampled two edges before (two-flop synchronisers);
+  // the carrier likewise
+  logic s1_en = 1'b0, s2_en = 1'b0, s1_req = 1'b0, s2_req = 1'b0, s1_car = 1'b0, s2_car = 1'b0;
   longint edge_n = 0;
   longint seen_at = -1;  // first edge of the present run of seen requests
+  longint lit_at = -1;  // first edge of the present run of seen carrier
   longint rose_at[1:4] = '{-1, -1, -1, -1};  // edge at which each enable last rose
   logic reset_since = 1'b1;
   int resets = 0;
@@ -124,44 +139,55 @@ module burst_seq_tb;
     s2_en = 1'b0;
     s1_req = 1'b0;
     s2_req = 1'b0;
+    s1_car = 1'b0;
+    s2_car = 1'b0;
     reset_since = 1'b1;
   end
 
   always @(posedge clk) begin : count_rule
     logic [3:0] pre, post;
-    logic g, pin_en, pin_req, rst_now;
+    logic g, c, pin_en, pin_req, pin_car, rst_now;
     int k, k_exp, r0;
     r0 = resets;
     pre = outs;
     rst_now = rst_n;
     pin_en = en;
     pin_req = burst_req;
+    pin_car = car;
     g = s2_en & s2_req;
+    c = s2_car;
     edge_n++;
     #1;
     post = outs;
     checks++;
     if (resets != r0) begin
       seen_at = -1;  // a reset pulse inside the edge's window
+      lit_at = -1;
     end else if (rst_now !== 1'b1) begin
       if (post !== 4'b0000) fail($sformatf("outputs %b after an edge in reset", post));
       seen_at = -1;
+      lit_at = -1;
     end else begin
       k = therm(pre);
       if (g && (seen_at < 0 || reset_since)) seen_at = edge_n;
       if (!g) seen_at = -1;
+      if (c && (lit_at < 0 || reset_since)) lit_at = edge_n;
+      if (!c) lit_at = -1;
+      // tail and ready need the carrier seen: without it, step back to bias + injection and hold
       if (k < 0) k_exp = -1;
-      else if (!g) k_exp = (k > 0) ? k - 1 : 0;
+      else if (!g || (k >= 3 && !c)) k_exp = (k > 0) ? k - 1 : 0;
       else if (k == 0) k_exp = 1;
       else if (k == 4) k_exp = 4;
+      else if (k == 2 && !c) k_exp = 2;
       else begin
         longint from;
         from = (rose_at[k] > seen_at) ? rose_at[k] : seen_at;
+        if (k >= 2 && lit_at > from) from = lit_at;
         k_exp = (edge_n >= from + delay_to(k + 1)) ? k + 1 : k;
       end
       if (k_exp >= 0 && therm(post) != k_exp)
-        fail($sformatf("edge %0d: request seen %b, outputs %b -> %b, expected %0d enables",
-                       edge_n, g, pre, post, k_exp));
+        fail($sformatf("edge %0d: request seen %b, carrier seen %b, outputs %b -> %b, expected %0d enables",
+                       edge_n, g, c, pre, post, k_exp));
       for (int j = 1; j <= 4; j++) if (therm(post) >= j && !(k >= j)) rose_at[j] = edge_n;
     end
     reset_since = (rst_now !== 1'b1) || (resets != r0);
@@ -171,40 +197,107 @@ module burst_seq_tb;
       s1_en  = pin_en;
       s2_req = s1_req;
       s1_req = pin_req;
+      s2_car = s1_car;
+      s1_car = pin_car;
     end
   end
 
-  // ---- ready within 13 counts of a request edge, request held ----
+  // ---- ready within 13 counts of the later of the request edge and the carrier's arrival plus the
+  //      detector's rise, request and carrier held ----
   int req_serial = 0;
+  real t_req = 0.0, t_car = 0.0;  // last request edge, last carrier arrival above DET_ON
+  real dbm_was = P_ON;
 
-  task automatic ready_by(input int me);
-    #(READY_COUNTS * TCK + 0.5);
+  task automatic ready_by(input int me, input real at);
+    #(at - $realtime);
     if (me == req_serial && en === 1'b1 && burst_req === 1'b1 && rst_n === 1'b1) begin
       checks++;
-      if (ready !== 1'b1) fail("ready not high 13 counts after the request edge");
+      if (ready !== 1'b1) fail("ready not high 13 counts after the request edge or the carrier's detection");
     end
   endtask
 
+  function automatic real ready_due();
+    ready_due = ((t_car + det_rise > t_req) ? t_car + det_rise : t_req) + READY_COUNTS * TCK + 0.5;
+  endfunction
+
   always @(posedge burst_req or posedge en) begin
     if (en === 1'b1 && burst_req === 1'b1) begin
+      t_req = $realtime;
       req_serial++;
-      fork
-        ready_by(req_serial);
-      join_none
+      if (in_dbm > core.DET_ON_DBM)
+        fork
+          ready_by(req_serial, ready_due());
+        join_none
     end
   end
 
+  always @(in_dbm) begin
+    if (in_dbm > core.DET_ON_DBM && dbm_was <= core.DET_ON_DBM) begin
+      t_car = $realtime;
+      req_serial++;
+      if (en === 1'b1 && burst_req === 1'b1)
+        fork
+          ready_by(req_serial, ready_due());
+        join_none
+    end else if (in_dbm <= core.DET_ON_DBM) req_serial++;
+    dbm_was = in_dbm;
+  end
+
   always @(negedge burst_req or negedge en or negedge rst_n) req_serial++;
+
+  // ---- ready low within 3 counts of the detector's fall (two synchroniser stages and one), if
+  //      the detector was still low at the next clock edge ----
+  task automatic ready_low_by(input real t0);
+    logic sampled_low;
+    @(posedge clk) sampled_low = (car === 1'b0);
+    #(t0 + 3 * TCK + 0.5 - $realtime);
+    checks++;
+    if (sampled_low && ready !== 1'b0) fail("ready still high 3 counts after the detector fell");
+  endtask
+
+  always @(negedge car) begin
+    if (ready === 1'b1)
+      fork
+        ready_low_by($realtime);
+      join_none
+  end
+
+  // ---- no carrier detected: tail and ready stay low; carrier absent: the output stays below -30 dBm ----
+  logic no_tail = 1'b0;
+  logic quiet = 1'b0;
+  logic ready_hold = 1'b0;  // detector held high: ready must not fall
+
+  always @(posedge tail_en or posedge ready) begin
+    checks++;
+    if (no_tail) fail($sformatf("tail_en %b, ready %b with no carrier detected", tail_en, ready));
+  end
+
+  always @(out_dbm or quiet) begin
+    if (quiet && out_dbm >= -30.0) fail($sformatf("output %0.1f dBm with the carrier absent", out_dbm));
+  end
+
+  always @(negedge ready) begin
+    checks++;
+    if (ready_hold && rst_n === 1'b1) fail("ready fell while the detector held the carrier");
+  end
 
   // ---- the output at ready: locked, within 1 dB of its final value ----
   logic expect_lock = 1'b1;  // carrier at -3 dBm, as the interface condition asks
   real p_ready, p_min, p_max;
   logic in_burst = 1'b0;
+  real t_in_change = 0.0, t_tail_on = -1.0;  // lock expected with the input steady since the tail came on
+
+  always @(posedge core.tail_on) t_tail_on = $realtime;
+
+  always @(in_dbm) begin
+    t_in_change = $realtime;
+    in_burst = 1'b0;
+  end
 
   always @(posedge ready) begin
     #0.01;
     checks++;
-    if (expect_lock) begin
+    if (expect_lock && in_dbm >= P_ON && t_in_change < t_tail_on) begin
       if (locked !== 1'b1) fail($sformatf("ready rose with the output unlocked (fin %0.4f GHz)", in_hz / 1e9));
       p_ready = out_dbm;
       p_min = out_dbm;
@@ -279,6 +372,166 @@ module burst_seq_tb;
     in_burst = 1'b0;
   endtask
 
+  // ---- the carrier's cases ----
+  real t_ready_rise = -1.0;
+  always @(posedge ready) t_ready_rise = $realtime;
+
+  // request with the carrier absent (P_OFF) or between the thresholds: held at bias + injection
+  task automatic carrier_absent(input real dbm, input real ph);
+    in_hz = FIN_MID;
+    in_dbm = dbm;
+    at_phase(1, ph);
+    en = 1'b1;
+    burst_req = 1'b1;
+    no_tail = 1'b1;
+    quiet = (dbm <= P_OFF);
+    repeat (READY_COUNTS + 30) @(posedge clk);
+    #(ph);
+    checks++;
+    if (outs !== 4'b1100) fail($sformatf("outputs %b waiting for the carrier, not bias + injection", outs));
+    burst_req = 1'b0;
+    wait_idle();
+    no_tail = 1'b0;
+    quiet = 1'b0;
+    en = 1'b0;
+  endtask
+
+  // the carrier arrives late ns after the request edge
+  task automatic carrier_late(input real fin, input real late, input real ph);
+    real t0;
+    in_hz = fin;
+    in_dbm = P_OFF;
+    at_phase(1, ph);
+    en = 1'b1;
+    burst_req = 1'b1;
+    t_ready_rise = -1.0;
+    #(late) in_dbm = P_ON;
+    t0 = $realtime;
+    repeat (READY_COUNTS + 20) @(posedge clk);
+    #(ph);
+    checks++;
+    if (t_ready_rise < t0 + det_rise + (2 + N_INJ + N_TAIL) * TCK)
+      fail($sformatf("ready %0.2f ns after the carrier arrived: early", t_ready_rise - t0));
+    burst_end_check();
+    burst_req = 1'b0;
+    wait_idle();
+    en = 1'b0;
+  endtask
+
+  // the carrier lost m counts after the request edge, at phase ph2, back gap counts later
+  task automatic carrier_drop(input int m, input int gap, input real ph, input real ph2);
+    real t_low;
+    in_hz = FIN_MID;
+    in_dbm = P_ON;
+    at_phase(1, ph);
+    en = 1'b1;
+    burst_req = 1'b1;
+    repeat (m) @(posedge clk);
+    #(ph2);
+    in_dbm = P_OFF;
+    t_low = det_fall + 3 * TCK + 0.6;  // ready low by then
+    if (gap * TCK > t_low) begin
+      #100.0 quiet = 1'b1;  // below -30 dBm from 100 ns on
+      #(t_low - 100.0);
+      checks++;
+      if (ready !== 1'b0) fail("ready high 3 counts and the detector's fall after the carrier was lost");
+      if (gap * TCK > det_fall + 4 * TCK + 0.6) begin
+        #(TCK);
+        checks++;
+        if (outs !== 4'b1100) fail($sformatf("outputs %b with the carrier lost, not bias + injection", outs));
+        #(gap * TCK - t_low - TCK);
+      end else #(gap * TCK - t_low);
+    end else #(gap * TCK);
+    quiet = 1'b0;
+    in_dbm = P_ON;
+    repeat (READY_COUNTS + 10) @(posedge clk);
+    #(ph);
+    burst_end_check();
+    burst_req = 1'b0;
+    wait_idle();
+    en = 1'b0;
+  endtask
+
+  // short drops at ready, w ns each; shorter than the detector's fall, ready must hold
+  task automatic glitch_drop(input real w, input real ph);
+    in_hz = FIN_MID;
+    in_dbm = P_ON;
+    at_phase(1, phases[1]);
+    burst_req = 1'b1;
+    repeat (READY_COUNTS + 2) @(posedge clk);
+    at_phase(1, ph);
+    ready_hold = (w < det_fall - 0.2);
+    in_dbm = P_OFF;
+    #(w) in_dbm = P_ON;
+    repeat (READY_COUNTS + 4) @(posedge clk);
+    #(phases[1]);
+    ready_hold = 1'b0;
+    burst_req = 1'b0;
+    wait_idle();
+  endtask
+
+  // short bursts while held at bias + injection; shorter than the detector's rise, no tail
+  task automatic glitch_burst(input real w, input real ph);
+    in_hz = FIN_MID;
+    in_dbm = P_OFF;
+    at_phase(1, phases[1]);
+    burst_req = 1'b1;
+    repeat (READY_COUNTS) @(posedge clk);
+    at_phase(1, ph);
+    no_tail = (w < det_rise - 0.2);
+    in_dbm = P_ON;
+    #(w) in_dbm = P_OFF;
+    repeat (READY_COUNTS) @(posedge clk);
+    #(phases[1]);
+    no_tail = 1'b0;
+    burst_req = 1'b0;
+    wait_idle();
+  endtask
+
+  // between the thresholds, and chatter shorter than the detector's delays: the detector holds
+  task automatic hysteresis(input real ph);
+    in_hz = FIN_MID;
+    in_dbm = P_ON;
+    at_phase(1, phases[1]);
+    burst_req = 1'b1;
+    repeat (READY_COUNTS + 2) @(posedge clk);
+    at_phase(1, ph);
+    ready_hold = 1'b1;
+    in_dbm = p_mid;
+    repeat (12) @(posedge clk);
+    repeat (10) begin
+      in_dbm = P_OFF;
+      #(det_fall - 5.0) in_dbm = P_ON;
+      #(7.0);
+    end
+    repeat (4) @(posedge clk);
+    #(phases[1]);
+    checks++;
+    if (ready !== 1'b1) fail("ready low with the detector held high");
+    ready_hold = 1'b0;
+    burst_req = 1'b0;
+    wait_idle();
+    in_dbm = P_OFF;
+    at_phase(1, phases[1]);
+    burst_req = 1'b1;
+    repeat (READY_COUNTS) @(posedge clk);
+    at_phase(1, ph);
+    no_tail = 1'b1;
+    in_dbm = p_mid;
+    repeat (12) @(posedge clk);
+    repeat (10) begin
+      in_dbm = P_ON;
+      #(det_rise - 5.0) in_dbm = P_OFF;
+      #(7.0);
+    end
+    repeat (4) @(posedge clk);
+    #(phases[1]);
+    no_tail = 1'b0;
+    burst_req = 1'b0;
+    wait_idle();
+    in_dbm = P_ON;
+  endtask
+
   // ---- long random burst train (+train=N), fixed seed ----
   task automatic burst_train(input int n);
     integer seed;
@@ -317,6 +570,8 @@ module burst_seq_tb;
 
   // ---- the cases ----
   real fins[3] = '{FIN_LO, FIN_MID, FIN_HI};
+  int gaps[3] = '{2, 5, 12};
+  real widths[6];
   real width;
   real far_edge;
   int train;
@@ -441,12 +696,48 @@ module burst_seq_tb;
       expect_lock = 1'b0;
       expect_unlocked = 1'b1;
       far_edge = (core.F_FREE_HZ - FIN_LO > FIN_HI - core.F_FREE_HZ) ? FIN_LO : FIN_HI;
+      no_tail = (-20.0 <= core.DET_ON_DBM);
       wake_burst(far_edge, -20.0, phases[1], 40);
+      no_tail = 1'b1;
       wake_burst(FIN_MID, -100.0, phases[1], 40);
+      no_tail = 1'b0;
       expect_unlocked = 1'b0;
       expect_lock = 1'b1;
       in_dbm = -3.0;
       in_hz = FIN_MID;
+
+      // no carrier from the request: absent, and between the detector's thresholds
+      scene = "carrier absent";
+      foreach (phases[p]) carrier_absent(P_OFF, phases[p]);
+      scene = "carrier between the thresholds";
+      foreach (phases[p]) carrier_absent(p_mid, phases[p]);
+
+      // the carrier late: 200 ns at each band edge and the centre, 400 ns and 1 us at the centre
+      scene = "carrier late";
+      foreach (fins[i])
+        foreach (phases[p]) carrier_late(fins[i], 200.0, phases[p]);
+      foreach (phases[p]) begin
+        carrier_late(FIN_MID, 400.0, phases[p]);
+        carrier_late(FIN_MID, 1000.0, phases[p]);
+      end
+
+      // the carrier lost at every count from the injection's step to the burst, and back
+      scene = "carrier dropped mid-burst";
+      for (int m = 6; m <= READY_COUNTS + 3; m++)
+        foreach (phases[p]) carrier_drop(m, gaps[m%3], phases[p], phases[(p+1)%4]);
+
+      // short drops and bursts around the detector's delays, chatter and levels between its thresholds
+      scene = "carrier glitching";
+      widths = '{5.0, 15.0, det_fall - 1.0, det_fall + 1.0, 30.0, 45.0};
+      en = 1'b1;
+      foreach (phases[p])
+        foreach (widths[w]) glitch_drop(widths[w], phases[p]);
+      widths = '{5.0, 15.0, det_rise - 1.0, det_rise + 1.0, 30.0, 45.0};
+      foreach (phases[p])
+        foreach (widths[w]) glitch_burst(widths[w], phases[p]);
+      foreach (phases[p]) hysteresis(phases[p]);
+      en = 1'b0;
+      in_dbm = P_ON;
 
       // reset in every state
       scene = "reset in a state";

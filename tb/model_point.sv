@@ -8,12 +8,12 @@ module model_point;
   localparam real T_HOLD_PS = 200000.0;  // locked held over the last 200 ns
 
   real in_dbm, in_hz, in_phase, out_dbm, out_phase, out_hz, idd_a;
-  logic bias_en, inj_en, tail_en, locked;
+  logic bias_en, inj_en, tail_en, locked, carrier;
   real t_rise, t_fall;
 
   purl_lock_model dut (.in_dbm(in_dbm), .in_hz(in_hz), .in_phase(in_phase), .bias_en(bias_en),
                        .inj_en(inj_en), .tail_en(tail_en), .out_dbm(out_dbm), .out_phase(out_phase),
-                       .out_hz(out_hz), .locked(locked), .idd_a(idd_a));
+                       .out_hz(out_hz), .locked(locked), .carrier(carrier), .idd_a(idd_a));
 
   initial begin
     t_rise = -1.0;

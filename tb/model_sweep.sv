@@ -10,13 +10,13 @@ module model_sweep;
   real levels [NLEV] = '{-3.0, -10.0, -20.0};
 
   real in_dbm, in_hz, in_phase, out_dbm, out_phase, out_hz, idd_a;
-  logic bias_en, inj_en, tail_en, locked;
+  logic bias_en, inj_en, tail_en, locked, carrier;
   real f_free, fin;
   int held, n;
 
   purl_lock_model dut (.in_dbm(in_dbm), .in_hz(in_hz), .in_phase(in_phase), .bias_en(bias_en),
                        .inj_en(inj_en), .tail_en(tail_en), .out_dbm(out_dbm), .out_phase(out_phase),
-                       .out_hz(out_hz), .locked(locked), .idd_a(idd_a));
+                       .out_hz(out_hz), .locked(locked), .carrier(carrier), .idd_a(idd_a));
 
   initial begin
     f_free = dut.F_FREE_HZ;

@@ -12,17 +12,18 @@ module model_check;
   real pin [N] = '{-3.0, -3.0, -3.0, -3.0, -20.0, -9.0, -9.0};
 
   real in_dbm [N], in_hz [N], in_phase [N], out_dbm [N], out_phase [N], out_hz [N], idd [N];
-  logic bias_en [N], inj_en [N], tail_en [N], locked [N];
+  logic bias_en [N], inj_en [N], tail_en [N], locked [N], carrier [N];
   real turns [N], last [N];
   int fails;
 
   genvar g;
   generate
     for (g = 0; g < N; g = g + 1) begin : c
-      purl_lock_model dut (.in_dbm(in_dbm[g]), .in_hz(in_hz[g]), .in_phase(in_phase[g]),
-                           .bias_en(bias_en[g]), .inj_en(inj_en[g]), .tail_en(tail_en[g]),
-                           .out_dbm(out_dbm[g]), .out_phase(out_phase[g]), .out_hz(out_hz[g]),
-                           .locked(locked[g]), .idd_a(idd[g]));
+      // detector below every case's carrier
+      purl_lock_model #(.DET_ON_DBM(-40.0), .DET_OFF_DBM(-43.0)) dut (
+          .in_dbm(in_dbm[g]), .in_hz(in_hz[g]), .in_phase(in_phase[g]), .bias_en(bias_en[g]),
+          .inj_en(inj_en[g]), .tail_en(tail_en[g]), .out_dbm(out_dbm[g]), .out_phase(out_phase[g]),
+          .out_hz(out_hz[g]), .locked(locked[g]), .carrier(carrier[g]), .idd_a(idd[g]));
     end
   endgenerate
 
@@ -129,5 +130,62 @@ module model_check;
     $display("model_check: %0d failed", fails);
     if (fails != 0) $fatal(1, "model_check: %0d checks failed", fails);
     $finish;
+  end
+
+  // the carrier detector set to -14 dBm on, -17 dBm off, 20 ns each way
+  real d_dbm, d_hz, d_ph, d_out, d_oph, d_ohz, d_idd, d_rise, d_fall;
+  logic d_bias, d_inj, d_tail, d_locked, d_car;
+  purl_lock_model #(.DET_ON_DBM(-14.0), .DET_OFF_DBM(-17.0), .DET_RISE_S(20e-9), .DET_FALL_S(20e-9)) det (
+      .in_dbm(d_dbm), .in_hz(d_hz), .in_phase(d_ph), .bias_en(d_bias), .inj_en(d_inj),
+                       .tail_en(d_tail), .out_dbm(d_out), .out_phase(d_oph), .out_hz(d_ohz),
+                       .locked(d_locked), .carrier(d_car), .idd_a(d_idd));
+  always @(posedge d_car) d_rise = $realtime;
+  always @(negedge d_car) d_fall = $realtime;
+
+  initial begin  // input edges 50 ps off the model's 100 ps steps
+    d_dbm = -3.0;
+    d_hz = F0 + 50e6;
+    d_ph = 0.0;
+    d_bias = 1'b0;
+    d_inj = 1'b0;
+    d_tail = 1'b0;
+    #100050;
+    check("detector: low with the bias off", d_car, 0.0, 0.0);
+    d_bias = 1'b1;
+    #50000;
+    check("detector: rises 20 ns after the bias (ns)", (d_rise - 100050.0) / 1000.0, 20.05, 0.05);
+    d_inj = 1'b1;
+    d_tail = 1'b1;
+    #150000;  // 300.05 ns
+    check("detector high: tail on", det.tail_on, 1.0, 0.0);
+    check("detector high: locked", d_locked, 1.0, 0.0);
+    d_dbm = -15.5;
+    #100000;
+    check("between the thresholds: held high", d_car, 1.0, 0.0);
+    d_dbm = -20.0;
+    #19000 d_dbm = -15.5;
+    #81000;  // 500.05 ns
+    check("19 ns below -17 dBm: held high", d_car, 1.0, 0.0);
+    d_dbm = -20.0;
+    #50000;
+    check("below -17 dBm: falls after 20 ns (ns)", (d_fall - 500050.0) / 1000.0, 20.05, 0.05);
+    check("detector low: tail off", det.tail_on, 0.0, 0.0);
+    check("detector low: not locked", d_locked, 0.0, 0.0);
+    #50000 d_dbm = -15.5;  // 600.05 ns
+    #100000;
+    check("between the thresholds: held low", d_car, 0.0, 0.0);
+    d_dbm = -13.0;
+    #19000 d_dbm = -15.5;
+    #81000;  // 800.05 ns
+    check("19 ns above -14 dBm: held low", d_car, 0.0, 0.0);
+    d_dbm = -13.0;
+    #50000;
+    check("above -14 dBm: rises after 20 ns (ns)", (d_rise - 800050.0) / 1000.0, 20.05, 0.05);
+    #50000 d_bias = 1'b0;  // 900.05 ns
+    #150;
+    check("bias off: low within a step", d_car, 0.0, 0.0);
+    #49850 d_bias = 1'b1;  // 950.05 ns
+    #50000;
+    check("bias on again: rises 20 ns after it (ns)", (d_rise - 950050.0) / 1000.0, 20.05, 0.05);
   end
 endmodule

@@ -6,17 +6,19 @@ vclk  clk   0 pulse(0 1.5 15.575n 0.1n 0.1n 15.525n 31.25n)
 vrst  rst_n 0 pwl(0 0 50n 0 50.1n 1.5)
 ven   en    0 pwl(0 0 110n 0 110.1n 1.5)
 vreq  req   0 pwl(0 0 110n 0 110.1n 1.5 650n 1.5 650.1n 0 745n 0 745.1n 1.5 1200n 1.5 1200.1n 0)
+* carrier detector's output: high throughout
+vcar  car   0 1.5
 
 * Bridges: threshold at vdd/2, 10 ps delays and edges (the XSPICE default is 1 ns).
 .model a2d adc_bridge (in_low=0.75 in_high=0.75 rise_delay=10p fall_delay=10p)
 .model d2a dac_bridge (out_low=0 out_high=1.5 out_undef=0.75 t_rise=10p t_fall=10p)
-aadc [clk rst_n en req] [dclk drst den dreq] a2d
+aadc [clk rst_n en req car] [dclk drst den dreq dcar] a2d
 
 * The sequencer. The first pin of each list is the most significant bit of the wrapper's vector:
-* ins = {clk, rst_n, en, burst_req}, outs = {bias_en, inj_en, tail_en, ready}. The path of the
-* image is relative to the project root.
+* ins = {clk, rst_n, en, burst_req, carrier}, outs = {bias_en, inj_en, tail_en, ready}. The path
+* of the image is relative to the project root.
 .model seq d_cosim (simulation="ivlng" sim_args=["build/seq/burst_seq_cosim.vvp"] delay=10p)
-aseq [dclk drst den dreq] [dbias dinj dtail dready] seq
+aseq [dclk drst den dreq dcar] [dbias dinj dtail dready] seq
 
 adac [dbias dinj dtail dready] [bias_en inj_en tail_en ready] d2a
 rb bias_en 0 1meg
