@@ -24,7 +24,7 @@ typical: seq seq-netlist extracted
 	signoff sim $(CONFIG) freerun --corner tt --samples 0 | tee $(TYP)/freerun.txt
 	signoff sim $(CONFIG) wake --corner tt --at fin=2.44e9 | tee $(TYP)/wake.txt
 	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
-	python3 scripts/typical_table.py $(TYP)
+	python3 benches/typical_table.py $(TYP)
 
 # known-answer tests, then signoff run of every configuration
 test: seq seq-netlist extracted measure-test
@@ -63,11 +63,11 @@ lockrange: seq extracted
 	  --out $(LR)/$(CORNER)/rf | tee $(LR)/$(CORNER).rf.txt; $(SIM_EXIT)
 	signoff sim $(CONFIG) freerun --corner $(CORNER) --samples 0 -j 1 \
 	  --out $(LR)/$(CORNER)/freerun | tee $(LR)/$(CORNER).freerun.txt; $(SIM_EXIT)
-	python3 scripts/lockrange.py --fin $(LR_FINS) $(LR)/$(CORNER)
+	python3 benches/lockrange.py --fin $(LR_FINS) $(LR)/$(CORNER)
 
 # every corner's lock range from the runs already in LR
 lockrange-table:
-	python3 scripts/lockrange.py --fin $(LR_FINS) $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
+	python3 benches/lockrange.py --fin $(LR_FINS) $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
 
 # the specification's range: 27 crossings of process, supply and temperature (tests/cases/grid.toml), a row
 # each. GRID, GRID_BENCHES: some of them; CORE=schematic: the core's schematic, for a core not yet drawn
@@ -94,7 +94,7 @@ grid: seq $(CORE_DEP)
 	$(if $(filter freerun,$(GRID_BENCHES)),$(call GRID_SIM,freerun))
 	$(if $(filter rf,$(GRID_BENCHES)),$(call GRID_SIM,rf,--at fin=$(subst $(space),$(comma),$(BAND))))
 	$(if $(filter wake,$(GRID_BENCHES)),$(call GRID_SIM,wake,--at fin=2.44e9))
-	python3 scripts/runfigs.py grid --corners $(GRID_CS) --csv $(GO).csv \
+	python3 benches/runfigs.py grid --corners $(GRID_CS) --csv $(GO).csv \
 	  $(addprefix --col ,$(foreach b,$(GRID_BENCHES),$(GRID_COLS_$(b)))) $(addsuffix .txt,$(addprefix $(GO)/,$(GRID_BENCHES)))
 
 # the fixture's tolerance: the lock at the band edges with every L and C of both baluns at FX times its
@@ -108,7 +108,7 @@ fixture: seq $(CORE_DEP)
 	@mkdir -p $(dir $(FO))
 	signoff sim $(CONFIG) rf --corner $(FX_CORNERS) --samples 0 -j $(J) $(CORE_FLAG) --at fin=$(FX_FIN) --at fx=$(FX) \
 	  --out $(FO) | tee $(FO).txt; $(SIM_EXIT)
-	python3 scripts/runfigs.py grid --corners $(FX_CORNERS) --csv $(FO).csv \
+	python3 benches/runfigs.py grid --corners $(FX_CORNERS) --csv $(FO).csv \
 	  $(foreach f,$(subst $(comma),$(space),$(FX_FIN)),$(foreach x,$(subst $(comma),$(space),$(FX)),--col rf.drift_deg@fin=$(f)$(comma)fx=$(x))) $(FO).txt
 
 # f_free against the reference current at tt: 45, 50 and 55 uA
@@ -118,7 +118,7 @@ fsens: seq extracted
 	@mkdir -p $(dir $(FS))
 	signoff sim $(CONFIG) freerun --corner tt --samples 0 -j $(J) --at iref_dc=45e-6,50e-6,55e-6 \
 	  --out $(FS) | tee $(FS).txt; $(SIM_EXIT)
-	python3 scripts/runfigs.py $(FS).txt 3 fosc_ghz swing_diff_v
+	python3 benches/runfigs.py $(FS).txt 3 fosc_ghz swing_diff_v
 
 # the core per finger (Magic's own netlist) against the merged one, at tt: freerun and rf at the band
 # edges and centre; f_free within 10 MHz and Pout within 0.2 dB
@@ -136,7 +136,7 @@ perfinger: seq extracted
 	  --out $(PF)/perfinger/freerun | tee $(PF)/perfinger.freerun.txt; $(SIM_EXIT)
 	signoff sim $(PCONFIG) rf --corner tt --samples 0 -j $(J) --at fin=$(PF_FINS) \
 	  --out $(PF)/perfinger/rf | tee $(PF)/perfinger.rf.txt; $(SIM_EXIT)
-	python3 scripts/perfinger.py --fin $(PF_FINS) $(PF)/merged $(PF)/perfinger | tee $(PF).txt; \
+	python3 benches/perfinger.py --fin $(PF_FINS) $(PF)/merged $(PF)/perfinger | tee $(PF).txt; \
 	  exit $${PIPESTATUS[0]}
 
 # drawn core
@@ -149,9 +149,9 @@ build/pa_core.gds: layout/pa_core.py
 # extracted core, one instance a device, wiring kept
 extracted: build/extracted/pa_core_merged.spice
 
-build/extracted/pa_core_merged.spice: build/pa_core.gds layout/extract.toml scripts/merge_fingers.py cells/pa_core.spice
+build/extracted/pa_core_merged.spice: build/pa_core.gds layout/extract.toml layout/merge_fingers.py cells/pa_core.spice
 	signoff extract layout/extract.toml pa_core
-	python3 scripts/merge_fingers.py build/extracted/pa_core.spice cells/pa_core.spice $@
+	python3 layout/merge_fingers.py build/extracted/pa_core.spice cells/pa_core.spice $@
 
 # its picture
 layout-png: build/pa_core.gds

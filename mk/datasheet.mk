@@ -7,7 +7,7 @@ DS_RUN    ?=
 
 datasheet:
 	@test -n "$(DS_RUN)" || { echo "make datasheet: name the run, as DS_RUN='run N, commit C, date'"; exit 1; }
-	python3 scripts/datasheet.py --values $(DS_VALUES) --run "$(DS_RUN)" doc/datasheet.md
+	python3 doc/datasheet.py --values $(DS_VALUES) --run "$(DS_RUN)" doc/datasheet.md
 
 # one wake run at tt for the wake plot
 WAKE     ?= build/wake
@@ -18,11 +18,11 @@ wake-record: seq extracted
 
 # from the records: make lockrange at every corner (LR) and wake-record (WAKE)
 plots:
-	python3 scripts/plots.py band $(LR) doc/plot_band.png
-	python3 scripts/plots.py wake $(WAKE_RUN) doc/plot_wake.png
+	python3 doc/plots.py band $(LR) doc/plot_band.png
+	python3 doc/plots.py wake $(WAKE_RUN) doc/plot_wake.png
 
 # model sweep (make model-sweep's CSV) against the lock-range runs
 SWEEP ?= build/model_sweep.csv
 
 plot-lockmodel:
-	python3 scripts/plots.py lockmodel $(SWEEP) $(LR) doc/plot_lock_model.png
+	python3 doc/plots.py lockmodel $(SWEEP) $(LR) doc/plot_lock_model.png

@@ -12,7 +12,7 @@ model-params: seq extracted
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(J) \
 	  --out $(MODEL_RUNS) | tee $(MODEL_RUNS).txt; $(SIM_EXIT)
 	for c in $(MODEL_CORNERS); do \
-	  python3 scripts/model_fit.py $(MODEL_RUNS)/spec/model/$$c $$c model/params/$$c.svh > /dev/null || exit 1; \
+	  python3 model/model_fit.py $(MODEL_RUNS)/spec/model/$$c $$c model/params/$$c.svh > /dev/null || exit 1; \
 	done
 
 # the model's known-answer case in Icarus (measure-test runs it too); Verilator -Wall lint
@@ -33,6 +33,6 @@ model-sweep:
 	done; \
 	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(J) -I{} sh -c 'vvp -n $(MODEL_SWEEP)/{}.vvp > $(MODEL_SWEEP)/{}.txt' \
 	  || exit 1; \
-	python3 scripts/model_sweep.py --csv $(MODEL_SWEEP).csv \
+	python3 model/model_sweep.py --csv $(MODEL_SWEEP).csv \
 	  $(foreach c,$(MODEL_CORNERS),$(c)=$(MODEL_SWEEP)/$(c).txt) || exit 1; \
 	echo "model-sweep: $$(( $$(date +%s) - start )) s, $(J) at once"

@@ -53,8 +53,8 @@ $(SEQ_BUILD)/burst_seq_syn.json $(SEQ_BUILD)/burst_seq_gates.v &: $(SEQ_RTL) $(S
 	  tee -q -o $(SEQ_BUILD)/burst_seq_syn.stat stat -liberty $(SEQ_KIT_LIB); \
 	  write_json $(SEQ_BUILD)/burst_seq_syn.json; rename burst_seq burst_seq_gates; write_verilog -noattr $(SEQ_BUILD)/burst_seq_gates.v"
 
-$(SEQ_BUILD)/burst_seq.spice: $(SEQ_BUILD)/burst_seq_syn.json scripts/seq_spice.py $(SEQ_KIT_SP)
-	python3 scripts/seq_spice.py $< $(SEQ_KIT_SP) $@
+$(SEQ_BUILD)/burst_seq.spice: $(SEQ_BUILD)/burst_seq_syn.json flow/seq_spice.py $(SEQ_KIT_SP)
+	python3 flow/seq_spice.py $< $(SEQ_KIT_SP) $@
 
 # the kit's cell models less their ifnone edge paths, which Icarus can't read (zero delays only)
 $(SEQ_BUILD)/sg13g2_cells.v: $(SEQ_KIT_V)/sg13g2_stdcell.v

@@ -127,7 +127,7 @@ def main():
     # pdown at the specification's 85 C, carrier off: it sets the step, 10 min against 2.5
     ngspice(deck("benches/pdown.sp", "pdown", temp=PD_TEMP, pav_dbm=PD_PAV_DBM))
     svh = os.path.join(top, f"{corner}.svh")
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_fit.py"), top, corner, svh],
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "model", "model_fit.py"), top, corner, svh],
                        capture_output=True, text=True)
     if p.returncode != 0:
         fail(f"the fit: {p.stderr.strip()}")
