@@ -1,7 +1,6 @@
-* freerun: purl-lock with no carrier, a 1 mV kick at tail enable; f_free, start-up, stress
+* freerun: purl-lock's blocks with no carrier, the core's carrier input tied high; f_free, start-up, stress
 .param iref_dc=50u
 .csparam vsup={vdd}
-.include $ROOT/cells/purl_lock.spice
 .include $ROOT/benches/baluns.spice
 
 VDD vdd 0 {vdd}
@@ -15,7 +14,11 @@ RS rfi 0 50
 XBI rfi inp inn vbinj balun_in
 * tail ground, its current the tail's
 VTG vsst 0 0
-XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst purl_lock
+* as cells/purl_lock.spice, but the core's carrier input tied high and the detector's output left open
+XCORE outp outn inp inn vgt vt tail_en inj_en vdd vdd 0 vsst pa_core
+XBIAS iref vgt vbinj vt ibd bias_en inj_en vdd 0 pa_bias
+XDET inp inn vbinj ibd det bias_en vdd 0 carrier_det
+CWGT vgt 0 20f
 XBO outp outn vdd rfo balun_out
 RL rfo 0 50
 * the kick: 6 uA for 1 ns into outp and out of outn at tail enable, ~1 mV on the ~175 ohm tank
@@ -23,7 +26,7 @@ IKICK outn outp pulse(0 6u 250.1n 0.1n 0.1n 1n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(rfo) v(inp) v(inn) v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4)
+save v(outp) v(outn) v(rfo) v(inp) v(inn) v(vt) v(xcore.s3) v(xcore.s4)
 tran 4p 420n 0 8p
 let vdo = v(outp) - v(outn)
 let avdo = abs(vdo)
@@ -40,10 +43,10 @@ meas tran m_ta when vdo=0 rise=1 from=380n
 meas tran m_tb when vdo=0 rise=61 from=380n
 let swing_diff_v = amp_fin
 * stress over the whole run, start-up included (design review R6)
-let vds1 = abs(v(outp) - v(xpl.vt))
-let vds2 = abs(v(outn) - v(xpl.vt))
-let vds3 = abs(v(outp) - v(xpl.xcore.s3))
-let vds4 = abs(v(outn) - v(xpl.xcore.s4))
+let vds1 = abs(v(outp) - v(vt))
+let vds2 = abs(v(outn) - v(vt))
+let vds3 = abs(v(outp) - v(xcore.s3))
+let vds4 = abs(v(outn) - v(xcore.s4))
 let vgd3 = abs(v(inp) - v(outp))
 let vgd4 = abs(v(inn) - v(outn))
 meas tran pk_vds1 max vds1

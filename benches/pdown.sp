@@ -6,14 +6,16 @@
 .include $ROOT/benches/baluns.spice
 
 VDD vdd 0 {vdd}
-* reference current gated off
-IREF vdd iref 0
+* reference current gated off; benches/pdown_iref.sp leaves it on
+.param iref_pd=0
+.csparam iref_pd={iref_pd}
+IREF vdd iref {iref_pd}
 VS src 0 sin(0 {vsa} {fin})
 RS src rfi 50
 XBI rfi inp inn vbinj balun_in
 * tail ground, its current the tail's
 VTG vsst 0 0
-XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst purl_lock
+XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst carrier purl_lock
 XBO outp outn vdd rfo balun_out
 RL rfo 0 50
 
@@ -23,7 +25,7 @@ VCLK clk 0 pulse(0 {vdd} 15.575n 0.1n 0.1n 15.525n 31.25n)
 VRST rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 VEN en 0 0
 VREQ req 0 0
-XSEQ clk rst_n en req bias_en inj_en tail_en ready vdd 0 burst_seq
+XSEQ clk rst_n en req carrier bias_en inj_en tail_en ready vdd 0 burst_seq
 RRDY ready 0 1meg
 
 .control
@@ -42,7 +44,8 @@ meas tran m_inj max v(inj_en) from=0 to=300n
 meas tran m_tail max v(tail_en) from=0 to=300n
 meas tran m_rdy max v(ready) from=0 to=300n
 let m_en = max(max(m_bias, m_inj), max(m_tail, m_rdy))
-let ipd_ua = (m_iclk - m_idd)*1e6
+* less the reference's own current, where it is left on
+let ipd_ua = (m_iclk - m_idd - iref_pd)*1e6
 let ipd_clk_ua = m_iclk*1e6
 echo "ipd_ua = $&ipd_ua"
 echo "ipd_clk_ua = $&ipd_clk_ua"

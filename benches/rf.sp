@@ -23,7 +23,7 @@ RS src rfi {z0}
 XBI rfi inp inn vbinj balun_in
 * tail ground, its current the tail's
 VTG vsst 0 0
-XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst purl_lock
+XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst carrier purl_lock
 XBO outp outn vdd rfo balun_out
 RL rfo 0 {z0}
 
@@ -34,7 +34,7 @@ let nwin = floor(200n/per)
 let tw1 = 300n
 let tw0 = tw1 - nwin*per
 save v(src) v(outp) v(outn) v(inp) v(inn) v(xpl.vt) v(xpl.vgt) v(xpl.xcore.s3) v(xpl.xcore.s4)
-+ v(rfi) v(rfo) v(vdd) i(vdd) v(iref) i(l.xbo.l1) i(l.xbo.l2) v(xpl.xcore.st) i(vtg)
++ v(rfi) v(rfo) v(vdd) i(vdd) v(iref) i(l.xbo.l1) i(l.xbo.l2) @c.xbo.cf[i] v(xpl.xcore.st) i(vtg)
 tran 4p 300n 0 8p
 set wr_singlescale
 * whole run
@@ -46,7 +46,7 @@ let i0 = i1 - floor(length(time)*mean(time ge tw0) + 0.5)
 let tw = time[i0,i1]
 setscale tw
 wrdata rf_win.txt v(rfi)[i0,i1] v(rfo)[i0,i1] v(vdd)[i0,i1] i(vdd)[i0,i1] v(iref)[i0,i1]
-+ i(l.xbo.l1)[i0,i1] i(l.xbo.l2)[i0,i1] i(vtg)[i0,i1]
++ i(l.xbo.l1)[i0,i1] i(l.xbo.l2)[i0,i1] @c.xbo.cf[i][i0,i1] i(vtg)[i0,i1]
 echo "rf_window = $&nwin 300e-9"
 echo "rf_bench = $&fin $&vsup $&pav $&z0"
 .endc

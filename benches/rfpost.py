@@ -8,7 +8,7 @@ from waves import crossings, fail, integral, mean, read_wrdata, run_log_values, 
 
 WHO = "rfpost"
 RUN = ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4", "vgt", "st")
-WIN = ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "itail")
+WIN = ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "icf", "itail")
 
 
 def rising(t, v, t0, t1):
@@ -94,7 +94,8 @@ def main():
     idd = mean(tw, w["idd"], t0, t1)
     if idd == 0:
         fail(WHO, "the supply current reads zero")
-    pbal = (w["outp"] - w["vdd"]) * w["il1"] - (w["outn"] - w["vdd"]) * w["il2"]
+    # into balun_out at outp and outn, ct at vdd: L1 and CF in at outp, L2 and CF out at outn
+    pbal = (w["outp"] - w["vdd"]) * (w["il1"] + w["icf"]) - (w["outn"] - w["vdd"]) * (w["il2"] + w["icf"])
     pbo = mean(tw, pbal, t0, t1)
     # S11: incident and reflected waves at the source port, fundamental
     irs = (w["src"] - w["rfi"]) / z0
@@ -103,6 +104,7 @@ def main():
     # third harmonic at the load
     h1 = fourier(tw, w["rfo"], fin, t0, t1)
     h3 = fourier(tw, w["rfo"], 3 * fin, t0, t1)
+    p3 = abs(phasor(tw, w["rfo"], 3 * fin, t0, t1)) ** 2 / (2 * z0)
     # lock phase and drain swing: the differential drain's fundamental against the source's
     vd1 = phasor(t, r["outp"] - r["outn"], fin, t0, t1)
     vs1 = phasor(t, r["src"], fin, t0, t1)
@@ -132,6 +134,7 @@ def main():
         "pdc_mw": -idd * vsup * 1e3,
         "s11_db": db10(abs(b1) ** 2 / abs(a1) ** 2 if a1 else 0.0, "|b1/a1|^2"),
         "hd3_dbc": db10(abs(h3) ** 2 / abs(h1) ** 2 if h1 else 0.0, "|h3/h1|^2"),
+        "hd3_dbm": db10(p3 / 1e-3, "the load's third-harmonic power in mW"),
         "balun_loss_db": db10(pbo / pl, "the balun's input over output power"),
         "vds_peak_v": vds,
         "vgd_peak_v": vgd,

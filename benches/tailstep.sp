@@ -19,7 +19,7 @@ RS src rfi {z0}
 XBI rfi inp inn vbinj balun_in
 * tail ground, its current the tail's
 VTG vsst 0 0
-XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst purl_lock
+XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst carrier purl_lock
 XBO outp outn vdd rfo balun_out
 RL rfo 0 {z0}
 

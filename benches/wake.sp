@@ -2,9 +2,14 @@
 .param fin=2.44e9
 * the request's edges; tests/cases/wake_rereq.sp moves them (a re-request during the step back)
 .param t_req=15.75n t_drop=595.75n t_rereq=2u t_drop2=3u tstop=762n t_edge=15.75n t_end=595.75n
+* the carrier's edges, 2 ns ramps; benches/wake_*.sp move them
+.param t_con=1n t_coff=10u tmax=12p
 .csparam t_edge={t_edge+0.05n}
 .csparam t_end={t_end+0.05n}
 .csparam tstop={tstop}
+.csparam t_con={t_con}
+.csparam t_coff={t_coff}
+.csparam tmax={tmax}
 .param pav_dbm=-3
 .param vsa={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
 .csparam fin={fin}
@@ -13,13 +18,16 @@
 .include $ROOT/benches/baluns.spice
 
 VDD vdd 0 {vdd}
-IREF vdd iref 50u
-VS src 0 sin(0 {vsa} {fin})
+* reference gated on with en, as in power-down before it
+IREF vdd iref pwl(0 0 {t_req} 0 {t_req+1n} 50u)
+* carrier: constant envelope between its edges
+VCE cenv 0 pwl(0 0 {t_con} 0 {t_con+2n} 1 {t_coff} 1 {t_coff+2n} 0)
+BS src 0 V={vsa}*v(cenv)*sin(6.283185307*{fin}*time)
 RS src rfi 50
 XBI rfi inp inn vbinj balun_in
 * tail ground, its current the tail's
 VTG vsst 0 0
-XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst purl_lock
+XPL vdd 0 inp inn vbinj outp outn iref bias_en inj_en tail_en vsst carrier purl_lock
 XBO outp outn vdd rfo balun_out
 RL rfo 0 50
 
@@ -34,18 +42,18 @@ VREQ req 0 pwl(0 0 {t_req} 0 {t_req+0.1n} {vdd} {t_drop} {vdd} {t_drop+0.1n} 0
 * the 1.5 V logic's; the enables drive the core's hv CMOS drivers directly, as sg13g2 cells would.
 .model seq_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-ASADC [clk rst_n en req] [dclk drst den dreq] seq_adc
+ASADC [clk rst_n en req carrier] [dclk drst den dreq dcar] seq_adc
 .model seq d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq/burst_seq_cosim.vvp"] delay=10p)
-ASEQ [dclk drst den dreq] [dbias dinj dtail dready] seq
+ASEQ [dclk drst den dreq dcar] [dbias dinj dtail dready] seq
 ASDAC [dbias dinj dtail dready] [bias_en inj_en tail_en ready] seq_dac
 RRDY ready 0 1meg
 
 .control
 set num_threads=1
-save v(src) v(outp) v(outn) v(inp) v(inn) v(ready) v(bias_en) v(inj_en) v(tail_en)
+save v(src) v(outp) v(outn) v(inp) v(inn) v(ready) v(bias_en) v(inj_en) v(tail_en) v(rfo) v(carrier)
 + v(xpl.vgt) v(vbinj) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on)
 + v(xpl.vt) v(xpl.xcore.s3) v(xpl.xcore.s4) v(xpl.xcore.st)
-tran 10p $&tstop 0 12p
+tran 10p $&tstop 0 $&tmax
 * ---- stress over the whole run: wake, burst and step back (design review R6) ----
 let vdo = v(outp) - v(outn)
 let avdo = abs(vdo)
@@ -77,6 +85,8 @@ let m5_vmax_v = max(pk_m5ds, max(pk_m5gd, pk_m5gs))
 echo "m5_vmax_v = $&m5_vmax_v"
 * ---- waveforms for benches/wakepost.py ----
 wrdata wake_wave.txt vdo v(src) v(ready) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on) v(xpl.vgt) v(tail_en)
++ v(rfo) v(carrier)
 echo "wake_times = $&t_edge $&t_end"
+echo "wake_carrier = $&t_con $&t_coff $&tstop $&fin $&vsup"
 .endc
 .end

@@ -7,6 +7,9 @@ import numpy as np
 from waves import crossings, fail, read_wrdata, run_log_values, window
 
 WHO = "wakepost"
+P_WIN = 20e-9  # the load power's window
+P_OFF_DBM = -30.0  # an output below this is off
+Z_LOAD = 50.0
 
 
 def fundamental(t, v, t0, t1, f):
@@ -16,18 +19,23 @@ def fundamental(t, v, t0, t1, f):
     return 2.0 * np.trapezoid(e, tt) / (t1 - t0)
 
 
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
-    t_req, t_end = run_log_values(d, "wake_times", WHO, 2)
-    t, (vdo, vin, rdy, ton, ion, vgt, ten) = read_wrdata(os.path.join(d, "wake_wave.txt"), 7, WHO)
-    vhalf = 0.5 * float(np.max(rdy)) if np.max(rdy) > 0.5 else None
-    if vhalf is None:
-        fail(WHO, "ready never rose")
-    vsup = 2 * vhalf
+def window_power(t, rfo, step):
+    """Start times of every P_WIN window of the run, step apart, and the load power in each, W."""
+    e = np.concatenate(([0.0], np.cumsum(0.5 * (rfo[1:] ** 2 + rfo[:-1] ** 2) * np.diff(t)))) / Z_LOAD
+    ts = np.arange(t[0], t[-1] - P_WIN + step / 2, step)
+    if len(ts) == 0:
+        fail(WHO, "the run is shorter than one power window")
+    return ts, (np.interp(ts + P_WIN, t, e) - np.interp(ts, t, e)) / P_WIN
 
-    # input periods from the request edge to the burst end
+
+def dbm(p):
+    return 10 * np.log10(max(p, 1e-23) / 1e-3)
+
+
+def settle_ready(t, vdo, vin, rdy, t_ref, t_end, vhalf):
+    """Settle and ready from t_ref: the output's last period outside its final band, ready's rise."""
     tin = crossings(t, vin, 0.0, rising=True)
-    tin = tin[(tin >= t_req) & (tin <= t_end)]
+    tin = tin[(tin >= t_ref) & (tin <= t_end)]
     if len(tin) < 100:
         fail(WHO, "too few input periods")
     fin = (len(tin) - 1) / (tin[-1] - tin[0])
@@ -50,16 +58,64 @@ def main():
         fail(WHO, "the output was never outside its final band (no wake-up seen)")
     if bad[fin_win].any():
         # the output is still moving in the final window: it never settled
-        settle = t_end - t_req
+        settle = t_end - t_ref
     else:
-        settle = tk[np.nonzero(bad)[0][-1]] - t_req
-
+        settle = tk[np.nonzero(bad)[0][-1]] - t_ref
     tr = crossings(t, rdy, vhalf, rising=True)
-    tr = tr[tr >= t_req]
+    tr = tr[tr >= t_ref]
     if len(tr) == 0:
-        fail(WHO, "no rising edge of ready after the request")
-    ready = tr[0] - t_req
+        fail(WHO, "no rising edge of ready after the request and the carrier")
+    return settle, tr[0] - t_ref, a_fin
 
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    t_req, t_end = run_log_values(d, "wake_times", WHO, 2)
+    t_con, t_coff, t_stop, f_in, vsup = run_log_values(d, "wake_carrier", WHO, 5)
+    t, (vdo, vin, rdy, ton, ion, vgt, ten, rfo, car) = read_wrdata(os.path.join(d, "wake_wave.txt"), 9, WHO)
+    vhalf = vsup / 2
+    if not t[-1] >= t_stop * (1 - 1e-6):
+        fail(WHO, f"the waveforms end at {t[-1]:.6g} s, before the run's {t_stop:.6g} s")
+    ts, pw = window_power(t, rfo, 0.25 / f_in)
+    rises = len(crossings(t, rdy, vhalf, rising=True))
+
+    if t_con >= t_stop:
+        # no carrier: the load and ready over the whole run
+        print(f"pmax_dbm = {dbm(float(np.max(pw))):.4g}")
+        print(f"ready_rises = {rises}")
+        return
+
+    t_ref = max(t_req, t_con)  # counted from the carrier when it comes late
+    t_burst = min(t_end, t_coff)  # the burst's end: the request's or the carrier's
+    settle, ready, a_fin = settle_ready(t, vdo, vin, rdy, t_ref, t_burst, vhalf)
+    figs = [("settle_ns", settle * 1e9), ("ready_ns", ready * 1e9), ("ready_margin_ns", (ready - settle) * 1e9),
+            ("final_amp_v", a_fin)]
+
+    if t_coff < t_stop:
+        # carrier lost mid-burst: the detector's fall, ready's fall after it, the output's end
+        cf = crossings(t, car, vhalf, rising=False)
+        cf = cf[cf >= t_coff]
+        if len(cf) == 0:
+            fail(WHO, "the detector's output did not fall after the carrier was lost")
+        rf = crossings(t, rdy, vhalf, rising=False)
+        rf = rf[rf >= t_coff]
+        if len(rf) == 0:
+            fail(WHO, "ready did not fall after the carrier was lost")
+        on = np.nonzero((pw > 1e-3 * 10 ** (P_OFF_DBM / 10)) & (ts >= t_coff - P_WIN))[0]
+        if len(on) == 0:
+            fail(WHO, "no output above the off level around the carrier's loss")
+        if on[-1] == len(ts) - 1:
+            fail(WHO, "the output is still on at the end of the run")
+        figs += [("det_fall_ns", (cf[0] - t_coff) * 1e9), ("ready_lag_ns", (rf[0] - cf[0]) * 1e9),
+                 ("off_ns", (ts[on[-1]] - t_coff) * 1e9)]
+    else:
+        figs += droop_and_order(t, ten, vgt, ton, ion, t_req, vhalf)
+    for k, v in figs:
+        print(f"{k} = {v:.4g}")
+
+
+def droop_and_order(t, ten, vgt, ton, ion, t_req, vhalf):
+    """vgt's droop as the tail switch closes, and the time the tail runs without injection."""
     tte = crossings(t, ten, vhalf, rising=True)
     tte = tte[tte >= t_req]
     if len(tte) == 0:
@@ -70,15 +126,9 @@ def main():
         fail(WHO, "no points in the 100 ns after tail_en rose")
     droop = (v0 - float(np.min(vgt[w]))) / v0 * 100.0
 
-    bad_on = ((ton > vsup / 2) & (ion < vsup / 2)).astype(float)
+    bad_on = ((ton > vhalf) & (ion < vhalf)).astype(float)
     tail_wo_inj = float(np.trapezoid(bad_on, t))
-
-    print(f"settle_ns = {settle * 1e9:.4g}")
-    print(f"ready_ns = {ready * 1e9:.4g}")
-    print(f"ready_margin_ns = {(ready - settle) * 1e9:.4g}")
-    print(f"final_amp_v = {a_fin:.4g}")
-    print(f"vgt_droop_pct = {droop:.4g}")
-    print(f"tail_without_inj_ns = {tail_wo_inj * 1e9:.4g}")
+    return [("vgt_droop_pct", droop), ("tail_without_inj_ns", tail_wo_inj * 1e9)]
 
 
 if __name__ == "__main__":

@@ -13,12 +13,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RFPOST = os.path.join(ROOT, "benches", "rfpost.py")
 WAKEPOST = os.path.join(ROOT, "benches", "wakepost.py")
 TAILPOST = os.path.join(ROOT, "benches", "tailpost.py")
-MERGE = os.path.join(ROOT, "scripts", "merge_fingers.py")
-LOCKRANGE = os.path.join(ROOT, "scripts", "lockrange.py")
-RUNFIGS = os.path.join(ROOT, "scripts", "runfigs.py")
-DATASHEET = os.path.join(ROOT, "scripts", "datasheet.py")
-PLOTS = os.path.join(ROOT, "scripts", "plots.py")
-PERFINGER = os.path.join(ROOT, "scripts", "perfinger.py")
+MERGE = os.path.join(ROOT, "layout", "merge_fingers.py")
+LOCKRANGE = os.path.join(ROOT, "benches", "lockrange.py")
+RUNFIGS = os.path.join(ROOT, "benches", "runfigs.py")
+DATASHEET = os.path.join(ROOT, "doc", "datasheet.py")
+PLOTS = os.path.join(ROOT, "doc", "plots.py")
+PERFINGER = os.path.join(ROOT, "benches", "perfinger.py")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 FIG = re.compile(r"^(\w+) = (\S+)\s*$")
 TESTS = []
@@ -100,8 +100,12 @@ W = 2 * np.pi * FIN
 
 
 def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, phase=None,
-            itail=20e-3, vt=0.2, vgt=0.8, st=0.05, seed=1):
-    """Synthetic rf waveforms with known figures in the window and other values before it."""
+            itail=20e-3, vt=0.2, vgt=0.8, st=0.05, seed=1, cf_share=0.047, a2=0.0, a5=0.0):
+    """Synthetic rf waveforms with known figures in the window and other values before it.
+
+    The drains deliver the load power x 10^(loss_db / 10), cf_share of it into CF's branch and the rest
+    into L1 and L2; both branches also carry a reactive current, which delivers nothing.
+    """
     t = grid(T1, 2e-12, 8e-12, seed)
     win = t >= T0
     k = np.where(win, 1.0, 2.0)  # before the window every swing and current is doubled
@@ -110,14 +114,18 @@ def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, 
     vsa = 2 * np.sqrt(2 * Z0 * PIN)
     src = vsa * s
     rfi = src * r_in / (r_in + Z0)
-    rfo = k * (a1 * np.sin(W * t + 0.4) + a3 * np.sin(3 * W * t + 1.1))
-    pl = (a1 ** 2 + a3 ** 2) / (2 * Z0)
-    il = 2 * pl * 10 ** (loss_db / 10) / (vd + vd2)
+    rfo = k * (a1 * np.sin(W * t + 0.4) + a2 * np.sin(2 * W * t + 0.9) + a3 * np.sin(3 * W * t + 1.1)
+               + a5 * np.sin(5 * W * t + 0.3))
+    pl = (a1 ** 2 + a2 ** 2 + a3 ** 2 + a5 ** 2) / (2 * Z0)
+    pd = pl * 10 ** (loss_db / 10)
+    il = 2 * (1 - cf_share) * pd / (vd + vd2)
+    icf = 2 * cf_share * pd / (vd + vd2)
     so = np.sin(W * t + 0.7 + ph)
+    co = np.cos(W * t + 0.7 + ph)
     outp = VSUP + k * vd * so
     outn = VSUP - k * vd2 * so
-    il1 = k * il * so
-    il2 = k * il * so
+    il1 = k * il * (so - 3 * co)
+    il2 = k * il * (so - 3 * co)
     c2 = np.cos(2 * W * t)
     r = {
         "src": src, "outp": outp, "outn": outn,
@@ -128,12 +136,12 @@ def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, 
     w = {
         "rfi": rfi, "rfo": rfo, "vdd": VSUP + 0 * t, "idd": -k * i0 * (1 + 0.2 * c2),
         "iref": VSUP - np.where(t > T0 - 1e-9, 0.7 + 0.05 * np.cos(W * t), 0.3), "il1": il1, "il2": il2,
-        "itail": k * itail * (1 + 0.3 * c2),
+        "icf": k * icf * (so + 10 * co), "itail": k * itail * (1 + 0.3 * c2),
     }
     return t, r, w
 
 
-def rf_files(case, log=None, swap=False):
+def rf_files(case, log=None, swap=False, drop=None):
     t, r, w = case
     r = dict(r)
     if swap:
@@ -141,7 +149,8 @@ def rf_files(case, log=None, swap=False):
         r["src"], r["outp"], r["outn"] = vdo, VSUP + r["src"] / 2, VSUP - r["src"] / 2
     i0 = int(np.searchsorted(t, T0)) - 1
     run_cols = [r[k] for k in ("src", "outp", "outn", "inp", "inn", "vt", "s3", "s4", "vgt", "st")]
-    win_cols = [w[k][i0:] for k in ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "itail")]
+    win = ("rfi", "rfo", "vdd", "idd", "iref", "il1", "il2", "icf", "itail")
+    win_cols = [w[k][i0:] for k in win if k != drop]
     if log is None:
         log = f"rf_window = {NWIN} {T1!r}\nrf_bench = {FIN!r} {VSUP!r} {PIN!r} {Z0!r}\n"
     return {
@@ -182,6 +191,33 @@ def rf_balun_loss():
 @test
 def rf_balun_loss_3db():
     return near(rf(loss_db=3.0, vd=0.4, vd2=0.7), "balun_loss_db", 3.0, 0.02)
+
+
+@test
+def rf_balun_loss_counts_cf():
+    """30 % into CF's branch: CF left out reads 1.55 dB low, counted twice 1.14 dB high."""
+    return near(rf(loss_db=1.5, cf_share=0.3, vd=0.7, vd2=0.4), "balun_loss_db", 1.5, 0.02)
+
+
+@test
+def rf_balun_loss_cf_only():
+    return near(rf(loss_db=2.0, cf_share=1.0), "balun_loss_db", 2.0, 0.02)
+
+
+@test
+def rf_hd3_dbm():
+    """2nd and 5th harmonics beside the 3rd: a swapped harmonic or a factor of 2 reads 3 dB off or more."""
+    f = rf(a1=1.0, a2=0.3, a3=0.05, a5=0.2)
+    return "; ".join([
+        near(f, "hd3_dbm", 10 * np.log10(0.05 ** 2 / (2 * Z0) / 1e-3), 0.05),
+        near(f, "hd3_dbc", 20 * np.log10(0.05), 0.05),
+    ])
+
+
+@test
+def rf_hd3_dbm_other_level():
+    f = rf(a1=0.8, a2=0.02, a3=0.2, a5=0.01)
+    return near(f, "hd3_dbm", 10 * np.log10(0.2 ** 2 / (2 * Z0) / 1e-3), 0.05)
 
 
 @test
@@ -421,6 +457,11 @@ def rf_refuses_missing_tail_column():
 
 
 @test
+def rf_refuses_missing_cf_column():
+    return refused(*run(RFPOST, rf_files(rf_case(), drop="icf")))
+
+
+@test
 def rf_refuses_zero_tail_current():
     t, r, w = rf_case()
     w["itail"] = 0 * t
@@ -560,6 +601,135 @@ def merge_refuses_missing_file():
     return refused(p.returncode, {}, p.stderr.strip())
 
 
+# ---- the carrier detector bench: carrier_wave.txt and run.log as carrier.sp writes them ----
+CARRIERPOST = os.path.join(ROOT, "benches", "carrierpost.py")
+CD_T = dict(t_on=10e-9, t_off=70e-9, t_tenl=130e-9, t_r0=140e-9, t_r1=340e-9, t_r2=540e-9)
+CD_PLO, CD_PHI = -12.0, -4.0
+CD_G = 1.2  # gate amplitude, V peak differential, at -3 dBm
+
+
+def cd_power(t):
+    """Available power in dBm against time, as carrier.sp's VPW; -200 is off."""
+    c = CD_T
+    p = np.full_like(t, -200.0)
+    p[(t >= c["t_on"]) & (t < c["t_off"])] = -3.0
+    up = (t >= c["t_r0"]) & (t < c["t_r1"])
+    p[up] = CD_PLO + (CD_PHI - CD_PLO) * (t[up] - c["t_r0"]) / (c["t_r1"] - c["t_r0"])
+    dn = t >= c["t_r1"]
+    p[dn] = CD_PHI - (CD_PHI - CD_PLO) * (t[dn] - c["t_r1"]) / (c["t_r2"] - c["t_r1"])
+    return p
+
+
+def cd_ramp_time(p, up):
+    """When the ramp up (or down) passes p dBm."""
+    c = CD_T
+    if up:
+        return c["t_r0"] + (p - CD_PLO) / (CD_PHI - CD_PLO) * (c["t_r1"] - c["t_r0"])
+    return c["t_r1"] + (CD_PHI - p) / (CD_PHI - CD_PLO) * (c["t_r2"] - c["t_r1"])
+
+
+def cd_logic(t, edges, vsup=VSUP):
+    """0 / vsup with 1 ns edges centred on the given (time, rising) pairs."""
+    v = np.zeros_like(t)
+    for te, rising in sorted(edges):
+        s = np.clip((t - te) / 1e-9 + 0.5, 0.0, 1.0)
+        v = v + s * vsup if rising else v - s * vsup
+    return v
+
+
+def cd_files(edges=None, quiet=30e-9, ft=0.05, log=True, cols=4, seed=5):
+    t = grid(CD_T["t_r2"], 4e-12, 12e-12, seed)
+    p = cd_power(t)
+    a = np.where(p > -100, CD_G * 10 ** ((p + 3) / 20), 0.0)
+    s = np.sin(W * t)
+    vp, vn = 0.9 + a / 2 * s, 0.9 - a / 2 * s
+    if edges is None:
+        edges = [(CD_T["t_on"] + 12e-9, True), (CD_T["t_off"] + 25e-9, False),
+                 (cd_ramp_time(-7.0, True), True), (cd_ramp_time(-9.5, False), False)]
+    car = cd_logic(t, edges)
+    loud = (t > CD_T["t_on"] + 20e-9) & (t < CD_T["t_off"] + quiet)
+    rfo = np.where(loud, 1.0, 0.002) * np.sin(W * t + 0.3)
+    c = CD_T
+    times = f"{c['t_on']} {c['t_off']} {c['t_tenl']} {c['t_r0']} {c['t_r1']} {c['t_r2']} {CD_PLO} {CD_PHI} {FIN} {VSUP}"
+    log_text = f"ft_v = {ft}\ncarrier_times = {times}\n" if log else f"carrier_times = {times}\n"
+    return {"carrier_wave.txt": wrdata(t, [vp, vn, car, rfo][:cols], paired=False), "run.log": log_text}
+
+
+@test
+def carrier_known_answer():
+    f = ok(*run(CARRIERPOST, cd_files()))
+    near(f, "det_idle_max_v", 0.0, 1e-6)
+    near(f, "det_rise_ns", 12.0, 0.05)
+    near(f, "det_fall_ns", 25.0, 0.05)
+    near(f, "out_off_ns", 30.0, 0.5)
+    near(f, "det_on_dbm", -7.0, 0.02)
+    near(f, "det_on_margin_db", 4.0, 0.02)
+    near(f, "det_off_dbm", -9.5, 0.02)
+    near(f, "det_hyst_db", 2.5, 0.04)
+    near(f, "det_on_v", CD_G * 10 ** (-4 / 20), 0.01)
+    near(f, "det_off_v", CD_G * 10 ** (-6.5 / 20), 0.01)
+    return near(f, "release_margin_db", 20 * np.log10(CD_G * 10 ** (-6.5 / 20) / 0.05), 0.2)
+
+
+@test
+def carrier_idle_pulse_read():
+    edges = [(3e-9, True), (5e-9, False), (CD_T["t_on"] + 12e-9, True), (CD_T["t_off"] + 25e-9, False),
+             (cd_ramp_time(-7.0, True), True), (cd_ramp_time(-9.5, False), False)]
+    f = ok(*run(CARRIERPOST, cd_files(edges)))
+    near(f, "det_idle_max_v", VSUP, 0.01)
+    return near(f, "det_rise_ns", 12.0, 0.05)
+
+
+@test
+def carrier_refuses_both_edges_on_ramp_up():
+    edges = [(CD_T["t_on"] + 12e-9, True), (CD_T["t_off"] + 25e-9, False),
+             (cd_ramp_time(-9.5, True), True), (cd_ramp_time(-7.0, True), False)]
+    return refused(*run(CARRIERPOST, cd_files(edges)))
+
+
+@test
+def carrier_refuses_no_detection_at_step():
+    edges = [(cd_ramp_time(-7.0, True), True), (cd_ramp_time(-9.5, False), False)]
+    return refused(*run(CARRIERPOST, cd_files(edges)))
+
+
+@test
+def carrier_refuses_no_release_on_loss():
+    edges = [(CD_T["t_on"] + 12e-9, True), (CD_T["t_tenl"] + 5e-9, False),
+             (cd_ramp_time(-7.0, True), True), (cd_ramp_time(-9.5, False), False)]
+    return refused(*run(CARRIERPOST, cd_files(edges)))
+
+
+@test
+def carrier_refuses_chatter_on_ramp():
+    edges = [(CD_T["t_on"] + 12e-9, True), (CD_T["t_off"] + 25e-9, False),
+             (cd_ramp_time(-7.0, True), True), (cd_ramp_time(-6.5, True), False),
+             (cd_ramp_time(-6.0, True), True), (cd_ramp_time(-9.5, False), False)]
+    return refused(*run(CARRIERPOST, cd_files(edges)))
+
+
+@test
+def carrier_refuses_output_never_quiet():
+    return refused(*run(CARRIERPOST, cd_files(quiet=CD_T["t_tenl"])))
+
+
+@test
+def carrier_refuses_missing_file():
+    files = cd_files()
+    files["carrier_wave.txt"] = None
+    return refused(*run(CARRIERPOST, files))
+
+
+@test
+def carrier_refuses_missing_ft_line():
+    return refused(*run(CARRIERPOST, cd_files(log=False)))
+
+
+@test
+def carrier_refuses_garbled_columns():
+    return refused(*run(CARRIERPOST, cd_files(cols=3)))
+
+
 # ---- the tail step bench: tailstep.txt and run.log as tailstep.sp writes them ----
 TS_STEP = 200e-9
 TS_END = 450e-9
@@ -642,8 +812,10 @@ T_END = 620.25e-9
 T_STOP = 700e-9
 
 
-def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, flat=False, seed=2):
-    """Envelope and phase steps (from, to, at an input crossing); ready rising at t_ready."""
+def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, flat=False, seed=2,
+              t_con=1e-9, t_coff=10e-6, burst=None, t_car=(50e-9, 10e-6), t_rfall=610e-9):
+    """Envelope and phase steps (from, to, at an input crossing); ready rising at t_ready, falling at
+    t_rfall; the detector's output high over t_car; the load burst (volts, from, to) or the drains / 3."""
     t = grid(T_STOP, 10e-12, 50e-12, seed)
 
     def edge(t_on, t_off):
@@ -656,15 +828,21 @@ def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, 
     src = 0.3 * np.sin(wt)
     if flat:
         vdo, src = 0 * t + 0.5, 0 * t + 0.5
-    ready = edge(t_ready, 610e-9)
+    ready = edge(t_ready, t_rfall)
     tail_en = edge(150e-9, 615e-9)
     tail_on = edge(150.5e-9, 615.5e-9)
     inj_on = edge(100e-9, 640e-9) - edge(500e-9, 505e-9)
     vgt = 0.8 - 0.2 * np.clip(1 - np.abs(t - 170e-9) / 5e-9, 0, 1)
-    cols = [vdo, src, ready, tail_on, inj_on, vgt, tail_en]
+    if burst is None:
+        rfo = vdo / 3
+    else:
+        rfo = burst[0] * np.sin(wt) * ((t >= burst[1]) & (t < burst[2]))
+    car = edge(*t_car)
+    cols = [vdo, src, ready, tail_on, inj_on, vgt, tail_en, rfo, car]
     return {
         "wake_wave.txt": wrdata(t, cols, paired=True),
-        "run.log": f"Note: synthetic\nwake_times = {T_REQ!r} {T_END!r}\n",
+        "run.log": f"Note: synthetic\nwake_times = {T_REQ!r} {T_END!r}\n"
+                   f"wake_carrier = {t_con!r} {t_coff!r} {T_STOP!r} {WF!r} {VSUP!r}\n",
     }
 
 
@@ -754,6 +932,86 @@ def wake_refuses_short_line():
 def wake_refuses_garbled_number():
     files = wake_case()
     files["wake_wave.txt"] = broken_line(files["wake_wave.txt"], "garbled")
+    return refused(*run(WAKEPOST, files))
+
+
+# no carrier: the largest load power in any 20 ns window, and ready's rises
+def no_carrier(**kw):
+    return ok(*run(WAKEPOST, wake_case(t_con=1.0, t_ready=1.0, t_rfall=2.0, **kw)))
+
+
+@test
+def wake_no_carrier_burst_power():
+    # 1 V at 1 GHz for 5 ns into 50 ohm: 10 mW, a quarter of a 20 ns window
+    f = no_carrier(burst=(1.0, 300e-9, 305e-9))
+    return "; ".join([near(f, "pmax_dbm", 10 * np.log10(2.5), 0.05), near(f, "ready_rises", 0, 0)])
+
+
+@test
+def wake_no_carrier_steady_leak():
+    # 1 mV all through: -50 dBm
+    return near(no_carrier(burst=(1e-3, 0.0, 1.0)), "pmax_dbm", -50.0, 0.05)
+
+
+@test
+def wake_no_carrier_ready_rises():
+    f = ok(*run(WAKEPOST, wake_case(t_con=1.0, t_ready=300e-9, t_rfall=350e-9, burst=(0.0, 0.0, 1.0))))
+    return near(f, "ready_rises", 1, 0)
+
+
+# carrier lost at 500 ns: the detector falls at 520 ns, the load at 530 ns, ready at 580 ns
+def dropped(**kw):
+    base = dict(t_coff=500e-9, t_car=(50e-9, 520e-9), burst=(1.0, 0.0, 530e-9), t_rfall=580e-9)
+    base.update(kw)
+    return wake_case(**base)
+
+
+@test
+def wake_carrier_dropped():
+    f = ok(*run(WAKEPOST, dropped()))
+    return "; ".join([
+        near(f, "det_fall_ns", 20.05, 0.05),
+        near(f, "ready_lag_ns", 60.0, 0.05),
+        near(f, "off_ns", 30.0, 0.3),
+        near(f, "settle_ns", settle_at(300e-9), 0.1),
+    ])
+
+
+@test
+def wake_carrier_dropped_ready_before_detector():
+    # ready falling before the detector reads a negative lag, not its size
+    return near(ok(*run(WAKEPOST, dropped(t_rfall=510e-9))), "ready_lag_ns", -10.0, 0.05)
+
+
+@test
+def wake_dropped_refuses_ready_held():
+    return refused(*run(WAKEPOST, dropped(t_rfall=1.0)))
+
+
+@test
+def wake_dropped_refuses_output_still_on():
+    return refused(*run(WAKEPOST, dropped(burst=(1.0, 0.0, 1.0))))
+
+
+@test
+def wake_dropped_refuses_detector_held():
+    return refused(*run(WAKEPOST, dropped(t_car=(50e-9, 1.0))))
+
+
+@test
+def wake_late_carrier_counts_from_it():
+    f = ok(*run(WAKEPOST, wake_case(t_con=200e-9)))
+    return "; ".join([
+        near(f, "settle_ns", 100.0, 1.1),
+        near(f, "ready_ns", 200.05, 0.1),
+        near(f, "ready_margin_ns", 100.05, 1.2),
+    ])
+
+
+@test
+def wake_refuses_missing_carrier_line():
+    files = wake_case()
+    files["run.log"] = f"Note: synthetic\nwake_times = {T_REQ!r} {T_END!r}\n"
     return refused(*run(WAKEPOST, files))
 
 
@@ -1075,7 +1333,7 @@ def runfigs_table_says_why():
     return f"exit {rc}: {' '.join(rows[3])}"
 
 # ---- model_fit: the block runs of the model bench, as model_bench.py leaves them ----
-MODEL_FIT = os.path.join(ROOT, "scripts", "model_fit.py")
+MODEL_FIT = os.path.join(ROOT, "model", "model_fit.py")
 MF = {"f_free": 2.45e9, "a_osc": 1.6, "tau_osc": 8e-9, "b_load": 0.55, "ph0": 110.0, "k": 0.15,
       "f_lock": 120e6, "loss": 1.3, "tau_vgt": 30e-9, "tau_vbinj": 45e-9, "i_off": 5e-5, "i_bias": 5e-4,
       "i_inj": 4.5e-3, "i_lock": 32e-3, "ipd_ua": 0.05}
@@ -1144,7 +1402,7 @@ def model_fit(files):
 def model_fit_known_answer():
     rc, f, err, head = model_fit(mf_files())
     ok(rc, f, err)
-    if not head.startswith("// Generated by scripts/model_fit.py"):
+    if not head.startswith("// Generated by model/model_fit.py"):
         raise AssertionError(f"the .svh's first line: {head!r}")
     m = MF
     p_free = m["b_load"] ** 2 / 100.0
@@ -1254,15 +1512,21 @@ def model_known_answers():
                      os.path.join(ROOT, "tests", "cases", "model_params.svh"))
     passed = [ln for ln in out.splitlines() if ln.startswith("pass ")]
     bad = [ln for ln in out.splitlines() if ln.startswith("FAIL ")]
-    if rc != 0 or bad or len(passed) != 25:
-        raise AssertionError(f"exit {rc}, {len(passed)} of 25 passed: {'; '.join(bad) or out[-300:]}")
-    return f"{len(passed)} checks: beat above and below, lock inside, inj_en low, -20 and -9 dBm, currents"
+    if rc != 0 or bad or len(passed) != 39:
+        raise AssertionError(f"exit {rc}, {len(passed)} of 39 passed: {'; '.join(bad) or out[-300:]}")
+    return (f"{len(passed)} checks: beat above and below, lock inside, inj_en low, -20 and -9 dBm, currents, "
+            "the detector's thresholds, delays and bias")
 
 
 @test
 def model_weak_carrier_at_band_edges():
-    """-20 dBm at 2.40 and 2.4835 GHz: locked exactly where the edge is within the half-range."""
+    """-20 dBm at 2.40 and 2.4835 GHz: locked exactly where the edge is within the half-range and the
+    carrier above the detector's threshold."""
     said = []
+    det = re.search(r"parameter real DET_ON_DBM\s*=\s*(\S+?),", open(MODEL_SV).read())
+    if not det:
+        raise AssertionError(f"{MODEL_SV}: no DET_ON_DBM")
+    detected = -20.0 > float(det.group(1))
     for corner in CORNERS:
         params = os.path.join(PARAMS, f"{corner}.svh")
         if not os.path.isfile(params):
@@ -1281,16 +1545,17 @@ def model_weak_carrier_at_band_edges():
             mt = re.search(r"^locked = (\d)$", out, re.M)
             if rc != 0 or not mt:
                 raise AssertionError(f"{corner} at {edge:.6g} Hz: exit {rc}: {out[-200:]}")
-            inside = abs(edge - got["F_FREE_HZ"]) <= half
+            inside = abs(edge - got["F_FREE_HZ"]) <= half and detected
             if int(mt.group(1)) != int(inside):
                 raise AssertionError(f"{corner} at {edge / 1e9:.4f} GHz, -20 dBm: locked {mt.group(1)}, "
                                      f"f_free {got['F_FREE_HZ'] / 1e9:.4f} GHz, half-range {half / 1e6:.1f} MHz")
             said.append(f"{corner} {edge / 1e9:.4f} {'locked' if inside else 'not locked'}")
-    return f"half-ranges at -20 dBm against the edges' offsets: {', '.join(said)}"
+    return (f"half-ranges at -20 dBm against the edges' offsets, detector threshold {det.group(1)} dBm: "
+            f"{', '.join(said)}")
 
 
 # ---- model_sweep: the model's lock range from tb/model_sweep.sv's output ----
-MODEL_SWEEP = os.path.join(ROOT, "scripts", "model_sweep.py")
+MODEL_SWEEP = os.path.join(ROOT, "model", "model_sweep.py")
 
 
 def sweep_text(f_free, spans, drop=None, garble=None):

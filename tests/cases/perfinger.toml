@@ -19,6 +19,12 @@ schematic = "cells/pa_bias.spice"
 bench = "rf"
 reason = "a bias block (mirror, switches) with no logic of its own; its rows are the [[spec]] rows, with iref_headroom and the tail current printed by rf"
 
+[[cell]]
+name = "carrier_det"
+schematic = "cells/carrier_det.spice"
+bench = "rf"
+reason = "an analog carrier detector whose one logic output gates the tail; judged in signoff/purl_lock.toml"
+
 [[bench]]
 name = "rf"
 deck = "benches/rf.sp"
@@ -54,6 +60,6 @@ minutes = 20
 
 [[bench]]
 name = "model"
-command = "python3 scripts/model_bench.py"
-cell = ["pa_core", "pa_bias"]
+command = "python3 model/model_bench.py"
+cell = ["pa_core", "pa_bias", "carrier_det"]
 minutes = 40
