@@ -465,7 +465,7 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
        2.6195 GHz on Magic's own netlist.
      - high
      - Every device written as drawn, one cell's w, ng and areas with m cells, in cells/pa_core.spice
-       and in scripts/merge_fingers.py, which fails where the extracted fingers or width do not add up
+       and in layout/merge_fingers.py, which fails where the extracted fingers or width do not add up
        to the schematic's (known-answer tests in make measure-test); the tank re-centred on it
        (doc/failures.md, notes 32 and 33).
      - freerun and rf at the five corners on the extracted core as drawn; ``make perfinger`` at tt.

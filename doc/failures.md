@@ -214,3 +214,15 @@ doc/design.md and the README.
     Metal1 in the fingers, with Metal2 pads only under their bus; the drain straps widen only where
     their current needs it; outp's bus is above the row and outn's below, each pair's gates on the
     other drain's bus. 129 and 128 fF, 27.7 fF between the drains.
+37. **A model comparison that tested little.** With K taken from the f_free run's swing (commit
+    3b5b1e1), the Pout error at tt read 0.013 dB: that run sits beside the compared point at 2.44 GHz,
+    so the figure said little of the model. Fix: K from the 2.40 GHz run at its own lock phase, 40 MHz
+    away; the phase at 2.4835 GHz, on the side the fit does not use, tests w_L (design review R10).
+38. **f_free's supply and temperature terms are not cancelled.** On the schematic at commit a8574b7,
+    freerun at tt moved +54 MHz/V with vdd (2.4149 to 2.4257 GHz over 1.4 to 1.6 V) and -0.106 MHz/C
+    (2.4282 to 2.4149 GHz over -40 to 85 C): about +-12 MHz at the ends, beside about +-23 MHz of
+    process with its passive corner. Cause: the devices' share of the tank carries every term. Fix:
+    the tank's fixed capacitance (note 33) makes them smaller; the corners then spread 62.3 MHz, 70.4
+    MHz with mismatch. Worked by hand, not simulated: a tail that tracks vdd through a resistor moves
+    against the cancellation through its Vgs term, and a varactor on a PTAT control adds devices to the
+    drawn core; both stay open, and make grid records every crossing.
