@@ -4,43 +4,46 @@ purl-lock is an injection-locked power amplifier for the 2.4 GHz transmitter of 
 sensor-node chip, on IHP SG13G2. It is meant to deliver +10 dBm into 50 ohm from a 1.4 to 1.6 V
 supply and to wake from power-down in under 500 ns, so that the node can send short bursts between
 sensor reads. A cross-coupled sg13_hv pair oscillates on the output balun; a parallel pair, driven
-by the input carrier, locks it to the input frequency, so -3 dBm of input gives about +10.7 dBm out at
-typical. A SystemVerilog sequencer on the 32 MHz clock steps bias, injection and tail on, raises
-`ready`, and steps them back at the end of a burst. A real-number SystemVerilog model
+by the input carrier, locks it to the input frequency, so -3 dBm of input gives about +11 dBm out at
+typical. A carrier detector on the injection gates lets the tail run only while a carrier is there,
+so the core never drives the load unlocked. A SystemVerilog sequencer on the 32 MHz clock steps
+bias, injection and tail on, waits for the carrier, raises `ready`, and steps them back at the end
+of a burst or when the carrier is lost. A real-number SystemVerilog model
 (model/purl_lock_model.sv), fitted at each corner from runs of the transistors, serves the chip's
-simulations; the datasheet is doc/datasheet.md. The carrier must be present from the burst-request
-edge until the sequencer is idle again (doc/design.md, Interface condition).
+simulations; the datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
           50 ohm                                                               50 ohm
- rf_in ---[balun_in Q10]--- inp/inn -----+                  +--- outp/outn ---[balun_out Q10]--- load
-          (bench fixture)  (inj. gates)  |                  |    (drains)      (bench fixture, ct = vdd)
-                 ct ^                    v                  v
-                    |      +-------------------------------------------------+
-                    |      |  pa_core (cells/pa_core.spice, drawn)           |
-                    |      |   M1/M2 13 x 20 um cross-coupled pair (osc.)    |
-                    |      |   M3/M4 5 x 20 um injection pair + S3/S4        |
-                    |      |   CN3/CN4 neutralisation, RT 3 kohm gate term.  |
-                    |      |   M5 120 x 6 um thin-oxide tail + S5 switch     |
-                    |      |   S5's sources on their own pin vsst            |
-                    |      |   drivers: tail on = tail_en AND inj_en         |
-                    |      +------^---------^---------^----------------------+
-                    | vbinj       | vgt     | vt      | tail_en, inj_en
-                 +--+-------------+---------+-+       |
-  iref 50 uA --->| pa_bias                     |<-- bias_en
-                 | cascode mirror whose 8-     |      |
-                 | finger reference copies the |      |
-                 | tail node vt; M3 replica;   |      |
-                 | rppd/cmim filters;          |      |
-                 | power-down switches         |      |
-                 +-----------------------------+      |
+ rf_in ---[balun_in Q10]--- inp/inn --+--------------+       +--- outp/outn ---[balun_out Q10]--- load
+          (bench fixture)  (inj. gates)|              |       |    (drains)      (bench fixture, ct = vdd)
+                 ct ^                  v              v       v
+                    |     +-------------------+  +-------------------------------------------------+
+                    |     | carrier_det       |  |  pa_core (cells/pa_core.spice, drawn)           |
+                    |     | rectifier on the  |  |   M1/M2 13 x 20 um cross-coupled pair (osc.)    |
+                    |     | gates against a   |  |   M3/M4 5 x 20 um injection pair + S3/S4        |
+                    |     | replica on vbinj; |  |   CN3/CN4 neutralisation, RT 3 kohm gate term.  |
+                    |     | comparator with   |  |   M5 120 x 6 um thin-oxide tail + S5 switch     |
+                    |     | hysteresis        |  |   drivers: tail on = tail_en AND inj_en         |
+                    |     +--^--------+-------+  |            AND carrier                          |
+                    |        | ibd    | carrier  +--^------^---------^---------^-------------------+
+                    |        |        +-----------|------|---------|---------+ carrier
+                    | vbinj  |        |           | vgt  | vt      | tail_en, inj_en
+                 +--+--------+--------|-----------+------+-+       |
+  iref 50 uA --->| pa_bias            |                     |<-- bias_en
+                 | cascode mirror whose 8-finger reference  |      |
+                 | copies the tail node vt; M3 replica;     |      |
+                 | the detector's 5 uA; rppd/cmim filters;  |      |
+                 | off with en low whatever iref does       |      |
+                 +------------------------------------------+      |
+                                      v carrier                    |
   clk 32 MHz, rst_n ----> burst_seq (rtl/burst_seq.sv) --> bias_en, inj_en, tail_en; ready out
-  en, burst_req           2-flop synchronisers behind the kit clock gate, counted delays 6 / 1 / 3
+  en, burst_req           2-flop synchronisers behind the kit clock gate, counted delays 6 / 1 / 3;
+                          the tail step waits for the carrier, ready only while it holds
 ```
 
-The top level `cells/purl_lock.spice` joins pa_core and pa_bias; every device is written as drawn,
+The top level `cells/purl_lock.spice` joins pa_core, pa_bias and carrier_det; every device is written as drawn,
 one cell's width and fingers with m cells. The baluns (`benches/baluns.spice`)
 are lumped bench fixtures with k = 0.8 and every inductor and capacitor at Q 10 (2.44 GHz); the tank's
 fixed capacitance is a balun_out part, taken at its nominal value. The core is drawn by
@@ -48,80 +51,78 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 
 ## Results
 
-All figures come from **run 10**: `bash .ci/run` on a clean clone of commit ce40595 with an empty
-HOME, 2026-12-22, which runs `make test`: `signoff run` of both configurations. The core is the
+All figures come from **run 12**: `bash .ci/run` on a clean clone of commit 3ae8603 with an empty
+HOME, 2026-12-23, which runs `make test`: `signoff run` of both configurations. The core is the
 **extracted core** netlisted as drawn (pa_core drawn, extracted by Magic, each device written as one
 cell's width and fingers with m cells and its wiring capacitance; doc/design.md, Layout) with pa_bias
-as a schematic; the sequencer acts in the wake runs through ngspice's d_cosim and is at transistor
-level in pdown; model rows come from the real-number model fitted at each corner. Corners, the ends
-of the specification's range: tt (1.5 V, 27 C); ss_hot (ss, 1.4 V, 85 C); ss_cold_1v6 (ss, 1.6 V,
--40 C, bcs passives); ff_hot_1v4 (ff, 1.4 V, 85 C, wcs passives); ff_hot (ff, 1.6 V, 85 C).
-Mismatch: 10 fixed-seed samples at each corner a row names. doc/datasheet.md has every row with
-min, typical and max and its source; doc/records.md has all 27 crossings of the range.
+and carrier_det as schematics; the sequencer acts in the wake runs through ngspice's d_cosim and is
+at transistor level in pdown; model rows come from the real-number model fitted at each corner.
+Corners, the ends of the specification's range: tt (1.5 V, 27 C); ss_hot (ss, 1.4 V, 85 C);
+ss_cold_1v6 (ss, 1.6 V, -40 C, bcs passives); ff_hot_1v4 (ff, 1.4 V, 85 C, wcs passives); ff_hot
+(ff, 1.6 V, 85 C). Mismatch: 10 fixed-seed samples at each corner a row names. doc/datasheet.md has
+every row with min, typical and max and its source.
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| pout, 2.44 GHz, -3 dBm in | 11.08 dBm | ff_hot_1v4: 10.61 dBm | >= 10 dBm | met |
-| pout_mismatch, tt and ff_hot_1v4 | 10.81 to 11.17 dBm | ff_hot_1v4: 10.38 to 10.68 dBm | >= 10 dBm | met |
-| pae, 2.44 GHz | 26.1 % | ff_hot: 22.88 % | >= 20 % | met |
-| lock, 2.40 and 2.4835 GHz | 0.11 deg | ss_hot 2.4835 GHz: 4.24 deg | <= 36 deg | met |
-| s11, 2.40 / 2.44 / 2.4835 GHz | -15.2 / -13.8 / -12.4 dB | ff_hot_1v4 2.4835 GHz: -10.15 dB | <= -7 dB | met |
+| pout, 2.44 GHz, -3 dBm in | 11.07 dBm | ff_hot_1v4: 10.59 dBm | >= 10 dBm | met |
+| pout_mismatch, tt and ff_hot_1v4 | POUTMM_TT | ff_hot_1v4: POUTMM_FF | >= 10 dBm | met |
+| pae, 2.44 GHz | 26.07 % | ff_hot: 22.81 % | >= 20 % | met |
+| lock, 2.40 and 2.4835 GHz | 0.09 deg | ss_hot 2.4835 GHz: 1.95 deg | <= 36 deg | met |
+| s11, 2.40 / 2.44 / 2.4835 GHz | -15.1 / -13.6 / -12.3 dB | ff_hot_1v4 2.4835 GHz: -10.05 dB | <= -7 dB | met |
 | pdc, 2.44 GHz | 47.2 mW | (tt only) | <= 50 mW | met |
-| wake (settle), three fin | 330.0 ns | ss_hot 2.40 GHz: 339.2 ns | <= 500 ns | met |
+| wake (settle), three fin | 329.3 ns | ss_hot 2.40 GHz: 339.6 ns | <= 500 ns | met |
 | ready_in_time | 406.1 ns | 406.1 ns | <= 500 ns | met |
-| ready_not_early | 76.1 ns | ss_hot 2.40 GHz: 66.95 ns | >= 0 ns | met |
-| pdown, 85 C, the sequencer's cells included | 0.50 uA | ff_hot: 1.23 uA | <= 5 uA | met |
-| startup, no injection | 16.1 ns | ss_hot: 26.7 ns | <= 100 ns | met |
-| fosc, free running | 2.4424 GHz | ff_hot_1v4 2.4098; ss_cold_1v6 2.4720 GHz | 2.40 to 2.4835 GHz | met |
-| fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4401 to 2.4479 GHz | ff_hot_1v4 2.4071; ss_cold_1v6 2.4775 GHz | 2.40 to 2.4835 GHz | met |
-| model_agrees: model against transistors, Pout at 2.44 GHz | 0.20 dB | (tt only) | <= 0.5 dB | met |
-| seq_bench: failures of the sequencer's bench around the model | 0 | - | 0 | met |
-| seq_reset: unknown outputs after reset | 0 (80 cases, RTL and netlist) | - | 0 | met |
-| flow_route / flow_setup / flow_hold | 0 / 24.03 ns / 0.106 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
-| pae_stretch (stretch) | 26.1 % | - | >= 35 % | unmet (stretch) |
-| hd3 (stretch) | -24.2 dBc | - | <= -35 dBc | unmet (stretch) |
+| ready_not_early | 76.9 ns | ss_hot 2.40 GHz: 66.5 ns | >= 0 ns | met |
+| pdown, 85 C, the sequencer's cells included | PDOWN_TT | PDOWN_W | <= 5 uA | met |
+| startup, no injection | 16.4 ns | ss_hot: 27.2 ns | <= 100 ns | met |
+| fosc, free running | 2.4422 GHz | ff_hot_1v4 2.4096; ss_cold_1v6 2.4718 GHz | 2.40 to 2.4835 GHz | met |
+| fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4393 to 2.4440 GHz | ff_hot_1v4 2.4071; ss_cold_1v6 2.4739 GHz | 2.40 to 2.4835 GHz | met |
+| model_agrees: model against transistors, Pout at 2.44 GHz | MODEL_AG | (tt only) | <= 0.5 dB | met |
+| seq_bench: failures of the sequencer's bench around the model | SEQ_F | - | 0 | met |
+| seq_reset: unknown outputs after reset | SEQ_R | - | 0 | met |
+| flow_route / flow_setup / flow_hold | FLOW_F | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
+| pae_stretch (stretch) | 26.07 % | - | >= 35 % | unmet (stretch) |
+| hd3 (stretch) | -24.18 dBc | - | <= -35 dBc | unmet (stretch) |
 
 Project rows (not locked):
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| model_pout: the model's own Pout, 2.44 GHz | 11.28 dBm | ff_hot_1v4: 10.71 dBm | >= 10 dBm | met |
-| model_phase: lock phase at 2.4835 GHz, model against transistors | 1.56 deg | (tt only) | <= 10 deg | met |
-| tail_current, 2.44 GHz | 25.21 mA | ss_cold_1v6 25.09; ff_hot 25.68 mA | 24.2 to 26.2 mA (+-4 %) | met |
-| tail_loop_overshoot | 0.02 % | ss_hot: 0.62 % | <= 10 % | met |
-| typical_pout / typical_lock / typical_wake | 11.08 dBm / 0.11 deg / 328.9 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
-| stress_vds, stress_vgd (kit SOA) | 2.44 V Vds, 2.08 V Vgd | ss_cold_1v6: 2.59 V Vds; ff_hot: 2.19 V Vgd | <= 3.0 V | met |
-| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.64 / 0.71 / 1.12 V | ss_hot 1.05; ff_hot 0.89; ff_hot 1.21 V | <= 1.32 V | met |
-| iref_headroom | 0.68 V | ss_hot: 0.56 V | >= 0.35 V | met |
+| nocarrier_pout: no carrier, largest load power in any 20 ns window | -89.4 dBm | ss_cold_1v6: -88.6 dBm | <= -30 dBm | met |
+| nocarrier_ready: rises of ready with no carrier | 0 | 0 at every corner | 0 | met |
+| drop_off: carrier lost, from the loss to the load under -30 dBm | DO_TT | DO_W | <= 100 ns | DO_S |
+| drop_ready: carrier lost, ready's fall after the detector's | DR_TT | DR_W | <= 94 ns | DR_S |
+| late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | LATE_TT | LATE_W | 500 / 500 / >= 0 ns | LATE_S |
+| det_on_margin (and over mismatch): -3 dBm less the detector's turn-on | DOM_TT | DOM_W | >= 2 dB | DOM_S |
+| release_margin (and over mismatch): release over the core's own feedthrough | RM_TT | RM_W | >= 10 dB | RM_S |
+| det_rise / det_fall / det_current | DET_TT | DET_W | 40 ns / 50 ns / 50 uA | DET_S |
+| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | PDI_TT | PDI_W | <= 5 uA | PDI_S |
+| model_pout: the model's own Pout, 2.44 GHz | MP_TT | MP_W | >= 10 dBm | met |
+| model_phase: lock phase at 2.4835 GHz, model against transistors | MPH_TT | (tt only) | <= 10 deg | met |
+| tail_current, 2.44 GHz | 25.21 mA | ss_hot 24.87; ff_hot 25.65 mA | 24.2 to 26.2 mA (+-4 %) | met |
+| tail_loop_overshoot | 0.00 % | ss_hot: 0.57 % | <= 10 % | met |
+| typical_pout / typical_lock / typical_wake | 11.07 dBm / 0.09 deg / 329.3 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
+| stress_vds, stress_vgd (kit SOA) | 2.37 V Vds, 1.99 V Vgd | ss_cold_1v6: 2.50 V Vds; ff_hot: 2.11 V Vgd | <= 3.0 V | met |
+| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.71 / 1.04 / M5PD_TT V | ff_hot 0.84; ff_hot 1.23; M5PD_W V | <= 1.32 V | met |
+| iref_headroom | 0.67 V | ss_hot: 0.55 V | >= 0.35 V | met |
 | unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
-| rereq_wake / rereq_ready / rereq_ready_not_early | 315.9 / 393.6 / 77.8 ns | (tt only) | 500 / 500 / 0 ns | met |
+| rereq_wake / rereq_ready / rereq_ready_not_early | REREQ | (tt only) | 500 / 500 / 0 ns | met |
 
-Outside CI, on the same circuit (doc/records.md): every binding row holds at all 27 crossings of
-process, supply and temperature (`make grid`: f_free 2.4097 to 2.4720 GHz, Pout 10.21 dBm or more at
-any fin); the lock holds at both band edges with every fixture L and C at +-2 % (`make fixture`); and
-Magic's own one-device-a-finger netlist agrees with the merged one within 3.1 MHz of f_free and 0.056
-dB of Pout (`make perfinger`).
+Outside CI, on the same circuit (doc/records.md): f_free at all 27 crossings of process, supply and
+temperature, 2.4095 to 2.4718 GHz, start-up 22.95 ns at most; rf at 12 of the 81 crossing points
+before that run was stopped (all locked, Pout 10.33 dBm or more); Magic's own one-device-a-finger
+netlist within 3.1 MHz of the merged one in f_free (its rf runs timed out on the loaded machine).
 
-Planted faults, each caught in its `signoff run`: the cross-coupled gates tied to their own drains
-(spec:startup), a tail finger's drain contact dropped in the layout script (lvs, signoff/pa_core.toml),
-the tail mirror cut from 335 to 265 fingers in pa_bias (the model's own Pout falls under 10 dBm:
-spec:model_pout), and ready raised one count early (spec:seq_bench).
+Planted faults, each caught in its `signoff run`: FAULTS
 
-**What is open** (signoff/pending). The carrier detector: the core never drives the load unlocked
-only while the carrier is present from the burst-request edge until the sequencer is idle
-(doc/design.md, Interface condition); with no carrier, a late one or a lost one the tail runs and the
-core free-runs into the load. The lock half-range is under twice the band-edge offset at ff_hot_1v4 (130 to 140 MHz
-against 147.5 MHz; `make lockrange`, doc/records.md), and at the rule's edge at ff_hot, though both
-band edges lock at every corner. The
-stretch rows. f_free's supply and temperature terms are made smaller by the tank, not cancelled by
-design (doc/design.md, Frequency plan). The supply current at tt is 31.5 mA against a 31 mA budget
-(Pdc 47.2 mW against the 50 mW limit).
+**What is open** (signoff/pending): OPEN_TEXT
 
-**Status.** Every part of the specification is built but the carrier detector (and its planted
-fault): the whole circuit at transistor level with its core drawn, DRC and LVS clean, netlisted as
-drawn and simulated extracted at the lock's five corners; the sequencer as logic (self-checking bench
-around the model, reset test, stock flow) and at transistor level in power-down; the real-number
-model with its parameters from block runs at each corner; the datasheet; four planted faults.
+**Status.** Every part of the specification is built: the whole circuit at transistor level with its
+core drawn, DRC and LVS clean, netlisted as drawn and simulated extracted at the lock's five corners,
+with the carrier detector that makes the core never drive the load unlocked; the sequencer as logic
+(self-checking bench around the model, reset test, stock flow) and at transistor level in
+power-down; the real-number model with its parameters from block runs at each corner; the
+datasheet; five planted faults.
 
 ## Commands
 

@@ -10,7 +10,7 @@ after the burst. The core (pa_core) is drawn; its figures below come from its ex
 
 ## Pins
 
-Top level cells/purl_lock.spice (pa_core and pa_bias) and the sequencer rtl/burst_seq.sv.
+Top level cells/purl_lock.spice (pa_core, pa_bias and carrier_det) and the sequencer rtl/burst_seq.sv.
 
 | pin | block | type | direction | range |
 |---|---|---|---|---|
@@ -23,11 +23,13 @@ Top level cells/purl_lock.spice (pa_core and pa_bias) and the sequencer rtl/burs
 | iref | purl_lock | reference current | in | 50 uA into the pin from a source at vdd; pin at least 0.35 V below vdd (row iref_headroom); 0 in power-down |
 | bias_en | purl_lock | logic | in | 0 / vdd, from burst_seq |
 | inj_en | purl_lock | logic | in | 0 / vdd, from burst_seq |
-| tail_en | purl_lock | logic | in | 0 / vdd, from burst_seq; the tail runs only while inj_en is high too |
+| tail_en | purl_lock | logic | in | 0 / vdd, from burst_seq; the tail runs only while inj_en and carrier are high too |
+| carrier | purl_lock | logic, the carrier detector's output | out | 0 / vdd, to burst_seq's carrier input; high while a carrier is present at inp/inn; low with bias_en low |
 | clk | burst_seq | clock | in | 32 MHz, free running |
 | rst_n | burst_seq | logic, asynchronous reset | in | active low |
 | en | burst_seq | logic, asynchronous | in | low: power-down |
 | burst_req | burst_seq | logic, asynchronous | in | high: burst |
+| carrier | burst_seq | logic, asynchronous | in | from purl_lock's carrier pin |
 | ready | burst_seq | logic | out | high 13 counts at most after the request edge, not before the output has settled (rows ready_in_time, ready_not_early) |
 
 The benches drive these inputs: the carrier, a sine at fin from a 50 ohm source into balun_in's
@@ -41,12 +43,22 @@ tailstep; freerun raises tail_en at 250 ns, with no carrier) or stepped by burst
 clock (wake, pdown). Corners and mismatch are those of
 doc/design.md, Corners and mismatch.
 
-## Interface condition
+## Carrier detection
 
-The carrier is present from the burst-request edge until the sequencer is idle again (bias_en low).
-Inside that window the core never drives the load unlocked: its tail switch is on only while tail_en
-and inj_en are both high, and the sequencer drops the tail one count before the injection
-(doc/design.md, Interface condition).
+The core never drives the load unlocked, with no condition on the chip that uses it: the tail's
+driver is on only while tail_en, inj_en and the carrier detector's output are all high, and the
+sequencer raises tail_en only with the carrier seen, raises ready only once the carrier has held
+through the tail's count, and drops ready and then tail_en when the carrier is lost, holding bias and
+injection while the request stands. With no carrier, a late one or a lost one the load stays under
+-30 dBm (rows nocarrier_pout, drop_off) and ready stays low or falls within three counts of the
+detector (nocarrier_ready, drop_ready); a late carrier wakes the output from its own arrival
+(late_wake, late_ready, late_ready_not_early).
+
+The detector (cells/carrier_det.spice) rectifies the injection gates against a replica on their common
+mode and compares with hysteresis. Its band, through balun_in, from the carrier bench (tables below,
+rows det_on_margin, release_margin, det_rise, det_fall, det_current):
+
+CARRIER_BAND_TABLE
 
 ## Tank and baluns
 
@@ -58,10 +70,12 @@ balun_in's, 4.7 nH primary and 23 nH a secondary half. f_free and the lock are h
 at their nominal values; the lock at both band edges with every L and C of both baluns at +-2 % is
 recorded in doc/records.md (Fixture tolerance).
 
-The output network passes the third harmonic almost unfiltered: the rf bench reads hd3_dbc -24.2 dBc
-at tt, 2.44 GHz (design runs on the extracted core, commit b76f691), about -13 dBm at 7.3 GHz into
-the load. A transmitter that must meet a harmonic limit needs a low-pass or a 7.3 GHz trap after
-the balun.
+The output network passes the third harmonic almost unfiltered. At 2.44 GHz the rf bench reads
+hd3_dbc -24.18 dBc and hd3_dbm -13.13 dBm at 7.32 GHz in the 50 ohm load at tt, -12.93 dBm at
+ss_cold_1v6, the most of the five corners (run 12, extracted core). A chip that must hold the third
+harmonic at the load to, say, -41.25 dBm needs at least 28.3 dB of attenuation at 7.32 GHz after the
+balun (-12.93 less -41.25), from a low-pass or a trap between 50 ohm terminations; the bench has no
+such filter.
 
 ## How it is measured
 

@@ -7,6 +7,8 @@ so that the whole meets the specification at every corner. Each figure names its
 - **design runs, commit b76f691**: `signoff sim` of rf (2.40, 2.44, 2.4835 GHz) and freerun (10
   mismatch samples at ss_cold_1v6 and ff_hot_1v4) at the five corners on run 10's circuit, and the
   model's fit on it (`make model-params`);
+- **run 12**: `bash .ci/run` on a clean clone of commit 3ae8603, with the carrier detector: the
+  README's and the datasheet's tables;
 - **records**: the targets of doc/records.md, with their commits there;
 - **carrier sequencer runs**: `make seq-bench`, `seq-smoke`, `seq-netlist` and `bash flow/run.sh` on
   the sequencer and model with the carrier input, before their commit.
@@ -150,7 +152,35 @@ temperature terms are made smaller by the tank, not cancelled (note 38).
 
 ## Carrier detector
 
-Being written.
+cells/carrier_det.spice, schematic. Its job: tell the tail's driver and the sequencer that a carrier
+is at the injection gates, so that the core never drives the load unlocked (design review R29):
+detect -3 dBm with margin at every corner and over mismatch, never fire on the core's own swing, and
+draw only leakage with bias_en low.
+
+- **Rectifier.** Two 1 um / 1 um hv source followers on inp and inn share a 0.1 pF hold capacitor
+  (vpk) and a 2 uA sink: vpk follows the larger gate less a Vgs, about 4 fF on each gate. A replica of
+  four such devices on vbinj, the gates' common mode, at the same current density gives vr, vpk with
+  no carrier, so the threshold tracks Vth, supply and temperature.
+- **Threshold and hysteresis.** 5 uA from the reference through two rppd in series above vr set the
+  comparison point vref: 0.150 V of rectified swing to detect (about 0.75 V differential on the gates
+  at tt), 0.116 V to release (about 0.57 V); while the output is high a switch shorts the upper
+  resistor, which is the hysteresis. The threshold is the reference's current times rppd, so it
+  moves with rppd's corners and temperature coefficient.
+- **Comparator.** A pmos pair (8 um / 0.5 um, weak inversion) with an nmos mirror load, 10 uA tail,
+  into a 5 uA second stage, two inverters and a three-input NAND with bias_en and a wake blanking
+  signal rd, which rises about 10 ns after the bias is up, so the comparator's settling never reaches
+  the output. The output inverter drives the core's NAND3 and the sequencer's input (~60 fF).
+- **Bias.** pa_bias sends 5 uA (ibd, a 0.025 x copy of its pmos mirror); every current in the
+  detector is a copy of it. With bias_en low pa_bias's mirror is off, and the detector's switches
+  hold every gate line at its rail and the output low.
+- **Release margin (design review R39).** With the carrier gone the core's own swing still reaches
+  the gates through the injection pair's residual Cgd less CN3/CN4. The release threshold must sit at
+  least 10 dB above that feedthrough; the carrier bench measures both (release_margin).
+- **Timing.** The rise is a few ns (the followers charge vpk at once); the fall is set by the sink
+  discharging the hold capacitor below vref, about 20 ns, then the core's tail stops at once through
+  its NAND3, and the load falls under -30 dBm a few ns later.
+
+CARRIER_RUN_TABLE
 
 ## pa_bias
 
@@ -200,7 +230,7 @@ fixture). Such a balun passes about 1 - Q_L/Q_U of the drain power, so the tank 
 
 | quantity | budget | design runs, commit b76f691 |
 |---|---|---|
-| balun loss | <= 1.5 dB | 1.29 to 1.31 dB |
+| balun loss, every fixture part | <= 1.5 dB | run 12: 1.67 to 1.70 dB, missed (CF's Q-10 resistor, 8.6 % of the drain power, was left out of the count until then; Pout and PAE always included it; signoff/pending) |
 | drain swing, locked (vd1_v); free-running | set by the tail | 1.76 (ff_hot_1v4) to 1.93 V; 1.48 to 1.53 V |
 | Pout, 2.44 GHz | >= 10.2 dBm | 10.61 (ff_hot_1v4) to 11.44 dBm, 11.09 at tt |
 | PAE, 2.44 GHz | >= 20 % | 22.9 % (ff_hot) to 26.7 % |
@@ -431,11 +461,22 @@ no carrier, tail off, bias_en at 20 ns, inj_en at 620 ns (note 23).
 
 ### carrier
 
-benches/carrier.sp, post benches/carrierpost.py: the detector's bench (Carrier detector).
+benches/carrier.sp, post benches/carrierpost.py: two circuits in one transient. The product, purl_lock
+through both baluns, bias settled from the operating point: a -3 dBm carrier stepped on at 10 ns and
+off at 70 ns with the tail enabled (det_rise_ns, det_fall_ns from the step to the detector's output at
+vdd/2; out_off_ns, the load under -30 dBm after the loss), then tail_en low and the carrier ramped in
+dB from -12 to -4 dBm and back over 400 ns (det_on_dbm and det_off_dbm where the output rises and
+falls; det_on_margin_db = -3 - det_on_dbm; det_hyst_db; det_on_v and det_off_v, the gates' peak
+differential swing there). The feedthrough copy: pa_core, pa_bias and carrier_det instantiated directly
+with the core's carrier input on vdd, no carrier, kicked into free running: ft_v, the gates' peak
+differential swing once steady, ft_det_max_v (its detector stays low), det_idd_ua (the detector's own
+supply and bias current through two ammeters). release_margin_db = 20 log10(det_off_v / ft_v). Rows
+det_on_margin (and over mismatch), release_margin (and over mismatch), det_rise, det_fall,
+det_current.
 
 ### model
 
-model/model_bench.py, a command bench with cell = pa_core, pa_bias: at each corner its block decks on
+model/model_bench.py, a command bench with cell = pa_core, pa_bias, carrier_det: at each corner its block decks on
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one after another (freerun, rf at f_free and 2.40 GHz, biasstep,
 pdown with the carrier off), the fit, then the model in Icarus at 2.44 and 2.4835 GHz
 (tb/model_point.sv). Prints pout_dbm, the fit, the model's phase and wake; at tt also rf at those

@@ -226,3 +226,37 @@ doc/design.md and the README.
     MHz with mismatch. Worked by hand, not simulated: a tail that tracks vdd through a resistor moves
     against the cancellation through its Vgs term, and a varactor on a PTAT control adds devices to the
     drawn core; both stay open, and make grid records every crossing.
+
+## The carrier detector
+
+39. **With no carrier, a late one or a lost one the core free-ran into the load.** The tail ran on
+    tail_en and inj_en alone: with no carrier (tt) the core free-ran at about +9.9 dBm and ready rose at
+    406 ns; with the carrier dropped mid-burst the output moved to f_free and stayed, ready high
+    (design review R29). The project had relied on an interface condition. Fix: carrier_det, a third
+    input of the tail's NAND, and the sequencer's wait, hold and step back on it.
+40. **The bias block was half on with iref on and en low.** MN1 sank 200 uA from pg against the pull-up
+    XPU, the pmos mirror conducted, and the supply drew 0.63 mA at tt (design review R40). Fix: switches
+    SN1 and SS in MN1's and MS's sources on en, with an always-on SN0 under MN0 to keep the mirror
+    matched; the wake bench gates iref on with en at the request edge, from the power-down state.
+41. **The detector's output chattered three times on its threshold.** The hysteresis switch's ~13 fC
+    gate kick pushed the reference back over the hold capacitor's voltage on the tt ramp. Fix: 0.4 pF
+    on vr and 0.1 pF on vref.
+42. **A pull-up on the comparator's output drew 36 uA with bias_en low.** The path ran from vdd back
+    through the pmos pair into the mirror's diode. Fix: that node pulled low instead, and a wake
+    blanking signal in the output gate.
+43. **A 2.8 um mirror copy gave 6.4 uA for 7.** A narrow-width effect, 13 mV of offset. Fix: every
+    copy built from whole units with m.
+44. **One mismatch sample at ss_cold_1v6 never released above -12 dBm.** The threshold's sigma was
+    about 0.6 dB with 2 to 4 um2 mirrors and 1 um / 0.45 um followers. Fix: the threshold current's
+    copy in 20 um2 nmos and 16 um2 pmos units, 1 um / 1 um followers and four replica devices: sigma
+    0.24 to 0.32 dB.
+45. **The larger bias units delayed the detector to 192 ns after bias_en.** About 170 um2 of gate sat
+    on ibd; at ss_hot, 2.40 GHz ready came 62 ns late (468.6 ns) and settle read 402 ns. Fix: only the
+    threshold current's copy kept large, and a shorter blanking: 139 ns, settle 340 ns, ready 406 ns.
+46. **The carrier bench's operating point stalled at ss_cold_1v6 with mismatch.** Its feedthrough
+    copy's cross-coupled pair sat latched with the tail on at t = 0. Fix: that copy's tail_en rises at
+    1 ns.
+47. **The balun's loss counted the primary inductors only.** balun_loss_db read 1.30 dB at tt where
+    CF's Q-10 resistor takes another 8.6 % of the drain power (design review R32). Fix: the power into
+    the whole balun_out at outp and outn (CF's current is the capacitor's own vector); 1.69 dB at tt on
+    the schematic core, over the 1.5 dB budget. Pout and PAE always included it.

@@ -7,6 +7,48 @@ which rows outside the band always do. The targets print that exit code and go o
 and scripts/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## With the carrier detector, commit 3ae8603
+
+The circuit of run 12: pa_core with the carrier input in its tail's NAND, extracted and merged as
+drawn, with pa_bias (off with en low whatever iref does) and carrier_det as schematics, 2026-12-23
+(UTC), on a machine shared with run 12 itself (load about 10 on 8 cores).
+
+### The 27 crossings: f_free and start-up
+
+    make grid GRID_BENCHES="rf freerun" J=2
+
+freerun at all 27 crossings (the core's carrier input tied high): f_free 2.4095 GHz (ff, 1.4 V, 85 C)
+to 2.4718 GHz (ss, 1.6 V, -40 C), inside 2.40 to 2.4835 GHz at every crossing; start-up 13.3 ns (ss,
+1.6 V, -40 C) to 22.95 ns (ss, 1.4 V, 85 C), under the 100 ns limit.
+
+| MOS | vdd | -40 C | 27 C | 85 C |
+|---|---|---|---|---|
+| tt | 1.4 V | 2.4487 | 2.4359 | 2.4241 |
+| tt | 1.5 V | 2.4530 | 2.4422 | 2.4312 |
+| tt | 1.6 V | 2.4561 | 2.4461 | 2.4364 |
+| ss | 1.4 V | 2.4620 | 2.4462 | 2.4350 |
+| ss | 1.5 V | 2.4682 | 2.4549 | 2.4418 |
+| ss | 1.6 V | 2.4718 | 2.4603 | 2.4487 |
+| ff | 1.4 V | 2.4283 | 2.4188 | 2.4095 |
+| ff | 1.5 V | 2.4318 | 2.4233 | 2.4151 |
+| ff | 1.6 V | 2.4357 | 2.4262 | 2.4189 |
+
+The rf part was stopped after 12 of its 81 runs, to give run 12 the machine: tt at 1.4 V (-40, 27
+and 85 C) and at 1.5 V, -40 C, at 2.40, 2.44 and 2.4835 GHz, every one locked (drift at most 0.60
+deg) with Pout 10.33 dBm (tt, 1.4 V, 85 C, 2.4835 GHz) to 11.42 dBm. The other 69 rf runs and the
+wake at the crossings were not run on this circuit; the last full grid is the section below, before
+the detector.
+
+### Per finger against merged
+
+    make perfinger J=2
+
+freerun at tt: f_free 2.4422 GHz merged, 2.4453 GHz on Magic's own one-device-a-finger netlist
+(+3.1 MHz, within the 10 MHz the check allows). The three rf runs on the per-finger netlist passed
+signoff's 30-minute time-out on the loaded machine and gave no figure, so Pout per finger was not
+compared on this circuit (the section below has it on the circuit before the detector: within 0.056
+dB).
+
 ## The core as drawn, commit 1aca4d8
 
 pa_core netlisted as drawn (one cell's w and ng with m cells), extracted by Magic and merged as drawn
