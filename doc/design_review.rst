@@ -435,8 +435,7 @@ Third review: the drawn core as signed off (R24 to R39)
 
 Held on run 9 by three reviewers side by side: the extracted netlist's truth, a grid of the
 specification's whole range, and netlists and waveforms read as a designer would. R29, R32, R33, R35
-and R39 concern the carrier detector and the fixture's loss count, which are not built yet
-(signoff/pending: carrier_det); they are listed here with that status. Runs cited below:
+and R39 (the carrier detector and the fixture's loss count) are shown by run 12. Runs cited below:
 
 - **design runs**: ``signoff sim signoff/purl_lock.toml rf|freerun`` at the five corners on the
   extracted core as drawn, commit b76f691 (rf at 2.40, 2.44 and 2.4835 GHz; freerun with 10 mismatch
@@ -446,6 +445,9 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
 - **run 10**: ``bash .ci/run`` on a clean clone of commit ce40595 with an empty HOME: exit 0 after
   2567 s; SIGNOFF PASS for pa_core and for purl_lock (36 of 36 spec items, all three planted faults
   caught); 133 measurement tests passed. Its figures are the README's and the datasheet's.
+- **run 12**: ``bash .ci/run`` on a clean clone of commit 3ae8603 with an empty HOME, the carrier
+  detector built (2026-12-23); its verdicts and time are in the README. Its figures are the README's
+  and the datasheet's.
 
 .. list-table::
    :header-rows: 1
@@ -516,13 +518,20 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
        ss_cold_1v6 and ff_hot_1v4.
      - closed at +-2 %
    * - R29
-     - With no carrier, a late one or a lost one, the tail runs and the core free-runs into the load
+     - With no carrier, a late one or a lost one, the tail ran and the core free-ran into the load
        with ready high.
      - high
-     - A carrier detector in the tail's AND and the sequencer.
-     - none yet
-     - -
-     - open: signoff/pending (carrier_det, fault_detector_stuck_high)
+     - carrier_det (cells/carrier_det.spice): a rectifier on the injection gates against a replica on
+       vbinj into a comparator with hysteresis; its output is the third input of the tail's NAND in
+       pa_core and an input of burst_seq, which waits for it before the tail step, raises ready only
+       while it holds, and drops ready then tail_en when it is lost (doc/design.md, Carrier detector,
+       Burst sequencer). Planted fault: the detector's output gate on bias_en instead of the
+       comparator (tests/faults/detector_stuck_high.patch).
+     - signoff run: nocarrier_pout, nocarrier_ready, drop_off, drop_ready, late_wake, late_ready,
+       late_ready_not_early, det_on_margin (and over mismatch), det_rise, det_fall, det_current; the
+       fault against spec:nocarrier_pout; seq_bench's carrier cases.
+     - run 12: no carrier, the load's largest 20 ns power -88.6 dBm at most and ready never rises; carrier lost at 480 ns, the detector falls 15.1 to 20.2 ns later, the load is under -30 dBm 18.4 to 24.8 ns after the loss and ready falls 78.0 to 83.1 ns after the detector; a carrier 200 ns late settles 127.3 to 137.9 ns and raises ready 206.2 ns after it (margin 68.3 ns or more); the detector turns on 2.39 dB (ff_hot_1v4) to 4.91 dB under -3 dBm; seq_bench 0 failures; the stuck-high patch by hand at tt on a patched copy: +9.43 dBm at the load, ready rises (the fault's signoff run: README)
+     - closed
    * - R30
      - The tail's vt and vss trunks were one 2 um Metal3 line a side, 13.8 mA each: 6.9 mA/um
        against 2 mA/um (SG13G2 Process Specification, section 2.15).
@@ -543,19 +552,21 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
        V (ff_hot, the drain-gate voltage with vgt grounded).
      - closed
    * - R32
-     - balun_loss_db counts the primary inductors only.
+     - balun_loss_db counted the primary inductors only.
      - low
-     - Count every fixture part.
-     - none yet
-     - -
-     - open
+     - Every fixture part at outp and outn counted (CF's branch by the capacitor's own current);
+       known-answer tests rf_balun_loss_counts_cf and rf_balun_loss_cf_only (doc/failures.md, note 47).
+     - rf at every corner; make measure-test.
+     - run 12: 1.67 (ss_cold_1v6) to 1.70 dB (ff_hot_1v4) at 2.44 GHz, against 1.29 to 1.31 dB with the inductors alone (design runs, commit b76f691)
+     - closed; the 1.5 dB budget is missed (signoff/pending: balun_loss_budget)
    * - R33
      - The third harmonic reaches about -12.8 dBm at the load; the datasheet did not say so.
      - low
-     - State it and the filtering a chip needs.
-     - rf hd3_dbc at tt.
-     - design runs: -24.2 dBc at tt, 2.44 GHz.
-     - open in the datasheet
+     - rf prints hd3_dbm beside hd3_dbc (known-answer tests rf_hd3_dbm, rf_hd3_dbm_other_level); the
+       datasheet states the figure and the attenuation at 3 fin a chip needs after the balun.
+     - rf at 2.44 GHz, every corner.
+     - run 12: hd3_dbc -24.18 dBc and hd3_dbm -13.13 dBm at tt; -12.93 dBm at ss_cold_1v6, the most; at least 28.3 dB at 7.32 GHz for -41.25 dBm
+     - closed in the datasheet; no trap is built (the stretch row hd3 stays unmet)
    * - R34
      - signoff/pending's tool row values_netlist_column was not a fault of the command: a row reads
        "schematic" when any cell of its bench is simulated from its schematic, and pa_bias is.
@@ -568,10 +579,12 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
    * - R35
      - With the detector in the tail's AND, the free-running benches would not oscillate.
      - high
-     - A carrier port tied high in the free-running benches, with the detector.
-     - none yet
-     - -
-     - open with carrier_det
+     - pa_core's carrier input is a port; benches/freerun.sp instantiates pa_core, pa_bias and
+       carrier_det directly with that input on vdd (the detector's output left open), and
+       benches/core.sp ties it high; the model's free-running fit runs that deck.
+     - signoff run: startup, fosc, fosc_mismatch; core_startup (signoff/pa_core.toml); model.
+     - run 12: f_free 2.4096 (ff_hot_1v4) to 2.4718 GHz, 2.4071 to 2.4739 GHz over mismatch; start-up 27.2 ns at most (ss_hot); the model fitted at every corner (model_agrees 0.20 dB)
+     - closed
    * - R36
      - The plan's budgets contradicted each other: tt Pout +11.5 dBm against a 0.5 V trough at 1.4
        V; 28 + 7 + 0.5 mA at 1.5 V is 53 mW; the PAE bound left out the injection pair.
@@ -601,7 +614,42 @@ and R39 concern the carrier detector and the fixture's loss count, which are not
      - With the carrier dropped, the core's own swing reaches the injection gates at the detector's
        release threshold.
      - high
-     - A release threshold at least 10 dB above that feedthrough, with the detector.
-     - none yet
-     - -
-     - open with carrier_det
+     - A release threshold set by the reference's 5 uA through rppd above a replica of the rectifier,
+       0.116 V of rectified swing (about 0.57 V differential at tt); the carrier bench measures the
+       release point and the free-running feedthrough of a second copy in the same run.
+     - signoff run: release_margin at every corner, release_margin_mismatch (10 samples at
+       ss_cold_1v6 and ff_hot_1v4); drop_ready.
+     - run 12: the gates swing 0.079 (ff_hot) to 0.149 V (ss_hot) on the extracted core's own feedthrough; release margin 12.6 (ss_hot) to 17.6 dB; over 10 samples at ss_cold_1v6 and ff_hot_1v4, 12.84 dB at least (the turn-on margin 2.32 dB at least)
+     - closed
+
+
+Fourth review: the core as drawn, re-centred (R40)
+==================================================
+
+Held on run 11. Its runs: per-finger extraction at tt; the skewed MOS corners at both ends of supply
+and temperature; 100 mismatch samples at each end of f_free's spread; wake with no carrier and with the
+carrier dropped (R29 above); the wake bench started from the power-down that the pdown row measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - R40
+     - The wake bench kept iref on from t = 0 while en was low, a state in which the bias block was
+       half on (0.63 mA at tt) and which the pdown row, with iref gated off, does not measure.
+     - medium
+     - pa_bias's mirror input side switched by en (SN1 in MN1's source, SS in MS's, an always-on SN0
+       under MN0 for matching), so that with iref on and en low only leakage flows beyond the
+       reference's own 50 uA; the wake benches gate iref on with en at the request edge, from the
+       pdown row's state (doc/failures.md, note 40).
+     - signoff run: pdown_iref at 85 C at every corner; wake, ready_in_time, ready_not_early and
+       m5_rating_wake from that start.
+     - run 12: pdown_iref at 85 C: 0.53 uA at tt on the schematic core by hand before run 12 (run 12's five corners: README); wake from power-down settles 326.9 to 339.6 ns with ready at 406.1 ns (margin 66.5 ns or more); M5 1.23 V at most (ff_hot, 1.32 V rating)
+     - closed

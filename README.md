@@ -65,7 +65,7 @@ every row with min, typical and max and its source.
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
 | pout, 2.44 GHz, -3 dBm in | 11.07 dBm | ff_hot_1v4: 10.59 dBm | >= 10 dBm | met |
-| pout_mismatch, tt and ff_hot_1v4 | POUTMM_TT | ff_hot_1v4: POUTMM_FF | >= 10 dBm | met |
+| pout_mismatch, tt and ff_hot_1v4 | 10.99 to 11.18 dBm | ff_hot_1v4: 10.52 to 10.67 dBm | >= 10 dBm | met |
 | pae, 2.44 GHz | 26.07 % | ff_hot: 22.81 % | >= 20 % | met |
 | lock, 2.40 and 2.4835 GHz | 0.09 deg | ss_hot 2.4835 GHz: 1.95 deg | <= 36 deg | met |
 | s11, 2.40 / 2.44 / 2.4835 GHz | -15.1 / -13.6 / -12.3 dB | ff_hot_1v4 2.4835 GHz: -10.05 dB | <= -7 dB | met |
@@ -73,14 +73,14 @@ every row with min, typical and max and its source.
 | wake (settle), three fin | 329.3 ns | ss_hot 2.40 GHz: 339.6 ns | <= 500 ns | met |
 | ready_in_time | 406.1 ns | 406.1 ns | <= 500 ns | met |
 | ready_not_early | 76.9 ns | ss_hot 2.40 GHz: 66.5 ns | >= 0 ns | met |
-| pdown, 85 C, the sequencer's cells included | PDOWN_TT | PDOWN_W | <= 5 uA | met |
+| pdown, 85 C, the sequencer's cells included | 0.56 uA | ff_hot: 1.41 uA | <= 5 uA | met |
 | startup, no injection | 16.4 ns | ss_hot: 27.2 ns | <= 100 ns | met |
 | fosc, free running | 2.4422 GHz | ff_hot_1v4 2.4096; ss_cold_1v6 2.4718 GHz | 2.40 to 2.4835 GHz | met |
 | fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4393 to 2.4440 GHz | ff_hot_1v4 2.4071; ss_cold_1v6 2.4739 GHz | 2.40 to 2.4835 GHz | met |
-| model_agrees: model against transistors, Pout at 2.44 GHz | MODEL_AG | (tt only) | <= 0.5 dB | met |
-| seq_bench: failures of the sequencer's bench around the model | SEQ_F | - | 0 | met |
-| seq_reset: unknown outputs after reset | SEQ_R | - | 0 | met |
-| flow_route / flow_setup / flow_hold | FLOW_F | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
+| model_agrees: model against transistors, Pout at 2.44 GHz | 0.20 dB | (tt only) | <= 0.5 dB | met |
+| seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 20986 checks each) | - | 0 | met |
+| seq_reset: unknown outputs after reset | 0 (320 cases, RTL and netlist) | - | 0 | met |
+| flow_route / flow_setup / flow_hold | 0 / 24.06 ns / 0.135 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
 | pae_stretch (stretch) | 26.07 % | - | >= 35 % | unmet (stretch) |
 | hd3 (stretch) | -24.18 dBc | - | <= -35 dBc | unmet (stretch) |
 
@@ -90,32 +90,43 @@ Project rows (not locked):
 |---|---|---|---|---|
 | nocarrier_pout: no carrier, largest load power in any 20 ns window | -89.4 dBm | ss_cold_1v6: -88.6 dBm | <= -30 dBm | met |
 | nocarrier_ready: rises of ready with no carrier | 0 | 0 at every corner | 0 | met |
-| drop_off: carrier lost, from the loss to the load under -30 dBm | DO_TT | DO_W | <= 100 ns | DO_S |
-| drop_ready: carrier lost, ready's fall after the detector's | DR_TT | DR_W | <= 94 ns | DR_S |
-| late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | LATE_TT | LATE_W | 500 / 500 / >= 0 ns | LATE_S |
-| det_on_margin (and over mismatch): -3 dBm less the detector's turn-on | DOM_TT | DOM_W | >= 2 dB | DOM_S |
-| release_margin (and over mismatch): release over the core's own feedthrough | RM_TT | RM_W | >= 10 dB | RM_S |
-| det_rise / det_fall / det_current | DET_TT | DET_W | 40 ns / 50 ns / 50 uA | DET_S |
+| drop_off: carrier lost, from the loss to the load under -30 dBm | 21.7 ns | ss_hot: 24.8 ns | <= 100 ns | met |
+| drop_ready: carrier lost, ready's fall after the detector's | 80.0 ns | ff_hot: 83.1 ns | <= 94 ns | met |
+| late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | 129.3 / 206.2 / 76.9 ns | ss_hot: 137.9 / 206.2 / 68.3 ns | 500 / 500 / >= 0 ns | met |
+| det_on_margin (and over mismatch): -3 dBm less the detector's turn-on | 3.58 dB | ff_hot_1v4: 2.39 dB; over mismatch 2.32 dB (ff_hot_1v4) | >= 2 dB | met |
+| release_margin (and over mismatch): release over the core's own feedthrough | 13.9 dB | ss_hot: 12.6 dB; over mismatch 12.84 dB (ff_hot_1v4) | >= 10 dB | met |
+| det_rise / det_fall / det_current | 6.2 ns / 17.7 ns / 37.1 uA | ss_hot 8.5 ns; ss_hot 19.5 ns; ff_hot 37.8 uA | 40 ns / 50 ns / 50 uA | met |
 | pdown_iref: power-down at 85 C with iref left on, less its 50 uA | PDI_TT | PDI_W | <= 5 uA | PDI_S |
-| model_pout: the model's own Pout, 2.44 GHz | MP_TT | MP_W | >= 10 dBm | met |
-| model_phase: lock phase at 2.4835 GHz, model against transistors | MPH_TT | (tt only) | <= 10 deg | met |
+| model_pout: the model's own Pout, 2.44 GHz | 11.27 dBm | ff_hot_1v4: 10.69 dBm | >= 10 dBm | met |
+| model_phase: lock phase at 2.4835 GHz, model against transistors | 1.60 deg | (tt only) | <= 10 deg | met |
 | tail_current, 2.44 GHz | 25.21 mA | ss_hot 24.87; ff_hot 25.65 mA | 24.2 to 26.2 mA (+-4 %) | met |
 | tail_loop_overshoot | 0.00 % | ss_hot: 0.57 % | <= 10 % | met |
 | typical_pout / typical_lock / typical_wake | 11.07 dBm / 0.09 deg / 329.3 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
 | stress_vds, stress_vgd (kit SOA) | 2.37 V Vds, 1.99 V Vgd | ss_cold_1v6: 2.50 V Vds; ff_hot: 2.11 V Vgd | <= 3.0 V | met |
-| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.71 / 1.04 / M5PD_TT V | ff_hot 0.84; ff_hot 1.23; M5PD_W V | <= 1.32 V | met |
+| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.71 / 1.04 / 1.12 V | ff_hot 0.84; ff_hot 1.23; ff_hot 1.21 V | <= 1.32 V | met |
 | iref_headroom | 0.67 V | ss_hot: 0.55 V | >= 0.35 V | met |
 | unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
-| rereq_wake / rereq_ready / rereq_ready_not_early | REREQ | (tt only) | 500 / 500 / 0 ns | met |
+| rereq_wake / rereq_ready / rereq_ready_not_early | 316.3 / 393.6 / 77.4 ns | (tt only) | 500 / 500 / 0 ns | met |
 
 Outside CI, on the same circuit (doc/records.md): f_free at all 27 crossings of process, supply and
 temperature, 2.4095 to 2.4718 GHz, start-up 22.95 ns at most; rf at 12 of the 81 crossing points
 before that run was stopped (all locked, Pout 10.33 dBm or more); Magic's own one-device-a-finger
 netlist within 3.1 MHz of the merged one in f_free (its rf runs timed out on the loaded machine).
 
-Planted faults, each caught in its `signoff run`: FAULTS
+Planted faults, each caught in its `signoff run`: the cross-coupled gates tied to their own drains
+(spec:startup), a tail finger's drain contact dropped in the layout script (lvs,
+signoff/pa_core.toml), the tail mirror cut from 335 to 265 fingers in pa_bias (the model's own Pout
+falls under 10 dBm: spec:model_pout), ready raised one count early (spec:seq_bench), and the carrier
+detector's output gate wired to bias_en in place of its comparator, so that its output is stuck high
+once enabled (spec:nocarrier_pout).
 
-**What is open** (signoff/pending): OPEN_TEXT
+**What is open** (signoff/pending). The lock half-range is under twice the band-edge offset at
+ff_hot_1v4 (130 to 140 MHz against 147.5 MHz; `make lockrange` on the circuit before the detector,
+doc/records.md), and at the rule's edge at ff_hot, though both band edges lock at every corner. The
+balun's loss, now counted over every fixture part, is 1.67 to 1.70 dB against its 1.5 dB budget
+(Pout and PAE, which always included it, are met). The stretch rows. f_free's supply and temperature
+terms are made smaller by the tank, not cancelled by design (doc/design.md, Frequency plan). The
+supply current at tt is 31.5 mA against a 31 mA budget (Pdc 47.2 mW against the 50 mW limit).
 
 **Status.** Every part of the specification is built: the whole circuit at transistor level with its
 core drawn, DRC and LVS clean, netlisted as drawn and simulated extracted at the lock's five corners,

@@ -58,7 +58,21 @@ The detector (cells/carrier_det.spice) rectifies the injection gates against a r
 mode and compares with hysteresis. Its band, through balun_in, from the carrier bench (tables below,
 rows det_on_margin, release_margin, det_rise, det_fall, det_current):
 
-CARRIER_BAND_TABLE
+At 2.44 GHz, on the extracted core (run 12), carrier available at rf_in from 50 ohm:
+
+| corner | turns on at | releases at | hysteresis | gates on / off, V pk diff | feedthrough, V | release margin | rise / fall | load off after the loss | current |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -6.58 dBm | -8.89 dBm | 2.31 dB | 0.743 / 0.564 | 0.114 | 13.9 dB | 6.2 / 17.7 ns | 22.0 ns | 37.1 uA |
+| ss_hot | -5.88 dBm | -8.30 dBm | 2.42 dB | 0.847 / 0.633 | 0.149 | 12.6 dB | 8.5 / 19.5 ns | 25.0 ns | 36.0 uA |
+| ss_cold_1v6 | -7.91 dBm | -10.26 dBm | 2.35 dB | 0.619 / 0.470 | 0.089 | 14.4 dB | 4.8 / 16.8 ns | 20.9 ns | 37.4 uA |
+| ff_hot_1v4 | -5.39 dBm | -7.69 dBm | 2.30 dB | 0.863 / 0.654 | 0.137 | 13.6 dB | 8.5 / 17.5 ns | 22.2 ns | 37.1 uA |
+| ff_hot | -5.93 dBm | -8.07 dBm | 2.14 dB | 0.777 / 0.603 | 0.079 | 17.6 dB | 6.9 / 14.6 ns | 18.7 ns | 37.8 uA |
+
+The turn-on threshold follows rppd's corner and temperature: highest at ff_hot_1v4 (-5.39 dBm, 2.39
+dB under the -3 dBm carrier), lowest at ss_cold_1v6. A carrier held above the turn-on level for a few
+ns turns the tail on; one below the release level for about 20 ns turns it off. Mismatch over 10
+samples at ss_cold_1v6 and ff_hot_1v4 is in the mismatch table below (rows det_on_margin_mismatch and
+release_margin_mismatch).
 
 ## Tank and baluns
 

@@ -180,7 +180,21 @@ draw only leakage with bias_en low.
   discharging the hold capacitor below vref, about 20 ns, then the core's tail stops at once through
   its NAND3, and the load falls under -30 dBm a few ns later.
 
-CARRIER_RUN_TABLE
+The carrier bench at 2.44 GHz, run 12 (extracted core; the feedthrough is the extracted core's):
+
+| corner | turns on at | releases at | hysteresis | gates on / off, V pk diff | feedthrough, V | release margin | rise / fall | load off after the loss | current |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -6.58 dBm | -8.89 dBm | 2.31 dB | 0.743 / 0.564 | 0.114 | 13.9 dB | 6.2 / 17.7 ns | 22.0 ns | 37.1 uA |
+| ss_hot | -5.88 dBm | -8.30 dBm | 2.42 dB | 0.847 / 0.633 | 0.149 | 12.6 dB | 8.5 / 19.5 ns | 25.0 ns | 36.0 uA |
+| ss_cold_1v6 | -7.91 dBm | -10.26 dBm | 2.35 dB | 0.619 / 0.470 | 0.089 | 14.4 dB | 4.8 / 16.8 ns | 20.9 ns | 37.4 uA |
+| ff_hot_1v4 | -5.39 dBm | -7.69 dBm | 2.30 dB | 0.863 / 0.654 | 0.137 | 13.6 dB | 8.5 / 17.5 ns | 22.2 ns | 37.1 uA |
+| ff_hot | -5.93 dBm | -8.07 dBm | 2.14 dB | 0.777 / 0.603 | 0.079 | 17.6 dB | 6.9 / 14.6 ns | 18.7 ns | 37.8 uA |
+
+On the schematic core the feedthrough read 0.008 to 0.080 V (detector design runs, `signoff sim
+... carrier --schematic` at the five corners): the extracted core's wiring couples the drains to the
+gates, which takes the release margin from 18.6 to 12.6 dB at ss_hot. The model's detector (DET_ON_DBM
+-6.7, DET_OFF_DBM -9.1, DET_RISE_S 5.5 ns, DET_FALL_S 18.7 ns) came from that schematic run at tt,
+within 0.2 dB and 1 ns of run 12's.
 
 ## pa_bias
 
