@@ -651,5 +651,5 @@ carrier dropped (R29 above); the wake bench started from the power-down that the
        pdown row's state (doc/failures.md, note 40).
      - signoff run: pdown_iref at 85 C at every corner; wake, ready_in_time, ready_not_early and
        m5_rating_wake from that start.
-     - run 12: pdown_iref at 85 C: 0.53 uA at tt on the schematic core by hand before run 12 (run 12's five corners: README); wake from power-down settles 326.9 to 339.6 ns with ready at 406.1 ns (margin 66.5 ns or more); M5 1.23 V at most (ff_hot, 1.32 V rating)
+     - run 12: pdown_iref at 85 C 0.29 (ss_hot) to 1.41 uA (ff_hot); wake from power-down settles 326.9 to 339.6 ns with ready at 406.1 ns (margin 66.5 ns or more); M5 1.23 V at most (ff_hot, 1.32 V rating)
      - closed

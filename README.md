@@ -96,7 +96,7 @@ Project rows (not locked):
 | det_on_margin (and over mismatch): -3 dBm less the detector's turn-on | 3.58 dB | ff_hot_1v4: 2.39 dB; over mismatch 2.32 dB (ff_hot_1v4) | >= 2 dB | met |
 | release_margin (and over mismatch): release over the core's own feedthrough | 13.9 dB | ss_hot: 12.6 dB; over mismatch 12.84 dB (ff_hot_1v4) | >= 10 dB | met |
 | det_rise / det_fall / det_current | 6.2 ns / 17.7 ns / 37.1 uA | ss_hot 8.5 ns; ss_hot 19.5 ns; ff_hot 37.8 uA | 40 ns / 50 ns / 50 uA | met |
-| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | PDI_TT | PDI_W | <= 5 uA | PDI_S |
+| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | 0.57 uA | ff_hot: 1.41 uA | <= 5 uA | met |
 | model_pout: the model's own Pout, 2.44 GHz | 11.27 dBm | ff_hot_1v4: 10.69 dBm | >= 10 dBm | met |
 | model_phase: lock phase at 2.4835 GHz, model against transistors | 1.60 deg | (tt only) | <= 10 deg | met |
 | tail_current, 2.44 GHz | 25.21 mA | ss_hot 24.87; ff_hot 25.65 mA | 24.2 to 26.2 mA (+-4 %) | met |
@@ -166,19 +166,10 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 10** (`bash .ci/run` on a clone of commit ce40595,
-2026-12-22, with the shared lock beside it) exited 0 in 2567 s (43 min), over the specification's
-30-minute aim, while `make perfinger` shared the machine on two cores: the spec check took 1692 s and
-the planted faults 790 s, most of both in the model bench, which the tail-ratio fault runs again at
-five corners. It printed 133 passed, 0 failed for the measurement tests; SIGNOFF PASS for
-signoff/pa_core.toml; and SIGNOFF PASS for signoff/purl_lock.toml: the lock compared and passed, 36 of
-36 spec items passed, all three planted faults caught. **Run 11**, the same on a clean clone of
-commit fcf30a4 (after the datasheet's and perfinger's script changes, docs and pending), exited 0 in
-2287 s (38 min) on an otherwise idle machine: 134 passed, 0 failed; SIGNOFF PASS for both
-configurations (36 of 36 spec items in 1424 s, the three faults in 771 s), its figures equal to run 10's where read. The commits after fcf30a4
-make layout/pa_core.py stop with no GDS written where a DC piece is over the metal's limit (checked
-by hand: exit 1 with the tail doubled; with the design's currents the same GDS size as before) and
-change doc/ and README.
+CI on a clean clone with an empty HOME: **run 12** (`bash .ci/run` on a clone of commit 3ae8603,
+2026-12-23, with the shared lock beside it), on a machine that also ran `make perfinger` and part of
+`make grid` on two to four cores: the measurement tests printed 159 passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS; signoff/purl_lock.toml's spec check passed 51 of 51 items in 4874 s (81 min), far over the specification's 30-minute aim (the faults' reruns were still running when this was written; their verdict is CI's). The commits after 3ae8603 change only README, doc/ and
+the wording of signoff/pending's reasons.
 
 ## Documents
 
