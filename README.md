@@ -168,7 +168,7 @@ Tools the project needs, all on this machine:
 
 CI on a clean clone with an empty HOME: **run 12** (`bash .ci/run` on a clone of commit 3ae8603,
 2026-12-23, with the shared lock beside it), on a machine that also ran `make perfinger` and part of
-`make grid` on two to four cores: the measurement tests printed 159 passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS; signoff/purl_lock.toml's spec check passed 51 of 51 items in 4874 s (81 min), far over the specification's 30-minute aim (the faults' reruns were still running when this was written; their verdict is CI's). The commits after 3ae8603 change only README, doc/ and
+`make grid` on two to four cores: the measurement tests printed 159 passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS; signoff/purl_lock.toml's spec check passed 51 of 51 items in 4874 s (81 min), far over the specification's 30-minute aim ; of the planted faults, the cross-coupled gates, ready early and the detector stuck high (+9.3 to +9.6 dBm at the load with no carrier, at all five corners) were caught, and the tail-ratio fault's rerun of the model bench was still running when this was written, so the run's last line is not recorded here. The commits after 3ae8603 change only README, doc/ and
 the wording of signoff/pending's reasons.
 
 ## Documents
