@@ -29,12 +29,14 @@ def drift(t, vdo, vin, nwin, t1):
     ti = rising(t, vin, t0, t1)
     if len(ti) < 10:
         fail(WHO, "fewer than 10 input crossings in the window")
-    # output window shifted by the lag of the output crossing nearest the first input crossing
+    # lag of the output crossing nearest the first input crossing
     near = rising(t, vdo, ti[0] - 2 * per, ti[0] + 2 * per)
     if len(near) == 0:
         fail(WHO, "the output has no crossing near the window's start")
     lag = near[np.argmin(np.abs(near - ti[0]))] - ti[0]
-    to = rising(t, vdo, t0 + lag, t1 + lag)
+    # output crossings half a period either side of the input's, shifted by the lag: edges far from a
+    # locked output's crossings, wherever the input's fall against the window
+    to = rising(t, vdo, ti[0] + lag - per / 2, ti[-1] + lag + per / 2)
     if len(to) != len(ti):
         return 360.0 * abs(len(to) - len(ti)), len(ti)
     ph = (to - ti) * fin * 360.0

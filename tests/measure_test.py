@@ -100,7 +100,7 @@ W = 2 * np.pi * FIN
 
 
 def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, phase=None,
-            itail=20e-3, vt=0.2, vgt=0.8, st=0.05, seed=1, cf_share=0.047, a2=0.0, a5=0.0):
+            itail=20e-3, vt=0.2, vgt=0.8, st=0.05, seed=1, cf_share=0.047, a2=0.0, a5=0.0, in_ph=0.0):
     """Synthetic rf waveforms with known figures in the window and other values before it.
 
     The drains deliver the load power x 10^(loss_db / 10), cf_share of it into CF's branch and the rest
@@ -110,7 +110,7 @@ def rf_case(r_in=100.0, a1=1.0, a3=0.1, i0=25e-3, loss_db=1.3, vd=0.5, vd2=0.6, 
     win = t >= T0
     k = np.where(win, 1.0, 2.0)  # before the window every swing and current is doubled
     ph = np.zeros_like(t) if phase is None else phase(t)
-    s = np.sin(W * t)
+    s = np.sin(W * t + in_ph)
     vsa = 2 * np.sqrt(2 * Z0 * PIN)
     src = vsa * s
     rfi = src * r_in / (r_in + Z0)
@@ -376,6 +376,26 @@ def drift_locked_on_window_edge():
 @test
 def drift_locked_on_window_edge_other_side():
     return near(rf(phase=lambda t: edge_phase(t, -1.0)), "drift_deg", 4.0, 0.6)
+
+
+def input_on_edge(side):
+    """The input's rising crossings 2e-4 periods inside (side -1) or outside (+1) the window's ends, and
+    the output's phase moving 0.5 deg the other way across the window: the output crossing paired with
+    the input's crossing at an end falls on the far side of the window's shifted end."""
+    per = 2 * np.pi / W
+    in_ph = -W * (T1 - per / 4 + side * 2e-4 * per)
+    ramp = lambda t: np.clip((t - T0) / (T1 - T0), 0.0, 1.0)
+    return rf(in_ph=in_ph, phase=lambda t: side * np.radians(0.5) * ramp(t))
+
+
+@test
+def drift_input_on_window_edge_inside():
+    return near(input_on_edge(-1.0), "drift_deg", 0.5, 0.3)
+
+
+@test
+def drift_input_on_window_edge_outside():
+    return near(input_on_edge(1.0), "drift_deg", 0.5, 0.3)
 
 
 @test

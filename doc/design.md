@@ -418,8 +418,9 @@ enable high from 0. rfpost integrates over floor(200 ns x fin) input periods end
 and hd3_dbm (the load's third-harmonic power, |V3|^2 / (2 x 50 ohm)), balun_loss_db (the power the
 drains deliver into the whole balun_out, L1, L2 and CF's branch, against the load's; CF's current is
 the capacitor's own vector @c.xbo.cf[i]), s11_db (waves a, b at the source port on the fundamental); drift_deg, the n-th output crossing paired with the n-th
-input crossing, the output's window shifted by the nearest lag, unequal counts 360 x the difference
-(notes 17 and 22); stress peaks and m5_vmax_v over the run; iref_headroom_v; idd_ma; tail_ma (mean
+input crossing: the output's crossings counted from half a period before the first input crossing
+plus the nearest lag to half a period after the last, unequal counts 360 x the difference (notes 17,
+22 and 48); stress peaks and m5_vmax_v over the run; iref_headroom_v; idd_ma; tail_ma (mean
 i(VTG); not positive voids the run); trough_v; vd1_v and lock_phase_deg for the fit. Rows: pout, pae,
 lock, s11, pdc, hd3, typical_pout, typical_lock, stress_*, m5_rating_rf, tail_current, iref_headroom.
 

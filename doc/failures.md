@@ -260,3 +260,8 @@ doc/design.md and the README.
     CF's Q-10 resistor takes another 8.6 % of the drain power (design review R32). Fix: the power into
     the whole balun_out at outp and outn (CF's current is the capacitor's own vector); 1.69 dB at tt on
     the schematic core, over the 1.5 dB budget. Pout and PAE always included it.
+48. **A locked run read 360 deg of drift.** The tail-ratio fault's rf run at f_free, ss_hot: the input's
+    crossings fell 4e-6 of a period inside the window's ends, and the output's phase, moving 0.04 deg,
+    carried the crossing paired with the last one past the shifted window's end, one count short. The
+    model's fit refused the run, so the planted fault read as an error, not a miss. Fix: the output's
+    crossings counted over the input's first to last crossing, half a period either side.
