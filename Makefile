@@ -70,7 +70,8 @@ lockrange-table:
 	python3 benches/lockrange.py --fin $(LR_FINS) $(wildcard $(addprefix $(LR)/,$(LR_CORNERS)))
 
 # the specification's range: 27 crossings of process, supply and temperature (tests/cases/grid.toml), a row
-# each. GRID, GRID_BENCHES: some of them; CORE=schematic: the core's schematic, for a core not yet drawn
+# each. GRID, GRID_BENCHES (freerun rf wake, or pdown at the 85 C ones): some of them;
+# CORE=schematic: the core's schematic, for a core not yet drawn
 GCONFIG      := tests/cases/grid.toml
 GRID_ALL     := $(foreach p,tt ss ff,$(foreach v,1v4 1v5 1v6,$(foreach t,m40 27 85,$(p)_$(v)_$(t))))
 GRID         ?= $(GRID_ALL)
@@ -88,12 +89,14 @@ GRID_COLS_freerun := freerun.fosc_ghz freerun.startup_ns
 GRID_COLS_rf      := $(foreach f,$(BAND),rf.pout_dbm@fin=$(f) rf.pae_pct@fin=$(f) rf.s11_db@fin=$(f)) \
                      $(foreach f,$(EDGES),rf.drift_deg@fin=$(f)) rf.tail_ma@fin=2.44e9 rf.iref_headroom_v@fin=2.44e9
 GRID_COLS_wake    := wake.settle_ns@fin=2.44e9 wake.ready_ns@fin=2.44e9
+GRID_COLS_pdown   := pdown.ipd_ua pdown.m5_vmax_v
 
 grid: seq $(CORE_DEP)
 	@mkdir -p $(GO)
 	$(if $(filter freerun,$(GRID_BENCHES)),$(call GRID_SIM,freerun))
 	$(if $(filter rf,$(GRID_BENCHES)),$(call GRID_SIM,rf,--at fin=$(subst $(space),$(comma),$(BAND))))
 	$(if $(filter wake,$(GRID_BENCHES)),$(call GRID_SIM,wake,--at fin=2.44e9))
+	$(if $(filter pdown,$(GRID_BENCHES)),$(call GRID_SIM,pdown))
 	python3 benches/runfigs.py grid --corners $(GRID_CS) --csv $(GO).csv \
 	  $(addprefix --col ,$(foreach b,$(GRID_BENCHES),$(GRID_COLS_$(b)))) $(addsuffix .txt,$(addprefix $(GO)/,$(GRID_BENCHES)))
 

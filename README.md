@@ -52,7 +52,8 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 ## Results
 
 All figures come from **run 12**: `bash .ci/run` on a clean clone of commit 3ae8603 with an empty
-HOME, 2026-12-23, which runs `make test`: `signoff run` of both configurations. The core is the
+HOME, 2026-12-23, which runs `make test`: `signoff run` of both configurations; run 13 (commit
+8874cc0, the drift reading mended) printed the same values.csv and signed off. The core is the
 **extracted core** netlisted as drawn (pa_core drawn, extracted by Magic, each device written as one
 cell's width and fingers with m cells and its wiring capacitance; doc/design.md, Layout) with pa_bias
 and carrier_det as schematics; the sequencer acts in the wake runs through ngspice's d_cosim and is
@@ -166,10 +167,22 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 12** (`bash .ci/run` on a clone of commit 3ae8603,
-2026-12-23, with the shared lock beside it), on a machine that also ran `make perfinger` and part of
-`make grid` on two to four cores: the measurement tests printed 159 passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS; signoff/purl_lock.toml's spec check passed 51 of 51 items in 4874 s (81 min), far over the specification's 30-minute aim ; of the planted faults, the cross-coupled gates, ready early and the detector stuck high (+9.3 to +9.6 dBm at the load with no carrier, at all five corners) were caught, and the tail-ratio fault's rerun of the model bench was still running when this was written, so the run's last line is not recorded here. The commits after 3ae8603 change only README, doc/ and
-the wording of signoff/pending's reasons.
+CI on a clean clone with an empty HOME: **run 13** (`bash .ci/run` on a clone of commit 8874cc0,
+2026-12-23, with the shared lock beside it, nothing else running): the measurement tests printed 161
+passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS; signoff/purl_lock.toml's spec check passed 51 of
+51 items in 3903 s and its faults check caught all four of its planted faults in 1390 s (pa_core's
+caught the layout one); last line SIGNOFF PASS purl_lock, exit 0. Its figures equal run 12's to the last digit printed (values.csv of both runs read
+side by side); run 12, on commit 3ae8603, lost the tail-ratio fault to a drift reading of 360 deg on a
+locked run (doc/failures.md, note 48), fixed in 8874cc0.
+
+**CI time: 89.6 minutes from clone to last line, against the specification's aim of 30 minutes; not
+met.** Run 13's spec check, per bench (runs, and the minutes of all its runs added, each run timed from
+its folder's first file to its last on the fully loaded machine): wake 15 runs, 102 min; carrier 25,
+90 min (20 of them mismatch samples); pdown_iref 5, 57 min; pdown 5, 51 min (10 to 12 min a run: the
+2.44 GHz carrier's steps across the sequencer's transistor netlist); rf 35, 44 min; model 5, 37 min;
+freerun 35, 37 min; wake_late 5, 22 min; wake_drop 5, 21 min; wake_rereq 1, 10 min; tailstep 5, 10
+min; the rest under 3 min each: 485 CPU-minutes in 65 minutes on 8 cores. The faults check took 23
+minutes, the model bench rerun at five corners for the tail-ratio fault being the longest part.
 
 ## Documents
 

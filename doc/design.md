@@ -9,6 +9,9 @@ so that the whole meets the specification at every corner. Each figure names its
   model's fit on it (`make model-params`);
 - **run 12**: `bash .ci/run` on a clean clone of commit 3ae8603, with the carrier detector: the
   README's and the datasheet's tables;
+- **run 13**: `bash .ci/run` on a clean clone of commit 8874cc0 (rfpost's drift reading mended, note
+  48): the same values.csv as run 12, SIGNOFF PASS for both configurations, all five planted faults
+  caught;
 - **records**: the targets of doc/records.md, with their commits there;
 - **carrier sequencer runs**: `make seq-bench`, `seq-smoke`, `seq-netlist` and `bash flow/run.sh` on
   the sequencer and model with the carrier input, before their commit.
