@@ -89,7 +89,7 @@ GRID_COLS_freerun := freerun.fosc_ghz freerun.startup_ns
 GRID_COLS_rf      := $(foreach f,$(BAND),rf.pout_dbm@fin=$(f) rf.pae_pct@fin=$(f) rf.s11_db@fin=$(f)) \
                      $(foreach f,$(EDGES),rf.drift_deg@fin=$(f)) rf.tail_ma@fin=2.44e9 rf.iref_headroom_v@fin=2.44e9
 GRID_COLS_wake    := wake.settle_ns@fin=2.44e9 wake.ready_ns@fin=2.44e9
-GRID_COLS_pdown   := pdown.ipd_ua pdown.m5_vmax_v
+GRID_COLS_pdown   := pdown.ipd_ua@temp=85 pdown.m5_vmax_v@temp=85
 
 grid: seq $(CORE_DEP)
 	@mkdir -p $(GO)

@@ -109,10 +109,13 @@ Project rows (not locked):
 | unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
 | rereq_wake / rereq_ready / rereq_ready_not_early | 316.3 / 393.6 / 77.4 ns | (tt only) | 500 / 500 / 0 ns | met |
 
-Outside CI, on the same circuit (doc/records.md): f_free at all 27 crossings of process, supply and
-temperature, 2.4095 to 2.4718 GHz, start-up 22.95 ns at most; rf at 12 of the 81 crossing points
-before that run was stopped (all locked, Pout 10.33 dBm or more); Magic's own one-device-a-finger
-netlist within 3.1 MHz of the merged one in f_free (its rf runs timed out on the loaded machine).
+Outside CI, on the same circuit (doc/records.md), every binding row holds at all 27 crossings of
+process, supply and temperature: f_free 2.4095 to 2.4718 GHz, start-up 22.95 ns at most; rf at 2.40,
+2.44 and 2.4835 GHz (81 runs): Pout 10.59 dBm at 2.44 GHz or more (10.19 dBm at 2.4835 GHz, ff, 1.4
+V, 85 C), PAE 23.1 % at 2.44 GHz or more, S11 -10.05 dB or better, drift 1.39 deg at most; wake at
+2.44 GHz from power-down: settle 334.6 ns at most, ready 406.1 ns; power-down at the nine 85 C
+crossings 1.40 uA at most. Magic's own one-device-a-finger netlist agrees with the merged one at tt:
+f_free +3.1 MHz, Pout +0.037 to +0.055 dB at the three frequencies.
 
 Planted faults, each caught in its `signoff run`: the cross-coupled gates tied to their own drains
 (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,
@@ -127,7 +130,8 @@ doc/records.md), and at the rule's edge at ff_hot, though both band edges lock a
 balun's loss, now counted over every fixture part, is 1.67 to 1.70 dB against its 1.5 dB budget
 (Pout and PAE, which always included it, are met). The stretch rows. f_free's supply and temperature
 terms are made smaller by the tank, not cancelled by design (doc/design.md, Frequency plan). The
-supply current at tt is 31.5 mA against a 31 mA budget (Pdc 47.2 mW against the 50 mW limit).
+supply current at tt is 31.5 mA against a 31 mA budget (Pdc 47.2 mW against the 50 mW limit). CI
+takes 90 minutes against the specification's 30-minute aim (Commands, below).
 
 **Status.** Every part of the specification is built: the whole circuit at transistor level with its
 core drawn, DRC and LVS clean, netlisted as drawn and simulated extracted at the lock's five corners,

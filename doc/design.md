@@ -563,11 +563,13 @@ judge the runs.
 - `make lockrange CORNER=C`: rf from 2.20 to 2.70 GHz and freerun; benches/lockrange.py prints the
   unbroken locked run around f_free against twice the larger band-edge offset; `lockrange-table`.
 - `make grid` (tests/cases/grid.toml): the 27 crossings of process, supply and temperature; freerun,
-  rf, wake. Commit 1aca4d8: f_free 2.4097 to 2.4720 GHz, Pout 10.21 dBm or more, every row held.
+  rf, wake, or pdown at the 85 C ones. With the detector (commits 3ae8603 and 41ee72d): f_free 2.4095
+  to 2.4718 GHz, Pout 10.19 dBm or more, settle 334.6 ns and pdown 1.40 uA at most, every row held.
 - `make fixture`: both baluns' L and C at 0.98 and 1.02 (design review R28, R37). Commit 1aca4d8:
   drift 0.162 deg at most at the band edges.
 - `make perfinger` (tests/cases/perfinger.toml): merged against Magic's own netlist at tt,
-  benches/perfinger.py failing past 10 MHz or 0.2 dB. Commit ce40595: +3.1 MHz, +0.056 dB.
+  benches/perfinger.py failing past 10 MHz or 0.2 dB. Commit 41ee72d: +3.1 MHz, +0.055 dB (its rf
+  runs by hand, past signoff's time-out).
 - `make fsens`, `make model-sweep` (model/model_sweep.py), `make seq-train`, `make seq-smoke`, and
   `make typical` (benches/typical_table.py). benches/runfigs.py tables saved `signoff sim` outputs; a
   missing figure reads [n] with its reason and exits 1.

@@ -3,8 +3,8 @@
 The Makefile has four record targets that CI doesn't run: make lockrange, make grid, make fixture and
 make fsens; the runs below marked make crossings used the three corners that make grid replaced. This
 file records what they printed, the latest run first. `signoff sim` exits 1 whenever a row misses,
-which rows outside the band always do. The targets print that exit code and go on; scripts/lockrange.py
-and scripts/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
+which rows outside the band always do. The targets print that exit code and go on; benches/lockrange.py
+and benches/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
 ## With the carrier detector, commit 3ae8603
@@ -15,7 +15,7 @@ drawn, with pa_bias (off with en low whatever iref does) and carrier_det as sche
 
 ### The 27 crossings: f_free and start-up
 
-    make grid GRID_BENCHES="rf freerun" J=2
+    make grid GRID_BENCHES="rf freerun" J=2    # its rf part stopped; rf below
 
 freerun at all 27 crossings (the core's carrier input tied high): f_free 2.4095 GHz (ff, 1.4 V, 85 C)
 to 2.4718 GHz (ss, 1.6 V, -40 C), inside 2.40 to 2.4835 GHz at every crossing; start-up 13.3 ns (ss,
@@ -33,21 +33,83 @@ to 2.4718 GHz (ss, 1.6 V, -40 C), inside 2.40 to 2.4835 GHz at every crossing; s
 | ff | 1.5 V | 2.4318 | 2.4233 | 2.4151 |
 | ff | 1.6 V | 2.4357 | 2.4262 | 2.4189 |
 
-The rf part was stopped after 12 of its 81 runs, to give run 12 the machine: tt at 1.4 V (-40, 27
-and 85 C) and at 1.5 V, -40 C, at 2.40, 2.44 and 2.4835 GHz, every one locked (drift at most 0.60
-deg) with Pout 10.33 dBm (tt, 1.4 V, 85 C, 2.4835 GHz) to 11.42 dBm. The other 69 rf runs and the
-wake at the crossings were not run on this circuit; the last full grid is the section below, before
-the detector.
+### The 27 crossings: rf, wake and power-down
+
+    make grid GRID_BENCHES="rf wake" J=5 GO=build/grid13
+    make grid GRID_BENCHES=pdown GRID="tt_1v4_85 tt_1v5_85 tt_1v6_85 ss_1v4_85 ss_1v5_85 ss_1v6_85 ff_1v4_85 ff_1v5_85 ff_1v6_85" J=5 GO=build/grid13pd
+
+At commit 41ee72d (the circuit of run 12; rfpost's drift reading mended), 2026-12-23 (UTC), after
+run 13 had ended, beside `make perfinger` on three cores: rf at 2.40, 2.44 and 2.4835 GHz (81 runs),
+wake at 2.44 GHz (27 runs, from the power-down state, iref gated on at the request) and pdown at the
+nine 85 C crossings (carrier at -3 dBm, the sequencer at transistor level). Columns as in the grid
+before the detector below; pdown's row is at 85 C. The pdown grid's table failed in that commit's
+Makefile (its columns lacked the runs' temp=85) and was printed by benches/runfigs.py from the saved
+output with pdown.ipd_ua@temp=85, as the Makefile now asks.
+
+| crossing | Pout 2.44 GHz dBm | Pout, least of three | PAE 2.44 GHz % | PAE, least | S11, worst dB | drift, worst deg | tail mA | iref headroom V | settle ns | ready ns | pdown uA (85 C) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v4_m40 | 11.22 | 11.04 | 28.9 | 27.5 | -12.55 | 0.14 | 24.85 | 0.540 | 328.1 | 406.1 | - |
+| tt_1v4_27 | 10.91 | 10.68 | 27.3 | 25.7 | -12.23 | 0.08 | 25.03 | 0.570 | 329.7 | 406.1 | - |
+| tt_1v4_85 | 10.64 | 10.32 | 25.8 | 23.8 | -11.77 | 0.60 | 25.21 | 0.599 | 332.2 | 406.1 | 0.47 |
+| tt_1v5_m40 | 11.40 | 11.23 | 27.7 | 26.5 | -12.54 | 0.09 | 25.07 | 0.641 | 328.5 | 406.1 | - |
+| tt_1v5_27 | 11.07 | 10.86 | 26.1 | 24.7 | -12.26 | 0.09 | 25.20 | 0.671 | 329.3 | 406.1 | - |
+| tt_1v5_85 | 10.78 | 10.50 | 24.6 | 22.9 | -11.85 | 0.12 | 25.34 | 0.700 | 330.9 | 406.1 | 0.56 |
+| tt_1v6_m40 | 11.55 | 11.39 | 26.5 | 25.4 | -12.53 | 0.10 | 25.28 | 0.742 | 328.1 | 406.1 | - |
+| tt_1v6_27 | 11.22 | 11.01 | 25.0 | 23.7 | -12.27 | 0.01 | 25.38 | 0.772 | 328.9 | 406.1 | - |
+| tt_1v6_85 | 10.91 | 10.65 | 23.5 | 22.0 | -11.89 | 0.04 | 25.47 | 0.801 | 330.1 | 406.1 | 0.67 |
+| ss_1v4_m40 | 11.12 | 11.01 | 28.9 | 28.1 | -14.67 | 0.01 | 24.63 | 0.489 | 327.6 | 406.1 | - |
+| ss_1v4_27 | 10.88 | 10.71 | 27.6 | 26.4 | -14.29 | 0.14 | 24.86 | 0.519 | 329.7 | 406.1 | - |
+| ss_1v4_85 | 10.62 | 10.37 | 26.2 | 24.6 | -13.84 | 1.39 | 24.92 | 0.547 | 334.6 | 406.1 | 0.40 |
+| ss_1v5_m40 | 11.29 | 11.19 | 27.6 | 26.9 | -14.68 | 0.00 | 24.88 | 0.590 | 327.2 | 406.1 | - |
+| ss_1v5_27 | 11.00 | 10.86 | 26.1 | 25.2 | -14.39 | 0.03 | 25.02 | 0.621 | 328.5 | 406.1 | - |
+| ss_1v5_85 | 10.76 | 10.54 | 24.8 | 23.6 | -13.90 | 0.17 | 25.20 | 0.649 | 330.5 | 406.1 | 0.47 |
+| ss_1v6_m40 | 11.43 | 11.31 | 26.3 | 25.7 | -14.69 | 0.00 | 25.09 | 0.691 | 327.2 | 406.1 | - |
+| ss_1v6_27 | 11.12 | 11.00 | 24.9 | 24.1 | -14.44 | 0.01 | 25.20 | 0.722 | 328.1 | 406.1 | - |
+| ss_1v6_85 | 10.84 | 10.67 | 23.5 | 22.5 | -14.01 | 0.04 | 25.32 | 0.751 | 329.3 | 406.1 | 0.54 |
+| ff_1v4_m40 | 11.24 | 10.98 | 28.3 | 26.5 | -10.71 | 0.02 | 25.06 | 0.593 | 329.3 | 406.1 | - |
+| ff_1v4_27 | 10.90 | 10.59 | 26.6 | 24.6 | -10.43 | 0.08 | 25.21 | 0.623 | 330.5 | 406.1 | - |
+| ff_1v4_85 | 10.59 | 10.19 | 25.0 | 22.6 | -10.05 | 0.30 | 25.37 | 0.652 | 332.2 | 406.1 | 1.09 |
+| ff_1v5_m40 | 11.44 | 11.18 | 27.2 | 25.5 | -10.67 | 0.08 | 25.27 | 0.694 | 328.9 | 406.1 | - |
+| ff_1v5_27 | 11.08 | 10.78 | 25.6 | 23.7 | -10.42 | 0.02 | 25.38 | 0.724 | 329.7 | 406.1 | - |
+| ff_1v5_85 | 10.76 | 10.38 | 24.1 | 21.9 | -10.08 | 0.07 | 25.50 | 0.753 | 330.9 | 406.1 | 1.23 |
+| ff_1v6_m40 | 11.62 | 11.37 | 26.2 | 24.6 | -10.67 | 0.02 | 25.53 | 0.794 | 328.1 | 406.1 | - |
+| ff_1v6_27 | 11.25 | 10.95 | 24.6 | 22.8 | -10.39 | 0.03 | 25.59 | 0.824 | 328.5 | 406.1 | - |
+| ff_1v6_85 | 10.91 | 10.55 | 23.1 | 21.1 | -10.07 | 0.04 | 25.65 | 0.854 | 329.7 | 406.1 | 1.40 |
+
+Every binding row holds at every crossing. Pout at 2.44 GHz 10.59 dBm (ff_1v4_85) or more, and
+10.19 dBm at 2.4835 GHz there, the least of the 81 rf runs; PAE at 2.44 GHz 23.1 % (ff_1v6_85) or
+more, 21.1 % the least of all runs (ff_1v6_85, 2.4835 GHz); S11 -10.05 dB (ff_1v4_85, 2.4835 GHz) or
+better; drift at most 1.39 deg (ss_1v4_85, 2.4835 GHz); settle 327.2 to 334.6 ns (ss_1v4_85), ready
+406.1 ns everywhere, 71.5 ns or more after the settle; power-down 0.40 to 1.40 uA (ff_1v6_85) against
+5 uA. pdc, a row at tt, reads 53.7 mW at ff_1v6_m40 (23 of 81 runs over 50 mW, all at 1.6 V or at ff).
+Ratings at the crossings: Vds 2.51 V, Vgd 2.23 V (ff_1v6_m40, rf) against 3 V; M5 (thin oxide) 1.235 V
+in the wake and 1.212 V in power-down, both at ff_1v6_85, against 1.32 V; the tail 24.63 to 25.66 mA
+within 24.2 to 26.2 mA; iref's headroom 0.489 V or more.
 
 ### Per finger against merged
 
-    make perfinger J=2
+    make perfinger J=3 PF=build/perfinger13
 
-freerun at tt: f_free 2.4422 GHz merged, 2.4453 GHz on Magic's own one-device-a-finger netlist
-(+3.1 MHz, within the 10 MHz the check allows). The three rf runs on the per-finger netlist passed
-signoff's 30-minute time-out on the loaded machine and gave no figure, so Pout per finger was not
-compared on this circuit (the section below has it on the circuit before the detector: within 0.056
-dB).
+At commit 41ee72d, beside the grid above. freerun at tt: f_free 2.4422 GHz merged, 2.4453 GHz on
+Magic's own one-device-a-finger netlist (+3.1 MHz, within the 10 MHz the check allows). The three rf
+runs on the per-finger netlist passed signoff's 30-minute time-out (as on run 12's loaded machine), so
+they were run again by hand in their own folders with ngspice alone, no time-out (2071 to 2113 s each,
+five to eight runs sharing the machine), rfpost on each, then `python3 benches/perfinger.py --fin
+2.40e9,2.44e9,2.4835e9 build/perfinger13/merged build/perfinger13/perfinger`:
+
+| figure | fin GHz | merged | per finger | per finger - merged |
+|---|---|---|---|---|
+| f_free | - | 2.4422 GHz | 2.4453 GHz | +3.1 MHz (limit 10) |
+| Pout | 2.40 | 11.106 dBm | 11.143 dBm | +0.037 dB (limit 0.2) |
+| Pout | 2.44 | 11.074 dBm | 11.121 dBm | +0.047 dB |
+| Pout | 2.4835 | 10.859 dBm | 10.914 dBm | +0.055 dB |
+| drift | 2.40 / 2.44 / 2.4835 | 0.086 / 0.046 / 0.057 deg | 0.093 / 0.048 / 0.095 deg | |
+| S11 | 2.40 / 2.44 / 2.4835 | -15.15 / -13.65 / -12.26 dB | -14.90 / -13.42 / -12.05 dB | +0.21 to +0.25 dB |
+| tail | 2.40 to 2.4835 | 25.205 to 25.208 mA | 25.218 to 25.220 mA | +0.012 to +0.014 mA |
+
+perfinger printed: within 10 MHz of f_free and 0.2 dB of Pout. On the per-finger netlist an rf run
+takes about 33 times as long a step as on the merged one (20 ns of the 2.44 GHz deck: 143 s against
+4.3 s, the same 2.5k points), where its freerun takes 7 minutes for 420 ns; not looked into further.
 
 ## The core as drawn, commit 1aca4d8
 
