@@ -390,12 +390,12 @@ def input_on_edge(side):
 
 @test
 def drift_input_on_window_edge_inside():
-    return near(input_on_edge(-1.0), "drift_deg", 0.5, 0.3)
+    return near(input_on_edge(-1.0), "drift_deg", 0.5, 0.1)
 
 
 @test
 def drift_input_on_window_edge_outside():
-    return near(input_on_edge(1.0), "drift_deg", 0.5, 0.3)
+    return near(input_on_edge(1.0), "drift_deg", 0.5, 0.1)
 
 
 @test
