@@ -17,13 +17,17 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # default
 all: typical
 
-# whole circuit at typical, table
+# whole circuit at typical, its four benches side by side, then the table
+TYP_SIM = signoff sim $(CONFIG) $(1) --corner tt $(2) --out $(TYP)/$(1) > $(TYP)/$(1).txt 2>&1 &
+
 typical: seq seq-netlist extracted
-	@mkdir -p $(TYP)
-	signoff sim $(CONFIG) rf --corner tt --samples 0 --at fin=2.44e9 | tee $(TYP)/rf.txt
-	signoff sim $(CONFIG) freerun --corner tt --samples 0 | tee $(TYP)/freerun.txt
-	signoff sim $(CONFIG) wake --corner tt --at fin=2.44e9 | tee $(TYP)/wake.txt
-	signoff sim $(CONFIG) pdown --corner tt --at temp=85 | tee $(TYP)/pdown.txt
+	@rm -rf $(TYP); mkdir -p $(TYP)
+	@$(call TYP_SIM,rf,--samples 0 --at fin=2.44e9) \
+	$(call TYP_SIM,freerun,--samples 0) \
+	$(call TYP_SIM,wake,--at fin=2.44e9) \
+	$(call TYP_SIM,pdown,--at temp=85) \
+	wait
+	@cat $(TYP)/rf.txt $(TYP)/freerun.txt $(TYP)/wake.txt $(TYP)/pdown.txt
 	python3 benches/typical_table.py $(TYP)
 
 # known-answer tests, then signoff run of every configuration

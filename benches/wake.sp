@@ -1,14 +1,16 @@
 * wake: purl-lock waking from power-down, burst_seq acting through d_cosim; settle, ready, stress
 .param fin=2.44e9
 * the request's edges; tests/cases/wake_rereq.sp moves them (a re-request during the step back)
-.param t_req=15.75n t_drop=595.75n t_rereq=2u t_drop2=3u tstop=762n t_edge=15.75n t_end=595.75n
-* the carrier's edges, 2 ns ramps; benches/wake_*.sp move them
-.param t_con=1n t_coff=10u tmax=12p
+.param t_req=15.75n t_drop=505.75n t_rereq=2u t_drop2=3u tstop=672n t_edge=15.75n t_end=505.75n
+* the carrier's edges, 2 ns ramps, and a gap; benches/wake_*.sp move them
+.param t_con=1n t_coff=10u t_g0=20u t_g1=21u tmax=12p
 .csparam t_edge={t_edge+0.05n}
 .csparam t_end={t_end+0.05n}
 .csparam tstop={tstop}
 .csparam t_con={t_con}
 .csparam t_coff={t_coff}
+.csparam t_g0={t_g0}
+.csparam t_g1={t_g1}
 .csparam tmax={tmax}
 .param pav_dbm=-3
 .param vsa={2*sqrt(2*50*1e-3*10**(pav_dbm/10))}
@@ -20,9 +22,10 @@
 VDD vdd 0 {vdd}
 * reference gated on with en, as in power-down before it
 IREF vdd iref pwl(0 0 {t_req} 0 {t_req+1n} 50u)
-* carrier: constant envelope between its edges
+* carrier: constant envelope between its edges, none from t_g0 to t_g1
 VCE cenv 0 pwl(0 0 {t_con} 0 {t_con+2n} 1 {t_coff} 1 {t_coff+2n} 0)
-BS src 0 V={vsa}*v(cenv)*sin(6.283185307*{fin}*time)
+VCG cgap 0 pwl(0 1 {t_g0} 1 {t_g0+2n} 0 {t_g1} 0 {t_g1+2n} 1)
+BS src 0 V={vsa}*v(cenv)*v(cgap)*sin(6.283185307*{fin}*time)
 RS src rfi 50
 XBI rfi inp inn vbinj balun_in
 * tail ground, its current the tail's
@@ -88,5 +91,6 @@ wrdata wake_wave.txt vdo v(src) v(ready) v(xpl.xcore.tail_on) v(xpl.xcore.inj_on
 + v(rfo) v(carrier)
 echo "wake_times = $&t_edge $&t_end"
 echo "wake_carrier = $&t_con $&t_coff $&tstop $&fin $&vsup"
+echo "wake_gap = $&t_g0 $&t_g1"
 .endc
 .end

@@ -21,9 +21,9 @@ XCN4 inn outp cap_cmim w=4.7u l=4.7u
 XRT inp inn vss rppd w=1u l=10u
 
 * tail
-* thin oxide, 120 cells of 2 x 3 um: 27 mA in triode at ss_hot with vgt 0.94 V; vt copied in pa_bias
+* thin oxide, 120 cells of 2 x 3 um: 25.1 mA regulated, in triode, vgt up to ~1.05 V; vt copied in pa_bias
 XM5 vt vgt st vss sg13_lv_nmos w=6u l=0.3u ng=2 m=120
-* 120 cells of 2 x 15 um, ~0.9 ohm on: 25 mV at 27 mA; more leaves vt room at ss_hot
+* 120 cells of 2 x 15 um, ~0.9 ohm on: 23 mV at 25.1 mA; more leaves vt room at ss_hot
 * sources on the tail's own ground pin, vsst
 XS5 st tail_on vsst vss sg13_hv_nmos w=30u l=0.45u ng=2 m=120
 

@@ -833,9 +833,10 @@ T_STOP = 700e-9
 
 
 def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, flat=False, seed=2,
-              t_con=1e-9, t_coff=10e-6, burst=None, t_car=(50e-9, 10e-6), t_rfall=610e-9):
+              t_con=1e-9, t_coff=10e-6, burst=None, t_car=(50e-9, 10e-6), t_rfall=610e-9, gap=None):
     """Envelope and phase steps (from, to, at an input crossing); ready rising at t_ready, falling at
-    t_rfall; the detector's output high over t_car; the load burst (volts, from, to) or the drains / 3."""
+    t_rfall; the detector's output high over t_car; the load burst (volts, from, to) or the drains / 3;
+    gap: (t_g0, t_g1, the tail's stop, ready's fall, ready's rise, the drains' dip's end)."""
     t = grid(T_STOP, 10e-12, 50e-12, seed)
 
     def edge(t_on, t_off):
@@ -851,6 +852,14 @@ def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, 
     ready = edge(t_ready, t_rfall)
     tail_en = edge(150e-9, 615e-9)
     tail_on = edge(150.5e-9, 615.5e-9)
+    t_g = (20e-6, 21e-6)
+    if gap is not None:
+        t_g = gap[:2]
+        src = np.where((t >= gap[0]) & (t < gap[1]), 0.0, src)
+        dip = (t >= gap[0] + 10e-9) & (t < gap[5])
+        vdo = np.where(dip, 0.1 * vdo, vdo)
+        ready = ready - edge(gap[3], gap[4])
+        tail_on = edge(150.5e-9, 1.0) if gap[2] is None else tail_on - edge(gap[2], gap[1] + 5e-9)
     inj_on = edge(100e-9, 640e-9) - edge(500e-9, 505e-9)
     vgt = 0.8 - 0.2 * np.clip(1 - np.abs(t - 170e-9) / 5e-9, 0, 1)
     if burst is None:
@@ -862,7 +871,8 @@ def wake_case(amp=(0.2, 1.0, 300e-9), deg=(30.0, 30.0, 300e-9), t_ready=400e-9, 
     return {
         "wake_wave.txt": wrdata(t, cols, paired=True),
         "run.log": f"Note: synthetic\nwake_times = {T_REQ!r} {T_END!r}\n"
-                   f"wake_carrier = {t_con!r} {t_coff!r} {T_STOP!r} {WF!r} {VSUP!r}\n",
+                   f"wake_carrier = {t_con!r} {t_coff!r} {T_STOP!r} {WF!r} {VSUP!r}\n"
+                   f"wake_gap = {t_g[0]!r} {t_g[1]!r}\n",
     }
 
 
@@ -1026,6 +1036,57 @@ def wake_late_carrier_counts_from_it():
         near(f, "ready_ns", 200.05, 0.1),
         near(f, "ready_margin_ns", 100.05, 1.2),
     ])
+
+
+# a gap after ready: carrier off 450 to 476 ns, the tail stops at 460 ns, the drains back at 500 ns
+def gapped(**kw):
+    base = dict(amp=(0.2, 1.0, 300e-9), t_ready=400e-9, gap=(450e-9, 476e-9, 460e-9, 465e-9, 520e-9, 500e-9))
+    base.update(kw)
+    return wake_case(**base)
+
+
+@test
+def wake_gap_ready_falls_and_rises_late():
+    f = ok(*run(WAKEPOST, gapped()))
+    return "; ".join([
+        near(f, "gap_tail_stop_ns", 10.05, 0.05),
+        near(f, "gap_ready_lag_ns", 5.0, 0.05),
+        near(f, "gap_back_ns", 24.0, 0.5),
+        near(f, "gap_ready_margin_ns", 20.05, 0.5),
+        near(f, "settle_ns", settle_at(300e-9), 0.1),
+    ])
+
+
+@test
+def wake_gap_ready_back_before_the_output():
+    # ready high again at 490 ns, the drains back at 500 ns: a negative margin, not its size
+    return near(ok(*run(WAKEPOST, gapped(gap=(450e-9, 476e-9, 460e-9, 465e-9, 490e-9, 500e-9)))),
+                "gap_ready_margin_ns", -9.95, 0.5)
+
+
+@test
+def wake_gap_ready_held_reads_late():
+    # ready never falls: its lag is the span from the tail's stop to the run's end, high before the output
+    f = ok(*run(WAKEPOST, gapped(gap=(450e-9, 476e-9, 460e-9, 1.0, 1.1, 500e-9), t_rfall=1.0)))
+    return "; ".join([near(f, "gap_ready_lag_ns", (T_STOP - 460.05e-9) * 1e9, 0.1),
+                      near(f, "gap_ready_margin_ns", -39.95, 0.5)])
+
+
+@test
+def wake_gap_refuses_tail_running():
+    return refused(*run(WAKEPOST, gapped(gap=(450e-9, 476e-9, None, 465e-9, 520e-9, 500e-9), t_rfall=1.0)))
+
+
+@test
+def wake_gap_refuses_ready_never_back():
+    return refused(*run(WAKEPOST, gapped(gap=(450e-9, 476e-9, 460e-9, 465e-9, 1.0, 500e-9))))
+
+
+@test
+def wake_refuses_missing_gap_line():
+    files = wake_case()
+    files["run.log"] = files["run.log"].replace("wake_gap", "wake_gab")
+    return refused(*run(WAKEPOST, files))
 
 
 @test
