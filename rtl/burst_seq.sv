@@ -15,7 +15,7 @@ module burst_seq #(
     output logic bias_en,
     output logic inj_en,
     output logic tail_en,
-    output logic ready
+    output logic ready       // flop, cleared at once by the detector's fall
 );
 
   // each delay one count or more
@@ -29,7 +29,8 @@ module burst_seq #(
   // kit clock gate: stopped with en low and all flops idle
   logic busy, gate, gclk;
   logic en_s1, en_s2, req_s1, req_s2, car_s1, car_s2;
-  assign busy = bias_en | inj_en | tail_en | ready;  // any enable high
+  logic rdy;  // ready as a state: the thermometer's fourth step
+  assign busy = bias_en | inj_en | tail_en | rdy;  // any enable high
   assign gate = en | en_s1 | en_s2 | busy;  // en: the only pin
 
   sg13g2_lgcp_1 u_icg (
@@ -45,14 +46,26 @@ module burst_seq #(
       en_s2  <= 1'b0;
       req_s1 <= 1'b0;
       req_s2 <= 1'b0;
-      car_s1 <= 1'b0;
-      car_s2 <= 1'b0;
     end else begin
       en_s1  <= en;  // may go metastable
       en_s2  <= en_s1;
       req_s1 <= burst_req;
       req_s2 <= req_s1;
-      car_s1 <= carrier;
+    end
+  end
+
+  // the carrier's synchroniser: cleared at once by the detector's fall, as the core's tail stops
+  // (its NAND3 takes carrier directly); set again only through both flops on the clock. At the
+  // clear's release car_s2 loads car_s1, itself still clear, so only car_s1 can go metastable.
+  logic car_n;  // clears: reset, or the detector low
+  assign car_n = rst_n & carrier;
+
+  always_ff @(posedge gclk or negedge car_n) begin
+    if (!car_n) begin
+      car_s1 <= 1'b0;
+      car_s2 <= 1'b0;
+    end else begin
+      car_s1 <= carrier;  // may go metastable
       car_s2 <= car_s1;
     end
   end
@@ -79,7 +92,7 @@ module burst_seq #(
     if (!bias_en) s = 3'd0;
     else if (!inj_en) s = 3'd1;
     else if (!tail_en) s = 3'd2;
-    else if (!ready) s = 3'd3;
+    else if (!rdy) s = 3'd3;
     else s = 3'd4;
   end
 
@@ -114,15 +127,23 @@ module burst_seq #(
       bias_en <= 1'b0;
       inj_en  <= 1'b0;
       tail_en <= 1'b0;
-      ready   <= 1'b0;
+      rdy     <= 1'b0;
       cnt     <= '0;
     end else begin
       bias_en <= (s_n >= 3'd1);
       inj_en  <= (s_n >= 3'd2);
       tail_en <= (s_n >= 3'd3);
-      ready   <= (s_n >= 3'd4);
+      rdy     <= (s_n >= 3'd4);
       cnt     <= cnt_n;
     end
+  end
+
+  // the ready pin: rdy's copy, cleared with the carrier's synchroniser, so it falls within a flop's
+  // clear-to-Q of the detector's fall however short the low; the step back runs on rdy as before.
+  // At the clear's release it loads 0 (no step 4 without the carrier seen), so it cannot go metastable.
+  always_ff @(posedge gclk or negedge car_n) begin
+    if (!car_n) ready <= 1'b0;
+    else ready <= (s_n >= 3'd4);
   end
 
 endmodule

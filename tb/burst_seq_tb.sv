@@ -9,6 +9,10 @@ module burst_seq_tb;
   localparam int N_INJ = 1;
   localparam int N_TAIL = 3;
   localparam int READY_COUNTS = 13;  // ready after any request edge
+  // ready low after the detector's fall or any stop of the tail: on the chip a flop's clear-to-Q
+  // (RESET_B to Q of sg13g2_dfrbpq_1, 0.29 to 0.45 ns into 20 fF at the slow corner) and the
+  // clear's AND2, under 0.6 ns; 1 ns here (zero-delay simulation: 0)
+  localparam real READY_FALL_NS = 1.0;
   localparam real FIN_LO = 2.40e9;
   localparam real FIN_MID = 2.44e9;
   localparam real FIN_HI = 2.4835e9;
@@ -132,6 +136,15 @@ module burst_seq_tb;
   longint rose_at[1:4] = '{-1, -1, -1, -1};  // edge at which each enable last rose
   logic reset_since = 1'b1;
   int resets = 0;
+  logic rdy_int = 1'b0;  // the sequencer's fourth step (rdy), which the ready pin follows unless cleared
+  real t_car_fell = -1.0;  // the detector's last fall
+
+  // the carrier's synchroniser is cleared at once by the detector's fall, and held while it is low
+  always @(negedge car) begin
+    t_car_fell = $realtime;
+    s1_car = 1'b0;
+    s2_car = 1'b0;
+  end
 
   always @(negedge rst_n) begin
     resets++;
@@ -141,22 +154,31 @@ module burst_seq_tb;
     s2_req = 1'b0;
     s1_car = 1'b0;
     s2_car = 1'b0;
+    rdy_int = 1'b0;
     reset_since = 1'b1;
   end
 
   always @(posedge clk) begin : count_rule
     logic [3:0] pre, post;
-    logic g, c, pin_en, pin_req, pin_car, rst_now;
-    int k, k_exp, r0;
+    logic g, c, rst_now;
+    int k, k_exp, k_pin, k_post, r0;
+    real t_edge;
     r0 = resets;
     pre = outs;
     rst_now = rst_n;
-    pin_en = en;
-    pin_req = burst_req;
-    pin_car = car;
+    t_edge = $realtime;
     g = s2_en & s2_req;
     c = s2_car;
     edge_n++;
+    // synchronisers move at the edge (a reset or the detector's fall clears them after)
+    if (rst_now === 1'b1) begin
+      s2_en  = s1_en;
+      s1_en  = en;
+      s2_req = s1_req;
+      s1_req = burst_req;
+      s2_car = s1_car;
+      s1_car = car;
+    end
     #1;
     post = outs;
     checks++;
@@ -169,6 +191,7 @@ module burst_seq_tb;
       lit_at = -1;
     end else begin
       k = therm(pre);
+      if (pre == 4'b1110 && rdy_int) k = 4;  // ready pin cleared by the detector, rdy still high
       if (g && (seen_at < 0 || reset_since)) seen_at = edge_n;
       if (!g) seen_at = -1;
       if (c && (lit_at < 0 || reset_since)) lit_at = edge_n;
@@ -185,21 +208,24 @@ module burst_seq_tb;
         if (k >= 2 && lit_at > from) from = lit_at;
         k_exp = (edge_n >= from + delay_to(k + 1)) ? k + 1 : k;
       end
-      if (k_exp >= 0 && therm(post) != k_exp)
+      // the pin: ready cleared if the detector fell since the edge
+      k_pin = (k_exp == 4 && t_car_fell > t_edge) ? 3 : k_exp;
+      if (k_exp >= 0 && therm(post) != k_pin)
         fail($sformatf("edge %0d: request seen %b, carrier seen %b, outputs %b -> %b, expected %0d enables",
-                       edge_n, g, c, pre, post, k_exp));
-      for (int j = 1; j <= 4; j++) if (therm(post) >= j && !(k >= j)) rose_at[j] = edge_n;
+                       edge_n, g, c, pre, post, k_pin));
+      // ready again only the tail's whole count after the carrier's return is seen
+      if (k_exp == 4 && k != 4) begin
+        checks++;
+        if (lit_at < 0 || edge_n < lit_at + N_TAIL)
+          fail($sformatf("edge %0d: ready rose %0d counts after the carrier was seen", edge_n, edge_n - lit_at));
+      end
+      // the state reached: the pins, with rdy high behind a cleared ready pin
+      k_post = (therm(post) == 3 && k_pin == 3 && k_exp == 4) ? 4 : therm(post);
+      rdy_int = (k_post == 4);
+      for (int j = 1; j <= 4; j++) if (k_post >= j && !(k >= j)) rose_at[j] = edge_n;
     end
+    if (rst_now !== 1'b1 || resets != r0) rdy_int = 1'b0;
     reset_since = (rst_now !== 1'b1) || (resets != r0);
-    // synchronisers move at the edge
-    if (rst_now === 1'b1 && resets == r0) begin
-      s2_en  = s1_en;
-      s1_en  = pin_en;
-      s2_req = s1_req;
-      s1_req = pin_req;
-      s2_car = s1_car;
-      s1_car = pin_car;
-    end
   end
 
   // ---- ready within 13 counts of the later of the request edge and the carrier's arrival plus the
@@ -245,21 +271,31 @@ module burst_seq_tb;
 
   always @(negedge burst_req or negedge en or negedge rst_n) req_serial++;
 
-  // ---- ready low within 3 counts of the detector's fall (two synchroniser stages and one), if
-  //      the detector was still low at the next clock edge ----
-  task automatic ready_low_by(input real t0);
-    logic sampled_low;
-    @(posedge clk) sampled_low = (car === 1'b0);
-    #(t0 + 3 * TCK + 0.5 - $realtime);
+  // ---- ready low within READY_FALL_NS of the detector's fall, however short its low, and of any
+  //      stop of the core's tail (tail_on = tail_en & inj_en & carrier); ready only with the tail on ----
+  task automatic ready_low_by(input real t0, input string what);
+    #(t0 + READY_FALL_NS - $realtime);
     checks++;
-    if (sampled_low && ready !== 1'b0) fail("ready still high 3 counts after the detector fell");
+    if (ready !== 1'b0 && rst_n === 1'b1) fail($sformatf("ready high %0.1f ns after %s", READY_FALL_NS, what));
   endtask
 
   always @(negedge car) begin
     if (ready === 1'b1)
       fork
-        ready_low_by($realtime);
+        ready_low_by($realtime, "the detector fell");
       join_none
+  end
+
+  always @(negedge core.tail_on) begin
+    fork
+      ready_low_by($realtime, "the tail stopped");
+    join_none
+  end
+
+  always @(posedge ready) begin
+    #0.001;
+    checks++;
+    if (core.tail_on !== 1'b1) fail("ready rose with the tail stopped");
   end
 
   // ---- no carrier detected: tail and ready stay low; carrier absent: the output stays below -30 dBm ----
@@ -484,6 +520,61 @@ module burst_seq_tb;
     repeat (READY_COUNTS) @(posedge clk);
     #(phases[1]);
     no_tail = 1'b0;
+    burst_req = 1'b0;
+    wait_idle();
+  endtask
+
+  // carrier gaps after ready, request held: the detector low for low ns, falling ph ns after a
+  // clock edge; one wake, then a gap at each phase, each followed by ready again and a burst's end
+  real t_det_fall = -1.0, t_det_rise = -1.0;
+  real gap_phases[8] = '{0.6, 4.5, 8.0, 12.0, 16.2, 20.0, 24.5, 30.6};  // the detector's fall after an edge
+  real gap_lows[9];
+  int gap_n = 0;
+  logic gap_log = 1'b0;
+  always @(negedge car) t_det_fall = $realtime;
+  always @(posedge car) t_det_rise = $realtime;
+
+  task automatic carrier_gap(input real low);
+    real w, t_f, t_back, low_seen;
+    in_hz = FIN_MID;
+    in_dbm = P_ON;
+    at_phase(1, phases[1]);
+    burst_req = 1'b1;
+    repeat (READY_COUNTS + 4) @(posedge clk);
+    // the input's gap: the detector falls det_fall after its start and rises det_rise after its end
+    w = low + det_fall - det_rise;
+    foreach (gap_phases[p]) begin
+      at_phase(1, 0.0);  // at an edge
+      checks++;
+      if (ready !== 1'b1) fail("ready low before the gap");
+      #(2 * TCK + gap_phases[p] - det_fall);
+      in_dbm = P_OFF;
+      #(w) in_dbm = P_ON;
+      t_back = $realtime;
+      wait (car === 1'b1);
+      // the detector's low as the model made it, and where its fall came against the clock
+      t_f = t_det_fall;
+      low_seen = t_det_rise - t_det_fall;
+      checks++;
+      if (t_f < t_back - w || low_seen > low + 0.3 || low_seen < low - 0.3)
+        fail($sformatf("the detector low %0.2f ns for %0.2f ns asked", low_seen, low));
+      // ready low by READY_FALL_NS after the fall and until N_TAIL counts after the return is seen
+      // (its third edge from the detector's rise at the earliest), then locked within 1 dB
+      t_ready_rise = -1.0;
+      repeat (READY_COUNTS + 4) @(posedge clk);
+      #(phases[1]);
+      checks++;
+      if (ready !== 1'b1) fail($sformatf("ready not back %0.1f ns after a %0.1f ns gap", $realtime - t_det_rise,
+                                          low_seen));
+      checks++;
+      if (t_ready_rise < t_det_rise + (2 + N_TAIL) * TCK)
+        fail($sformatf("ready back %0.2f ns after the detector's rise: before the tail's whole count",
+                       t_ready_rise - t_det_rise));
+      if (gap_log) $display("gap %0.1f ns at phase %0.1f ns: ready back %0.2f ns after the detector's fall",
+                            low_seen, t_f - (15.625 + TCK * $floor((t_f - 15.625) / TCK)), t_ready_rise - t_f);
+      burst_end_check();
+      gap_n++;
+    end
     burst_req = 1'b0;
     wait_idle();
   endtask
@@ -736,6 +827,13 @@ module burst_seq_tb;
       foreach (phases[p])
         foreach (widths[w]) glitch_burst(widths[w], phases[p]);
       foreach (phases[p]) hysteresis(phases[p]);
+
+      // gaps after ready, request held: the detector low from its shortest (about det_rise) through
+      // the transistors' ~10 ns case and det_fall to three counts, its fall at eight clock phases
+      scene = "carrier gap after ready";
+      gap_log = $test$plusargs("gaplog");
+      gap_lows = '{det_rise + 0.5, 12.8, det_fall, 26.0, TCK, 1.5 * TCK, 2.0 * TCK, 2.5 * TCK, 3.0 * TCK};
+      foreach (gap_lows[l]) carrier_gap(gap_lows[l]);
       en = 1'b0;
       in_dbm = P_ON;
 
@@ -757,6 +855,7 @@ module burst_seq_tb;
     end
 
     repeat (4) @(posedge clk);
+    $display("gap cases = %0d", gap_n);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
