@@ -265,13 +265,26 @@ changing a count, decoded so that any code returns to one within a count; a coun
 left.
 
 **Carrier.** `carrier` (asynchronous, low with bias_en low) passes its own two-flop synchroniser on the
-gated clock, not the clock gate. At bias + injection with no carrier seen the sequencer holds, its
-counter at N_INJ; tail_en rises N_INJ counts after the later of inj_en's rise and the first edge of
-the present run of seen carrier, ready N_TAIL counts later with the carrier seen at every count.
-Carrier lost with tail_en or ready high: ready, then tail_en a count later, and a hold at bias +
-injection while the request stands; its return goes forward again (if before tail_en fell, tail_en
-stays and N_TAIL is counted again). A carrier present at the request edge is seen before E9, so the
-forward latency is unchanged.
+gated clock, not the clock gate. Both flops are cleared asynchronously while the detector is low
+(their clear is rst_n AND carrier) and set again only through both flops on the clock, so every low of
+the detector, however short, is seen at two edges at least. At bias + injection with no carrier seen
+the sequencer holds, its counter at N_INJ; tail_en rises N_INJ counts after the later of inj_en's
+rise and the first edge of the present run of seen carrier, ready N_TAIL counts later with the
+carrier seen at every count. **Ready with the tail (design review R41).** The core's tail stops at
+once when the detector falls (its NAND3 takes carrier itself), so the ready pin falls with it: the
+pin is a copy of the fourth step (rdy) on a flop cleared by the same net, low within a clear-to-Q of
+the detector's fall (0.3 to 0.45 ns at the slow corner into 20 fF, under 0.6 ns with the AND). The
+step back runs on rdy as before: rdy at the first edge after the fall, tail_en a count later (the
+synchroniser still clear at that edge, so tail_en always falls), and a hold at bias + injection while
+the request stands; the carrier's return, seen at its third edge, goes forward as a late carrier does:
+tail_en N_INJ counts later, ready N_TAIL after that, so never before the tail's whole count. A
+carrier present at the request edge is seen before E9, so the forward latency is unchanged. ready
+stays a flop output: it changes only at a clock edge or falls at the clear, so it cannot glitch (it
+leaves the chip as a flag; nothing on chip reads it), and at the clear's release it loads 0 (no
+fourth step with the carrier unseen), as car_s2 loads the still-clear car_s1: only car_s1 can go
+metastable, with a count to settle. The one race, the detector falling as ready rises at an edge,
+ends low: the clear holds for the detector's shortest low (DET_RISE_S, 5.5 ns in the model), far over
+the flop's clear pulse.
 
 **Latency.** E1 is the first clock edge after the request edge, D1 after the detector's edge.
 
@@ -279,12 +292,13 @@ forward latency is unchanged.
 |---|---|---|
 | request seen, bias_en | E3 | 2 to 3 after the request edge |
 | inj_en; tail_en; ready | E9; E10; E13 | 8 to 9; 9 to 10; 12 to 13, <= 406.25 ns |
-| carrier seen; tail_en, ready with a late carrier | D3; D3 + 1; D3 + 4 | 2 to 3; 3 to 4; 6 to 7 after its rise |
-| ready low; tail_en low, carrier lost | D3; D4 | 2 to 3; 3 to 4 after its fall |
+| carrier seen; tail_en, ready with a late carrier or back after a gap | D3; D3 + 1; D3 + 4 | 2 to 3; 3 to 4; 6 to 7 after its rise |
+| ready low; rdy low; tail_en low, carrier lost | the fall; F1; F2 | < 0.6 ns; 0 to 1; 1 to 2 counts after its fall |
 
-A re-request is seen at E3 with at most 10 counts left, so ready comes at most 13 counts after any
-request edge. seq-smoke (carrier sequencer runs, edge 0.7 ns after a clock edge): bias_en 2.98,
-inj_en 8.98, tail_en 9.98, ready 12.98 counts (405.6 ns); after a re-request 12.66.
+F1 is the first clock edge after the detector's fall. A re-request is seen at E3 with at most 10 counts
+left, so ready comes at most 13 counts after any request edge. seq-smoke (carrier high throughout,
+edge 0.7 ns after a clock edge; the same at commit 34bbfaa as in the carrier sequencer runs): bias_en
+2.98, inj_en 8.98, tail_en 9.98, ready 12.98 counts (405.6 ns); after a re-request 12.66.
 
 **Clock gating.** Every flop runs on a clock from the kit's gate sg13g2_lgcp_1, enabled by en, either
 stage of en's synchroniser, or any enable: idle with en low, only the gate sees the clock (its
@@ -292,17 +306,18 @@ switching, not leakage, was the power-down cost: doc/failures.md, note 26). en a
 so its rise restarts the clock, and no state stops its own clock. The latch is transparent while clk
 is low, so the first gated edge is E1; a metastable latch resolves in the 15.6 ns high phase, when
 only the first synchroniser stages can load. A runt first pulse may let the carrier's second stage
-load a stale first stage, read only six or more counts later; a detector pulse shorter than a count
-may be missed. **Reset.** rst_n clears every flop at once; its release needs no synchroniser, as
-nothing is requested until en has passed both stages.
+load a stale first stage, read only six or more counts later; a detector high pulse shorter than a
+count may be missed, a low one never (it clears the synchroniser). **Reset.** rst_n clears every flop
+at once; its release needs no synchroniser, as nothing is requested until en has passed both stages.
 
 **In ngspice.** d_cosim runs tb/burst_seq_cosim.sv in Icarus, one input vector {clk, rst_n, en,
 burst_req, carrier} and one output vector {bias_en, inj_en, tail_en, ready}; bridges at vdd/2, 10 ps.
 `make seq-lint` runs Icarus, Verilator -Wall and Yosys. **Self-checking bench** and reset test: the
 seq bench (How each row is measured).
 
-**Synthesised netlist** (`make seq-netlist`): 65 cells, 13 sg13g2_dfrbpq_1, one sg13g2_lgcp_1, 1119
-um2 on the typical 1.5 V Liberty (carrier sequencer runs). flow/seq_spice.py writes
+**Synthesised netlist** (`make seq-netlist`): 69 cells, 14 sg13g2_dfrbpq_1 (three on the carrier's
+clear, an sg13g2_and2_1 of rst_n and carrier), one sg13g2_lgcp_1, 1192 um2 on the typical 1.5 V
+Liberty (commit 34bbfaa; 65 cells, 13 flops, 1119 um2 before R41). flow/seq_spice.py writes
 build/seq/burst_seq.spice, `burst_seq clk rst_n en burst_req carrier bias_en inj_en tail_en ready vdd
 vss`, each cell's pins in the kit's `.subckt` order (it stops on a mismatch, a constant on a pin or a
 missing cell), with the kit's cell subcircuits: the pdown benches' sequencer.
@@ -311,9 +326,11 @@ missing cell), with the kit's cell subcircuits: the pdown benches' sequencer.
 OpenROAD flow, platform ihp-sg13g2, on two cores; slow (1.35 V, 125 C) and fast (1.65 V, -40 C)
 corners, both repaired; 31.25 ns clock, 0.25 ns setup and 0.05 ns hold uncertainty (note 27); 5 %
 derate; en, burst_req, carrier false paths; outputs 20 % of the period into 20 fF; hold margin 0.1 ns;
-clock-tree clusters of 8. Its `make lvs` fails as installed. Carrier sequencer runs (53 s):
-route_violations 0, setup 24.0632 ns, hold 0.1348 ns (cnt[1] at the fast corner); 13 flops, 3 hold
-buffers. Run 10, before the carrier input: 0, 24.03, 0.106 ns.
+clock-tree clusters of 8. Its `make lvs` fails as installed. Commit 34bbfaa (76 s): route_violations 0,
+setup 24.0365 ns (bias_en to its port, slow), hold 0.1103 ns (inj_en to rdy, fast); from rst_n,
+recovery 24.32 ns (car_s2, through the carrier's AND) and removal 6.17 ns (cnt[0]), slow; 14 flops,
+3 hold buffers. Carrier sequencer runs (53 s): 0, 24.0632, 0.1348 ns, 13 flops. Run 10, before the carrier
+input: 0, 24.03, 0.106 ns.
 
 ### Wake-up sequence
 
@@ -508,13 +525,25 @@ netlist side by side on the kit's cell models, clk running or at 0, 1, x, z, en,
 each at 0, 1, x, z, with 8 counts of en high and no request; an output x or z counts in
 unknown_outputs, 1 in reset_high_outputs. Then tb/burst_seq_tb.sv: burst_seq drives the model, whose
 carrier feeds it back, and the bench checks the thermometer code, the count rule at every edge with
-the synchronised request and carrier, ready within 13 counts of the later of the request and the
-carrier's detection, ready low within 3 counts of the detector's fall, tail and ready low and out_dbm
-under -30 dBm with no carrier, the model locked within 1 dB while ready is high, weak carriers never
-locked. Cases: each input at every count, short
-pulses, the carrier absent, weak, late, dropped and back, chattering, in four clock phases; the RTL at
-each corner's parameters, the netlist at tt. Carrier sequencer runs: reset 0
-and 0; 21036 checks a corner, 21034 on the netlist, 0 failures (2 min 47 s). Rows seq_bench, seq_reset.
+the synchronised request and carrier (the synchroniser cleared by the detector's fall, the ready pin
+behind rdy), ready within 13 counts of the later of the request and the carrier's detection, ready
+low within READY_FALL_NS = 1 ns (a clear-to-Q and the AND, under 0.6 ns at the slow corner; 0 at zero
+delay) of the detector's fall and of any stop of the core's tail, ready rising only with the tail on
+and no sooner than N_TAIL counts after the carrier is seen, tail and ready low and out_dbm under -30
+dBm with no carrier, the model locked within 1 dB while ready is high, weak carriers never locked.
+Cases: each input at every count, short pulses, the carrier absent, weak, late, dropped and back,
+chattering, in four clock phases; gaps after ready with the request held (design review R41): the
+detector low 6.0, 12.8 (a 26 ns gap in the carrier, as on the transistors), 18.7, 26, 31.25, 46.9,
+62.5, 78.1 and 93.75 ns, its fall 0.6 to 30.6 ns after a clock edge at eight phases, 72 cases a run,
+each checking ready low at the fall, back no sooner than 2 + N_TAIL counts after the detector's
+rise, locked within 1 dB and within 13 counts of the carrier's return. The RTL at each corner's
+parameters, the netlist at tt. Commit 34bbfaa: reset 0 and 0 (240 of the 320 cases enter with every
+output unknown: with carrier at 0 the ready pin is already clear); 25385 checks a corner, 25382 on
+the netlist, 0 failures (4 min 3 s; 4 min 33 s on a second run). Gaps: ready low at the detector's
+fall (0 ns at zero delay), back 194.2 to 311.9 ns after it (6 to 7 counts after the detector's
+rise). The bench against the RTL before R41: 484 failures at tt.
+Carrier sequencer runs (before R41): 21036 checks a corner, 0 failures (2 min 47 s). Rows seq_bench,
+seq_reset.
 
 ### flow, rf_unlocked, core
 
@@ -553,8 +582,9 @@ Patches in tests/faults/, each opening by saying it is a deliberate test bug, wi
 | ready one count early | burst_seq | spec:seq_bench |
 
 The tail slip, by hand on the schematic: tail 25.1 to 19.9 mA, Pout 9.58 dBm at tt, still locked, so
-the model follows it and its own Pout catches it (note 25). ready_early (carrier sequencer runs): 407
-failures a run. The detector's stuck-high fault comes with it (signoff/pending).
+the model follows it and its own Pout catches it (note 25). ready_early at commit 34bbfaa (the patch
+regenerated at the new lines, applied to a copy of the tree): 481 failures a run, 2886 over the six;
+carrier sequencer runs: 407 a run. The detector's stuck-high fault comes with it (signoff/pending).
 
 ## Records
 

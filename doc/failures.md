@@ -265,3 +265,11 @@ doc/design.md and the README.
     carried the crossing paired with the last one past the shifted window's end, one count short. The
     model's fit refused the run, so the planted fault read as an error, not a miss. Fix: the output's
     crossings counted over the input's first to last crossing, half a period either side.
+49. **A short carrier gap stopped the tail but not ready.** A 26 ns gap after ready (tt, request held)
+    held the detector low ~10 ns: the tail stopped at once through its NAND3, the drains collapsed and
+    came back within 1 dB ~25 ns later, while the sequencer, seeing the carrier through two flops on the
+    clock, kept ready high at two of three phases and at the third dropped it 60 ns after the tail
+    (design review R41). Fix: the carrier's synchroniser cleared asynchronously by the detector's fall
+    and set again only through its flops; the ready pin a flop cleared with it, low within a
+    clear-to-Q of the fall; the step back on the internal rdy as before, ready again only N_INJ +
+    N_TAIL counts after the return is seen. The seq bench's 72 gap cases a run check it.
