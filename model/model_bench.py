@@ -28,6 +28,8 @@ NG_ERROR = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no 
 
 PD_TEMP = 85  # power-down current, as the pdown row
 PD_PAV_DBM = -300.0  # no carrier
+# the corners of model_agrees and model_phase: the transistors are run at the compared points there only
+COMPARED = ("tt",)
 
 
 def fail(why):
@@ -122,9 +124,11 @@ def main():
     rf_run("rf_ffree", round(f_free / 1e3) * 1e3)
     rf_run("rf_2p40", FIT_FIN)
     ngspice(deck("benches/biasstep.sp", "biasstep"))
-    tc = rf_run("rf_2p44", CENTRE)
-    te = rf_run("rf_2p4835", BAND_EDGE)
-    # pdown at the specification's 85 C, carrier off: it sets the step, 10 min against 2.5
+    compared = corner in COMPARED
+    if compared:
+        tc = rf_run("rf_2p44", CENTRE)
+        te = rf_run("rf_2p4835", BAND_EDGE)
+    # pdown at the specification's 85 C, carrier off
     ngspice(deck("benches/pdown.sp", "pdown", temp=PD_TEMP, pav_dbm=PD_PAV_DBM))
     svh = os.path.join(top, f"{corner}.svh")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "model", "model_fit.py"), top, corner, svh],
@@ -154,6 +158,8 @@ def main():
     print(f"phase_2p4835_deg = {me['phase_deg']:.3f}")
     print(f"wake_ns = {mc['wake_ns']:.4g}")
     print(f"idd_ma = {mc['idd_ma']:.4g}")
+    if not compared:
+        return
     # the transistors at the two compared points (run before the fit, never read by it)
     try:
         p_tr = model_fit.figure(os.path.join(tc, "post.log"), "pout_dbm")

@@ -79,7 +79,7 @@ corners (Corners and mismatch) unless it names its own.
 | nocarrier_pout, nocarrier_ready | wake_nocarrier.pmax_dbm, ready_rises | - | <= -30 dBm, <= 0 |
 | drop_off, drop_ready | wake_drop.off_ns, ready_lag_ns | 2.44 GHz | <= 100, <= 94 ns |
 | late_wake, late_ready, late_ready_not_early | wake_late.settle_ns, ready_ns, ready_margin_ns | 2.44 GHz | <= 500, <= 500, >= 0 ns |
-| pdown_iref | pdown_iref.ipd_ua | 85 C | <= 5 uA |
+| pdown_iref | pdown.ipd_iref_ua | 85 C | <= 5 uA |
 | core_startup | core.startup_ns | tt, ss_hot, ff_cold | <= 100 ns |
 
 Devices: sg13_hv but the thin-oxide tail M5. The kit's SOA bound, 3.0 V on |Vds|, |Vgd| and |Vgs|,
@@ -305,7 +305,7 @@ seq bench (How each row is measured).
 um2 on the typical 1.5 V Liberty (carrier sequencer runs). flow/seq_spice.py writes
 build/seq/burst_seq.spice, `burst_seq clk rst_n en burst_req carrier bias_en inj_en tail_en ready vdd
 vss`, each cell's pins in the kit's `.subckt` order (it stops on a mismatch, a constant on a pin or a
-missing cell), with the kit's cell subcircuits: the pdown benches' sequencer.
+missing cell), with the kit's cell subcircuits: the pdown bench's sequencer.
 
 **Flow** (flow/run.sh with config.mk, constraint.sdc, make_tracks.tcl, fastroute.tcl): the stock
 OpenROAD flow, platform ihp-sg13g2, on two cores; slow (1.35 V, 125 C) and fast (1.65 V, -40 C)
@@ -365,8 +365,8 @@ The fit (design runs, commit b76f691); w_L / 2 pi at -3 dBm; wake from bias_en t
 | ff_hot | 2.4168 | 1.519 | 0.214 | 97.3 | 3.72 | 34.1 | 100.2 | 10.96 dBm | 74.8 deg | 226.2 |
 
 Against the transistors at tt: Pout 11.282 against 11.085 dBm, 0.198 dB (model_agrees); phase at
-2.4835 GHz 92.69 against 94.25 deg, 1.56 deg (model_phase); elsewhere 0.099 to 0.316 dB and 0.17 to
-8.26 deg. K comes from 2.40 GHz, so Pout at 2.44 GHz tests K 40 MHz away and the phase at 2.4835 GHz
+2.4835 GHz 92.69 against 94.25 deg, 1.56 deg (model_phase); at the other corners (design runs, before
+the bench compared at tt alone) 0.099 to 0.316 dB and 0.17 to 8.26 deg. K comes from 2.40 GHz, so Pout at 2.44 GHz tests K 40 MHz away and the phase at 2.4835 GHz
 tests w_L (design review R10; note 37). The transistors lock further than w_L (doc/records.md).
 
 Tests: tests/cases/model_check.sv, 39 known answers, 14 of them the detector's (the seven earlier
@@ -464,11 +464,25 @@ the longest case. Figures from the re-request edge. Rows rereq_*.
 
 ### pdown, pdown_iref
 
-benches/pdown.sp: en low, the carrier on, the clock running into the sequencer's netlist at transistor
-level (build/seq/burst_seq.spice). ipd_ua: the supply current over six clock periods of a transient,
-never an operating point, plus the clock pin's charge (ipd_clk_ua); enable_max_v; m5_vmax_v. Rows
-pdown, m5_rating_pdown at 85 C. Run 10: 0.50 uA at tt, 1.23 uA at ff_hot, the most. About 10 minutes
-a run. benches/pdown_iref.sp: the same with the reference left on, less its own 50 uA. Row pdown_iref.
+benches/pdown.sp, one transient at 85 C, en low throughout, the sequencer's netlist at transistor level
+(build/seq/burst_seq.spice) on its own supply VDDS at vdd, so that its current reads apart from the
+analog one on VDD. The timeline: rst_n released at 20 ns, the clock running, carrier and reference off;
+the logic over six whole clock periods from 40 ns (ipd_logic_ua, VDDS) and the clock pin's charge
+(ipd_clk_ua, the rising edges' charge as a driver on vdd would draw it); the -3 dBm carrier on at
+230 ns; 60 ns later two windows of 49 whole carrier periods (20.1 ns each) on VDD, the second read
+(ipd_analog_ua), the first its settling check (ipd_settle_ua, the second less the first); iref stepped
+on at 330.7 ns with en still low and read likewise 60 ns later, less its own 50 uA (ipd_iref_analog_ua,
+ipd_iref_settle_ua). ipd_ua = analog + logic + clock pin; ipd_iref_ua = the same with iref on.
+enable_max_v and m5_vmax_v over the whole run, 431 ns. The step limit is 250 ps: with the carrier on the
+step is the carrier's own (~11 ps, as under the former 25 ps limit), with it off the logic's clock edges
+set it, so the sequencer's several hundred devices are not stepped at the carrier's rate for the logic's
+190 ns. The settling residue is a charging current drawn from vdd (the injection pair's sources and the
+detector's hold capacitor pumped by the carrier, iref's mirror sources after its step), so it reads
+high: 0.07 and 0.09 uA at tt, 0.04 and 0.02 uA at ff_hot. Rows pdown (ipd_ua), pdown_iref
+(ipd_iref_ua), m5_rating_pdown, at 85 C. Against the former two benches, each 300 ns with the carrier
+from 0 (doc/records.md): within 0.03 uA (ipd_ua) and 0.06 uA (ipd_iref_ua), m5_vmax_v within 1 mV;
+about 9 minutes a run, for both rows, against 12 for each. The model bench runs the same deck with the
+carrier off (pav_dbm = -300), under half a minute.
 
 ### tailstep, biasstep
 
@@ -490,16 +504,26 @@ with the core's carrier input on vdd, no carrier, kicked into free running: ft_v
 differential swing once steady, ft_det_max_v (its detector stays low), det_idd_ua (the detector's own
 supply and bias current through two ammeters). release_margin_db = 20 log10(det_off_v / ft_v). Rows
 det_on_margin (and over mismatch), release_margin (and over mismatch), det_rise, det_fall,
-det_current.
+det_current. The ramps climb and fall 0.04 dB/ns. On a ramp the detector's output lags the gates'
+swing by about 10 ns rising and 13 ns falling (the comparator at small overdrive; the hold capacitor
+follows the ramp's envelope, 1.4 mV/ns against the sink's 20), so det_on_dbm reads about 0.4 dB above
+the static threshold and det_off_dbm 0.5 dB below it, each on the pessimistic side of its row. A
+steeper ramp moves each reading by that lag times the added slope, and a 20 ps step limit moved
+det_on_dbm 0.19 dB and ran slower (doc/records.md), so the timeline stays. Its range, -13 to -4 dBm: a
+release 1.5 dB below the lowest of corners and mismatch (about -11.4 dBm read, ss_cold_1v6) still
+reads, within 0.1 dB of the ramp's end; a turn-on 1.5 dB above the highest (-5.3 dBm, ff_hot_1v4)
+would read above -4 dBm and find no edge, and would miss det_on_margin's 2 dB in any case.
 
 ### model
 
 model/model_bench.py, a command bench with cell = pa_core, pa_bias, carrier_det: at each corner its block decks on
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one after another (freerun, rf at f_free and 2.40 GHz, biasstep,
 pdown with the carrier off), the fit, then the model in Icarus at 2.44 and 2.4835 GHz
-(tb/model_point.sv). Prints pout_dbm, the fit, the model's phase and wake; at tt also rf at those
-points and pout_err_db, phase_err_deg (180 with a reason where no locked phase compares). Rows
-model_pout, model_agrees, model_phase.
+(tb/model_point.sv). Prints pout_dbm, the fit, the model's phase and wake at every corner; at tt alone,
+the corner of model_agrees and model_phase (design review R46), also rf at those two points, run
+before the fit and never read by it, and pout_err_db, phase_err_deg (180 with a reason where no locked
+phase compares); elsewhere these figures are not printed. Rows model_pout (every corner; the tail-ratio
+fault's row), model_agrees, model_phase. About 5 minutes a corner, 7.5 at tt.
 
 ### seq
 
