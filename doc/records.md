@@ -7,6 +7,66 @@ which rows outside the band always do. The targets print that exit code and go o
 and benches/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## The sign-off's cost: pdown, carrier, model, commit 4da2f88 (design review R43, R46)
+
+Single `signoff sim` runs at 85 C (pdown) or at the corner named, extracted core, one ngspice thread
+each, at most two at once on a machine shared with other runs (load 3 to 8 on 8 cores); run times are
+wall-clock, and the baselines at tt were taken on a quiet machine.
+
+**pdown and pdown_iref from one run** (benches/pdown.sp, doc/design.md). The former benches: two runs of
+300 ns each, the carrier on from 0, one figure each. The new one: 431 ns, the logic's 190 ns
+with the carrier off stepped at the clock's edges (250 ps limit), the carrier's 200 ns at its own
+~11 ps step.
+
+| figure | tt, former | tt, new | ff_hot, former | ff_hot, new |
+|---|---|---|---|---|
+| ipd_ua (row pdown), uA | 0.5604 | 0.5521 | 1.4093 | 1.4237 |
+| ipd_iref_ua (row pdown_iref; former pdown_iref.ipd_ua), uA | 0.5659 | 0.5965 | 1.408 | 1.4684 |
+| ipd_clk_ua, uA | 0.2716 | 0.2625 | 0.3056 | 0.2931 |
+| logic (VDDS), uA | - | 0.6053 | - | 1.2973 |
+| analog, carrier on; with iref on, less 50 uA, uA | - | -0.3158; -0.2714 | - | -0.1667; -0.1220 |
+| settling, second window less first, uA | - | -0.068; -0.094 | - | -0.036; -0.022 |
+| m5_vmax_v, V | 1.1168 | 1.1173 | 1.2122 | 1.2127 |
+| enable_max_v, uV | 45.9 | 58.7 | 53.3 | 48.9 |
+| transient rows | 27133 | 19350 | 26883 | 19202 |
+| run time, both rows | 2 x 11 min 50 s (quiet) | 7 min 13 s | 2 x 13 min 0 s (pdown timed, pdown_iref taken as equal) | 9 min 40 s |
+
+The former pdown_iref figures are run 13's (doc/datasheet.md, same circuit; its pdown figures equal
+the former pdown runs above to the digit). The windows move by 0.02 to 0.09 uA, 2 % of the 5 uA limit
+at most, and always downward: a charging current from vdd that decays, so the new figures read high
+where they differ (ipd_iref_ua 0.03 and 0.06 uA above the former, whose reference was on from the
+operating point). The analog current alone in the window, carrier on, 49-period windows, was within
+0.02 uA between 25 ps and 250 ps step limits (analog-only design runs, tt). The model bench's pdown,
+carrier off, gave I_PD 0.6726 uA at ss_hot against 0.6796 in model/params/ss_hot.svh, in 27 s against
+about 2.5 minutes. Over the five corners: about 45 CPU-minutes for both rows against 108.
+
+**Carrier ramps** (benches/carrier.sp unchanged). Direct ngspice runs of the bench's own tt deck with
+the ramps changed, against the bench as it stands:
+
+| figure | 0.04 dB/ns, -13 to -4, 10 ps (bench) | 0.1 dB/ns, -14 to -1, 10 ps | 0.2 dB/ns, -14 to -1, 10 ps | 0.1 dB/ns, 20 ps |
+|---|---|---|---|---|
+| det_on_dbm | -6.580 | -5.970 | -5.098 | -5.783 |
+| det_off_dbm | -8.894 | -9.696 | -10.99 | -9.518 |
+| det_on_v / det_off_v, V | 0.7431 / 0.5635 | 0.7999 / 0.5138 | 0.8853 / 0.4437 | 0.805 / 0.515 |
+| release_margin_db | 13.87 | 13.07 | 11.80 | 13.13 |
+| det_rise_ns / det_fall_ns | 6.219 / 17.70 | 6.219 / 17.70 | 6.219 / 17.70 | 6.31 / 17.75 |
+| ft_v, V | 0.11407 | 0.11407 | 0.11407 | 0.11353 |
+| run, s (length) | 205 (565 ns) | 166 (375 ns) | 147 (245 ns) | 199 (375 ns) |
+
+The readings move linearly with the slope: the detector lags a ramp by about 9 to 10 ns rising and 13
+ns falling, so the bench's own readings sit 0.4 dB (turn-on) and 0.5 dB (release) on the pessimistic
+side of the static thresholds, and a steeper ramp adds (slope - 0.04 dB/ns) x that lag: 0.6 and 0.8 dB
+at 0.1 dB/ns. det_on_margin_mismatch has 0.32 dB of room at ff_hot_1v4 (run 13), so no tolerance that
+the rows can carry buys a shorter ramp (0.1 dB would allow 0.048 dB/ns, while a range wide enough for
+thresholds 1.5 dB higher would need a longer one). A 20 ps step limit ran slower (more Newton work
+per step) and moved det_on_dbm 0.19 dB. The bench stays as it is. At ss_hot, unchanged: det_on_dbm
+-5.878, det_off_dbm -8.301, release_margin_db 12.55, rise 8.467 ns, fall 19.52 ns, 204 s.
+
+**Model bench** (model/model_bench.py): the transistors at 2.44 and 2.4835 GHz at tt only. tt: 7 min 2 s
+(pout_dbm 11.272, pout_err_db 0.1975, phase_err_deg 1.603); ss_hot: 4 min 48 s (pout_dbm 10.839, no
+compared figures), against about 7.5 minutes a corner before. The fit reads none of the skipped runs,
+so model_pout, the tail-ratio fault's row, is unchanged.
+
 ## With the carrier detector, commit 3ae8603
 
 The circuit of run 12: pa_core with the carrier input in its tail's NAND, extracted and merged as
