@@ -15,7 +15,7 @@ module burst_seq #(
     output logic bias_en,
     output logic inj_en,
     output logic tail_en,
-    output logic ready       // flop, cleared at once by the detector's fall
+    output logic ready       // falls with the detector
 );
 
   // each delay one count or more
@@ -54,10 +54,8 @@ module burst_seq #(
     end
   end
 
-  // the carrier's synchroniser: cleared at once by the detector's fall, as the core's tail stops
-  // (its NAND3 takes carrier directly); set again only through both flops on the clock. At the
-  // clear's release car_s2 loads car_s1, itself still clear, so only car_s1 can go metastable.
-  logic car_n;  // clears: reset, or the detector low
+  // carrier synchroniser: cleared by the detector's fall, set through both flops
+  logic car_n;  // reset, or the detector low
   assign car_n = rst_n & carrier;
 
   always_ff @(posedge gclk or negedge car_n) begin
@@ -138,9 +136,7 @@ module burst_seq #(
     end
   end
 
-  // the ready pin: rdy's copy, cleared with the carrier's synchroniser, so it falls within a flop's
-  // clear-to-Q of the detector's fall however short the low; the step back runs on rdy as before.
-  // At the clear's release it loads 0 (no step 4 without the carrier seen), so it cannot go metastable.
+  // ready pin: rdy's copy, cleared with the carrier synchroniser
   always_ff @(posedge gclk or negedge car_n) begin
     if (!car_n) ready <= 1'b0;
     else ready <= (s_n >= 3'd4);
