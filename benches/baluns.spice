@@ -3,7 +3,7 @@
 
 .subckt balun_out outp outn ct rf
 * k 0.8; every L and C at Q 10 (2.44 GHz)
-.param f0=2.44e9 q=10 kk=0.8 lh=0.799n ls=1.422n cs=1.15p cf=0.60p
+.param f0=2.44e9 q=10 kk=0.8 lh=0.799n ls=1.422n cs=1.15p cf=0.608p
 L1 outp a1 {lh*fx}
 R1 a1 ct {6.283185307*f0*lh*fx/q}
 L2 ct a2 {lh*fx}

@@ -3,7 +3,7 @@
 include = "signoff/purl_lock.limits.toml"
 
 [spice]
-options = "reltol=1e-4 method=gear trtol=20"
+options = "reltol=3e-4 method=trap trtol=20"
 
 [[cell]]
 name = "pa_core"

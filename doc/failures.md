@@ -273,3 +273,7 @@ doc/design.md and the README.
     and set again only through its flops; the ready pin a flop cleared with it, low within a
     clear-to-Q of the fall; the step back on the internal rdy as before, ready again only N_INJ +
     N_TAIL counts after the return is seen. The seq bench's 72 gap cases a run check it.
+50. **Gear integration read f_free 7.8 MHz low.** At reltol 1e-4, gear's numerical damping slowed the
+    oscillator: 2.4422 GHz at tt against 2.4500 with the trapezoidal rule at 1e-5, and every figure of
+    the lock's frequency plan carried it. Fix: the trapezoidal rule at reltol 3e-4 (2.4484 GHz, half the
+    steps; doc/records.md, Time step), and balun_out's CF from 0.60 to 0.608 pF to re-centre f_free.

@@ -7,6 +7,51 @@ which rows outside the band always do. The targets print that exit code and go o
 and benches/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## Time step: trapezoidal at reltol 3e-4 (design review R43)
+
+Single `signoff sim` runs at tt on the extracted core of commit 4da2f88 (balun_out's CF at 0.60 pF,
+before the re-centring below), the configuration's [spice] options changed and nothing else; one ngspice
+thread each, on a machine shared with other runs, so the times are a guide. The integration method and
+its tolerance set the step: with gear at reltol 1e-4 the locked core took 164 points a carrier period
+in the wake bench, 2.7 times the rf bench's, because the sequencer's event-driven bridges in the same
+circuit hold the step there (the wake deck with the enables as fixed sources in place of d_cosim: 45,782
+points for 450 ns against 120,746).
+
+f_free (freerun, tt), against the method and its tolerance:
+
+| method, reltol | fosc_ghz | startup_ns | swing_diff_v | run, s |
+|---|---|---|---|---|
+| gear, 3e-4 | 2.4404 | 16.361 | 1.4986 | 77 |
+| gear, 1e-4 (the former sign-off) | 2.4422 | 16.358 | 1.4980 | 89 |
+| gear, 1e-5 | 2.4486 | 16.343 | 1.4979 | 147 |
+| trapezoidal, 3e-4 (adopted) | 2.4484 | 16.308 | 1.4992 | 59 |
+| trapezoidal, 1e-4 | 2.4487 | 16.309 | 1.4986 | 82 |
+| trapezoidal, 1e-5 | 2.4500 | 16.306 | 1.4973 | 123 |
+
+Gear read f_free 7.8 MHz low at its former tolerance: its numerical damping slows an oscillator, and
+only at reltol 1e-5 does it come within 1.4 MHz of the trapezoidal rule's 1e-5 figure. The trapezoidal
+rule at 3e-4 is within 1.6 MHz of it at half the former points. With it the core runs 6.2 MHz above
+its former centre, so balun_out's CF was re-centred from 0.60 to 0.608 pF (-0.82 MHz a fF at tt: 0.62
+pF gave 2.4316 GHz, 0.64 pF 2.4152; doc/failures.md, note 50).
+
+The other benches at tt, gear at 1e-4 against trapezoidal at 3e-4, CF 0.60 pF:
+
+| bench, figure | gear 1e-4 | trapezoidal 3e-4 |
+|---|---|---|
+| wake 2.44 GHz (762 ns timeline): settle_ns, ready_ns, ready_margin_ns | 329.3, 406.1, 76.87 | 329.3, 406.1, 76.86 |
+| wake: final_amp_v, vds_peak_v, vgd_peak_v, m5_vmax_v | 1.864, 2.3635, 2.1428, 1.0376 | 1.863, 2.3631, 2.1429, 1.0381 |
+| wake: transient points, run s | 235,907; 469 | 117,016; 283 |
+| rf 2.4835 GHz: pout_dbm, pae_pct, s11_db, hd3_dbc | 10.859, 24.67, -12.261, -24.72 | 10.910, 24.96, -12.397, -24.17 |
+| rf: balun_loss_db, tail_ma, m5_vmax_v, drift_deg, lock_phase_deg | 1.6965, 25.208, 0.7184, 0.057, 93.35 | 1.698, 25.221, 0.7136, 0.074, 96.71 |
+| rf: run, s | 105 | 59 |
+| carrier: det_on_dbm, det_off_dbm, release_margin_db | -6.580, -8.894, 13.87 | -6.642, -8.955, 13.83 |
+| carrier: det_rise_ns, det_fall_ns, ft_v, det_idd_ua; run, s | 6.219, 17.70, 0.1141, 37.13; 205 | 6.166, 17.80, 0.1147, 37.12; 185 |
+
+The rf differences at the band edge follow f_free's: 6 MHz nearer the carrier, the lock phase 3.4 deg
+smaller of its offset and Pout 0.05 dB up. Gear at reltol 5e-4 and 1e-3 took M5's largest terminal
+voltage in the wake run to 1.128 V (vgt 0.09 V below ground for a step at 138 ns, in the bias ramp),
+against 1.038 V at 1e-4 and 3e-4: looser gear was not an option.
+
 ## The sign-off's cost: pdown, carrier, model, commit 4da2f88 (design review R43, R46)
 
 Single `signoff sim` runs at 85 C (pdown) or at the corner named, extracted core, one ngspice thread
