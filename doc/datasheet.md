@@ -30,7 +30,7 @@ Top level cells/purl_lock.spice (pa_core, pa_bias and carrier_det) and the seque
 | en | burst_seq | logic, asynchronous | in | low: power-down |
 | burst_req | burst_seq | logic, asynchronous | in | high: burst |
 | carrier | burst_seq | logic, asynchronous | in | from purl_lock's carrier pin |
-| ready | burst_seq | logic | out | high 13 counts at most after the request edge, not before the output has settled (rows ready_in_time, ready_not_early) |
+| ready | burst_seq | logic | out | high 13 counts at most after the request edge, not before the output has settled (rows ready_in_time, ready_not_early); low within a flop's clear-to-Q of the carrier detector's fall, however short its low, and high again only after the tail's whole count (rows gap_ready_fall, gap_ready_not_early) |
 
 The benches drive these inputs: the carrier, a sine at fin from a 50 ohm source into balun_in's
 primary, -3 dBm available; the supply; iref, 50 uA; clk, 32 MHz; en and burst_req.
