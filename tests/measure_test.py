@@ -750,6 +750,167 @@ def carrier_refuses_garbled_columns():
     return refused(*run(CARRIERPOST, cd_files(cols=3)))
 
 
+# ---- the fade bench: fade_wave.txt and run.log as fade.sp writes them ----
+FADEPOST = os.path.join(ROOT, "benches", "fadepost.py")
+FD = dict(p_lo=-9.5, r_up=0.04e9, t_lock=25.0, t_settle=10.0, r_f=0.015)
+FD_ON = -6.5  # the turn-on, dBm
+FD_T_ON = (FD_ON - FD["p_lo"]) / FD["r_up"]  # 75 ns
+FD_T_S = FD_T_ON + 0.5e-9 + FD["t_lock"] * 1e-9
+FD_T_F0 = FD_T_S + FD["t_settle"] * 1e-9
+
+
+def fd_power(t, p_on=FD_ON):
+    """pw as fade.sp's sources make it: ramp, -3 dBm, the step, the fade (instant edges)."""
+    p = np.minimum(-3.0, FD["p_lo"] + FD["r_up"] * t)
+    p = np.where(t >= FD_T_ON + 0.5e-9, -3.0, p)
+    fade = (p_on - 1) - FD["r_f"] * np.maximum(0.0, t - FD_T_F0) * 1e9
+    return np.where(t >= FD_T_S, fade, p)
+
+
+def fd_time(p):
+    """When the fade passes p dBm."""
+    return FD_T_F0 + ((FD_ON - 1) - p) / FD["r_f"] * 1e-9
+
+
+def fd_files(rel=-9.5, end=None, edges=None, accel=0.5, beat=-9.0, sign=1.0, walk_before_step=0.0,
+             r_f=None, log=True, cols=5, seed=7):
+    """The detector rises at FD_ON and falls at rel (or on the given edges); the copy's phase walks
+    0.3 deg/ns from the fade's start and from beat dBm its rate grows accel deg/ns per ns."""
+    end = rel - 2.05 if end is None else end
+    t_end = fd_time(end)
+    t = grid(t_end, 4e-12, 12e-12, seed)
+    pw = fd_power(t)
+    if edges is None:
+        edges = [(FD_T_ON, True), (fd_time(rel), False)]
+    car = cd_logic(t, edges)
+    tk = np.maximum(0.0, t - FD_T_ON - 0.5e-9) * 1e9
+    x = np.maximum(0.0, t - FD_T_F0) * 1e9
+    ph = 60.0 + 0.3 * x + walk_before_step * np.minimum(t, FD_T_S) * 1e9
+    if beat is not None:
+        y = np.maximum(0.0, t - fd_time(beat)) * 1e9
+        ph = ph + accel * y ** 2 / 2
+    src = np.sin(W * t)
+    vdo = 1.2 * np.sin(W * t - np.radians(sign * ph))
+    times = (f"{FD['p_lo']} {FD['r_up']} {FD['t_lock']} {FD['t_settle']} "
+             f"{FD['r_f'] if r_f is None else r_f} {float(t[-1])!r} 700e-9 {FIN} {VSUP}")
+    return {"fade_wave.txt": wrdata(t, [pw, car, src, vdo, tk][:cols], paired=False),
+            "run.log": f"fade_times = {times}\n" if log else "nothing\n"}
+
+
+def fd_beat_dbm(beat, accel=0.5):
+    """Where the phase first moves 10 deg over 2 ns: 0.6 deg of walk and accel (x + 1) x 2 ns of the
+    beat, x ns after its start at beat dBm, window taken at its start."""
+    x = (10.0 - 0.6) / (2 * accel) - 1.0
+    return beat - FD["r_f"] * x
+
+
+@test
+def fade_known_answer():
+    f = ok(*run(FADEPOST, fd_files()))
+    near(f, "fade_on_dbm", FD_ON, 0.01)
+    near(f, "det_on_margin_db", 3.5, 0.01)
+    near(f, "fade_step_dbm", FD_ON - 1, 0.01)
+    near(f, "fade_release_dbm", -9.5, 0.01)
+    near(f, "fade_hyst_db", 3.0, 0.02)
+    near(f, "fade_refire", 0, 0)
+    near(f, "fade_beat_dbm", fd_beat_dbm(-9.0), 0.02)
+    return near(f, "fade_margin_db", -9.5 - fd_beat_dbm(-9.0), 0.02)
+
+
+@test
+def fade_beat_after_release():
+    f = ok(*run(FADEPOST, fd_files(beat=-10.5, end=-11.6)))
+    near(f, "fade_beat_dbm", fd_beat_dbm(-10.5), 0.02)
+    return near(f, "fade_margin_db", -9.5 - fd_beat_dbm(-10.5), 0.02)
+
+
+@test
+def fade_beat_faster_onset():
+    # twice the acceleration: the window's 10 deg comes about 5 ns earlier, 0.07 dB higher
+    f = ok(*run(FADEPOST, fd_files(beat=-10.0, accel=1.0)))
+    return near(f, "fade_beat_dbm", fd_beat_dbm(-10.0, accel=1.0), 0.02)
+
+
+@test
+def fade_beat_other_sign():
+    f = ok(*run(FADEPOST, fd_files(sign=-1.0)))
+    return near(f, "fade_beat_dbm", fd_beat_dbm(-9.0), 0.02)
+
+
+@test
+def fade_no_beat_reads_end():
+    f = ok(*run(FADEPOST, fd_files(beat=None, end=-11.7)))
+    near(f, "fade_beat_dbm", -11.7, 0.01)
+    return near(f, "fade_margin_db", 2.2, 0.02)
+
+
+@test
+def fade_refire_counted():
+    edges = [(FD_T_ON, True), (fd_time(-9.5), False), (fd_time(-10.0), True), (fd_time(-10.3), False)]
+    f = ok(*run(FADEPOST, fd_files(edges=edges, beat=-11.0, end=-11.6)))
+    near(f, "fade_release_dbm", -9.5, 0.01)
+    return near(f, "fade_refire", 1, 0)
+
+
+@test
+def fade_refuses_swapped_edges():
+    # the detector falling on the ramp up and rising on the fade
+    edges = [(0.0, True), (FD_T_ON, False), (fd_time(-9.5), True)]
+    return refused(*run(FADEPOST, fd_files(edges=edges)))
+
+
+@test
+def fade_refuses_release_before_fade():
+    edges = [(FD_T_ON, True), (FD_T_S + 2e-9, False)]
+    return refused(*run(FADEPOST, fd_files(edges=edges)))
+
+
+@test
+def fade_refuses_no_release():
+    return refused(*run(FADEPOST, fd_files(edges=[(FD_T_ON, True)])))
+
+
+@test
+def fade_refuses_end_short_of_2db():
+    return refused(*run(FADEPOST, fd_files(end=-11.3, beat=None)))
+
+
+@test
+def fade_refuses_fast_fade():
+    f = fd_files()
+    f["run.log"] = f["run.log"].replace(" 0.015 ", " 0.0075 ")
+    return refused(*run(FADEPOST, f))
+
+
+@test
+def fade_refuses_fade_set_too_fast():
+    f = fd_files()
+    f["run.log"] = f["run.log"].replace(" 0.015 ", " 0.03 ")
+    return refused(*run(FADEPOST, f))
+
+
+@test
+def fade_refuses_copy_unlocked_before_step():
+    return refused(*run(FADEPOST, fd_files(walk_before_step=6.0)))
+
+
+@test
+def fade_refuses_missing_file():
+    f = fd_files()
+    f["fade_wave.txt"] = None
+    return refused(*run(FADEPOST, f))
+
+
+@test
+def fade_refuses_missing_times():
+    return refused(*run(FADEPOST, fd_files(log=False)))
+
+
+@test
+def fade_refuses_garbled_columns():
+    return refused(*run(FADEPOST, fd_files(cols=4)))
+
+
 # ---- the tail step bench: tailstep.txt and run.log as tailstep.sp writes them ----
 TS_STEP = 200e-9
 TS_END = 450e-9
