@@ -48,9 +48,9 @@ XMS y iref ss vss sg13_hv_nmos w=7.68u l=2u ng=1
 XSS ss en vss vss sg13_hv_nmos w=3.84u l=0.45u ng=1
 
 * injection bias replica
-* two fingers of M3 at 225 uA: vbinj tracks M3's threshold
-XMJ vj vj sj vss sg13_hv_nmos w=20u l=0.45u ng=2
-* a fifth of S3
+* one finger of M3 at 225 uA: M3, M4 idle at 2.25 mA, the lock held ~2.3 dB lower at the far band edge
+XMJ vj vj sj vss sg13_hv_nmos w=10u l=0.45u ng=1
+* a fifth of S3, at half its current density
 XSJ sj en vss vss sg13_hv_nmos w=40u l=0.45u ng=4
 
 * filters

@@ -265,3 +265,13 @@ doc/design.md and the README.
     carried the crossing paired with the last one past the shifted window's end, one count short. The
     model's fit refused the run, so the planted fault read as an error, not a miss. Fix: the output's
     crossings counted over the input's first to last crossing, half a period either side.
+49. **The detector released with the lock already beating.** The carrier fading at 0.015 dB/ns at
+    2.4835 GHz, ff_hot_1v4 (f_free 2.41 GHz): release -7.70 dBm, the tail-on copy's first beat -7.57
+    dBm, -0.13 dB of margin (ss_cold_1v6 at 2.40 GHz: 1.14 dB). The threshold and the lock's reach
+    had never been set against each other. A smaller hysteresis (RT2 6.8 to 4.3 kohm, the turn-on
+    kept) raised the release only 0.17 dB there (margin 0.04 dB; tail-off hysteresis 2.30 to 1.85
+    dB): locked at that edge the core's own feedthrough adds about 0.4 dB to the gates' swing, and at
+    2.40 GHz, ss_cold_1v6, it takes 0.6 dB off, which a hysteresis under that would turn into a
+    refire once the tail stops. Fix: the lock's reach, not the threshold: the injection replica MJ
+    at one finger of M3 for two, so M3 and M4 idle at 2.25 mA for 1.125 mA; the first beat moved to
+    -9.88 dBm and the release to -8.63 dBm, 1.25 dB (fade bench, doc/design.md).
