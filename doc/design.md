@@ -179,6 +179,15 @@ draw only leakage with bias_en low.
 - **Release margin (design review R39).** With the carrier gone the core's own swing still reaches
   the gates through the injection pair's residual Cgd less CN3/CN4. The release threshold must sit at
   least 10 dB above that feedthrough; the carrier bench measures both (release_margin).
+- **Release against the lock's loss (design review R42, R44).** Fading, the detector must fall while
+  the core is still locked, at least 1 dB above the carrier at which a core whose tail runs on first
+  beats, and stay low as the fade goes on once the tail has stopped. Locked, the core's own
+  feedthrough adds to the gates' swing at the band edge above f_free (about 0.4 dB at 2.4835 GHz,
+  ff_hot_1v4: the release comes later) and takes from it at the edge below (about 0.6 dB at 2.40 GHz,
+  ss_cold_1v6: the swing rises when the tail stops). So the hysteresis cannot be cut to buy the
+  margin: a smaller one hardly moves the release at the far edge above f_free, and under ~0.6 dB it
+  refires at the edge below. The margin comes from the lock's reach: pa_bias's injection replica
+  sets M3 and M4 at 2.25 mA idle (note 49).
 - **Timing.** The rise is a few ns (the followers charge vpk at once); the fall is set by the sink
   discharging the hold capacitor below vref, about 20 ns, then the core's tail stops at once through
   its NAND3, and the load falls under -30 dBm a few ns later.
@@ -192,6 +201,34 @@ The carrier bench at 2.44 GHz, run 12 (extracted core; the feedthrough is the ex
 | ss_cold_1v6 | -7.91 dBm | -10.26 dBm | 2.35 dB | 0.619 / 0.470 | 0.089 | 14.4 dB | 4.8 / 16.8 ns | 20.9 ns | 37.4 uA |
 | ff_hot_1v4 | -5.39 dBm | -7.69 dBm | 2.30 dB | 0.863 / 0.654 | 0.137 | 13.6 dB | 8.5 / 17.5 ns | 22.2 ns | 37.1 uA |
 | ff_hot | -5.93 dBm | -8.07 dBm | 2.14 dB | 0.777 / 0.603 | 0.079 | 17.6 dB | 6.9 / 14.6 ns | 18.7 ns | 37.8 uA |
+
+The fade bench (commit cc58b4f; turn-on on the fade bench's 0.04 dB/ns ramp, release on the 0.015
+dB/ns fade, beat the tail-on copy's; "none" is no beat down to 2 dB under the release, read as a margin
+of at least that; no refire anywhere):
+
+| corner | fin | turns on at | releases at | first beat | margin |
+|---|---|---|---|---|---|
+| tt | 2.40 GHz | -6.80 dBm | -9.42 dBm | none to -11.42 | >= 2.00 dB |
+| tt | 2.4835 GHz | -6.58 dBm | -10.11 dBm | none to -12.11 | >= 2.00 dB |
+| ss_hot | 2.40 GHz | -6.09 dBm | -8.67 dBm | none to -10.67 | >= 2.00 dB |
+| ss_hot | 2.4835 GHz | -5.88 dBm | -9.53 dBm | none to -11.53 | >= 2.00 dB |
+| ss_cold_1v6 | 2.40 GHz | -8.05 dBm | -9.83 dBm | none to -11.83 | >= 2.00 dB |
+| ss_cold_1v6 | 2.4835 GHz | -7.83 dBm | -11.29 dBm | none to -13.29 | >= 2.00 dB |
+| ff_hot_1v4 | 2.40 GHz | -5.70 dBm | -8.85 dBm | none to -10.85 | >= 2.00 dB |
+| ff_hot_1v4 | 2.4835 GHz | -5.44 dBm | -8.63 dBm | -9.88 dBm | 1.25 dB |
+| ff_hot | 2.40 GHz | -6.30 dBm | -8.86 dBm | none to -10.86 | >= 2.00 dB |
+| ff_hot | 2.4835 GHz | -6.07 dBm | -8.81 dBm | none to -10.81 | >= 2.00 dB |
+
+Over mismatch, 10 samples at 2.4835 GHz, ff_hot_1v4: margin 0.32 to 1.78 dB, mean 0.94, sigma 0.40,
+7 samples under 1 dB (fade_margin_mismatch_high, signoff/pending; note 50); release sigma 0.30 dB,
+beat sigma 0.33 dB, turn-on margin 2.35 to 3.15 dB, no refire. The 2.40 GHz, ss_cold_1v6 samples
+were not run.
+
+With M3 and M4 at 1.125 mA (commit f40375e): 2.4835 GHz, ff_hot_1v4, release -7.70, beat -7.57 dBm,
+-0.13 dB; 2.40 GHz, ss_cold_1v6, -9.38 and -10.51 dBm, 1.14 dB. After the change the carrier bench at
+2.44 GHz read det_on_margin 2.55 dB and release_margin 13.62 dB at ff_hot_1v4, 2.98 and 12.71 dB at
+ss_hot; rf at tt, 2.44 GHz: Pout 11.31 dBm, PAE 26.44 %, Pdc 49.19 mW (limit 50), S11 -13.08 dB;
+rf at ff_hot_1v4, 2.4835 GHz: Pout 10.45 dBm, S11 -10.06 dB; freerun at ff_hot_1v4: f_free 2.4116 GHz.
 
 On the schematic core the feedthrough read 0.008 to 0.080 V (detector design runs, `signoff sim
 ... carrier --schematic` at the five corners): the extracted core's wiring couples the drains to the
@@ -215,8 +252,10 @@ iref -> MN0 diode -MN1 4x-> MP0 (pg, 200 uA) -+- MP1 838 uA -> g -RG-> vgt     g
   review R27). MB at MC's current density with its source on y makes MC hold MR's drain at v(vt), so
   MR sees M5's voltages and the tail is 30 x 838 uA = 25.1 mA, saturated or not (doc/failures.md,
   notes 13 and 14); MS sinks MB's current so RF carries none. The loop's DC gain is below one.
-- MN1 feeds MP0 4 x iref so that pg, ~22 pF, slews in ~70 ns. Replica MJ, two fingers of M3 over a
-  fifth of S3 at 225 uA: vbinj tracks M3's threshold.
+- MN1 feeds MP0 4 x iref so that pg, ~22 pF, slews in ~70 ns. Replica MJ, one finger of M3 over a
+  fifth of S3 at 225 uA: vbinj tracks M3's threshold, and M3 and M4 idle at 2.25 mA each. Two fingers
+  (1.125 mA) lost the lock at -7.57 dBm at 2.4835 GHz, ff_hot_1v4, as the detector released (Carrier
+  detector, release against the lock's loss; doc/failures.md, note 49).
 - Filters: RG ~2 kohm, CG ~0.5 pF at g; RF 0.7 kohm, CF 3 pF keep 2 f0 off y; RJ ~1 kohm, CJ ~3 pF.
 - bias_en low: every pmos off, vgt, vbinj and vc grounded. inj_en is unused: a charge boost disturbed
   the mirror (note 7).
@@ -491,6 +530,32 @@ differential swing once steady, ft_det_max_v (its detector stays low), det_idd_u
 supply and bias current through two ammeters). release_margin_db = 20 log10(det_off_v / ft_v). Rows
 det_on_margin (and over mismatch), release_margin (and over mismatch), det_rise, det_fall,
 det_current.
+
+### fade
+
+benches/fade.sp, post benches/fadepost.py; param fin (the band edges). Two circuits in one transient
+on one sample, one 50 ohm source each from one carrier. (a) The product, purl_lock through both baluns,
+bias settled from the operating point, every enable high. (b) pa_core, pa_bias and carrier_det
+instantiated directly, the core's carrier input on vdd so that its tail runs on, through its own
+balun_in; tail_en at 1 ns and a kick at 2 ns, as the carrier bench's feedthrough copy. The timeline
+(design review R47), the carrier's available power set by behavioural sources from (a)'s detector
+within the run: a ramp up from -9.5 dBm at 0.04 dB/ns, as the carrier bench's, until the detector
+rises (held as the turn-on; the tail starts then); -3 dBm for 25 ns; a step to 1 dB under that held
+turn-on; 10 ns later the fade at 0.015 dB/ns; the run stops (ngspice `stop when`) once the carrier is
+2 dB under the detector's last release, 700 ns at most. fadepost reads: fade_on_dbm and
+det_on_margin_db (-3 less the turn-on); fade_release_dbm, the power at the detector's first fall after
+the fade began; fade_refire, its rises after that (design review R44); fade_beat_dbm, where (b)'s
+output-to-input phase (its rising crossings against the source's, unwrapped) first moves more than
+10 deg over the next 2 ns, the power at that window's start; fade_margin_db = release - beat. No beat
+by the end prints a line and reads beat as the end's power, the margin as release - end (2 dB or
+more). It fails on: the detector high at the ramp's start or within 0.3 dB of it, a second edge before
+the fade, no release, a step not 1 dB under the turn-on, the fade faster than 0.015 dB/ns in any ns,
+an end short of 2 dB under the release, (b) moving more than 10 deg in 2 ns in the 10 ns before the
+step (not locked at -3 dBm), and any missing or garbled input. Rows fade_margin, fade_margin_mismatch_low
+(2.40 GHz, ss_cold_1v6) and _high (2.4835 GHz, ff_hot_1v4), fade_refire, det_on_margin_edges.
+Time step: tmax 10 ps, the project's trtol 20; the step is set by the truncation error (about 7 ps
+on average; tmax 20 ps took as long). trtol 60 in the deck cut the run 30 % at tt and moved the
+release 0.06 dB and the turn-on 0.02 dB; not taken.
 
 ### model
 

@@ -275,3 +275,8 @@ doc/design.md and the README.
     refire once the tail stops. Fix: the lock's reach, not the threshold: the injection replica MJ
     at one finger of M3 for two, so M3 and M4 idle at 2.25 mA for 1.125 mA; the first beat moved to
     -9.88 dBm and the release to -8.63 dBm, 1.25 dB (fade bench, doc/design.md).
+50. **Over mismatch the release still met the beat.** 10 samples at 2.4835 GHz, ff_hot_1v4, after
+    note 49's fix: margin 0.32 to 1.78 dB, 7 under 1 dB. The threshold's mismatch moves the release
+    (sigma 0.30 dB) and f_free's moves the beat (sigma 0.33 dB), independently; 1.25 dB nominal holds
+    about one sigma. More reach from the injection pair is not there: Pdc at tt is 49.19 mW against
+    50. Open (signoff/pending): a threshold of half the sigma, or a release that follows the lock.
