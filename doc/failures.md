@@ -277,3 +277,18 @@ doc/design.md and the README.
     oscillator: 2.4422 GHz at tt against 2.4500 with the trapezoidal rule at 1e-5, and every figure of
     the lock's frequency plan carried it. Fix: the trapezoidal rule at reltol 3e-4 (2.4484 GHz, half the
     steps; doc/records.md, Time step), and balun_out's CF from 0.60 to 0.608 pF to re-centre f_free.
+51. **The detector released with the lock already beating.** The carrier fading at 0.015 dB/ns at
+    2.4835 GHz, ff_hot_1v4 (f_free 2.41 GHz): release -7.70 dBm, the tail-on copy's first beat -7.57
+    dBm, -0.13 dB of margin (ss_cold_1v6 at 2.40 GHz: 1.14 dB). The threshold and the lock's reach
+    had never been set against each other. A smaller hysteresis (RT2 6.8 to 4.3 kohm, the turn-on
+    kept) raised the release only 0.17 dB there (margin 0.04 dB; tail-off hysteresis 2.30 to 1.85
+    dB): locked at that edge the core's own feedthrough adds about 0.4 dB to the gates' swing, and at
+    2.40 GHz, ss_cold_1v6, it takes 0.6 dB off, which a hysteresis under that would turn into a
+    refire once the tail stops. Fix: the lock's reach, not the threshold: the injection replica MJ
+    at one finger of M3 for two, so M3 and M4 idle at 2.25 mA for 1.125 mA; the first beat moved to
+    -9.88 dBm and the release to -8.63 dBm, 1.25 dB (fade bench, doc/design.md).
+52. **Over mismatch the release still met the beat.** 10 samples at 2.4835 GHz, ff_hot_1v4, after
+    note 51's fix: margin 0.32 to 1.78 dB, 7 under 1 dB. The threshold's mismatch moves the release
+    (sigma 0.30 dB) and f_free's moves the beat (sigma 0.33 dB), independently; 1.25 dB nominal holds
+    about one sigma. More reach from the injection pair is not there: Pdc at tt is 49.19 mW against
+    50. Open (signoff/pending): a threshold of half the sigma, or a release that follows the lock.
