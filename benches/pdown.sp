@@ -51,9 +51,9 @@ tran 10p $&t_end 0 250p
 * logic: six whole clock periods, carrier off
 let t_lg1 = t_lg + 6*31.25e-9
 meas tran m_idds avg i(vdds) from=$&t_lg to=$&t_lg1
-* clock pin: the charge its rising edges draw, as a driver on vdd would
-let iclk = -i(vclk)
-let iclk_in = (iclk + abs(iclk)) / 2
+* clock pin: the charge its rising edges draw, as a driver on vdd would; signed, rise to fall
+let ph = time - 15.575e-9 - 31.25e-9*floor((time - 15.575e-9)/31.25e-9)
+let iclk_in = -i(vclk) * (ph lt 15.625e-9)
 meas tran m_iclk avg iclk_in from=$&t_lg to=$&t_lg1
 * analog, carrier on: two windows of whole carrier periods, the second read
 let t_a1 = t_a + t_w
