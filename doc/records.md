@@ -52,6 +52,15 @@ smaller of its offset and Pout 0.05 dB up. Gear at reltol 5e-4 and 1e-3 took M5'
 voltage in the wake run to 1.128 V (vgt 0.09 V below ground for a step at 138 ns, in the bias ramp),
 against 1.038 V at 1e-4 and 3e-4: looser gear was not an option.
 
+pdown at tt, 85 C, with the trapezoidal rule (commit after 65a2a51, CF 0.608 pF, the injection replica of
+note 51): the clock pin's charge, read as the positive half of its current, gave 0.74 uA (0.26 with
+gear): the trapezoidal rule rings a capacitor's current from step to step after an edge, and a
+rectified reading keeps the ringing. Read as the signed current from each rising edge to the next
+falling one, a charge, it gives 0.263 uA. Then ipd_ua 0.902 (logic 0.631, clock pin 0.263, analog
+0.008) and ipd_iref_ua 1.253 (analog with the reference on, less its 50 uA, 0.359), against gear's 0.552
+and 0.597 on the former circuit: the analog currents, averages of a few nA over 49 carrier periods,
+differ by up to 0.35 uA between the methods, 7 % of the 5 uA limit.
+
 ## The sign-off's cost: pdown, carrier, model, commit 4da2f88 (design review R43, R46)
 
 Single `signoff sim` runs at 85 C (pdown) or at the corner named, extracted core, one ngspice thread
