@@ -545,7 +545,7 @@ and R39 (the carrier detector and the fixture's loss count) are shown by run 12.
    * - R31
      - M5 is a 1.2 V thin-oxide device; in power-down its drain-gate voltage read 1.21 V at ff_hot.
      - medium
-     - Rows m5_rating_rf, m5_rating_wake and m5_rating_pdown: the largest of |Vds|, |Vgd| and |Vgs|
+     - Rows m5_rating_rf, m5_rating_wake and m5_rating_pdown: the largest of ``|Vds|``, ``|Vgd|`` and ``|Vgs|``
        of M5 over each run, at most 1.32 V, at every corner.
      - signoff run: the three rows.
      - run 10: rf 0.56 to 1.05 V (ss_hot), wake 0.69 to 0.89 V (ff_hot), pdown at 85 C 1.02 to 1.21
@@ -653,3 +653,102 @@ carrier dropped (R29 above); the wake bench started from the power-down that the
        m5_rating_wake from that start.
      - run 12: pdown_iref at 85 C 0.29 (ss_hot) to 1.41 uA (ff_hot); wake from power-down settles 326.9 to 339.6 ns with ready at 406.1 ns (margin 66.5 ns or more); M5 1.23 V at most (ff_hot, 1.32 V rating)
      - closed
+
+
+Fifth review: the carrier detector (R41 to R47)
+===============================================
+
+Held on run 13: a short gap in the carrier, a carrier fading while locked, the clean-clone CI timed.
+Runs cited here:
+
+- **seq-gap runs**: ``make seq-bench``, ``make seq-lint``, ``make seq-smoke`` and ``bash flow/run.sh``
+  on the sequencer of commit 34bbfaa (doc/design.md, Burst sequencer).
+- **fade design runs**: ``signoff sim signoff/purl_lock.toml fade`` at the five corners and both band
+  edges, and 10 samples at 2.4835 GHz, ff_hot_1v4, commits efef8ad and cc58b4f, with gear at reltol
+  1e-4; 10 samples at 2.40 GHz, ss_cold_1v6 on commit e9ed366's circuit with the trapezoidal rule.
+- **time-step runs**: doc/records.md, Time step.
+- **run 15**: ``bash .ci/run`` on a clean clone of commit 8cd5fa9 with an empty HOME (2026-12-23);
+  its verdicts, figures and time are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - R41
+     - A 26 ns gap in the carrier after ready: the tail stopped at once through its NAND3, while ready,
+       seen through two flops, stayed high at two of three phases and fell 60 ns late at the third.
+     - high
+     - The carrier's synchroniser cleared asynchronously by the detector's fall and set again only
+       through its flops; the ready pin a flop cleared with it; ready again only after the tail's
+       whole count from the carrier's return (doc/failures.md, note 49).
+     - seq bench: 72 gap cases a run (detector lows of 6 ns to three counts at eight clock phases), on
+       the RTL at the five corners' parameters and on the netlist; signoff run: gap_ready_fall and
+       gap_ready_not_early on wake_carrier at the five corners.
+     - run 15: gap_ready_fall -2.7 (tt) to -2.2 ns (ff_hot), ready down before the tail stops; gap_ready_not_early 72.9 ns at least (ss_hot); seq bench 0 failures in 25385 checks on each run (25382 on the netlist). seq-gap runs: ready back 194 to 312 ns after the detector's rise over the gap cases; flow setup 24.04 ns, hold 0.110 ns
+     - closed
+   * - R42
+     - The carrier fading at 0.015 dB/ns: at 2.4835 GHz, ff_hot_1v4, the detector released as the lock
+       began to beat (no margin); at 2.40 GHz, ss_cold_1v6, 0.9 dB.
+     - high
+     - The lock's reach: the injection replica at one finger of M3, so M3 and M4 idle at 2.25 mA
+       (note 51); a smaller hysteresis tried and dropped (it would refire). Over mismatch at 2.4835
+       GHz, ff_hot_1v4, not met (note 52).
+     - signoff run: fade_margin at both band edges at the five corners, fade_margin_mismatch_low and
+       _high, fade_refire, det_on_margin_edges.
+     - run 15: fade_margin 1.51 dB at least (ff_hot_1v4, 2.4835 GHz), no beat by the run's end at the other nine points (2 dB read); over mismatch 1.63 dB at least at 2.40 GHz, ss_cold_1v6, and 0.54 to 2 dB at 2.4835 GHz, ff_hot_1v4, 2 of 10 samples under 1 dB; det_on_margin_edges 2.48 dB at least; Pdc 49.24 mW at tt
+     - open: fade_margin_mismatch_high on signoff/pending
+   * - R43
+     - Run 13 took 89.6 minutes on 8 cores against the specification's 30-minute aim.
+     - medium
+     - pdown and pdown_iref one run, the sequencer's netlist stepped at the clock with the carrier
+       off; the wake family on fewer, shorter timelines (late, gap and loss on one); the model's
+       comparisons at tt only; the trapezoidal rule at reltol 3e-4, chosen by a comparison at tt
+       (doc/records.md, Time step), which also showed gear reading f_free 7.8 MHz low (note 50); each
+       bench's time-out at least three times its quiet run.
+     - run 15, timed; README, CPU-minutes per bench.
+     - run 15: 56.5 minutes from clone to last line (spec check 344 CPU-minutes in 44.3 minutes, faults 10.4 minutes), against 89.6 in run 13 without the gap and fade rows; f_free at tt 2.4439 GHz after re-centring
+     - open: 56.5 minutes against the 30-minute aim, on signoff/pending (ci_time)
+   * - R44
+     - A fade bench with the detector in the loop cannot see the lock's loss; a detector refiring
+       after the tail's stop would restart the core at the lock's edge.
+     - medium
+     - Two circuits in one transient on one sample: the core's carrier input tied high gives the first
+       beat, the product's wiring the release; fade_refire counts the detector's rises after it.
+     - signoff run: fade_margin, fade_refire.
+     - run 15: fade_refire 0 at the five corners and both band edges, and in every mismatch sample
+     - closed
+   * - R45
+     - ready_not_early would count a gap against any circuit; the late case must stay a carrier that
+       arrives while the bias settles.
+     - medium
+     - The gap's figures read in their own window (gap_ready_lag_ns from the tail's stop,
+       gap_ready_margin_ns against the output back within 1 dB and 20 deg of its swing before the gap);
+       the gap rides on the late carrier's timeline (wake_carrier: late at 215.75 ns, gap at 450 ns,
+       loss at 745 ns); the late figures read before the gap.
+     - known-answer tests (wake_gap_*); signoff run: late_*, gap_*, drop_* on wake_carrier.
+     - run 15: late_wake 133.8 ns at most (ss_hot), late_ready 206.2 ns, margin 72.4 ns at least; the gap rows as R41; drop_off 24.0 ns, drop_ready 0.08 ns at most
+     - closed
+   * - R46
+     - Re-aimed at a short bench, no planted fault would move a figure of the model.
+     - medium
+     - The tail-ratio fault stays on model_pout; the model bench's two transistor comparisons run at
+       tt only, where model_agrees and model_phase are judged.
+     - signoff run: faults check, tail_ratio caught by spec:model_pout.
+     - run 15: faults 4 of 4 caught, tail_ratio by spec:model_pout; the model bench 23.1 CPU-minutes over five corners against 37
+     - closed
+   * - R47
+     - A fade to the lock's loss at the near band edge takes 1.5 us a run; with 20 mismatch samples the
+       rows alone would cost some 280 CPU-minutes.
+     - medium
+     - A step to 1 dB under the turn-on measured in the same run, the fade at 0.015 dB/ns, the run
+       stopped 2 dB under the release; no beat by then reads a margin of at least 2 dB.
+     - run 15: the fade bench's CPU-minutes in README.
+     - run 15: fade, 30 runs, 58 CPU-minutes, 2.5 minutes the longest run
+     - closed: built as asked; its cost stays open under R43

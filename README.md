@@ -40,7 +40,7 @@ simulations; the datasheet is doc/datasheet.md.
                                       v carrier                    |
   clk 32 MHz, rst_n ----> burst_seq (rtl/burst_seq.sv) --> bias_en, inj_en, tail_en; ready out
   en, burst_req           2-flop synchronisers behind the kit clock gate, counted delays 6 / 1 / 3;
-                          the tail step waits for the carrier, ready only while it holds
+                          the tail step waits for the carrier; ready falls with the detector
 ```
 
 The top level `cells/purl_lock.spice` joins pa_core, pa_bias and carrier_det; every device is written as drawn,
@@ -51,9 +51,8 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 
 ## Results
 
-All figures come from **run 12**: `bash .ci/run` on a clean clone of commit 3ae8603 with an empty
-HOME, 2026-12-23, which runs `make test`: `signoff run` of both configurations; run 13 (commit
-8874cc0, the drift reading mended) printed the same values.csv and signed off. The core is the
+All figures come from **run 15**: `bash .ci/run` on a clean clone of commit 8cd5fa9 with an empty
+HOME, 2026-12-23, which runs `make test`: `signoff run` of both configurations. The core is the
 **extracted core** netlisted as drawn (pa_core drawn, extracted by Magic, each device written as one
 cell's width and fingers with m cells and its wiring capacitance; doc/design.md, Layout) with pa_bias
 and carrier_det as schematics; the sequencer acts in the wake runs through ngspice's d_cosim and is
@@ -61,77 +60,87 @@ at transistor level in pdown; model rows come from the real-number model fitted 
 Corners, the ends of the specification's range: tt (1.5 V, 27 C); ss_hot (ss, 1.4 V, 85 C);
 ss_cold_1v6 (ss, 1.6 V, -40 C, bcs passives); ff_hot_1v4 (ff, 1.4 V, 85 C, wcs passives); ff_hot
 (ff, 1.6 V, 85 C). Mismatch: 10 fixed-seed samples at each corner a row names. doc/datasheet.md has
-every row with min, typical and max and its source.
+every row with min, typical and max and its source. The simulations use the trapezoidal rule at
+reltol 3e-4: gear at 1e-4, used before, read f_free 7.8 MHz low (doc/records.md, Time step).
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| pout, 2.44 GHz, -3 dBm in | 11.07 dBm | ff_hot_1v4: 10.59 dBm | >= 10 dBm | met |
-| pout_mismatch, tt and ff_hot_1v4 | 10.99 to 11.18 dBm | ff_hot_1v4: 10.52 to 10.67 dBm | >= 10 dBm | met |
-| pae, 2.44 GHz | 26.07 % | ff_hot: 22.81 % | >= 20 % | met |
-| lock, 2.40 and 2.4835 GHz | 0.09 deg | ss_hot 2.4835 GHz: 1.95 deg | <= 36 deg | met |
-| s11, 2.40 / 2.44 / 2.4835 GHz | -15.1 / -13.6 / -12.3 dB | ff_hot_1v4 2.4835 GHz: -10.05 dB | <= -7 dB | met |
-| pdc, 2.44 GHz | 47.2 mW | (tt only) | <= 50 mW | met |
-| wake (settle), three fin | 329.3 ns | ss_hot 2.40 GHz: 339.6 ns | <= 500 ns | met |
-| ready_in_time | 406.1 ns | 406.1 ns | <= 500 ns | met |
-| ready_not_early | 76.9 ns | ss_hot 2.40 GHz: 66.5 ns | >= 0 ns | met |
-| pdown, 85 C, the sequencer's cells included | 0.56 uA | ff_hot: 1.41 uA | <= 5 uA | met |
-| startup, no injection | 16.4 ns | ss_hot: 27.2 ns | <= 100 ns | met |
-| fosc, free running | 2.4422 GHz | ff_hot_1v4 2.4096; ss_cold_1v6 2.4718 GHz | 2.40 to 2.4835 GHz | met |
-| fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4393 to 2.4440 GHz | ff_hot_1v4 2.4071; ss_cold_1v6 2.4739 GHz | 2.40 to 2.4835 GHz | met |
+| pout, 2.44 GHz, -3 dBm in | 11.31 dBm | ff_hot_1v4: 10.81 dBm | >= 10 dBm | met |
+| pout_mismatch, tt and ff_hot_1v4 | 11.22 to 11.42 dBm | ff_hot_1v4: 10.74 to 10.90 dBm | >= 10 dBm | met |
+| pae, 2.44 GHz | 26.44 % | ff_hot: 23.22 % | >= 20 % | met |
+| lock, 2.40 and 2.4835 GHz | 0.07 deg | ss_hot 2.4835 GHz: 1.75 deg | <= 36 deg | met |
+| s11, 2.40 / 2.44 / 2.4835 GHz | -14.2 / -13.1 / -11.9 dB | ff_hot_1v4 2.4835 GHz: -10.06 dB | <= -7 dB | met |
+| pdc, 2.44 GHz | 49.24 mW | (tt only) | <= 50 mW | met |
+| wake (settle), three fin | 328.9 ns | ss_hot 2.40 GHz: 337.1 ns | <= 500 ns | met |
+| ready_in_time | 406.1 ns | 406.2 ns | <= 500 ns | met |
+| ready_not_early | 77.3 ns | ss_hot 2.40 GHz: 69.0 ns | >= 0 ns | met |
+| pdown, 85 C, the sequencer's cells included | 0.90 uA | ff_hot: 1.73 uA | <= 5 uA | met |
+| startup, no injection | 16.3 ns | ss_hot: 27.2 ns | <= 100 ns | met |
+| fosc, free running | 2.4439 GHz | ff_hot_1v4 2.4122; ss_cold_1v6 2.4733 GHz | 2.40 to 2.4835 GHz | met |
+| fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4411 to 2.4457 GHz | ff_hot_1v4 2.4098; ss_cold_1v6 2.4756 GHz | 2.40 to 2.4835 GHz | met |
 | model_agrees: model against transistors, Pout at 2.44 GHz | 0.20 dB | (tt only) | <= 0.5 dB | met |
-| seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 20986 checks each) | - | 0 | met |
+| seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 25385 checks each, 25382 on the netlist) | - | 0 | met |
 | seq_reset: unknown outputs after reset | 0 (320 cases, RTL and netlist) | - | 0 | met |
-| flow_route / flow_setup / flow_hold | 0 / 24.06 ns / 0.135 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
-| pae_stretch (stretch) | 26.07 % | - | >= 35 % | unmet (stretch) |
-| hd3 (stretch) | -24.18 dBc | - | <= -35 dBc | unmet (stretch) |
+| flow_route / flow_setup / flow_hold | 0 / 24.04 ns / 0.110 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
+| pae_stretch (stretch) | 26.44 % | - | >= 35 % | unmet (stretch) |
+| hd3 (stretch) | -23.30 dBc | - | <= -35 dBc | unmet (stretch) |
 
 Project rows (not locked):
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| nocarrier_pout: no carrier, largest load power in any 20 ns window | -89.4 dBm | ss_cold_1v6: -88.6 dBm | <= -30 dBm | met |
+| nocarrier_pout: no carrier, largest load power in any 20 ns window | -87.8 dBm | ss_cold_1v6: -86.8 dBm | <= -30 dBm | met |
 | nocarrier_ready: rises of ready with no carrier | 0 | 0 at every corner | 0 | met |
-| drop_off: carrier lost, from the loss to the load under -30 dBm | 21.7 ns | ss_hot: 24.8 ns | <= 100 ns | met |
-| drop_ready: carrier lost, ready's fall after the detector's | 80.0 ns | ff_hot: 83.1 ns | <= 94 ns | met |
-| late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | 129.3 / 206.2 / 76.9 ns | ss_hot: 137.9 / 206.2 / 68.3 ns | 500 / 500 / >= 0 ns | met |
-| det_on_margin (and over mismatch): -3 dBm less the detector's turn-on | 3.58 dB | ff_hot_1v4: 2.39 dB; over mismatch 2.32 dB (ff_hot_1v4) | >= 2 dB | met |
-| release_margin (and over mismatch): release over the core's own feedthrough | 13.9 dB | ss_hot: 12.6 dB; over mismatch 12.84 dB (ff_hot_1v4) | >= 10 dB | met |
-| det_rise / det_fall / det_current | 6.2 ns / 17.7 ns / 37.1 uA | ss_hot 8.5 ns; ss_hot 19.5 ns; ff_hot 37.8 uA | 40 ns / 50 ns / 50 uA | met |
-| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | 0.57 uA | ff_hot: 1.41 uA | <= 5 uA | met |
-| model_pout: the model's own Pout, 2.44 GHz | 11.27 dBm | ff_hot_1v4: 10.69 dBm | >= 10 dBm | met |
-| model_phase: lock phase at 2.4835 GHz, model against transistors | 1.60 deg | (tt only) | <= 10 deg | met |
-| tail_current, 2.44 GHz | 25.21 mA | ss_hot 24.87; ff_hot 25.65 mA | 24.2 to 26.2 mA (+-4 %) | met |
-| tail_loop_overshoot | 0.00 % | ss_hot: 0.57 % | <= 10 % | met |
-| typical_pout / typical_lock / typical_wake | 11.07 dBm / 0.09 deg / 329.3 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
-| stress_vds, stress_vgd (kit SOA) | 2.37 V Vds, 1.99 V Vgd | ss_cold_1v6: 2.50 V Vds; ff_hot: 2.11 V Vgd | <= 3.0 V | met |
-| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.71 / 1.04 / 1.12 V | ff_hot 0.84; ff_hot 1.23; ff_hot 1.21 V | <= 1.32 V | met |
+| late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | 128.5 / 206.2 / 77.7 ns | ss_hot: 133.8 / 206.2 / 72.4 ns | 500 / 500 / >= 0 ns | met |
+| gap_ready_fall: a 26 ns gap after ready, ready's fall after the tail's stop | -2.7 ns | ff_hot: -2.2 ns | <= 94 ns | met |
+| gap_ready_not_early: ready again less the output back within 1 dB | 78.1 ns | ss_hot: 72.9 ns | >= 0 ns | met |
+| drop_off: carrier lost, from the loss to the load under -30 dBm | 21.0 ns | ss_hot: 24.0 ns | <= 100 ns | met |
+| drop_ready: carrier lost, ready's fall after the detector's | 0.07 ns | ff_hot_1v4: 0.08 ns | <= 94 ns | met |
+| fade_margin: the detector's release over the lock's first beat, the carrier fading, both band edges | no beat (>= 2 dB) | ff_hot_1v4 2.4835 GHz: 1.51 dB | >= 1 dB | met |
+| fade_margin_mismatch_low: 2.40 GHz, ss_cold_1v6, 10 samples | - | 1.63 dB | >= 1 dB | met |
+| fade_margin_mismatch_high: 2.4835 GHz, ff_hot_1v4, 10 samples | - | 0.54 dB (2 of 10 under 1 dB) | >= 1 dB | **missed, pending** |
+| fade_refire: the detector's rises after its release | 0 | 0 at every corner and edge | 0 | met |
+| det_on_margin_edges: -3 dBm less the turn-on at the band edges | 3.84 / 3.61 dB | ff_hot_1v4 2.4835 GHz: 2.48 dB | >= 2 dB | met |
+| det_on_margin (and over mismatch): -3 dBm less the detector's turn-on, 2.44 GHz | 3.73 dB | ff_hot_1v4: 2.62 dB; over mismatch 2.52 dB (ff_hot_1v4) | >= 2 dB | met |
+| release_margin (and over mismatch): release over the core's own feedthrough | 13.9 dB | ss_hot: 12.7 dB; over mismatch 12.75 dB (ff_hot_1v4) | >= 10 dB | met |
+| det_rise / det_fall / det_current | 6.4 ns / 17.1 ns / 37.6 uA | ss_hot 8.7 ns; ss_hot 18.7 ns; ff_hot 38.4 uA | 40 ns / 50 ns / 50 uA | met |
+| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | 1.25 uA | ff_hot: 2.03 uA | <= 5 uA | met |
+| model_pout: the model's own Pout, 2.44 GHz | 11.51 dBm | ff_hot_1v4: 10.93 dBm | >= 10 dBm | met |
+| model_phase: lock phase at 2.4835 GHz, model against transistors | 1.00 deg | (tt only) | <= 10 deg | met |
+| tail_current, 2.44 GHz | 25.22 mA | ss_hot 24.87; ff_hot 25.66 mA | 24.2 to 26.2 mA (+-4 %) | met |
+| tail_loop_overshoot | 0.09 % | ss_hot: 0.57 % | <= 10 % | met |
+| typical_pout / typical_lock / typical_wake | 11.31 dBm / 0.07 deg / 328.9 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
+| stress_vds, stress_vgd (kit SOA) | 2.38 V Vds, 1.92 V Vgd | ss_cold_1v6: 2.52 V Vds; ff_hot: 2.03 V Vgd | <= 3.0 V | met |
+| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.73 / 1.04 / 1.12 V | ff_hot 0.85; ff_hot 1.23; ff_hot 1.21 V | <= 1.32 V | met |
 | iref_headroom | 0.67 V | ss_hot: 0.55 V | >= 0.35 V | met |
-| unlocked_case, rf at 1.90 GHz | 38160 deg | (tt only) | >= 360 deg | met: it slips, as it must |
-| rereq_wake / rereq_ready / rereq_ready_not_early | 316.3 / 393.6 / 77.4 ns | (tt only) | 500 / 500 / 0 ns | met |
+| unlocked_case, rf at 1.90 GHz | 37800 deg | (tt only) | >= 360 deg | met: it slips, as it must |
+| rereq_wake / rereq_ready / rereq_ready_not_early | 315.4 / 393.6 / 78.2 ns | (tt only) | 500 / 500 / 0 ns | met |
 
-Outside CI, on the same circuit (doc/records.md), every binding row holds at all 27 crossings of
-process, supply and temperature: f_free 2.4095 to 2.4718 GHz, start-up 22.95 ns at most; rf at 2.40,
-2.44 and 2.4835 GHz (81 runs): Pout 10.59 dBm at 2.44 GHz or more (10.19 dBm at 2.4835 GHz, ff, 1.4
-V, 85 C), PAE 23.1 % at 2.44 GHz or more, S11 -10.05 dB or better, drift 1.39 deg at most; wake at
-2.44 GHz from power-down: settle 334.6 ns at most, ready 406.1 ns; power-down at the nine 85 C
-crossings 1.40 uA at most. Magic's own one-device-a-finger netlist agrees with the merged one at tt:
-f_free +3.1 MHz, Pout +0.037 to +0.055 dB at the three frequencies.
+Outside CI (doc/records.md): the 27 crossings of process, supply and temperature, the fixture's
+tolerance, the lock range at every corner and Magic's one-device-a-finger netlist against the merged
+one were last recorded on the circuit before the injection pair's bias was doubled and before the
+trapezoidal rule (commit 41ee72d: every binding row held at all 27 crossings; per finger f_free +3.1
+MHz, Pout +0.037 to +0.055 dB at tt); not re-run on run 15's circuit.
 
-Planted faults, each caught in its `signoff run`: the cross-coupled gates tied to their own drains
-(spec:startup), a tail finger's drain contact dropped in the layout script (lvs,
+Planted faults, each caught in run 15's `signoff run`: the cross-coupled gates tied to their own
+drains (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,
 signoff/pa_core.toml), the tail mirror cut from 335 to 265 fingers in pa_bias (the model's own Pout
 falls under 10 dBm: spec:model_pout), ready raised one count early (spec:seq_bench), and the carrier
 detector's output gate wired to bias_en in place of its comparator, so that its output is stuck high
 once enabled (spec:nocarrier_pout).
 
-**What is open** (signoff/pending). The lock half-range is under twice the band-edge offset at
-ff_hot_1v4 (130 to 140 MHz against 147.5 MHz; `make lockrange` on the circuit before the detector,
-doc/records.md), and at the rule's edge at ff_hot, though both band edges lock at every corner. The
-balun's loss, now counted over every fixture part, is 1.67 to 1.70 dB against its 1.5 dB budget
-(Pout and PAE, which always included it, are met). The stretch rows. f_free's supply and temperature
-terms are made smaller by the tank, not cancelled by design (doc/design.md, Frequency plan). The
-supply current at tt is 31.5 mA against a 31 mA budget (Pdc 47.2 mW against the 50 mW limit). CI
-takes 90 minutes against the specification's 30-minute aim (Commands, below).
+**What is open** (signoff/pending). Over mismatch at 2.4835 GHz, ff_hot_1v4, the detector releases
+less than 1 dB above the lock's first beat in 2 of 10 samples (0.54 dB at least): the threshold's
+mismatch and f_free's each move the margin by about a third of a dB; two attempts recorded
+(doc/failures.md, notes 51 and 52), a threshold of half the sigma not yet tried. With en low some
+nodes of pa_bias float between two off switches, and the wake benches' operating point converges only
+through ngspice's transient fallback. The lock half-range (make lockrange, last run before the
+injection pair's bias was doubled, ff_hot_1v4's upper half 130 to 140 MHz against 147.5 MHz) and the
+balun's loss (1.67 to 1.70 dB against its 1.5 dB budget) as before; the stretch rows. f_free's supply
+and temperature terms are made smaller by the tank, not cancelled by design. The supply current at tt
+is 32.8 mA against a 31 mA budget (Pdc 49.24 mW against the 50 mW limit): the injection pair's 2.25
+mA idle bought the lock's reach at low carrier (note 51). CI took 56.5 minutes in run 15 against the
+specification's 30-minute aim (89.6 in run 13): not met (Commands, below).
 
 **Status.** Every part of the specification is built: the whole circuit at transistor level with its
 core drawn, DRC and LVS clean, netlisted as drawn and simulated extracted at the lock's five corners,
@@ -171,22 +180,44 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 13** (`bash .ci/run` on a clone of commit 8874cc0,
-2026-12-23, with the shared lock beside it, nothing else running): the measurement tests printed 161
-passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS; signoff/purl_lock.toml's spec check passed 51 of
-51 items in 3903 s and its faults check caught all four of its planted faults in 1390 s (pa_core's
-caught the layout one); last line SIGNOFF PASS purl_lock, exit 0. Its figures equal run 12's to the last digit printed (values.csv of both runs read
-side by side); run 12, on commit 3ae8603, lost the tail-ratio fault to a drift reading of 360 deg on a
-locked run (doc/failures.md, note 48), fixed in 8874cc0.
+CI on a clean clone with an empty HOME: **run 15** (`bash .ci/run` on a clone of commit 8cd5fa9,
+2026-12-23, with the shared lock beside it, nothing else running): the measurement tests printed 183
+passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS (its layout fault caught); signoff/purl_lock.toml's
+spec check passed 57 of 58 items in 2660 s, the one left (fade_margin_mismatch_high) on
+signoff/pending, and its faults check caught all four of its planted faults in 626 s; last line
+SIGNOFF OPEN purl_lock, exit 0 after 3389 s.
 
-**CI time: 89.6 minutes from clone to last line, against the specification's aim of 30 minutes; not
-met.** Run 13's spec check, per bench (runs, and the minutes of all its runs added, each run timed from
-its folder's first file to its last on the fully loaded machine): wake 15 runs, 102 min; carrier 25,
-90 min (20 of them mismatch samples); pdown_iref 5, 57 min; pdown 5, 51 min (10 to 12 min a run: the
-2.44 GHz carrier's steps across the sequencer's transistor netlist); rf 35, 44 min; model 5, 37 min;
-freerun 35, 37 min; wake_late 5, 22 min; wake_drop 5, 21 min; wake_rereq 1, 10 min; tailstep 5, 10
-min; the rest under 3 min each: 485 CPU-minutes in 65 minutes on 8 cores. The faults check took 23
-minutes, the model bench rerun at five corners for the tail-ratio fault being the longest part.
+**CI time: 56.5 minutes from clone to last line, against the specification's aim of 30 minutes; not
+met** (run 13: 89.6 minutes, without the gap and fade rows). The cuts: pdown and pdown_iref from one
+run whose sequencer is stepped at the clock, not the carrier; the late, gapped and lost carrier on one
+timeline; the wake and re-request timelines shortened to what their figures read; the model bench's
+transistor comparisons at tt only; the trapezoidal rule at reltol 3e-4, which takes half gear's steps
+and reads f_free nearer the converged value (doc/records.md, Time step). What is left: the spec check
+is 344 CPU-minutes on 8 cores, and the faults check reruns its rows after it. Per bench, run 15 (runs;
+the minutes of all its runs added, each timed from its folder's first file to its last on the fully
+loaded machine; its longest run; the bench's time-out, at least three times its longest run):
+
+| bench | runs | CPU-minutes | longest run, min | time-out, min | run 13's CPU-minutes |
+|---|---|---|---|---|---|
+| carrier | 25 (20 mismatch) | 64.4 | 3.7 | 30 | 90 |
+| fade | 30 (20 mismatch) | 58.0 | 2.5 | 20 | - |
+| wake | 15 | 55.2 | 4.3 | 20 | 102 |
+| rf | 35 (20 mismatch) | 38.0 | 1.2 | 30 | 44 |
+| freerun | 35 (30 mismatch) | 34.6 | 1.1 | 30 | 37 |
+| model | 5 | 23.1 | 6.3 | 40 | 37 |
+| pdown (pdown_iref in it) | 5 | 19.7 | 4.3 | 30 | 108 |
+| wake_carrier (late, gap, loss) | 5 | 18.3 | 4.3 | 20 | 43 (wake_late, wake_drop) |
+| tailstep | 5 | 7.8 | 1.6 | 30 | 10 |
+| wake_rereq | 1 | 6.1 | 6.1 | 25 | 10 |
+| seq | 1 | 3.8 | 3.8 | 15 | under 3 |
+| wake_nocarrier | 5 | 1.4 | 0.3 | 20 | under 3 |
+| flow | 1 | 1.1 | 1.1 | 20 | under 3 |
+| rf_unlocked | 1 | 0.9 | 0.9 | 30 | under 3 |
+| all | 169 | 344 (in 44.3 min) | | | 485 (in 65 min) |
+
+The faults check: 10.4 minutes, each fault's row at every corner (the tail-ratio fault's model bench
+the longest); signoff/pa_core.toml about a minute; the build and the measurement tests about a minute.
+`make` (the four typical benches side by side): MAKE_TIME.
 
 ## Documents
 

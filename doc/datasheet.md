@@ -50,26 +50,31 @@ driver is on only while tail_en, inj_en and the carrier detector's output are al
 sequencer raises tail_en only with the carrier seen, raises ready only once the carrier has held
 through the tail's count, and drops ready and then tail_en when the carrier is lost, holding bias and
 injection while the request stands. With no carrier, a late one or a lost one the load stays under
--30 dBm (rows nocarrier_pout, drop_off) and ready stays low or falls within three counts of the
-detector (nocarrier_ready, drop_ready); a late carrier wakes the output from its own arrival
-(late_wake, late_ready, late_ready_not_early).
+-30 dBm (rows nocarrier_pout, drop_off) and ready stays low or falls with the detector, within a
+flop's clear-to-Q (nocarrier_ready, drop_ready); a late carrier wakes the output from its own arrival
+(late_wake, late_ready, late_ready_not_early). A gap in the carrier as short as the detector's fall
+takes ready down with the tail, and ready rises again only after the tail's whole count, once the
+output is back (gap_ready_fall, gap_ready_not_early). A carrier fading at up to 0.015 dB/ns is
+released at least 1 dB above the power at which the lock would begin to beat at both band edges and
+every corner (fade_margin); over mismatch at 2.4835 GHz, ff_hot_1v4, 2 of 10 samples held less than
+1 dB (0.54 dB at least; open, signoff/pending).
 
 The detector (cells/carrier_det.spice) rectifies the injection gates against a replica on their common
 mode and compares with hysteresis. Its band, through balun_in, from the carrier bench (tables below,
 rows det_on_margin, release_margin, det_rise, det_fall, det_current):
 
-At 2.44 GHz, on the extracted core (run 12), carrier available at rf_in from 50 ohm:
+At 2.44 GHz, on the extracted core (run 15), carrier available at rf_in from 50 ohm:
 
 | corner | turns on at | releases at | hysteresis | gates on / off, V pk diff | feedthrough, V | release margin | rise / fall | load off after the loss | current |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -6.58 dBm | -8.89 dBm | 2.31 dB | 0.743 / 0.564 | 0.114 | 13.9 dB | 6.2 / 17.7 ns | 22.0 ns | 37.1 uA |
-| ss_hot | -5.88 dBm | -8.30 dBm | 2.42 dB | 0.847 / 0.633 | 0.149 | 12.6 dB | 8.5 / 19.5 ns | 25.0 ns | 36.0 uA |
-| ss_cold_1v6 | -7.91 dBm | -10.26 dBm | 2.35 dB | 0.619 / 0.470 | 0.089 | 14.4 dB | 4.8 / 16.8 ns | 20.9 ns | 37.4 uA |
-| ff_hot_1v4 | -5.39 dBm | -7.69 dBm | 2.30 dB | 0.863 / 0.654 | 0.137 | 13.6 dB | 8.5 / 17.5 ns | 22.2 ns | 37.1 uA |
-| ff_hot | -5.93 dBm | -8.07 dBm | 2.14 dB | 0.777 / 0.603 | 0.079 | 17.6 dB | 6.9 / 14.6 ns | 18.7 ns | 37.8 uA |
+| tt | -6.73 dBm | -9.17 dBm | 2.44 dB | 0.724 / 0.545 | 0.110 | 13.9 dB | 6.4 / 17.1 ns | 21.3 ns | 37.6 uA |
+| ss_hot | -6.03 dBm | -8.52 dBm | 2.49 dB | 0.831 / 0.622 | 0.145 | 12.7 dB | 8.7 / 18.7 ns | 24.2 ns | 35.6 uA |
+| ss_cold_1v6 | -7.99 dBm | -10.43 dBm | 2.44 dB | 0.608 / 0.460 | 0.086 | 14.6 dB | 5.0 / 16.2 ns | 20.2 ns | 37.8 uA |
+| ff_hot_1v4 | -5.62 dBm | -8.07 dBm | 2.45 dB | 0.833 / 0.626 | 0.131 | 13.6 dB | 8.5 / 16.7 ns | 21.4 ns | 37.6 uA |
+| ff_hot | -6.22 dBm | -8.55 dBm | 2.33 dB | 0.744 / 0.569 | 0.074 | 17.7 dB | 7.0 / 14.2 ns | 18.2 ns | 38.4 uA |
 
-The turn-on threshold follows rppd's corner and temperature: highest at ff_hot_1v4 (-5.39 dBm, 2.39
-dB under the -3 dBm carrier), lowest at ss_cold_1v6. A carrier held above the turn-on level for a few
+The turn-on threshold follows rppd's corner and temperature: highest at ff_hot_1v4 (-5.62 dBm, 2.62
+dB under the -3 dBm carrier; 2.48 dB at 2.4835 GHz, row det_on_margin_edges), lowest at ss_cold_1v6. A carrier held above the turn-on level for a few
 ns turns the tail on; one below the release level for about 20 ns turns it off. Mismatch over 10
 samples at ss_cold_1v6 and ff_hot_1v4 is in the mismatch table below (rows det_on_margin_mismatch and
 release_margin_mismatch).
@@ -78,17 +83,17 @@ release_margin_mismatch).
 
 The baluns are bench fixtures, not part of the IP: lumped transformers with k = 0.8, every inductor
 and capacitor at Q 10 (2.44 GHz), in benches/baluns.spice. The tank's fixed capacitance is a
-balun_out part: 1.15 pF across the secondary and 0.60 pF across the drains, each at Q 10, with no
+balun_out part: 1.15 pF across the secondary and 0.608 pF across the drains, each at Q 10, with no
 process spread. balun_out's inductors are 0.799 nH a primary half and 1.422 nH on the secondary;
 balun_in's, 4.7 nH primary and 23 nH a secondary half. f_free and the lock are held with these parts
 at their nominal values; the lock at both band edges with every L and C of both baluns at +-2 % is
 recorded in doc/records.md (Fixture tolerance).
 
 The output network passes the third harmonic almost unfiltered. At 2.44 GHz the rf bench reads
-hd3_dbc -24.18 dBc and hd3_dbm -13.13 dBm at 7.32 GHz in the 50 ohm load at tt, -12.93 dBm at
-ss_cold_1v6, the most of the five corners (run 12, extracted core). A chip that must hold the third
-harmonic at the load to, say, -41.25 dBm needs at least 28.3 dB of attenuation at 7.32 GHz after the
-balun (-12.93 less -41.25), from a low-pass or a trap between 50 ohm terminations; the bench has no
+hd3_dbc -23.30 dBc and hd3_dbm -12.01 dBm at 7.32 GHz in the 50 ohm load at tt, -11.76 dBm at
+ss_cold_1v6, the most of the five corners (run 15, extracted core). A chip that must hold the third
+harmonic at the load to, say, -41.25 dBm needs at least 29.5 dB of attenuation at 7.32 GHz after the
+balun (-11.76 less -41.25), from a low-pass or a trap between 50 ohm terminations; the bench has no
 such filter.
 
 ## How it is measured
@@ -124,7 +129,7 @@ schematic.
 ## Tables
 
 <!-- datasheet.py: generated part begins -->
-Generated by doc/datasheet.py (`make datasheet`) from run 12 (bash .ci/run on a clean clone of commit 3ae8603, 2026-12-23): its spec/values.csv, with signoff/purl_lock.toml and signoff/purl_lock.limits.toml. Do not edit by hand between these markers.
+Generated by doc/datasheet.py (`make datasheet`) from run 15, commit 8cd5fa9, 2026-12-23: its spec/values.csv, with signoff/purl_lock.toml and signoff/purl_lock.limits.toml. Do not edit by hand between these markers.
 
 Corners:
 
@@ -140,86 +145,96 @@ Rows of the specification (min and max over the corners each row names):
 
 | row | at | min | typ (tt) | max | limit | unit | source | status |
 |---|---|---|---|---|---|---|---|---|
-| pout | 2.44 GHz | 10.59 | 11.07 | 11.43 | >= 10 | dBm | extracted (core) | met |
-| pae | 2.44 GHz | 22.81 | 26.07 | 26.40 | >= 20 | % | extracted (core) | met |
-| lock | 2.4 GHz | 0.001018 | 0.08598 | 1.390 | <= 36 | deg | extracted (core) | met |
-| lock | 2.4835 GHz | 0.000989 | 0.05665 | 1.953 | <= 36 | deg | extracted (core) | met |
-| s11 | 2.4 GHz | -17.86 | -15.15 | -12.69 | <= -7 | dB | extracted (core) | met |
-| s11 | 2.44 GHz | -16.23 | -13.64 | -11.31 | <= -7 | dB | extracted (core) | met |
-| s11 | 2.4835 GHz | -14.69 | -12.26 | -10.05 | <= -7 | dB | extracted (core) | met |
-| pdc | 2.44 GHz | (tt only) | 47.20 | (tt only) | <= 50 | mW | extracted (core) | met |
-| wake | 2.4 GHz | 327.9 | 330.0 | 339.6 | <= 500 | ns | extracted (core) | met |
-| wake | 2.44 GHz | 327.2 | 329.3 | 337.5 | <= 500 | ns | extracted (core) | met |
-| wake | 2.4835 GHz | 326.5 | 328.1 | 335.7 | <= 500 | ns | extracted (core) | met |
-| ready_in_time | 2.4 GHz | 406.1 | 406.1 | 406.1 | <= 500 | ns | extracted (core) | met |
-| ready_in_time | 2.44 GHz | 406.1 | 406.1 | 406.1 | <= 500 | ns | extracted (core) | met |
-| ready_in_time | 2.4835 GHz | 406.1 | 406.1 | 406.1 | <= 500 | ns | extracted (core) | met |
-| ready_not_early | 2.4 GHz | 66.53 | 76.11 | 78.20 | >= 0 | ns | extracted (core) | met |
-| ready_not_early | 2.44 GHz | 68.67 | 76.87 | 78.91 | >= 0 | ns | extracted (core) | met |
-| ready_not_early | 2.4835 GHz | 70.43 | 78.08 | 79.69 | >= 0 | ns | extracted (core) | met |
-| pdown | 85 C | 0.2900 | 0.5604 | 1.409 | <= 5 | uA | extracted (core) | met |
-| startup | - | 13.26 | 16.36 | 27.21 | <= 100 | ns | extracted (core) | met |
-| fosc | - | 2.4095 | 2.4422 | 2.4718 | 2.4 to 2.4835 | GHz | extracted (core) | met |
-| model_agrees | - | (tt only) | 0.1975 | (tt only) | <= 0.5 | dB | model | met |
+| pout | 2.44 GHz | 10.81 | 11.31 | 11.70 | >= 10 | dBm | extracted (core) | met |
+| pae | 2.44 GHz | 23.22 | 26.44 | 26.88 | >= 20 | % | extracted (core) | met |
+| lock | 2.4 GHz | 0.04336 | 0.07268 | 1.364 | <= 36 | deg | extracted (core) | met |
+| lock | 2.4835 GHz | 0.05655 | 0.06512 | 1.750 | <= 36 | deg | extracted (core) | met |
+| s11 | 2.4 GHz | -16.49 | -14.23 | -12.21 | <= -7 | dB | extracted (core) | met |
+| s11 | 2.44 GHz | -15.17 | -13.07 | -11.14 | <= -7 | dB | extracted (core) | met |
+| s11 | 2.4835 GHz | -13.92 | -11.93 | -10.06 | <= -7 | dB | extracted (core) | met |
+| pdc | 2.44 GHz | (tt only) | 49.24 | (tt only) | <= 50 | mW | extracted (core) | met |
+| wake | 2.4 GHz | 327.5 | 329.6 | 337.1 | <= 500 | ns | extracted (core) | met |
+| wake | 2.44 GHz | 326.8 | 328.9 | 335.4 | <= 500 | ns | extracted (core) | met |
+| wake | 2.4835 GHz | 325.7 | 327.7 | 334.1 | <= 500 | ns | extracted (core) | met |
+| ready_in_time | 2.4 GHz | 406.1 | 406.1 | 406.2 | <= 500 | ns | extracted (core) | met |
+| ready_in_time | 2.44 GHz | 406.1 | 406.1 | 406.2 | <= 500 | ns | extracted (core) | met |
+| ready_in_time | 2.4835 GHz | 406.1 | 406.2 | 406.2 | <= 500 | ns | extracted (core) | met |
+| ready_not_early | 2.4 GHz | 69.03 | 76.53 | 78.62 | >= 0 | ns | extracted (core) | met |
+| ready_not_early | 2.44 GHz | 70.72 | 77.28 | 79.33 | >= 0 | ns | extracted (core) | met |
+| ready_not_early | 2.4835 GHz | 72.04 | 78.48 | 80.50 | >= 0 | ns | extracted (core) | met |
+| pdown | 85 C | 0.6656 | 0.9017 | 1.732 | <= 5 | uA | extracted (core) | met |
+| startup | - | 13.44 | 16.34 | 27.17 | <= 100 | ns | extracted (core) | met |
+| fosc | - | 2.4122 | 2.4438 | 2.4733 | 2.4 to 2.4835 | GHz | extracted (core) | met |
+| model_agrees | - | (tt only) | 0.2046 | (tt only) | <= 0.5 | dB | model | met |
 | seq_bench | - | (tt only) | 0 | (tt only) | <= 0 |  | model, driven by the RTL and its netlist (Icarus) | met |
 | seq_reset | - | (tt only) | 0 | (tt only) | <= 0 |  | model, driven by the RTL and its netlist (Icarus) | met |
 | flow_route | - | (tt only) | 0 | (tt only) | <= 0 |  | extracted (routed sequencer, stock flow) | met |
-| flow_setup | - | (tt only) | 24.06 | (tt only) | >= 0 | ns | extracted (routed sequencer, stock flow) | met |
-| flow_hold | - | (tt only) | 0.1348 | (tt only) | >= 0 | ns | extracted (routed sequencer, stock flow) | met |
-| pae_stretch (stretch) | 2.44 GHz | (tt only) | 26.07 | (tt only) | >= 35 | % | extracted (core) | missed (stretch) |
-| hd3 (stretch) | 2.44 GHz | (tt only) | -24.18 | (tt only) | <= -35 | dBc | extracted (core) | missed (stretch) |
+| flow_setup | - | (tt only) | 24.04 | (tt only) | >= 0 | ns | extracted (routed sequencer, stock flow) | met |
+| flow_hold | - | (tt only) | 0.1103 | (tt only) | >= 0 | ns | extracted (routed sequencer, stock flow) | met |
+| pae_stretch (stretch) | 2.44 GHz | (tt only) | 26.44 | (tt only) | >= 35 | % | extracted (core) | missed (stretch) |
+| hd3 (stretch) | 2.44 GHz | (tt only) | -23.30 | (tt only) | <= -35 | dBc | extracted (core) | missed (stretch) |
 
 Mismatch rows (fixed-seed samples at each corner the row names):
 
 | row | at, corner | min | mean | max | samples | limit | unit | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_mismatch | 2.44 GHz, ff_hot_1v4 | 10.52 | 10.60 | 10.67 | 10 | >= 10 | dBm | extracted (core) | met |
-| pout_mismatch | 2.44 GHz, tt | 10.99 | 11.09 | 11.18 | 10 | >= 10 | dBm | extracted (core) | met |
-| fosc_mismatch | ff_hot_1v4 | 2.4071 | 2.4089 | 2.4107 | 10 | 2.4 to 2.4835 | GHz | extracted (core) | met |
-| fosc_mismatch | ss_cold_1v6 | 2.4689 | 2.4713 | 2.4739 | 10 | 2.4 to 2.4835 | GHz | extracted (core) | met |
-| fosc_mismatch | tt | 2.4393 | 2.4416 | 2.4440 | 10 | 2.4 to 2.4835 | GHz | extracted (core) | met |
-| det_on_margin_mismatch | ff_hot_1v4 | 2.320 | 2.579 | 3.018 | 10 | >= 2 | dB | extracted (core) | met |
-| det_on_margin_mismatch | ss_cold_1v6 | 4.881 | 5.181 | 5.816 | 10 | >= 2 | dB | extracted (core) | met |
-| release_margin_mismatch | ff_hot_1v4 | 12.84 | 13.34 | 13.90 | 10 | >= 10 | dB | extracted (core) | met |
-| release_margin_mismatch | ss_cold_1v6 | 13.28 | 14.07 | 14.64 | 10 | >= 10 | dB | extracted (core) | met |
+| pout_mismatch | 2.44 GHz, ff_hot_1v4 | 10.74 | 10.82 | 10.90 | 10 | >= 10 | dBm | extracted (core) | met |
+| pout_mismatch | 2.44 GHz, tt | 11.22 | 11.32 | 11.42 | 10 | >= 10 | dBm | extracted (core) | met |
+| fosc_mismatch | ff_hot_1v4 | 2.4098 | 2.4116 | 2.4133 | 10 | 2.4 to 2.4835 | GHz | extracted (core) | met |
+| fosc_mismatch | ss_cold_1v6 | 2.4707 | 2.4729 | 2.4756 | 10 | 2.4 to 2.4835 | GHz | extracted (core) | met |
+| fosc_mismatch | tt | 2.4411 | 2.4433 | 2.4457 | 10 | 2.4 to 2.4835 | GHz | extracted (core) | met |
+| det_on_margin_mismatch | ff_hot_1v4 | 2.523 | 2.822 | 3.329 | 10 | >= 2 | dB | extracted (core) | met |
+| det_on_margin_mismatch | ss_cold_1v6 | 4.961 | 5.281 | 5.959 | 10 | >= 2 | dB | extracted (core) | met |
+| release_margin_mismatch | ff_hot_1v4 | 12.75 | 13.32 | 13.93 | 10 | >= 10 | dB | extracted (core) | met |
+| release_margin_mismatch | ss_cold_1v6 | 13.38 | 14.22 | 14.83 | 10 | >= 10 | dB | extracted (core) | met |
+| fade_margin_mismatch_low | 2.4 GHz, ss_cold_1v6 | 1.628 | 1.929 | 2.000 | 10 | >= 1 | dB | extracted (core) | met |
+| fade_margin_mismatch_high | 2.4835 GHz, ff_hot_1v4 | 0.5353 | 1.185 | 2.000 | 10 | >= 1 | dB | extracted (core) | **missed** by 2 of 10 samples |
 
 Project rows:
 
 | row | at | min | typ (tt) | max | limit | unit | source | status |
 |---|---|---|---|---|---|---|---|---|
-| typical_pout | 2.44 GHz | (tt only) | 11.07 | (tt only) | >= 10 | dBm | extracted (core) | met |
-| typical_lock | 2.4 GHz | (tt only) | 0.08598 | (tt only) | <= 36 | deg | extracted (core) | met |
-| typical_lock | 2.4835 GHz | (tt only) | 0.05665 | (tt only) | <= 36 | deg | extracted (core) | met |
-| typical_wake | 2.44 GHz | (tt only) | 329.3 | (tt only) | <= 500 | ns | extracted (core) | met |
-| stress_vds | 2.44 GHz | 2.226 | 2.367 | 2.501 | <= 3 | V | extracted (core) | met |
-| stress_vgd | 2.44 GHz | 1.818 | 1.994 | 2.109 | <= 3 | V | extracted (core) | met |
-| tail_current | 2.44 GHz | 24.87 | 25.21 | 25.65 | 24.2 to 26.2 | mA | extracted (core) | met |
-| tail_loop_overshoot | - | 0.000002 | 0.000008 | 0.5652 | <= 10 | % | extracted (core) | met |
+| typical_pout | 2.44 GHz | (tt only) | 11.31 | (tt only) | >= 10 | dBm | extracted (core) | met |
+| typical_lock | 2.4 GHz | (tt only) | 0.07268 | (tt only) | <= 36 | deg | extracted (core) | met |
+| typical_lock | 2.4835 GHz | (tt only) | 0.06512 | (tt only) | <= 36 | deg | extracted (core) | met |
+| typical_wake | 2.44 GHz | (tt only) | 328.9 | (tt only) | <= 500 | ns | extracted (core) | met |
+| stress_vds | 2.44 GHz | 2.239 | 2.382 | 2.520 | <= 3 | V | extracted (core) | met |
+| stress_vgd | 2.44 GHz | 1.759 | 1.916 | 2.028 | <= 3 | V | extracted (core) | met |
+| tail_current | 2.44 GHz | 24.87 | 25.22 | 25.66 | 24.2 to 26.2 | mA | extracted (core) | met |
+| tail_loop_overshoot | - | 0.01288 | 0.08727 | 0.5676 | <= 10 | % | extracted (core) | met |
 | iref_headroom | 2.44 GHz | 0.5475 | 0.6711 | 0.8538 | >= 0.35 | V | extracted (core) | met |
-| unlocked_case | - | (tt only) | 38160 | (tt only) | >= 360 | deg | extracted (core) | met |
-| rereq_wake | 2.44 GHz | (tt only) | 316.3 | (tt only) | <= 500 | ns | extracted (core) | met |
+| unlocked_case | - | (tt only) | 37800 | (tt only) | >= 360 | deg | extracted (core) | met |
+| rereq_wake | 2.44 GHz | (tt only) | 315.4 | (tt only) | <= 500 | ns | extracted (core) | met |
 | rereq_ready | 2.44 GHz | (tt only) | 393.6 | (tt only) | <= 500 | ns | extracted (core) | met |
-| rereq_ready_not_early | 2.44 GHz | (tt only) | 77.38 | (tt only) | >= 0 | ns | extracted (core) | met |
-| model_pout | - | 10.69 | 11.27 | 11.74 | >= 10 | dBm | model | met |
-| model_phase | - | (tt only) | 1.603 | (tt only) | <= 10 | deg | model | met |
-| nocarrier_pout | - | -90.39 | -89.42 | -88.64 | <= -30 | dBm | extracted (core) | met |
+| rereq_ready_not_early | 2.44 GHz | (tt only) | 78.20 | (tt only) | >= 0 | ns | extracted (core) | met |
+| model_pout | - | 10.93 | 11.51 | 11.99 | >= 10 | dBm | model | met |
+| model_phase | - | (tt only) | 0.9960 | (tt only) | <= 10 | deg | model | met |
+| nocarrier_pout | - | -88.95 | -87.80 | -86.82 | <= -30 | dBm | extracted (core) | met |
 | nocarrier_ready | - | 0 | 0 | 0 | <= 0 | rises | extracted (core) | met |
-| drop_off | 2.44 GHz | 18.36 | 21.74 | 24.82 | <= 100 | ns | extracted (core) | met |
-| drop_ready | 2.44 GHz | 78.04 | 79.98 | 83.11 | <= 94 | ns | extracted (core) | met |
-| late_wake | 2.44 GHz | 127.3 | 129.3 | 137.9 | <= 500 | ns | extracted (core) | met |
+| drop_off | 2.44 GHz | 18.01 | 20.98 | 23.95 | <= 100 | ns | extracted (core) | met |
+| drop_ready | 2.44 GHz | 0.07024 | 0.07136 | 0.07641 | <= 94 | ns | extracted (core) | met |
+| gap_ready_fall | 2.44 GHz | -4.009 | -2.679 | -2.249 | <= 94 | ns | extracted (core) | met |
+| gap_ready_not_early | 2.44 GHz | 72.87 | 78.10 | 80.55 | >= 0 | ns | extracted (core) | met |
+| late_wake | 2.44 GHz | 126.9 | 128.5 | 133.8 | <= 500 | ns | extracted (core) | met |
 | late_ready | 2.44 GHz | 206.2 | 206.2 | 206.2 | <= 500 | ns | extracted (core) | met |
-| late_ready_not_early | 2.44 GHz | 68.26 | 76.87 | 78.91 | >= 0 | ns | extracted (core) | met |
-| det_on_margin | - | 2.394 | 3.580 | 4.907 | >= 2 | dB | extracted (core) | met |
-| release_margin | - | 12.55 | 13.87 | 17.65 | >= 10 | dB | extracted (core) | met |
-| det_rise | - | 4.839 | 6.219 | 8.467 | <= 40 | ns | extracted (core) | met |
-| det_fall | - | 14.59 | 17.70 | 19.52 | <= 50 | ns | extracted (core) | met |
-| det_current | - | 36.01 | 37.13 | 37.82 | <= 50 | uA | extracted (core) | met |
-| pdown_iref | 85 C | 0.2926 | 0.5659 | 1.408 | <= 5 | uA | extracted (core) | met |
-| m5_rating_rf | 2.44 GHz | 0.6642 | 0.7125 | 0.8426 | <= 1.32 | V | extracted (core) | met |
-| m5_rating_wake | 2.44 GHz | 0.9984 | 1.038 | 1.232 | <= 1.32 | V | extracted (core) | met |
-| m5_rating_pdown | 85 C | 1.022 | 1.117 | 1.212 | <= 1.32 | V | extracted (core) | met |
+| late_ready_not_early | 2.44 GHz | 72.36 | 77.69 | 79.33 | >= 0 | ns | extracted (core) | met |
+| det_on_margin | - | 2.616 | 3.732 | 4.991 | >= 2 | dB | extracted (core) | met |
+| release_margin | - | 12.66 | 13.92 | 17.71 | >= 10 | dB | extracted (core) | met |
+| det_rise | - | 4.990 | 6.374 | 8.712 | <= 40 | ns | extracted (core) | met |
+| det_fall | - | 14.17 | 17.07 | 18.74 | <= 50 | ns | extracted (core) | met |
+| det_current | - | 35.64 | 37.56 | 38.36 | <= 50 | uA | extracted (core) | met |
+| pdown_iref | 85 C | 1.078 | 1.253 | 2.029 | <= 5 | uA | extracted (core) | met |
+| m5_rating_rf | 2.44 GHz | 0.6679 | 0.7266 | 0.8468 | <= 1.32 | V | extracted (core) | met |
+| m5_rating_wake | 2.44 GHz | 0.9983 | 1.037 | 1.232 | <= 1.32 | V | extracted (core) | met |
+| m5_rating_pdown | 85 C | 1.023 | 1.117 | 1.213 | <= 1.32 | V | extracted (core) | met |
+| fade_margin | 2.4 GHz | 2.000 | 2.000 | 2.000 | >= 1 | dB | extracted (core) | met |
+| fade_margin | 2.4835 GHz | 1.510 | 2.000 | 2.000 | >= 1 | dB | extracted (core) | met |
+| fade_refire | 2.4 GHz | 0 | 0 | 0 | <= 0 | rises | extracted (core) | met |
+| fade_refire | 2.4835 GHz | 0 | 0 | 0 | <= 0 | rises | extracted (core) | met |
+| det_on_margin_edges | 2.4 GHz | 2.737 | 3.843 | 5.090 | >= 2 | dB | extracted (core) | met |
+| det_on_margin_edges | 2.4835 GHz | 2.481 | 3.609 | 4.871 | >= 2 | dB | extracted (core) | met |
 
-Sources of this run's benches: carrier extracted (core); flow extracted (routed sequencer, stock flow); freerun extracted (core); model model; pdown extracted (core); pdown_iref extracted (core); rf extracted (core); rf_unlocked extracted (core); seq model, driven by the RTL and its netlist (Icarus); tailstep extracted (core); wake extracted (core); wake_drop extracted (core); wake_late extracted (core); wake_nocarrier extracted (core); wake_rereq extracted (core) (marks used: extracted (core), extracted (routed sequencer, stock flow), model, model, driven by the RTL and its netlist (Icarus)).
+Sources of this run's benches: carrier extracted (core); fade extracted (core); flow extracted (routed sequencer, stock flow); freerun extracted (core); model model; pdown extracted (core); rf extracted (core); rf_unlocked extracted (core); seq model, driven by the RTL and its netlist (Icarus); tailstep extracted (core); wake extracted (core); wake_carrier extracted (core); wake_nocarrier extracted (core); wake_rereq extracted (core) (marks used: extracted (core), extracted (routed sequencer, stock flow), model, model, driven by the RTL and its netlist (Icarus)).
 <!-- datasheet.py: generated part ends -->
 
 ## Plots

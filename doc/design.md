@@ -12,6 +12,9 @@ so that the whole meets the specification at every corner. Each figure names its
 - **run 13**: `bash .ci/run` on a clean clone of commit 8874cc0 (rfpost's drift reading mended, note
   48): the same values.csv as run 12, SIGNOFF PASS for both configurations, all five planted faults
   caught;
+- **run 15**: `bash .ci/run` on a clean clone of commit 8cd5fa9 (the gap and fade rows, the
+  trapezoidal rule, CF 0.608 pF, the injection pair at 2.25 mA idle): the README's and the datasheet's
+  tables;
 - **records**: the targets of doc/records.md, with their commits there;
 - **carrier sequencer runs**: `make seq-bench`, `seq-smoke`, `seq-netlist` and `bash flow/run.sh` on
   the sequencer and model with the carrier input, before their commit.
@@ -77,8 +80,9 @@ corners (Corners and mismatch) unless it names its own.
 | rereq_wake, rereq_ready, rereq_ready_not_early | wake_rereq | 2.44 GHz; tt | <= 500, <= 500, >= 0 ns |
 | model_pout; model_phase | model.pout_dbm; phase_err_deg | -; tt | >= 10 dBm; <= 10 deg |
 | nocarrier_pout, nocarrier_ready | wake_nocarrier.pmax_dbm, ready_rises | - | <= -30 dBm, <= 0 |
-| drop_off, drop_ready | wake_drop.off_ns, ready_lag_ns | 2.44 GHz | <= 100, <= 94 ns |
-| late_wake, late_ready, late_ready_not_early | wake_late.settle_ns, ready_ns, ready_margin_ns | 2.44 GHz | <= 500, <= 500, >= 0 ns |
+| drop_off, drop_ready | wake_carrier.off_ns, ready_lag_ns | 2.44 GHz | <= 100, <= 94 ns |
+| gap_ready_fall, gap_ready_not_early | wake_carrier.gap_ready_lag_ns, gap_ready_margin_ns | 2.44 GHz | <= 94, >= 0 ns |
+| late_wake, late_ready, late_ready_not_early | wake_carrier.settle_ns, ready_ns, ready_margin_ns | 2.44 GHz | <= 500, <= 500, >= 0 ns |
 | pdown_iref | pdown.ipd_iref_ua | 85 C | <= 5 uA |
 | core_startup | core.startup_ns | tt, ss_hot, ff_cold | <= 100 ns |
 
@@ -278,7 +282,7 @@ lists only the leaves.
 The baluns are bench fixtures (benches/baluns.spice), never drawn: coupled inductors with k = 0.8, every
 L and C with the series resistance of Q = 10 at 2.44 GHz, scaled together by the parameter fx (make
 fixture). Such a balun passes about 1 - Q_L/Q_U of the drain power, so the tank runs at a low loaded Q.
-- balun_out: halves 0.799 nH, secondary 1.422 nH, 1.15 pF on the secondary, 0.60 pF (CF) across the
+- balun_out: halves 0.799 nH, secondary 1.422 nH, 1.15 pF on the secondary, 0.608 pF (CF) across the
   drains. Fixed capacitance here, not in the core, as a cap_cmim would carry its corners' +-10 % into
   f_free; fixture values with no spread, as the datasheet says.
 - balun_in: 4.7 nH primary, two 23 nH halves, matching 50 ohm to RT, the gates and the pair's large-signal
@@ -496,27 +500,35 @@ benches/wake.sp, post benches/wakepost.py; param fin. burst_seq in d_cosim, its 
 detector's output. The reference current is gated on with en at the request edge (design review R40).
 The carrier has on and off edges, t_con and t_coff (2 ns ramps, a B source times the sine); here on
 from 1 ns. rst_n released at 5 ns; en and burst_req rise at 15.75 ns, 0.125 ns after a clock edge;
-burst_req falls at 595.75 ns. wakepost takes the output's fundamental each input period, final values
+burst_req falls at 505.75 ns, the run ends at 672 ns. wakepost takes the output's fundamental each input period, final values
 over the 80 ns before the burst's end, and prints settle_ns (last period outside 1 dB or 20 deg),
 ready_ns, ready_margin_ns, vgt_droop_pct, tail_without_inj_ns (0 by design), stress and m5_vmax_v.
 Rows wake, ready_in_time, ready_not_early, typical_wake, m5_rating_wake.
 
-### wake_nocarrier, wake_drop, wake_late
+### wake_nocarrier, wake_carrier
 
-The wake bench with the carrier's edges moved; wakepost prints by scenario:
-- no carrier (wake_nocarrier.sp): pmax_dbm, the largest load power in any 20 ns window, and
-  ready_rises. Rows nocarrier_pout, nocarrier_ready.
-- carrier lost, request held (wake_drop.sp, t_coff within the run): settle and ready before the loss;
-  det_fall_ns; ready_lag_ns, ready's fall after the detector's; off_ns, from the loss to the start of
-  the last 20 ns window above -30 dBm. Rows drop_off, drop_ready.
-- late carrier (wake_late.sp, 200 ns after the request edge): settle and ready counted from the
-  carrier. Rows late_wake, late_ready, late_ready_not_early.
+The wake bench with the carrier's edges moved, and a gap (t_g0 to t_g1, a second envelope source);
+wakepost prints by scenario:
+- no carrier (wake_nocarrier.sp, the request held to the end at 600 ns): pmax_dbm, the largest load
+  power in any 20 ns window, and ready_rises. Rows nocarrier_pout, nocarrier_ready.
+- late, gapped, lost (wake_carrier.sp, 865 ns): the carrier 200 ns after the request edge (215.75 ns),
+  while the bias settles; settle and ready counted from it, final values over the 80 ns before the gap.
+  Rows late_wake, late_ready, late_ready_not_early. A 26 ns gap after ready (450 to 476 ns):
+  gap_tail_stop_ns (the tail's stop after the gap's start), gap_ready_lag_ns (ready's fall after the
+  tail's stop; ready held to the loss reads the span to it), gap_back_ns (the output back within 1 dB
+  and 20 deg of its swing and phase before the gap, from the carrier's return), gap_ready_margin_ns
+  (ready high again less that time). Rows gap_ready_fall, gap_ready_not_early (design review R41,
+  R45). The carrier lost at 745 ns, after ready's return at the slowest clock phase (703 ns at
+  ss_hot), the request held: det_fall_ns; ready_lag_ns, ready's fall after the detector's; off_ns,
+  from the loss to the start of the last 20 ns window above -30 dBm. Rows drop_off, drop_ready. It
+  fails if the tail does not stop in the gap, ready does not rise again before the loss, or ready is
+  not high at the loss.
 
 ### wake_rereq
 
 tests/cases/wake_rereq.sp: the request dropped after ready (465.75 ns) and back three counts later
 (559.5 ns); seen at 640.6 ns, after tail and injection dropped, so counted again from the bias step,
-the longest case. Figures from the re-request edge. Rows rereq_*.
+the longest case. Figures from the re-request edge; the request falls again at 1049.5 ns, the run ends at 1055 ns. Rows rereq_*.
 
 ### pdown, pdown_iref
 
@@ -656,8 +668,11 @@ core_startup. On commit b76f691's drawing: f_free 2.2988 GHz at tt, start-up 5.0
 ss_hot has the least headroom and slowest wake; ss_cold_1v6 the highest f_free, ff_hot_1v4 the lowest
 f_free and Pout; ff_hot the least PAE, most leakage; make grid shows they bound all 27 crossings.
 Mismatch: 10 fixed-seed samples; pair halves and S3/S4 are separate instances, and one instance of m
-cells draws once for the device, as interleaved cells would. Options: gear, reltol 1e-4 (the hv MOS
-otherwise stop on "timestep too small"), trtol 20 (against 7 at tt: rf 32 % faster, 0.01 dB of Pout).
+cells draws once for the device, as interleaved cells would. Options: the trapezoidal rule at reltol 3e-4,
+trtol 20: f_free within 1.6 MHz of reltol 1e-5, where gear at the former 1e-4 read it 7.8 MHz low, and
+half gear's steps (doc/records.md, Time step; doc/failures.md, note 50). Gear at looser tolerances
+put a 0.09 V step on M5's terminal voltages. A capacitor's current rings from step to step after an
+edge under this rule: a current is read signed over whole periods or edges, never rectified.
 
 ## Planted faults
 
