@@ -151,7 +151,7 @@ datasheet; five planted faults.
 
 ## Commands
 
-    make          # the whole circuit at typical through `signoff sim`, then a table of results
+    make          # the whole circuit at typical through `signoff sim`, four benches side by side, then a table
     make test     # known-answer tests of the project's measurements, then every configuration in
                   # signoff/ through `signoff run`, then signoff/pending
 
@@ -217,7 +217,7 @@ loaded machine; its longest run; the bench's time-out, at least three times its 
 
 The faults check: 10.4 minutes, each fault's row at every corner (the tail-ratio fault's model bench
 the longest); signoff/pa_core.toml about a minute; the build and the measurement tests about a minute.
-`make` (the four typical benches side by side): MAKE_TIME.
+`make` (the four typical benches side by side): 249 s from a fresh clone of commit 8cd5fa9, on the quiet machine after run 15 (the pdown run the longest).
 
 ## Documents
 

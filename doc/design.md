@@ -536,7 +536,7 @@ benches/pdown.sp, one transient at 85 C, en low throughout, the sequencer's netl
 (build/seq/burst_seq.spice) on its own supply VDDS at vdd, so that its current reads apart from the
 analog one on VDD. The timeline: rst_n released at 20 ns, the clock running, carrier and reference off;
 the logic over six whole clock periods from 40 ns (ipd_logic_ua, VDDS) and the clock pin's charge
-(ipd_clk_ua, the rising edges' charge as a driver on vdd would draw it); the -3 dBm carrier on at
+(ipd_clk_ua, the charge a driver on vdd would give: the pin's signed current from each rising edge to the next fall); the -3 dBm carrier on at
 230 ns; 60 ns later two windows of 49 whole carrier periods (20.1 ns each) on VDD, the second read
 (ipd_analog_ua), the first its settling check (ipd_settle_ua, the second less the first); iref stepped
 on at 330.7 ns with en still low and read likewise 60 ns later, less its own 50 uA (ipd_iref_analog_ua,
