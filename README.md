@@ -116,11 +116,15 @@ Project rows (not locked):
 | unlocked_case, rf at 1.90 GHz | 37800 deg | (tt only) | >= 360 deg | met: it slips, as it must |
 | rereq_wake / rereq_ready / rereq_ready_not_early | 315.4 / 393.6 / 78.2 ns | (tt only) | 500 / 500 / 0 ns | met |
 
-Outside CI (doc/records.md): the 27 crossings of process, supply and temperature, the fixture's
-tolerance, the lock range at every corner and Magic's one-device-a-finger netlist against the merged
-one were last recorded on the circuit before the injection pair's bias was doubled and before the
-trapezoidal rule (commit 41ee72d: every binding row held at all 27 crossings; per finger f_free +3.1
-MHz, Pout +0.037 to +0.055 dB at tt); not re-run on run 15's circuit.
+Outside CI, on run 15's circuit (doc/records.md, `make grid` on a clean clone of commit 8cd5fa9),
+every binding row holds at all 27 crossings of process, supply and temperature: f_free 2.4122 to
+2.4733 GHz, start-up 22.93 ns at most; rf at 2.40, 2.44 and 2.4835 GHz (81 runs): Pout 10.81 dBm at
+2.44 GHz or more (10.47 dBm at 2.4835 GHz, ff, 1.4 V, 85 C), PAE 23.55 % at 2.44 GHz or more, S11
+-9.98 dB or better, drift 1.26 deg at most; wake at 2.44 GHz from power-down: settle 333.0 ns at most,
+ready 406.2 ns; power-down at the nine 85 C crossings 1.69 uA at most (2.12 uA with iref left on). The fixture's tolerance, the lock range at
+every corner and Magic's one-device-a-finger netlist against the merged one were last recorded on the
+circuit before the injection pair's bias was doubled and before the trapezoidal rule (commit 41ee72d:
+per finger f_free +3.1 MHz, Pout +0.037 to +0.055 dB at tt); not re-run on this circuit.
 
 Planted faults, each caught in run 15's `signoff run`: the cross-coupled gates tied to their own
 drains (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,

@@ -106,7 +106,7 @@ The RF core, drawn (Layout). Its job: oscillate at f_free inside the band at eve
 carrier, carry a regulated tail, and switch injection and tail at the sources so that the bias nodes
 charge once. Sizes (reasons beside the devices in cells/pa_core.spice):
 - M1/M2, 13 cells of 2 x 10 um: the tail at ss_hot with vt at 0.13 V (doc/failures.md, note 11).
-- M3/M4, 5 cells of 2 x 10 um, ~4 mA; S3/S4 10 cells, ~17 ohm on, separate so that the sources stay
+- M3/M4, 5 cells of 2 x 10 um, 2.25 mA each idle (pa_bias's replica), about 3 mA locked; S3/S4 10 cells, ~17 ohm on, separate so that the sources stay
   independent. CN3/CN4 (~33 fF, M3/M4's Cgd) neutralise the drains' feedback to the gates; RT (~3 kohm
   rppd) sets the input conductance balun_in matches.
 - M5, thin oxide, 120 cells of 2 x 3 um / 0.3 um, in triode with vgt at most ~1.05 V; S5, 120 cells
