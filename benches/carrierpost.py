@@ -31,15 +31,14 @@ def peak_before(t, v, tc, span):
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    (t_on, t_off, t_tenl, t_r0, t_r1, t_r2, p_lo, p_hi, fin,
-     vsup) = run_log_values(d, "carrier_times", WHO, 10)
+    (t_on, t_off, t_tenl, t_r0, t_end, t_max, fin, vsup) = run_log_values(d, "carrier_times", WHO, 8)
     (ft_v,) = run_log_values(d, "ft_v", WHO, 1)
-    if not (0 < t_on < t_off < t_tenl <= t_r0 < t_r1 < t_r2) or not p_lo < p_hi:
+    if not (0 < t_on < t_off < t_tenl <= t_r0 < t_end <= t_max):
         fail(WHO, "the timeline in run.log is out of order")
     if not (ft_v > 0 and fin > 0 and vsup > 0):
         fail(WHO, "ft_v, fin and vsup must be positive")
-    t, (vp, vn, car, rfo) = read_wrdata(os.path.join(d, "carrier_wave.txt"), 4, WHO, paired=False)
-    if t[0] > 0 or t[-1] < t_r2:
+    t, (vp, vn, car, rfo, pw) = read_wrdata(os.path.join(d, "carrier_wave.txt"), 5, WHO, paired=False)
+    if t[0] > 0 or t[-1] < t_end * (1 - 1e-5):  # t_end as echo prints it, 6 digits
         fail(WHO, "the waveforms do not cover the timeline")
     vd = vp - vn
     per = 1.0 / fin
@@ -60,13 +59,20 @@ def main():
     if t_quiet > t_tenl - 5 * per:
         fail(WHO, "the output never fell below -30 dBm after the carrier's loss")
 
-    # ramps in dB: once up, once down, one edge each
-    t_det = first(up, t_r0, t_r1, "rising edge of carrier on the ramp up")
-    t_rel = first(dn, t_r1, t_r2, "falling edge of carrier on the ramp down")
-    if len(up[(up > t_r0) & (up < t_r2)]) != 1 or len(dn[(dn > t_r0) & (dn < t_r2)]) != 1:
+    # the ramp in dB: up to its turn, then down, one edge each
+    ramp = t >= t_r0
+    k_top = int(np.flatnonzero(ramp)[0] + np.argmax(pw[ramp]))
+    t_top = float(t[k_top])
+    if not (t_r0 < t_top < t_end):
+        fail(WHO, "the ramp has no turn between its start and the run's end")
+    t_det = first(up, t_r0, t_top, "rising edge of carrier on the ramp up")
+    t_rel = first(dn, t_top, t_end, "falling edge of carrier on the ramp down")
+    if len(up[up > t_r0]) != 1 or len(dn[dn > t_r0]) != 1:
         fail(WHO, "carrier chattered on the ramps")
-    p_det = p_lo + (p_hi - p_lo) * (t_det - t_r0) / (t_r1 - t_r0)
-    p_rel = p_hi - (p_hi - p_lo) * (t_rel - t_r1) / (t_r2 - t_r1)
+    p_det = float(np.interp(t_det, t, pw))
+    p_rel = float(np.interp(t_rel, t, pw))
+    if not (pw[np.flatnonzero(ramp)[0]] < p_det and pw[-1] < p_rel):
+        fail(WHO, "the ramp does not pass the turn-on from below and the release to below")
     v_det = peak_before(t, vd, t_det, per)
     v_rel = peak_before(t, vd, t_rel, per)
 

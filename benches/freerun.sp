@@ -1,6 +1,12 @@
 * freerun: purl-lock's blocks with no carrier, the core's carrier input tied high; f_free, start-up, stress
 .param iref_dc=50u
+* tail enabled at t_ten, the bias settled from the operating point; the run ends 170 ns later
+.param t_ten=10n
 .csparam vsup={vdd}
+.csparam t_k={t_ten+0.1n}
+.csparam t_fa={t_ten+130n}
+.csparam t_f0={t_ten+150n}
+.csparam tstop={t_ten+170n}
 .include $ROOT/benches/baluns.spice
 
 VDD vdd 0 {vdd}
@@ -8,7 +14,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref {iref_dc}
 VBE bias_en 0 {vdd}
 VIE inj_en 0 {vdd}
-VTE tail_en 0 pwl(0 0 250n 0 250.1n {vdd})
+VTE tail_en 0 pwl(0 0 {t_ten} 0 {t_ten+0.1n} {vdd})
 * input balun terminated: the 50 ohm source resistance, no carrier
 RS rfi 0 50
 XBI rfi inp inn vbinj balun_in
@@ -22,25 +28,25 @@ CWGT vgt 0 20f
 XBO outp outn vdd rfo balun_out
 RL rfo 0 50
 * the kick: 6 uA for 1 ns into outp and out of outn at tail enable, ~1 mV on the ~175 ohm tank
-IKICK outn outp pulse(0 6u 250.1n 0.1n 0.1n 1n 1)
+IKICK outn outp pulse(0 6u {t_ten+0.1n} 0.1n 0.1n 1n 1)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(rfo) v(inp) v(inn) v(vt) v(xcore.s3) v(xcore.s4)
-tran 4p 420n 0 8p
+tran 4p $&tstop 0 8p
 let vdo = v(outp) - v(outn)
 let avdo = abs(vdo)
 * final swing: the peak of |v(outp) - v(outn)| over the last 20 ns
-meas tran amp_fin max avdo from=400n to=420n
+meas tran amp_fin max avdo from=$&t_f0 to=$&tstop
 let amp90 = 0.9*amp_fin
 let m_tsu = -1
-meas tran m_tsu when avdo=amp90 cross=1 from=250.1n
-let startup_ns = (m_tsu - 250.1n)*1e9
-* frequency from 60 whole periods starting at 380 ns
+meas tran m_tsu when avdo=amp90 cross=1 from=$&t_k
+let startup_ns = (m_tsu - t_k)*1e9
+* frequency from 60 whole periods starting 130 ns after the tail's enable
 let m_ta = -1
 let m_tb = -1
-meas tran m_ta when vdo=0 rise=1 from=380n
-meas tran m_tb when vdo=0 rise=61 from=380n
+meas tran m_ta when vdo=0 rise=1 from=$&t_fa
+meas tran m_tb when vdo=0 rise=61 from=$&t_fa
 let swing_diff_v = amp_fin
 * stress over the whole run, start-up included (design review R6)
 let vds1 = abs(v(outp) - v(vt))
@@ -60,7 +66,7 @@ let vds_peak_v = max(max(pk_vds1, pk_vds2), max(pk_vds3, pk_vds4))
 let vgd_peak_v = max(pk_vgd12, max(pk_vgd3, pk_vgd4))
 if amp_fin < 0.5
   echo "freerun: no oscillation, final differential swing below 0.5 V: start-up read as the whole run"
-  let startup_ns = (420n - 250.1n)*1e9
+  let startup_ns = (tstop - t_k)*1e9
   echo "startup_ns = $&startup_ns"
 else
   if m_tsu < 0
@@ -70,7 +76,7 @@ else
   end
 end
 if m_ta < 0 or m_tb < 0
-  echo "freerun: fewer than 61 rising crossings after 380 ns"
+  echo "freerun: fewer than 61 rising crossings 130 ns after the tail's enable"
 else
   let fosc_ghz = 60/(m_tb - m_ta)/1e9
   echo "fosc_ghz = $&fosc_ghz"

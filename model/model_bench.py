@@ -115,7 +115,7 @@ def main():
     # block runs, one at a time (one thread, as signoff schedules it)
     fr = deck("benches/freerun.sp", "freerun", after_tran=(
         "set wr_singlescale", "wrdata freerun_wave.txt v(outp) v(outn) v(rfo)",
-        'echo "freerun_times = 250.1e-9 420e-9"'))
+        'echo "freerun_times = $&t_k $&tstop"'))
     ngspice(fr)
     try:
         f_free = model_fit.figure(os.path.join(fr, "run.log"), "fosc_ghz") * 1e9

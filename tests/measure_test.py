@@ -623,7 +623,7 @@ def merge_refuses_missing_file():
 
 # ---- the carrier detector bench: carrier_wave.txt and run.log as carrier.sp writes them ----
 CARRIERPOST = os.path.join(ROOT, "benches", "carrierpost.py")
-CD_T = dict(t_on=10e-9, t_off=70e-9, t_tenl=130e-9, t_r0=140e-9, t_r1=340e-9, t_r2=540e-9)
+CD_T = dict(t_on=10e-9, t_off=70e-9, t_tenl=130e-9, t_r0=140e-9, t_r1=340e-9, t_r2=500e-9)
 CD_PLO, CD_PHI = -12.0, -4.0
 CD_G = 1.2  # gate amplitude, V peak differential, at -3 dBm
 
@@ -657,9 +657,11 @@ def cd_logic(t, edges, vsup=VSUP):
     return v
 
 
-def cd_files(edges=None, quiet=30e-9, ft=0.05, log=True, cols=4, seed=5):
+def cd_files(edges=None, quiet=30e-9, ft=0.05, log=True, cols=5, seed=5, turn=True):
     t = grid(CD_T["t_r2"], 4e-12, 12e-12, seed)
     p = cd_power(t)
+    if not turn:
+        p = np.where(t >= CD_T["t_r0"], np.minimum(CD_PHI, CD_PLO + 0.04e9 * (t - CD_T["t_r0"])), p)
     a = np.where(p > -100, CD_G * 10 ** ((p + 3) / 20), 0.0)
     s = np.sin(W * t)
     vp, vn = 0.9 + a / 2 * s, 0.9 - a / 2 * s
@@ -670,9 +672,9 @@ def cd_files(edges=None, quiet=30e-9, ft=0.05, log=True, cols=4, seed=5):
     loud = (t > CD_T["t_on"] + 20e-9) & (t < CD_T["t_off"] + quiet)
     rfo = np.where(loud, 1.0, 0.002) * np.sin(W * t + 0.3)
     c = CD_T
-    times = f"{c['t_on']} {c['t_off']} {c['t_tenl']} {c['t_r0']} {c['t_r1']} {c['t_r2']} {CD_PLO} {CD_PHI} {FIN} {VSUP}"
+    times = f"{c['t_on']} {c['t_off']} {c['t_tenl']} {c['t_r0']} {t[-1]} {c['t_r2']} {FIN} {VSUP}"
     log_text = f"ft_v = {ft}\ncarrier_times = {times}\n" if log else f"carrier_times = {times}\n"
-    return {"carrier_wave.txt": wrdata(t, [vp, vn, car, rfo][:cols], paired=False), "run.log": log_text}
+    return {"carrier_wave.txt": wrdata(t, [vp, vn, car, rfo, p][:cols], paired=False), "run.log": log_text}
 
 
 @test
@@ -747,7 +749,12 @@ def carrier_refuses_missing_ft_line():
 
 @test
 def carrier_refuses_garbled_columns():
-    return refused(*run(CARRIERPOST, cd_files(cols=3)))
+    return refused(*run(CARRIERPOST, cd_files(cols=4)))
+
+
+@test
+def carrier_refuses_ramp_without_turn():
+    return refused(*run(CARRIERPOST, cd_files(turn=False)))
 
 
 # ---- the fade bench: fade_wave.txt and run.log as fade.sp writes them ----

@@ -39,7 +39,7 @@ primary, -3 dBm available; the supply; iref, 50 uA; clk, 32 MHz; en and burst_re
 
 Unless a row says otherwise: corner tt (1.5 V, 27 C); carrier at 2.44 GHz, -3 dBm available from 50
 ohm through balun_in; output through balun_out into 50 ohm; iref 50 uA; enables high from t = 0 (rf,
-tailstep; freerun raises tail_en at 250 ns, with no carrier) or stepped by burst_seq on the 32 MHz
+tailstep; freerun raises tail_en at 10 ns, with no carrier) or stepped by burst_seq on the 32 MHz
 clock (wake, pdown). Corners and mismatch are those of
 doc/design.md, Corners and mismatch.
 

@@ -491,8 +491,11 @@ lock, s11, pdc, hd3, typical_pout, typical_lock, stress_*, m5_rating_rf, tail_cu
 
 benches/freerun.sp: pa_core, pa_bias and carrier_det instantiated directly, the core's carrier input
 tied high (design review R35), so that start-up and f_free stay shown. No carrier; bias and injection
-on from 0; tail_en at 250 ns with a ~1 mV kick. Prints fosc_ghz (60 periods after 380 ns), startup_ns
-(to 90 % of the final swing), swing_diff_v and stress peaks. Rows startup, fosc, fosc_mismatch.
+on from 0, settled from the operating point; tail_en at t_ten (10 ns) with a ~1 mV kick, the run 170 ns
+beyond it. Prints fosc_ghz (60 periods from 130 ns after the enable), startup_ns (to 90 % of the final
+swing, the peak over the last 20 ns), swing_diff_v and stress peaks. Rows startup, fosc,
+fosc_mismatch. The enable at 250 ns of the former timeline read the same figures to the digit at tt
+and ss_hot (doc/records.md, The sign-off's cost, second round): nothing settles before it.
 
 ### wake
 
@@ -561,26 +564,39 @@ no carrier, tail off, bias_en at 20 ns, inj_en at 620 ns (note 23).
 
 ### carrier
 
-benches/carrier.sp, post benches/carrierpost.py: two circuits in one transient. The product, purl_lock
-through both baluns, bias settled from the operating point: a -3 dBm carrier stepped on at 10 ns and
-off at 70 ns with the tail enabled (det_rise_ns, det_fall_ns from the step to the detector's output at
-vdd/2; out_off_ns, the load under -30 dBm after the loss), then tail_en low and the carrier ramped in
-dB from -12 to -4 dBm and back over 400 ns (det_on_dbm and det_off_dbm where the output rises and
-falls; det_on_margin_db = -3 - det_on_dbm; det_hyst_db; det_on_v and det_off_v, the gates' peak
-differential swing there). The feedthrough copy: pa_core, pa_bias and carrier_det instantiated directly
-with the core's carrier input on vdd, no carrier, kicked into free running: ft_v, the gates' peak
-differential swing once steady, ft_det_max_v (its detector stays low), det_idd_ua (the detector's own
-supply and bias current through two ammeters). release_margin_db = 20 log10(det_off_v / ft_v). Rows
-det_on_margin (and over mismatch), release_margin (and over mismatch), det_rise, det_fall,
-det_current. The ramps climb and fall 0.04 dB/ns. On a ramp the detector's output lags the gates'
-swing by about 10 ns rising and 13 ns falling (the comparator at small overdrive; the hold capacitor
-follows the ramp's envelope, 1.4 mV/ns against the sink's 20), so det_on_dbm reads about 0.4 dB above
-the static threshold and det_off_dbm 0.5 dB below it, each on the pessimistic side of its row. A
-steeper ramp moves each reading by that lag times the added slope, and a 20 ps step limit moved
-det_on_dbm 0.19 dB and ran slower (doc/records.md), so the timeline stays. Its range, -13 to -4 dBm: a
-release 1.5 dB below the lowest of corners and mismatch (about -11.4 dBm read, ss_cold_1v6) still
-reads, within 0.1 dB of the ramp's end; a turn-on 1.5 dB above the highest (-5.3 dBm, ff_hot_1v4)
-would read above -4 dBm and find no edge, and would miss det_on_margin's 2 dB in any case.
+benches/carrier.sp, post benches/carrierpost.py: one circuit, purl_lock through both baluns (its blocks
+instantiated as cells/purl_lock.spice wires them, the detector's supply and bias through two ammeters
+and the core's carrier input through a switch), bias settled from the operating point, in two
+transients on one sample (ngspice `alterparam` and `reset`; a sample keeps its mismatch across them).
+
+The feedthrough pass (ft=1): the core's carrier input on vdd, no carrier behind the 50 ohm source
+resistance, tail_en at 1 ns and a 6 uA kick at 2 ns, 142 ns: ft_v, the gates' peak differential swing
+from 100 to 140 ns, ft_det_max_v (the detector stays low on it), det_idd_ua (the detector's own supply
+and bias current over that window).
+
+The product's pass (ft=0): the detector's output on the core's carrier input. A -3 dBm carrier stepped
+on at 10 ns and off at 60 ns with the tail enabled (det_rise_ns, det_fall_ns from the step to the
+detector's output at vdd/2; out_off_ns, the load under -30 dBm after the loss), tail_en low at 110 ns,
+then from 115 ns a ramp in dB at 0.04 dB/ns from -12 dBm, set by behavioural sources from the
+detector within the run: up until 25 ns (1 dB) after the detector's output rises (-4 dBm at most),
+then down; the run stops (ngspice `stop when`) 2 dB under the detector's release, 565 ns at most.
+carrierpost reads the available power written beside the waveforms: det_on_dbm and det_off_dbm where
+the output rises before the ramp's turn and falls after it (one edge each, or the run fails);
+det_on_margin_db = -3 - det_on_dbm; det_hyst_db; det_on_v and det_off_v, the gates' peak differential
+swing there. release_margin_db = 20 log10(det_off_v / ft_v). Rows det_on_margin (and over mismatch),
+release_margin (and over mismatch), det_rise, det_fall, det_current.
+
+On a ramp the detector's output lags the gates' swing by about 10 ns rising and 13 ns falling (the
+comparator at small overdrive; the hold capacitor follows the ramp's envelope, 1.4 mV/ns against the
+sink's 20), so det_on_dbm reads about 0.4 dB above the static threshold and det_off_dbm 0.5 dB below
+it, each on the pessimistic side of its row. A steeper ramp moves each reading by that lag times the
+added slope, and a 20 ps step limit moved det_on_dbm 0.19 dB and ran slower (doc/records.md), so the
+slope and step stay. The ramp's start, -12 dBm, is 3 dB under the lowest turn-on of corners and
+mismatch (-8.96 dBm, ss_cold_1v6, run 15): 75 ns of ramp before it. The turn 1 dB above the turn-on
+lets the lag settle before the descent, which reaches the release 3.4 to 3.7 dB later; the two
+passes and the ramp's turn and end read every figure as the former single transient with a fixed
+-13 to -4 dBm ramp and a second circuit did, at half its cost (doc/records.md, The sign-off's cost,
+second round).
 
 ### fade
 
@@ -588,7 +604,7 @@ benches/fade.sp, post benches/fadepost.py; param fin (the band edges). Two circu
 on one sample, one 50 ohm source each from one carrier. (a) The product, purl_lock through both baluns,
 bias settled from the operating point, every enable high. (b) pa_core, pa_bias and carrier_det
 instantiated directly, the core's carrier input on vdd so that its tail runs on, through its own
-balun_in; tail_en at 1 ns and a kick at 2 ns, as the carrier bench's feedthrough copy. The timeline
+balun_in; tail_en at 1 ns and a kick at 2 ns, as the carrier bench's feedthrough pass. The timeline
 (design review R47), the carrier's available power set by behavioural sources from (a)'s detector
 within the run: a ramp up from -9.5 dBm at 0.04 dB/ns, as the carrier bench's, until the detector
 rises (held as the turn-on; the tail starts then); -3 dBm for 25 ns; a step to 1 dB under that held

@@ -109,6 +109,64 @@ falling one, a charge, it gives 0.263 uA. Then ipd_ua 0.902 (logic 0.631, clock 
 and 0.597 on the former circuit: the analog currents, averages of a few nA over 49 carrier periods,
 differ by up to 0.35 uA between the methods, 7 % of the 5 uA limit.
 
+## The sign-off's cost, second round: freerun, carrier, model, commit b99b700 (design review R43)
+
+Single `signoff sim` runs, extracted core, one ngspice thread each, on a machine shared with two other
+workers (load 4 to 7 on 8 cores); run 15's times were taken under CI's own load, so the times compare
+only roughly. Figures are compared with run 15's (clean clone of 8cd5fa9, the same circuit).
+
+**freerun: the tail enabled at 10 ns, not 250 ns.** The bias is settled from the operating point at
+t = 0; every window keeps its place after the enable (fosc_ghz from 130 ns after it, the final swing
+over its last 20 ns at 150 to 170 ns after it). 420 ns became 180 ns.
+
+| corner | startup_ns | fosc_ghz | swing_diff_v | vds_peak_v | vgd_peak_v | run, s |
+|---|---|---|---|---|---|---|
+| tt, run 15 | 16.3376 | 2.44385 | 1.49921 | 2.20052 | 1.49921 | 53 |
+| tt, enable at 10 ns | 16.3376 | 2.44385 | 1.49921 | 2.20052 | 1.49921 | 28 |
+| ss_hot, run 15 | 27.1712 | 2.44101 | 1.49423 | 2.08207 | 1.49423 | 53 |
+| ss_hot, enable at 10 ns | 27.1711 | 2.44101 | 1.49423 | 2.08207 | 1.49423 | 26 |
+
+The model bench at tt on it (its freerun read from the deck's own enable and end): f_free_ghz 2.44385,
+half_range_mhz 121.945, k_inj 0.2712, tau_osc_ns 2.68, tau_bias_ns 33.39, r_d_ohm 91.36, pout_dbm
+11.5146, wake_ns 224, idd_ma 32.76, pout_err_db 0.2046, phase_err_deg 0.996: run 15's, each to the digit
+printed; 271 s against 376 s.
+
+**carrier: the ramp turned and stopped by the detector, and one circuit in two passes.** (1) The ramp
+from -12 dBm (was -13), turned 1 dB after the detector's output rises (was at -4 dBm), stopped 2 dB
+under its release (was at -13 dBm): at tt the run ends at 408.7 ns (was 565). (2) The feedthrough copy,
+a second circuit through the whole run, replaced by a first transient of 142 ns on the product's own
+devices with the core's carrier input switched to vdd (`alterparam`, `reset`), then the product's
+transient.
+
+| run | det_on_dbm | det_off_dbm | det_rise_ns | det_fall_ns | release_margin_db | ft_v, V | det_idd_ua | run, s |
+|---|---|---|---|---|---|---|---|---|
+| tt, run 15 | -6.732 | -9.172 | 6.374 | 17.07 | 13.92 | 0.109847 | 37.5611 | 163 |
+| tt, (1) | -6.732 | -9.172 | 6.374 | 17.07 | 13.92 | 0.109848 | 37.5611 | 110 |
+| tt, (1) and (2) | -6.732 | -9.172 | 6.374 | 17.07 | 13.92 | 0.109847 | 37.5611 | 75 |
+| ss_cold_1v6, run 15 | -7.991 | -10.43 | 4.99 | 16.21 | 14.59 | 0.0857246 | 37.7971 | 157 |
+| ss_cold_1v6, (1) and (2) | -7.991 | -10.43 | 4.99 | 16.22 | 14.58 | 0.085729 | 37.7971 | - |
+| ss_cold_1v6 sample 1, run 15 | -8.959 | -11.62 | 4.708 | 18.29 | 13.38 | 0.0859442 | 38.3877 | - |
+| ss_cold_1v6 sample 1, (1) and (2) | -8.959 | -11.62 | 4.708 | 18.29 | 13.31 | 0.0866674 | 37.3917 | - |
+| ss_cold_1v6 sample 2, run 15 | -7.961 | -10.39 | 4.996 | 15.85 | 14.83 | 0.0838226 | 37.2927 | - |
+| ss_cold_1v6 sample 2, (1) and (2) | -7.961 | -10.39 | 4.996 | 15.85 | 14.57 | 0.0862381 | 37.8224 | - |
+
+At the corners the figures agree to the digit (the feedthrough pass's 1 ohm switch on the core's
+carrier input moves ft_v by 5e-6 V). Over mismatch ft_v and det_idd_ua now differ: the former copy was a
+second set of devices with its own mismatch draw, so a sample's release was set against another
+chip's feedthrough and another detector's current; the two passes read both on the sample's own
+devices, as the rows mean them. In writing the pass's switch a B source read `{1-ft}*2*...` as
+`1-ft*2*...`: ngspice puts a braced parameter expression into a B source's text without brackets, so
+the deck brackets its own, `(1-ft)`.
+
+**Looked at and left.** (a) An event-driven instance in the circuit holds the step: the rf deck at tt
+with nothing else added took 37,923 points (the 8 ps limit), with one XSPICE adc_bridge on a constant
+input 60,488, on a 32 MHz clock 60,590, and with burst_seq in d_cosim beside it 60,605, its steps
+falling to 1.3 to 2 ps at the same phases of every carrier period; no option was found that restores
+the step, and the sequencer must act in the wake runs, so the wake benches keep it. (b) The Newton
+tolerances on the rf deck at tt: abstol 1e-9 took 7 % fewer iterations, vntol 1e-5 1 %; not worth a
+change of accuracy. (c) rf's 100 ns before its 200 ns window: at ss_hot the output comes within 0.1 dB
+and 2 deg of its final value only 106 to 123 ns after the start (run 15), so it stays.
+
 ## The sign-off's cost: pdown, carrier, model, commit 4da2f88 (design review R43, R46)
 
 Single `signoff sim` runs at 85 C (pdown) or at the corner named, extracted core, one ngspice thread
