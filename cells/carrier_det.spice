@@ -16,12 +16,17 @@ XDP0 pb bias_en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * rectifier: the larger of inp, inn less a Vgs, held on CH
 * 1 um / 1 um: ~4 fF on each gate, Vth sigma ~7 mV
-XMRP vdd inp vpk vss sg13_hv_nmos w=1u l=1u ng=1
-XMRN vdd inn vpk vss sg13_hv_nmos w=1u l=1u ng=1
+XMRP vdr inp vpk vss sg13_hv_nmos w=1u l=1u ng=1
+XMRN vdr inn vpk vss sg13_hv_nmos w=1u l=1u ng=1
+* drain header, off with bias_en low: no carrier rectified into vpk's switch; ~2.5 kohm, 5 mV at 2 uA
+XHR vdr enb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 * 0.1 pF: 2 uA discharges it 20 mV/ns at the carrier's loss; 4 mV ripple
 XCH vpk vss cap_cmim w=8.2u l=8.2u
 * 2 uA, 1 um / 2 um units as XIR
 XIS vpk ibd vss vss sg13_hv_nmos w=1u l=2u ng=1 m=2
+* power-down: vpk and vdr grounded, the followers at Vds 0 whatever the gates' carrier
+XDPK vpk enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XDDR vdr enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * replica on vbinj: vr is vpk with no carrier; four of the rectifier's devices at its 1 uA each
 XMQ1 vdd vbinj vr vss sg13_hv_nmos w=1u l=1u ng=1
@@ -30,6 +35,8 @@ XMQ3 vdd vbinj vr vss sg13_hv_nmos w=1u l=1u ng=1
 XMQ4 vdd vbinj vr vss sg13_hv_nmos w=1u l=1u ng=1
 * 9 uA: 4 uA for the replica, 5 uA that RT1 and RT2 return
 XIR vr ibd vss vss sg13_hv_nmos w=1u l=2u ng=1 m=9
+* power-down: vr grounded, vt1 and vref with it through RT1, RT2
+XDVR vr enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * threshold: 5 uA through RT1 + RT2 above vr, I x R of rppd
 XMPO vref pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1
@@ -49,6 +56,8 @@ XMCT cs pb vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=2
 * 8 um / 0.5 um each, weak inversion, bulk on cs: cs low enough for MCT at 1.4 V; little cap on co
 XMCA ca vref cs cs sg13_hv_pmos w=8u l=0.5u ng=2
 XMCB co vpk cs cs sg13_hv_pmos w=8u l=0.5u ng=2
+* power-down: cs grounded, the pair at Vgs 0 to its grounded gates, ca and co
+XDCS cs enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 * 2 um / 1 um loads
 XMLA ca ca vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMLB co ca vss vss sg13_hv_nmos w=2u l=1u ng=1

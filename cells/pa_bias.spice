@@ -15,6 +15,8 @@ XSN0 s0 vdd vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 XMN1 pg iref s1 vss sg13_hv_nmos w=160u l=2u ng=16
 * 4 x SN0: off with en low, so iref alone flows (no current into pg)
 XSN1 s1 en vss vss sg13_hv_nmos w=80u l=0.45u ng=8
+* s1 up with en low: MN1's Vds 0 with pg, the reference on or off
+XUS1 s1 en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * pmos mirror, weak inversion
 * 800 um / 1 um at 200 uA: Vsd down to ~0.15 V
@@ -35,6 +37,9 @@ XMPD ibd pg vdd vdd sg13_hv_pmos w=20u l=1u ng=2
 XMR x g sr vss sg13_lv_nmos w=6u l=0.3u ng=2 m=4
 * 8 fingers of S5, always on while enabled
 XSR sr en vss vss sg13_hv_nmos w=30u l=0.45u ng=2 m=4
+* sr and x grounded with enb: MR and MC at Vds 0, gates g and vc grounded
+XDSR sr enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XDX x enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 * cascode, 870 um at 838 uA: x = vc - Vgs(MC)
 XMC g vc x vss sg13_hv_nmos w=870u l=0.45u ng=87
 * level shift at MC's density: vc = y + Vgs(MB), so x = y
@@ -46,12 +51,16 @@ XCF y vss cap_cmim w=45u l=45u
 XMS y iref ss vss sg13_hv_nmos w=7.68u l=2u ng=1
 * 0.192 x SN0: off with en low, no current from vdd through the core into y
 XSS ss en vss vss sg13_hv_nmos w=3.84u l=0.45u ng=1
+* ss up with en low: MS's Vgs iref - y, below 0
+XUSS ss en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * injection bias replica
 * one finger of M3 at 225 uA: M3, M4 idle at 2.25 mA, the lock held ~2.3 dB lower at the far band edge
 XMJ vj vj sj vss sg13_hv_nmos w=10u l=0.45u ng=1
 * a fifth of S3, at half its current density
 XSJ sj en vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+* sj grounded with enb: MJ's gate and drain vj grounded through RJ
+XDSJ sj enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * filters
 * 2 kohm, 0.5 pF at g; M5's gate beyond RG

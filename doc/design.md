@@ -180,6 +180,12 @@ draw only leakage with bias_en low.
 - **Bias.** pa_bias sends 5 uA (ibd, a 0.025 x copy of its pmos mirror); every current in the
   detector is a copy of it. With bias_en low pa_bias's mirror is off, and the detector's switches
   hold every gate line at its rail and the output low.
+- **Power-down nodes.** With bias_en low vpk, vr and cs are grounded (vt1 and vref with vr through
+  RT1 and RT2), so the followers, the replica, the sinks and the pair sit at Vgs 0 or Vds 0. The
+  rectifier's drains go through a header (4 um / 0.4 um pmos, ~2.5 kohm, 5 mV at the 2 uA sink), off
+  with bias_en low, and its drain vdr is grounded too: with vpk grounded and the drains on vdd, a
+  carrier at the gates in power-down drew a rectified current through the followers (0.07 uA at tt,
+  85 C, -3 dBm; doc/failures.md, note 53). Left to leakage: the output NAND's stack nodes nd and ne.
 - **Release margin (design review R39).** With the carrier gone the core's own swing still reaches
   the gates through the injection pair's residual Cgd less CN3/CN4. The release threshold must sit at
   least 10 dB above that feedthrough; the carrier bench measures both (release_margin).
@@ -262,7 +268,12 @@ iref -> MN0 diode -MN1 4x-> MP0 (pg, 200 uA) -+- MP1 838 uA -> g -RG-> vgt     g
   detector, release against the lock's loss; doc/failures.md, note 51).
 - Filters: RG ~2 kohm, CG ~0.5 pF at g; RF 0.7 kohm, CF 3 pF keep 2 f0 off y; RJ ~1 kohm, CJ ~3 pF.
 - bias_en low: every pmos off, vgt, vbinj and vc grounded. inj_en is unused: a charge boost disturbed
-  the mirror (note 7).
+  the mirror (note 7). The sources between the copies and their open switches have small switches
+  of their own: s1 and ss to vdd (MN1 at Vds 0 to pg, which XPU holds at vdd; MS at Vgs iref - y,
+  -0.16 V at ss_cold_1v6 with the reference left on, the least), sj, sr and x to ground (MJ, MR and MC
+  at Vds 0, their gates and far terminals grounded). Pulled down, s1 would let MN1 draw from pg
+  whenever the reference is left on. Before them these nodes were set by leakage alone, and the wake
+  benches' operating point converged only through ngspice's transient fallback (note 53).
 
 | quantity | budget | measured |
 |---|---|---|
@@ -276,6 +287,17 @@ iref -> MN0 diode -MN1 4x-> MP0 (pg, 200 uA) -+- MP1 838 uA -> g -RG-> vgt     g
 cells/purl_lock.spice joins pa_core, pa_bias and carrier_det, the detector's output on the core's
 carrier input and on the carrier port for the sequencer. The benches include it; the configuration
 lists only the leaves.
+
+Disabled, every node has a defined state but a few stack nodes, each between two off devices whose
+gates sit at or below both of their sources: pa_core's st (M5 over S5), s3 and s4 (M3, M4 over their
+switches) and na, nb (its NAND3), and the detector's nd, ne. Whatever they float to (0.01 to 0.95 V
+in the operating points, the most at ss_cold_1v6), no device around them turns on, and M5's largest
+terminal voltage is its Vgd, vt - vgt, which st does not set. A carrier in power-down lifts M3's and
+M4's gates above s3 and s4 only until it has charged them to its peak less a Vth (the pdown bench's
+settling residue). vt sits at outp less the Vgs of M1 and M2 at leakage (1.07 V at ss_cold_1v6 to
+1.21 V at ff_hot), y on it through RF. The disabled circuit's operating point converges directly or
+through gmin stepping, never through ngspice's transient fallback: .op at the five corners, the
+reference off or on, and the wake runs at tt, ss_hot and ff_hot (doc/records.md, Power-down nodes).
 
 ## Output network and tank
 

@@ -292,3 +292,13 @@ doc/design.md and the README.
     (sigma 0.30 dB) and f_free's moves the beat (sigma 0.33 dB), independently; 1.25 dB nominal holds
     about one sigma. More reach from the injection pair is not there: Pdc at tt is 49.19 mW against
     50. Open (signoff/pending): a threshold of half the sigma, or a release that follows the lock.
+53. **The disabled circuit's operating point came from ngspice's transient fallback.** With en low,
+    pa_bias's s1, ss, sj, sr and x and the detector's vpk, vr (with vt1, vref) and cs each sat between
+    two off devices, set by leakage alone. At tt and ss_cold_1v6 the wake benches' operating point
+    failed gmin and source stepping and came from the transient op, which is not the DC state: vt at
+    1.004 V for 1.095 V at tt, so M5's Vgd in the wake run read 1.037 V for 1.128 V. Fix: small
+    switches on the enable lines, each to the rail at which no device beside it conducts with the
+    reference off or left on (pa_bias; Carrier detector, power-down nodes). A first cut grounded vpk
+    with the followers' drains on vdd: a -3 dBm carrier in power-down then ran through them into the
+    switch, ipd_analog_ua 0.008 to 0.080 uA at tt, 85 C; left to leakage, vpk brought the fallback back
+    at ss_cold_1v6. Fix: a header on the rectifier's drains, off in power-down, and vdr grounded.

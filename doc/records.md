@@ -7,6 +7,50 @@ which rows outside the band always do. The targets print that exit code and go o
 and benches/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## Power-down nodes, branch float (the commit after b99b700)
+
+Switches that give the disabled circuit's floating nodes a state (doc/design.md, pa_bias and Carrier
+detector; doc/failures.md, note 53). Single `signoff sim ... -j 1` runs, before on b99b700, after on
+this commit, schematic pa_bias and carrier_det, extracted core; wake benches at 2.44 GHz, pdown at
+85 C.
+
+| run | before | after |
+|---|---|---|
+| pdown tt: ipd_ua, ipd_iref_ua, uA | 0.902, 1.253 | 0.881, 1.202 |
+| pdown tt: ipd_analog_ua, ipd_iref_analog_ua, m5_vmax_v | 0.008, 0.359, 1.1174 | -0.013, 0.308, 1.1175 |
+| pdown ff_hot: ipd_ua, ipd_iref_ua, uA | 1.732, 2.029 | 1.708, 1.975 |
+| pdown ff_hot: ipd_analog_ua, ipd_iref_analog_ua, m5_vmax_v | 0.057, 0.355, 1.2127 | 0.033, 0.300, 1.2128 |
+| wake tt: settle, ready, margin, ns | 328.9, 406.1, 77.28 | 328.9, 406.1, 77.28 |
+| wake tt: vds_peak_v, m5_vmax_v | 2.3813, 1.0371 | 2.3813, 1.1283 |
+| wake ss_hot: settle, ready, margin, ns; m5_vmax_v | 335.4, 406.2, 70.72; 1.0478 | 335.4, 406.2, 70.72; 1.0481 |
+| wake ff_hot: settle, ready, margin, ns; m5_vmax_v | 326.8, 406.1, 79.33; 1.2316 | 326.8, 406.1, 79.33; 1.2321 |
+| wake_nocarrier tt: pmax_dbm, ready_rises | -87.8, 0 | -87.8, 0 |
+| wake_carrier tt: late settle, ready, margin, ns | 128.5, 206.2, 77.69 | 128.9, 206.2, 77.28 |
+| wake_carrier tt: gap_ready_lag_ns, gap_ready_margin_ns | -2.679, 78.1 | -2.668, 78.1 |
+| wake_carrier tt: det_fall_ns, ready_lag_ns, off_ns | 17.5, 0.071, 20.98 | 17.58, 0.074, 21.09 |
+
+The operating point, as run.log prints it: before, wake, wake_nocarrier and wake_carrier at tt
+"Dynamic gmin stepping failed ... True gmin stepping failed ... source stepping failed ... Transient
+op started ... finished successfully"; wake at ss_hot and ff_hot and pdown at tt and ff_hot through
+dynamic gmin stepping. After, wake at ff_hot directly, every other run through "Dynamic gmin
+stepping completed". The transient op had left vt at 1.004 V at tt, not its DC value of 1.095 V: in
+the wake run M5's Vgd peaks at 139 ns, as vgt dips 0.096 V below ground in the bias ramp while vt has
+not yet come down, so m5_vmax_v at tt reads 1.128 V from the true start (1.32 V limit; ff_hot, which
+converged before too, 1.232 V). The analog power-down currents are averages of a few nA over 49
+carrier periods, within their settling residue (ipd_settle_ua -0.03 uA); negative at tt after.
+
+.op of the disabled circuit (the wake run's deck at t = 0, ngspice alone, the kit's corner sections
+swapped in; iref 0 and 50 uA): before, the transient fallback at tt and ss_cold_1v6 with the
+reference off and at ss_cold_1v6 with it on; after, directly or through gmin stepping at all five,
+and no node moves by 0.1 mV for gmin from 1e-14 to 1e-10 at tt. Supply current less iref's at DC
+unchanged (0.0005 uA at tt, 0.033 uA at ff_hot). MS's Vgs, iref - y, with the reference on: -0.16 V
+at ss_cold_1v6 to -0.47 V at ff_hot. The stack nodes left to leakage (st, s3, s4, na, nb, nd, ne) sit
+at 0.01 to 0.95 V (nd at ss_cold_1v6). The carrier bench at tt after the drain header, without
+vdr's switch (which acts only in power-down): det_on_margin 3.728 dB, release_margin 13.92 dB,
+det_rise 6.40 ns, det_fall 17.15 ns, against the datasheet's 3.732, 13.92, 6.37 and 17.07.
+
+Not run: wake_rereq, the carrier bench's mismatch samples, the other corners of the wake_* benches.
+
 ## The 27 crossings, run 15's circuit, commit 8cd5fa9
 
 `make grid J=8` on a clean clone of commit 8cd5fa9 (the trapezoidal rule at reltol 3e-4, CF 0.608 pF,
