@@ -191,7 +191,9 @@ draw only leakage with bias_en low.
   ss_cold_1v6: the swing rises when the tail stops). So the hysteresis cannot be cut to buy the
   margin: a smaller one hardly moves the release at the far edge above f_free, and under ~0.6 dB it
   refires at the edge below. The margin comes from the lock's reach: pa_bias's injection replica
-  sets M3 and M4 at 2.25 mA idle (note 51).
+  sets M3 and M4 at 2.25 mA idle (note 51). The threshold's mismatch, about 0.4 dB of sigma at
+  ff_hot_1v4, is spread over every stage and pa_bias's copy XMPD; four times the area would load the
+  injection gates (the followers) or slow the wake (the mirrors on ibd and pb), so it stays (note 53).
 - **Timing.** The rise is a few ns (the followers charge vpk at once); the fall is set by the sink
   discharging the hold capacitor below vref, about 20 ns, then the core's tail stops at once through
   its NAND3, and the load falls under -30 dBm a few ns later.

@@ -292,3 +292,19 @@ doc/design.md and the README.
     (sigma 0.30 dB) and f_free's moves the beat (sigma 0.33 dB), independently; 1.25 dB nominal holds
     about one sigma. More reach from the injection pair is not there: Pdc at tt is 49.19 mW against
     50. Open (signoff/pending): a threshold of half the sigma, or a release that follows the lock.
+53. **Half the threshold's sigma did not fit the gates' load or the wake.** The third attempt on note
+    52. A gate offset on one device at a time (doc/records.md) put the release's sigma at about 0.37
+    dB in the detector, spread over every stage (the comparator's loads 0.20, the followers 0.16, the
+    threshold current's mirrors 0.17, the pair 0.13, the sinks 0.14, the replica 0.11), and about 0.17
+    dB more in pa_bias's weak-inversion copy XMPD. Halving it takes about four times the area on each:
+    followers of 2 um / 2 um load the injection gates (0.19 dB less swing for the same carrier, the
+    lock's first beat 0.30 dB earlier, the turn-on's margin 1.82 dB at the band edge), the mirrors sit
+    on ibd and pb, whose charge sets the detector's wake (note 45), and a larger pair slowed the
+    release by 5 ns. What fitted: XIS and XIR in XMD0's units, 4 um / 2 um loads, XMPD as two stacks of
+    two, the threshold 6 % higher (0.33 dB of sigma, estimated): margin 1.51 to 1.74 dB nominal, but
+    0.44 to 2 dB over 10 samples, one under 1 dB, whose beat alone sits 0.84 dB above nominal; the
+    turn-on's margin 2.13 dB at the band edge and 1.87 dB over mismatch (det_on_margin_mismatch
+    missed). Not kept: the circuit stays as note 51 left it. The release sits one fade hysteresis
+    (3.2 dB, which the refire needs) under the turn-on, which must keep 2 dB over its own 0.34 dB of
+    sigma; that leaves about today's 1.5 dB nominal, against the ~1.9 dB that the beat's spread asks.
+    What remains is a release that follows the lock.

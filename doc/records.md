@@ -7,6 +7,89 @@ which rows outside the band always do. The targets print that exit code and go o
 and benches/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## The detector's threshold over mismatch, third attempt (branch fadehyst, from commit b99b700)
+
+fade_margin_mismatch_high (doc/failures.md, note 53). Two kinds of run: a scratch deck of carrier_det
+alone, not kept (ff_hot_1v4 models, gates driven by ideal sources at vbinj = 0.969 V, each plus or
+minus half a differential swing at 2.4835 GHz ramped in dB up and down, ibd an ideal 5 uA; det on and
+det off read as the carrier bench reads them, in dBV of the gates' peak differential swing), and
+single `signoff sim` runs on the extracted core, one ngspice thread each.
+
+**Where the threshold's mismatch lives.** A 5 mV DC source in series with one gate at a time, the
+ramp at 0.02 dB/ns; sigma of Vth from the kit's sg13g2_moshv_mismatch.lib (7 mV um nmos, 4.5 mV um
+pmos) over the device's area. ibd 1 % up moved det off 0.070 dB; pa_bias's XMPD (20 um / 1 um, weak
+inversion, gm/Id taken as 25 /V) gives ibd about 2.5 % of sigma.
+
+| device | area, um2 | sigma Vth, mV | det off, dB/mV | its sigma, dB |
+|---|---|---|---|---|
+| XMLA, XMLB (comparator loads) | 2 | 4.95 | 0.028, 0.030 | 0.138, 0.148 |
+| XMRP, XMRN (followers) | 1 | 7.0 | 0.016 each | 0.113 each |
+| XMCA, XMCB (comparator pair) | 4 | 2.25 | 0.040, 0.041 | 0.089, 0.093 |
+| XIS (follower sink) | 4 | 3.5 | 0.032 | 0.112 |
+| XIR (replica sink) | 18 | 1.65 | 0.046 | 0.076 |
+| XMQ1 to XMQ4 (replica) | 1 each | 7.0 | 0.008 each | 0.108 together |
+| XMDN, XMD0 (ibd's mirror) | 19.6 | 1.58 | 0.068, 0.054 | 0.107, 0.086 |
+| XMDP, XMPO (threshold current) | 16 | 1.12 | 0.051 each | 0.057 each |
+| XM2N, XMCT, RT1 (1 % 0.05 dB), RT2 | - | - | - | under 0.02 |
+| the detector, root sum of squares | | | | 0.37 |
+| XMPD in pa_bias (ibd's scale) | 20 | 1.0 | 0.070 per % | about 0.17 |
+
+About 0.41 dB in all, against 0.30 read from note 52's 10 samples.
+
+**Sizes tried** (scratch deck; shifts from the cell of commit b99b700 at 0.02 dB/ns, in dB; the lag
+from the readings at 0.01 and 0.02 dB/ns, det on / det off):
+
+| change | det on | det off | lag, ns |
+|---|---|---|---|
+| none | -1.84 dBV | -3.71 dBV | 15 / 18 |
+| followers and replica 2 um / 2 um | +0.44 | +0.44 | 16 / 19 |
+| followers and replica 4 um / 1 um, pair and loads x4, XIS and XIR in XMD0's units | -1.11 | -1.56 | - |
+| pair 16 um / 1 um (area x4) | +0.12 | -0.20 | 21 / 24 |
+| loads 4 um / 2 um | +0.01 | -0.10 | 16 / 21 |
+| CH 50 fF | -0.03 | +0.07 | 13 / 16 |
+
+The lag is the comparator's at small overdrive more than CH's. The followers at 2 um / 2 um, with XIS
+and XIR in XMD0's units and 4 um / 2 um loads (E0), in the benches at ff_hot_1v4:
+
+| run | det_on_dbm (carrier) | det_off_dbm | det_rise_ns | fade on / release / beat, 2.4835 GHz | fade_margin_db |
+|---|---|---|---|---|---|
+| commit b99b700 | -5.616 | -8.068 | 8.51 | -5.481 / -8.722 / -10.23 | 1.510 |
+| E0 | -4.967 | -7.594 | 10.67 | -4.822 / -8.094 / -9.929 | 1.835 |
+
+E0 failed det_on_margin (1.967 dB) and det_on_margin_edges (1.822 dB). Its gates swung 0.19 dB less
+for the same carrier (det_on_v 0.879 V at -4.967 dBm against 0.833 V at -5.616 dBm), and the tail-on
+copy, whose own detector only loads its gates, beat 0.30 dB earlier: the larger followers' gates load
+and detune balun_in, and so cost the lock's reach.
+
+**The circuit run in the benches (H).** Followers and replica as before; XIS and XIR in XMD0's units
+(1.4 um / 2.8 um, m = 2 and 9; 82 um2 on ibd for 61); loads 4 um / 2 um; XMPD as two stacks of two 20
+um / 1 um (80 um2, 4.99, 4.95, 4.97 and 5.03 uA at tt, ss_cold_1v6, ss_hot and ff_hot_1v4 against
+4.98, 4.95, 4.95 and 5.01 uA); RT1 24.8 kohm and RT2 7.2 kohm (6 % up). Estimated sigma 0.33 dB. The
+scratch deck's wake (bias_en to the detector's output, ibd ideal): 53.8 ns before, 59.3 ns with the
+larger sinks; XMDP and XMPO at twice the area would add another 9.4 ns on pb.
+
+| row, ff_hot_1v4 | commit b99b700 | H |
+|---|---|---|
+| carrier: det_on_dbm / det_off_dbm / hysteresis | -5.616 / -8.068 / 2.45 dB | -5.266 / -7.902 / 2.64 dB |
+| det_on_margin / release_margin | 2.616 / 13.57 dB | 2.266 / 13.74 dB |
+| det_rise / det_fall / det_current | 8.51 / 16.71 ns / 37.57 uA | 9.48 / 17.53 ns / 37.63 uA |
+| fade, 2.4835 GHz: on / release / beat | -5.481 / -8.722 / -10.23 dBm | -5.131 / -8.490 / -10.23 dBm |
+| fade_margin / det_on_margin_edges | 1.510 / 2.481 dB | 1.744 / 2.131 dB |
+| fade over 10 samples: margin | 0.54 to 2 dB, 2 under 1 (run 15) | 0.44 to 2 dB, mean 1.41, 1 under 1 |
+| sigma of turn-on / release / beat | - / 0.30 / 0.33 dB (note 52) | 0.34 / 0.44 / 0.33 dB |
+| fade_refire over the samples | 0 | 0 |
+| carrier over 10 samples: det_on_margin | 2.523 to 3.329 dB (run 15) | 1.869 to 2.975 dB, 1 under 2 |
+| release_margin over 10 samples | 12.75 to 13.93 dB (run 15) | 12.87 to 14.18 dB |
+| sigma of det_on_dbm / det_off_dbm (carrier) | - | 0.34 / 0.40 dB |
+
+The samples are new draws: XMPD's three added devices move the fixed seeds' sequence for every device
+after them, so sample 1 here is not run 15's sample 1. Here sample 1 beats at -9.39 dBm, 0.84 dB
+above the nominal beat: with a release exactly at nominal it would still read 0.90 dB. The fade's
+turn-on over the samples read 1.73 dB of margin at the least (sample 6), and the carrier bench's
+det_on_margin_mismatch missed (1.869 dB, sample 6). H is not kept (note 53); its cell is in no commit.
+Not run on H, once those two had settled it: carrier at tt, fade at 2.40 GHz and at ss_cold_1v6, fade
+over mismatch at ss_cold_1v6, freerun (its followers and replica as before), wake.
+
 ## The 27 crossings, run 15's circuit, commit 8cd5fa9
 
 `make grid J=8` on a clean clone of commit 8cd5fa9 (the trapezoidal rule at reltol 3e-4, CF 0.608 pF,
