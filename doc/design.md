@@ -154,7 +154,7 @@ temperature terms are made smaller by the tank, not cancelled (note 38).
 | quantity | budget | design runs, commit b76f691; records |
 |---|---|---|
 | lock at the band edges | drift <= 36 deg | 0.0002 to 4.24 deg (most at ss_hot) |
-| half-range | >= 2 x the larger band-edge offset | make lockrange: met at tt, ss_hot, ss_cold_1v6; ff_hot_1v4's upper 130.2 to 140.3 MHz against 147.5; ff_hot's 133.2 to 138.2 against 133.3 (signoff/pending) |
+| half-range | >= 2 x the larger band-edge offset | make lockrange: met at all five corners, ff_hot_1v4's upper at least 147.8 MHz against 142.7 (doc/records.md, Lock range at every corner, commits 78e2870 and 91ecad4) |
 | S11 | <= -9 dB (limit -7) | -10.15 (ff_hot_1v4, 2.4835 GHz) to -18.0 dB |
 
 ## Carrier detector

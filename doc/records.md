@@ -236,6 +236,28 @@ falling one, a charge, it gives 0.263 uA. Then ipd_ua 0.902 (logic 0.631, clock 
 and 0.597 on the former circuit: the analog currents, averages of a few nA over 49 carrier periods,
 differ by up to 0.35 uA between the methods, 7 % of the 5 uA limit.
 
+## Lock range at every corner, commits 78e2870 and 91ecad4
+
+    make lockrange CORNER=C J=2 LR=/tmp/cost/lr    # C = ff_hot_1v4, ff_hot, tt, ss_hot, ss_cold_1v6
+    make lockrange-table LR=/tmp/cost/lr
+
+The circuit after the injection pair's bias was doubled (doc/failures.md, note 51), with the
+trapezoidal rule; ff_hot_1v4, ff_hot and tt at commit 78e2870, ss_hot and ss_cold_1v6 after the
+power-down switches (91ecad4), which are off in these runs. 27 rf runs a corner (2.20 to 2.70 GHz in
+20 MHz steps, and 2.4835 GHz) and one freerun, two at a time beside other work, 10 to 16 minutes a
+corner; locked is drift_deg <= 36; half-ranges are lower bounds, fine to 20 MHz.
+
+| corner | f_free GHz | locked GHz | below MHz | above MHz | larger edge offset MHz | need MHz | budget |
+|---|---|---|---|---|---|---|---|
+| tt | 2.4438 | 2.28 to 2.60 | 163.8 | 156.2 | 43.9 | 87.7 | met |
+| ss_hot | 2.4410 | 2.32 to 2.56 | 121.0 | 119.0 | 42.5 | 85.0 | met |
+| ss_cold_1v6 | 2.4733 | 2.30 to 2.66 | 173.3 | 186.7 | 73.3 | 146.6 | met |
+| ff_hot_1v4 | 2.4122 | 2.26 to 2.56 | 152.2 | 147.8 | 71.3 | 142.7 | met |
+| ff_hot | 2.4177 | 2.26 to 2.58 | 157.7 | 162.3 | 65.8 | 131.6 | met |
+
+The doubled injection widened ff_hot_1v4's upper half-range from 130.2 to 140.3 MHz to at least 147.8
+MHz, and ff_hot's from 133.2 to 138.2 to at least 162.3: the half-range budget is met at every corner.
+
 ## The sign-off's cost, second round: freerun, carrier, model, commit 78e2870 (design review R43)
 
 Single `signoff sim` runs, extracted core, one ngspice thread each, on a machine shared with two other
