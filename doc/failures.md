@@ -318,3 +318,10 @@ doc/design.md and the README.
     (3.2 dB, which the refire needs) under the turn-on, which must keep 2 dB over its own 0.34 dB of
     sigma; that leaves about today's 1.5 dB nominal, against the ~1.9 dB that the beat's spread asks.
     What remains is a release that follows the lock.
+55. **The detector's turn-on over mismatch fell under its 2 dB at ff_hot_1v4.** Run 16, after the
+    power-down switches (note 53) added devices and so drew every mismatch sample anew: sample 6 turned
+    on at -4.66 dBm, 1.66 dB under -3 dBm (nominal 2.61 dB; the other nine 2.07 to 3.20 dB). Run 15's
+    draws had read 2.52 dB at least: the row held on its draws, not by a margin. The turn-on's sigma
+    there is about 0.34 dB (note 54), so 2.6 dB nominal is 1.8 sigma from the limit, and the threshold
+    cannot come down without the release, which fade_margin_mismatch_high already finds too low. Open
+    (signoff/pending), with that row.
