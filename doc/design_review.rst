@@ -699,11 +699,12 @@ Runs cited here:
      - high
      - The lock's reach: the injection replica at one finger of M3, so M3 and M4 idle at 2.25 mA
        (note 51); a smaller hysteresis tried and dropped (it would refire). Over mismatch at 2.4835
-       GHz, ff_hot_1v4, not met (note 52).
+       GHz, ff_hot_1v4, not met (note 52); a threshold of smaller sigma tried and not kept (note 54);
+       on run 17's new draws the turn-on over mismatch at ff_hot_1v4 misses too (note 55).
      - signoff run: fade_margin at both band edges at the five corners, fade_margin_mismatch_low and
        _high, fade_refire, det_on_margin_edges.
-     - run 15: fade_margin 1.51 dB at least (ff_hot_1v4, 2.4835 GHz), no beat by the run's end at the other nine points (2 dB read); over mismatch 1.63 dB at least at 2.40 GHz, ss_cold_1v6, and 0.54 to 2 dB at 2.4835 GHz, ff_hot_1v4, 2 of 10 samples under 1 dB; det_on_margin_edges 2.48 dB at least; Pdc 49.24 mW at tt
-     - open: fade_margin_mismatch_high on signoff/pending
+     - run 17: fade_margin 1.51 dB at least (ff_hot_1v4, 2.4835 GHz), no beat by the run's end at the other nine points (2 dB read); over mismatch 1.88 dB at least at 2.40 GHz, ss_cold_1v6, and 0.92 to 2 dB at 2.4835 GHz, ff_hot_1v4, 1 of 10 samples under 1 dB; det_on_margin_edges 2.48 dB at least; det_on_margin over mismatch 1.66 dB at ff_hot_1v4 (sample 6); Pdc 49.24 mW at tt
+     - open: fade_margin_mismatch_high and det_on_margin_mismatch on signoff/pending, three attempts recorded
    * - R43
      - Run 13 took 89.6 minutes on 8 cores against the specification's 30-minute aim.
      - medium
@@ -713,8 +714,8 @@ Runs cited here:
        (doc/records.md, Time step), which also showed gear reading f_free 7.8 MHz low (note 50); each
        bench's time-out at least three times its quiet run.
      - run 15, timed; README, CPU-minutes per bench.
-     - run 15: 56.5 minutes from clone to last line (spec check 344 CPU-minutes in 44.3 minutes, faults 10.4 minutes), against 89.6 in run 13 without the gap and fade rows; f_free at tt 2.4439 GHz after re-centring
-     - open: 56.5 minutes against the 30-minute aim, on signoff/pending (ci_time)
+     - run 15: 56.5 minutes from clone to last line (spec check 344 CPU-minutes in 44.3 minutes, faults 10.4 minutes), against 89.6 in run 13 without the gap and fade rows; f_free at tt 2.4439 GHz after re-centring. Run 17, after the freerun's earlier enable and the carrier bench's turned ramp and single circuit (doc/records.md, The sign-off's cost, second round), with the power-down switches' ten devices: 56.4 minutes (spec check 332 CPU-minutes in 42.7 minutes, faults 11.4 minutes)
+     - open: 56.4 minutes against the 30-minute aim, on signoff/pending (ci_time)
    * - R44
      - A fade bench with the detector in the loop cannot see the lock's loss; a detector refiring
        after the tail's stop would restart the core at the lock's edge.

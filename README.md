@@ -51,8 +51,8 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 
 ## Results
 
-All figures come from **run 15**: `bash .ci/run` on a clean clone of commit 8cd5fa9 with an empty
-HOME, 2026-12-23, which runs `make test`: `signoff run` of both configurations. The core is the
+All figures come from **run 17**: `bash .ci/run` on a clean clone of commit c63e0fb with an empty
+HOME, 2026-12-24, which runs `make test`: `signoff run` of both configurations. The core is the
 **extracted core** netlisted as drawn (pa_core drawn, extracted by Magic, each device written as one
 cell's width and fingers with m cells and its wiring capacitance; doc/design.md, Layout) with pa_bias
 and carrier_det as schematics; the sequencer acts in the wake runs through ngspice's d_cosim and is
@@ -66,18 +66,18 @@ reltol 3e-4: gear at 1e-4, used before, read f_free 7.8 MHz low (doc/records.md,
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
 | pout, 2.44 GHz, -3 dBm in | 11.31 dBm | ff_hot_1v4: 10.81 dBm | >= 10 dBm | met |
-| pout_mismatch, tt and ff_hot_1v4 | 11.22 to 11.42 dBm | ff_hot_1v4: 10.74 to 10.90 dBm | >= 10 dBm | met |
+| pout_mismatch, tt and ff_hot_1v4 | 11.21 to 11.44 dBm | ff_hot_1v4: 10.71 to 10.90 dBm | >= 10 dBm | met |
 | pae, 2.44 GHz | 26.44 % | ff_hot: 23.22 % | >= 20 % | met |
 | lock, 2.40 and 2.4835 GHz | 0.07 deg | ss_hot 2.4835 GHz: 1.75 deg | <= 36 deg | met |
-| s11, 2.40 / 2.44 / 2.4835 GHz | -14.2 / -13.1 / -11.9 dB | ff_hot_1v4 2.4835 GHz: -10.06 dB | <= -7 dB | met |
+| s11, 2.40 / 2.44 / 2.4835 GHz | -14.2 / -13.1 / -11.9 dB | ff_hot_1v4 2.4835 GHz: -10.07 dB | <= -7 dB | met |
 | pdc, 2.44 GHz | 49.24 mW | (tt only) | <= 50 mW | met |
 | wake (settle), three fin | 328.9 ns | ss_hot 2.40 GHz: 337.1 ns | <= 500 ns | met |
-| ready_in_time | 406.1 ns | 406.2 ns | <= 500 ns | met |
+| ready_in_time | 406.1 ns | ss_hot 2.44 GHz: 406.2 ns | <= 500 ns | met |
 | ready_not_early | 77.3 ns | ss_hot 2.40 GHz: 69.0 ns | >= 0 ns | met |
-| pdown, 85 C, the sequencer's cells included | 0.90 uA | ff_hot: 1.73 uA | <= 5 uA | met |
+| pdown, 85 C, the sequencer's cells included | 0.88 uA | ff_hot: 1.71 uA | <= 5 uA | met |
 | startup, no injection | 16.3 ns | ss_hot: 27.2 ns | <= 100 ns | met |
 | fosc, free running | 2.4439 GHz | ff_hot_1v4 2.4122; ss_cold_1v6 2.4733 GHz | 2.40 to 2.4835 GHz | met |
-| fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4411 to 2.4457 GHz | ff_hot_1v4 2.4098; ss_cold_1v6 2.4756 GHz | 2.40 to 2.4835 GHz | met |
+| fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4405 to 2.4458 GHz | ff_hot_1v4 2.4094; ss_cold_1v6 2.4751 GHz | 2.40 to 2.4835 GHz | met |
 | model_agrees: model against transistors, Pout at 2.44 GHz | 0.20 dB | (tt only) | <= 0.5 dB | met |
 | seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 25385 checks each, 25382 on the netlist) | - | 0 | met |
 | seq_reset: unknown outputs after reset | 0 (320 cases, RTL and netlist) | - | 0 | met |
@@ -91,60 +91,70 @@ Project rows (not locked):
 |---|---|---|---|---|
 | nocarrier_pout: no carrier, largest load power in any 20 ns window | -87.8 dBm | ss_cold_1v6: -86.8 dBm | <= -30 dBm | met |
 | nocarrier_ready: rises of ready with no carrier | 0 | 0 at every corner | 0 | met |
-| late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | 128.5 / 206.2 / 77.7 ns | ss_hot: 133.8 / 206.2 / 72.4 ns | 500 / 500 / >= 0 ns | met |
+| late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | 128.9 / 206.2 / 77.3 ns | ss_hot: 133.8 / 206.2 / 72.4 ns | 500 / 500 / >= 0 ns | met |
 | gap_ready_fall: a 26 ns gap after ready, ready's fall after the tail's stop | -2.7 ns | ff_hot: -2.2 ns | <= 94 ns | met |
 | gap_ready_not_early: ready again less the output back within 1 dB | 78.1 ns | ss_hot: 72.9 ns | >= 0 ns | met |
-| drop_off: carrier lost, from the loss to the load under -30 dBm | 21.0 ns | ss_hot: 24.0 ns | <= 100 ns | met |
-| drop_ready: carrier lost, ready's fall after the detector's | 0.07 ns | ff_hot_1v4: 0.08 ns | <= 94 ns | met |
+| drop_off: carrier lost, from the loss to the load under -30 dBm | 21.1 ns | ss_hot: 24.0 ns | <= 100 ns | met |
+| drop_ready: carrier lost, ready's fall after the detector's | 0.07 ns | ss_cold_1v6: 0.08 ns | <= 94 ns | met |
 | fade_margin: the detector's release over the lock's first beat, the carrier fading, both band edges | no beat (>= 2 dB) | ff_hot_1v4 2.4835 GHz: 1.51 dB | >= 1 dB | met |
-| fade_margin_mismatch_low: 2.40 GHz, ss_cold_1v6, 10 samples | - | 1.63 dB | >= 1 dB | met |
-| fade_margin_mismatch_high: 2.4835 GHz, ff_hot_1v4, 10 samples | - | 0.54 dB (2 of 10 under 1 dB) | >= 1 dB | **missed, pending** |
+| fade_margin_mismatch_low: 2.40 GHz, ss_cold_1v6, 10 samples | - | 1.88 dB | >= 1 dB | met |
+| fade_margin_mismatch_high: 2.4835 GHz, ff_hot_1v4, 10 samples | - | 0.92 dB (1 of 10 under 1 dB) | >= 1 dB | **missed, pending** |
 | fade_refire: the detector's rises after its release | 0 | 0 at every corner and edge | 0 | met |
 | det_on_margin_edges: -3 dBm less the turn-on at the band edges | 3.84 / 3.61 dB | ff_hot_1v4 2.4835 GHz: 2.48 dB | >= 2 dB | met |
-| det_on_margin (and over mismatch): -3 dBm less the detector's turn-on, 2.44 GHz | 3.73 dB | ff_hot_1v4: 2.62 dB; over mismatch 2.52 dB (ff_hot_1v4) | >= 2 dB | met |
-| release_margin (and over mismatch): release over the core's own feedthrough | 13.9 dB | ss_hot: 12.7 dB; over mismatch 12.75 dB (ff_hot_1v4) | >= 10 dB | met |
-| det_rise / det_fall / det_current | 6.4 ns / 17.1 ns / 37.6 uA | ss_hot 8.7 ns; ss_hot 18.7 ns; ff_hot 38.4 uA | 40 ns / 50 ns / 50 uA | met |
-| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | 1.25 uA | ff_hot: 2.03 uA | <= 5 uA | met |
+| det_on_margin: -3 dBm less the detector's turn-on, 2.44 GHz | 3.73 dB | ff_hot_1v4: 2.61 dB | >= 2 dB | met |
+| det_on_margin_mismatch: the same, 10 samples at ss_cold_1v6 and ff_hot_1v4 | - | ff_hot_1v4: 1.66 dB (1 of 10 under 2 dB) | >= 2 dB | **missed, pending** |
+| release_margin (and over mismatch): release over the core's own feedthrough | 13.9 dB | ss_hot: 12.7 dB; over mismatch 12.92 dB (ff_hot_1v4) | >= 10 dB | met |
+| det_rise / det_fall / det_current | 6.4 ns / 17.2 ns / 37.6 uA | ss_hot 8.8 ns; ss_hot 18.8 ns; ff_hot 38.4 uA | 40 ns / 50 ns / 50 uA | met |
+| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | 1.20 uA | ff_hot: 1.98 uA | <= 5 uA | met |
 | model_pout: the model's own Pout, 2.44 GHz | 11.51 dBm | ff_hot_1v4: 10.93 dBm | >= 10 dBm | met |
-| model_phase: lock phase at 2.4835 GHz, model against transistors | 1.00 deg | (tt only) | <= 10 deg | met |
+| model_phase: lock phase at 2.4835 GHz, model against transistors | 1.01 deg | (tt only) | <= 10 deg | met |
 | tail_current, 2.44 GHz | 25.22 mA | ss_hot 24.87; ff_hot 25.66 mA | 24.2 to 26.2 mA (+-4 %) | met |
-| tail_loop_overshoot | 0.09 % | ss_hot: 0.57 % | <= 10 % | met |
+| tail_loop_overshoot | 0.00 % | ss_hot: 0.57 % | <= 10 % | met |
 | typical_pout / typical_lock / typical_wake | 11.31 dBm / 0.07 deg / 328.9 ns | (tt only) | 10 dBm / 36 deg / 500 ns | met |
 | stress_vds, stress_vgd (kit SOA) | 2.38 V Vds, 1.92 V Vgd | ss_cold_1v6: 2.52 V Vds; ff_hot: 2.03 V Vgd | <= 3.0 V | met |
-| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.73 / 1.04 / 1.12 V | ff_hot 0.85; ff_hot 1.23; ff_hot 1.21 V | <= 1.32 V | met |
+| m5_rating_rf / _wake / _pdown (thin-oxide M5) | 0.73 / 1.13 / 1.12 V | ff_hot 0.84; ff_hot 1.23; ff_hot 1.21 V | <= 1.32 V | met |
 | iref_headroom | 0.67 V | ss_hot: 0.55 V | >= 0.35 V | met |
 | unlocked_case, rf at 1.90 GHz | 37800 deg | (tt only) | >= 360 deg | met: it slips, as it must |
-| rereq_wake / rereq_ready / rereq_ready_not_early | 315.4 / 393.6 / 78.2 ns | (tt only) | 500 / 500 / 0 ns | met |
+| rereq_wake / rereq_ready / rereq_ready_not_early | 315.5 / 393.6 / 78.2 ns | (tt only) | 500 / 500 / 0 ns | met |
 
-Outside CI, on run 15's circuit (doc/records.md, `make grid` on a clean clone of commit 8cd5fa9),
+Outside CI, on run 15's circuit, before the power-down switches (doc/records.md, `make grid` on a clean
+clone of commit 8cd5fa9),
 every binding row holds at all 27 crossings of process, supply and temperature: f_free 2.4122 to
 2.4733 GHz, start-up 22.93 ns at most; rf at 2.40, 2.44 and 2.4835 GHz (81 runs): Pout 10.81 dBm at
 2.44 GHz or more (10.47 dBm at 2.4835 GHz, ff, 1.4 V, 85 C), PAE 23.55 % at 2.44 GHz or more, S11
 -9.98 dB or better, drift 1.26 deg at most; wake at 2.44 GHz from power-down: settle 333.0 ns at most,
-ready 406.2 ns; power-down at the nine 85 C crossings 1.69 uA at most (2.12 uA with iref left on). The fixture's tolerance, the lock range at
-every corner and Magic's one-device-a-finger netlist against the merged one were last recorded on the
-circuit before the injection pair's bias was doubled and before the trapezoidal rule (commit 41ee72d:
-per finger f_free +3.1 MHz, Pout +0.037 to +0.055 dB at tt); not re-run on this circuit.
+ready 406.2 ns; power-down at the nine 85 C crossings 1.69 uA at most (2.12 uA with iref left on). The lock range at every corner
+was re-run on this circuit's core (doc/records.md, commits 78e2870 and 91ecad4): both half-ranges at
+least twice the larger band-edge offset at all five corners, ff_hot_1v4's upper at least 147.8 MHz
+against 142.7. The fixture's tolerance and Magic's one-device-a-finger netlist against the merged one
+were last recorded on the circuit before the injection pair's bias was doubled and before the
+trapezoidal rule (commit 41ee72d: per finger f_free +3.1 MHz, Pout +0.037 to +0.055 dB at tt); not
+re-run on this circuit.
 
-Planted faults, each caught in run 15's `signoff run`: the cross-coupled gates tied to their own
+Planted faults, each caught in run 17's `signoff run`: the cross-coupled gates tied to their own
 drains (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,
 signoff/pa_core.toml), the tail mirror cut from 335 to 265 fingers in pa_bias (the model's own Pout
 falls under 10 dBm: spec:model_pout), ready raised one count early (spec:seq_bench), and the carrier
 detector's output gate wired to bias_en in place of its comparator, so that its output is stuck high
 once enabled (spec:nocarrier_pout).
 
-**What is open** (signoff/pending). Over mismatch at 2.4835 GHz, ff_hot_1v4, the detector releases
-less than 1 dB above the lock's first beat in 2 of 10 samples (0.54 dB at least): the threshold's
-mismatch and f_free's each move the margin by about a third of a dB; two attempts recorded
-(doc/failures.md, notes 51 and 52), a threshold of half the sigma not yet tried. With en low some
-nodes of pa_bias float between two off switches, and the wake benches' operating point converges only
-through ngspice's transient fallback. The lock half-range (make lockrange, last run before the
-injection pair's bias was doubled, ff_hot_1v4's upper half 130 to 140 MHz against 147.5 MHz) and the
-balun's loss (1.67 to 1.70 dB against its 1.5 dB budget) as before; the stretch rows. f_free's supply
-and temperature terms are made smaller by the tank, not cancelled by design. The supply current at tt
-is 32.8 mA against a 31 mA budget (Pdc 49.24 mW against the 50 mW limit): the injection pair's 2.25
-mA idle bought the lock's reach at low carrier (note 51). CI took 56.5 minutes in run 15 against the
-specification's 30-minute aim (89.6 in run 13): not met (Commands, below).
+**What is open** (signoff/pending). The carrier detector over mismatch at ff_hot_1v4: at 2.4835 GHz it
+releases less than 1 dB above the lock's first beat in 1 of 10 samples (0.92 dB), and at 2.44 GHz it
+turns on less than 2 dB under -3 dBm in 1 of 10 (1.66 dB). The power-down switches added devices, so
+run 17's samples are new draws (run 15's read 0.54 dB and 2.52 dB at least). The threshold's own
+sigma (0.3 to 0.4 dB) and f_free's (0.33 dB) each move the fade margin, and the turn-on and the release
+sit one hysteresis apart, so the threshold cannot move one way without the other row; three attempts
+are recorded (doc/failures.md, notes 51, 52, 54 and 55): what remains is a release that follows the
+lock. The balun's loss (1.67 to 1.70 dB against its 1.5 dB budget) as before; the stretch rows.
+f_free's supply and temperature terms are made smaller by the tank, not cancelled by design. The
+supply current at tt is 32.8 mA against a 31 mA budget (Pdc 49.24 mW against the 50 mW limit): the
+injection pair's 2.25 mA idle bought the lock's reach at low carrier (note 51). CI took 56.4
+minutes in run 17 against the specification's 30-minute aim (56.5 in run 15, 89.6 in run 13): not met
+(Commands, below). Every node of the disabled circuit now has a defined state or is shown harmless
+(doc/design.md; note 53), and the wake benches' operating point no longer needs ngspice's transient
+fallback. signoff's note stays on the carrier and fade benches for two runs of 55 (a mismatch sample
+of each at ss_cold_1v6, -40 C), whose operating point is that of the enabled circuit with the tail on:
+Newton's homotopies miss the cross-coupled pair's balanced point there; no disabled node is involved.
 
 **Status.** Every part of the specification is built: the whole circuit at transistor level with its
 core drawn, DRC and LVS clean, netlisted as drawn and simulated extracted at the lock's five corners,
@@ -184,44 +194,49 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 15** (`bash .ci/run` on a clone of commit 8cd5fa9,
-2026-12-23, with the shared lock beside it, nothing else running): the measurement tests printed 183
+CI on a clean clone with an empty HOME: **run 17** (`bash .ci/run` on a clone of commit c63e0fb,
+2026-12-24, with the shared lock beside it, nothing else running): the measurement tests printed 184
 passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS (its layout fault caught); signoff/purl_lock.toml's
-spec check passed 57 of 58 items in 2660 s, the one left (fade_margin_mismatch_high) on
-signoff/pending, and its faults check caught all four of its planted faults in 626 s; last line
-SIGNOFF OPEN purl_lock, exit 0 after 3389 s.
+spec check passed 56 of 58 items in 2563 s, the two left (fade_margin_mismatch_high and
+det_on_margin_mismatch) on signoff/pending, and its faults check caught all four of its planted faults
+in 685 s; last line SIGNOFF OPEN purl_lock, exit 0 after 3384 s. Run 16 (commit e7ad00d, the same
+circuit and benches) read every figure the same and ended SIGNOFF FAIL, det_on_margin_mismatch not yet
+on signoff/pending.
 
-**CI time: 56.5 minutes from clone to last line, against the specification's aim of 30 minutes; not
-met** (run 13: 89.6 minutes, without the gap and fade rows). The cuts: pdown and pdown_iref from one
-run whose sequencer is stepped at the clock, not the carrier; the late, gapped and lost carrier on one
-timeline; the wake and re-request timelines shortened to what their figures read; the model bench's
-transistor comparisons at tt only; the trapezoidal rule at reltol 3e-4, which takes half gear's steps
-and reads f_free nearer the converged value (doc/records.md, Time step). What is left: the spec check
-is 344 CPU-minutes on 8 cores, and the faults check reruns its rows after it. Per bench, run 15 (runs;
+**CI time: 56.4 minutes from clone to last line, against the specification's aim of 30 minutes; not
+met** (run 15: 56.5; run 13: 89.6). This round's cuts: freerun enables the tail at 10 ns, not 250
+(180 ns a run, not 420); the carrier bench turns its ramp 1 dB after the detector rises and stops 2 dB
+under its release, and reads the feedthrough in a first 142 ns pass on the product's own devices in
+place of a second circuit through the whole run (doc/records.md, The sign-off's cost, second round:
+every figure the same at the corners). They took carrier from 64 to 41 CPU-minutes and freerun from 35
+to 23; the power-down switches' ten devices (note 53) made every run some 10 % dearer, and the
+machine's own spread is about as large, so the whole stayed where it was. The wake family pays for
+the event-driven sequencer, which holds ngspice's step (doc/records.md). Per bench, run 17 (runs;
 the minutes of all its runs added, each timed from its folder's first file to its last on the fully
 loaded machine; its longest run; the bench's time-out, at least three times its longest run):
 
-| bench | runs | CPU-minutes | longest run, min | time-out, min | run 13's CPU-minutes |
+| bench | runs | CPU-minutes | longest run, min | time-out, min | run 15's CPU-minutes |
 |---|---|---|---|---|---|
-| carrier | 25 (20 mismatch) | 64.4 | 3.7 | 30 | 90 |
-| fade | 30 (20 mismatch) | 58.0 | 2.5 | 20 | - |
-| wake | 15 | 55.2 | 4.3 | 20 | 102 |
-| rf | 35 (20 mismatch) | 38.0 | 1.2 | 30 | 44 |
-| freerun | 35 (30 mismatch) | 34.6 | 1.1 | 30 | 37 |
-| model | 5 | 23.1 | 6.3 | 40 | 37 |
-| pdown (pdown_iref in it) | 5 | 19.7 | 4.3 | 30 | 108 |
-| wake_carrier (late, gap, loss) | 5 | 18.3 | 4.3 | 20 | 43 (wake_late, wake_drop) |
-| tailstep | 5 | 7.8 | 1.6 | 30 | 10 |
-| wake_rereq | 1 | 6.1 | 6.1 | 25 | 10 |
-| seq | 1 | 3.8 | 3.8 | 15 | under 3 |
-| wake_nocarrier | 5 | 1.4 | 0.3 | 20 | under 3 |
-| flow | 1 | 1.1 | 1.1 | 20 | under 3 |
-| rf_unlocked | 1 | 0.9 | 0.9 | 30 | under 3 |
-| all | 169 | 344 (in 44.3 min) | | | 485 (in 65 min) |
+| fade | 30 (20 mismatch) | 69.3 | 3.1 | 20 | 58.0 |
+| wake | 15 | 61.7 | 4.8 | 20 | 55.2 |
+| rf | 35 (20 mismatch) | 45.1 | 1.5 | 30 | 38.0 |
+| carrier | 25 (20 mismatch) | 41.1 | 2.1 | 30 | 64.4 |
+| pdown (pdown_iref in it) | 5 | 23.5 | 5.0 | 30 | 19.7 |
+| freerun | 35 (30 mismatch) | 23.4 | 0.8 | 30 | 34.6 |
+| model | 5 | 22.0 | 6.6 | 40 | 23.1 |
+| wake_carrier (late, gap, loss) | 5 | 21.3 | 4.9 | 20 | 18.3 |
+| tailstep | 5 | 10.9 | 2.4 | 30 | 7.8 |
+| wake_rereq | 1 | 6.3 | 6.3 | 25 | 6.1 |
+| seq | 1 | 3.8 | 3.8 | 15 | 3.8 |
+| wake_nocarrier | 5 | 1.5 | 0.3 | 20 | 1.4 |
+| flow | 1 | 1.4 | 1.4 | 20 | 1.1 |
+| rf_unlocked | 1 | 1.2 | 1.2 | 30 | 0.9 |
+| all | 169 | 332.5 (in 42.7 min) | | | 344 (in 44.3 min) |
 
-The faults check: 10.4 minutes, each fault's row at every corner (the tail-ratio fault's model bench
-the longest); signoff/pa_core.toml about a minute; the build and the measurement tests about a minute.
-`make` (the four typical benches side by side): 249 s from a fresh clone of commit 8cd5fa9, on the quiet machine after run 15 (the pdown run the longest).
+The faults check: 11.4 minutes, each fault's row at every corner (the tail-ratio fault's model bench
+at five corners, two at a time the longest); signoff/pa_core.toml about a minute; the build and the
+measurement tests about a minute.
+`make` (the four typical benches side by side): 249 s from a fresh clone of commit 8cd5fa9, on the quiet machine after run 15 (the pdown run the longest); not re-timed since.
 
 ## Documents
 

@@ -276,6 +276,12 @@ iref -> MN0 diode -MN1 4x-> MP0 (pg, 200 uA) -+- MP1 838 uA -> g -RG-> vgt     g
   at Vds 0, their gates and far terminals grounded). Pulled down, s1 would let MN1 draw from pg
   whenever the reference is left on. Before them these nodes were set by leakage alone, and the wake
   benches' operating point converged only through ngspice's transient fallback (note 53).
+  In run 16 the fallback was left in two runs of 55 of the carrier and fade benches, mismatch samples
+  at ss_cold_1v6, -40 C, both at an operating point of the enabled circuit with the tail on: Newton's
+  homotopies miss the cross-coupled pair's balanced point there, which the transient op then finds;
+  each sample's turn-on agrees with the same sample's in the other bench, whose operating point
+  converged directly (sample 6: 3.73 dB of margin in carrier, 3.84 dB in fade; sample 5: 4.43 and
+  4.54; the fade bench reads the turn-on at 2.40 GHz, the carrier bench at 2.44).
 
 | quantity | budget | measured |
 |---|---|---|

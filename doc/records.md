@@ -307,6 +307,15 @@ devices, as the rows mean them. In writing the pass's switch a B source read `{1
 `1-ft*2*...`: ngspice puts a braced parameter expression into a B source's text without brackets, so
 the deck brackets its own, `(1-ft)`.
 
+**In CI.** Run 16 (commit e7ad00d) and run 17 (commit c63e0fb), clean clones, with the power-down
+switches (note 53) in the circuit: carrier 41.1 CPU-minutes (run 15: 64.4), freerun 23.4 (34.6), model
+22.0 (23.1); fade 69.3 (58.0), wake 61.7 (55.2), rf 45.1 (38.0), tailstep 10.9 (7.8) ran dearer with ten
+more devices in every run and on a machine whose own spread is some 10 %; the whole spec check 332.5
+CPU-minutes in 42.7 minutes (344 in 44.3), the faults check 11.4 minutes (10.4), 56.4 minutes from
+clone to last line (56.5). The tail-ratio fault's model bench, five corners run two at a time while
+the four faults ran side by side, sets the faults check: tt 366 s, the other corners 198 to 231 s in
+run 16.
+
 **Looked at and left.** (a) An event-driven instance in the circuit holds the step: the rf deck at tt
 with nothing else added took 37,923 points (the 8 ps limit), with one XSPICE adc_bridge on a constant
 input 60,488, on a 32 MHz clock 60,590, and with burst_seq in d_cosim beside it 60,605, its steps
