@@ -56,7 +56,7 @@ module burst_seq #(
 
   // carrier synchroniser: cleared by the detector's fall, set through both flops
   logic car_n;  // reset, or the detector low
-  assign car_n = rst_n & carrier;
+  always_comb car_n = rst_n & carrier;  // runs at time zero: a low from power-up clears
 
   always_ff @(posedge gclk or negedge car_n) begin
     if (!car_n) begin

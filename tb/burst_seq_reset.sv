@@ -5,7 +5,8 @@
 module burst_seq_reset;
 
   localparam real T = 31.25;  // 32 MHz
-  localparam int NC = 320;  // clk 5 ways, en, burst_req and carrier 4 ways each
+  localparam int NN = 320;  // carrier a net: clk 5 ways, en, burst_req and carrier 4 ways each
+  localparam int NC = NN + 80;  // then carrier a variable at 0: clk 5 ways, en and burst_req 4 ways
 
   // value codes: 0, 1, x, z, and the running clock
   localparam int V0 = 0, V1 = 1, VX = 2, VZ = 3, VRUN = 4;
@@ -38,40 +39,40 @@ module burst_seq_reset;
 
   logic [7:0] q[NC];  // {rtl, gates} x {bias_en, inj_en, tail_en, ready}
 
+  // carrier held at 0 from before time zero: no edge at or after it
+  logic carrier_held = 1'b0;
+
   for (genvar k = 0; k < NC; k++) begin : g_case
-    localparam int CV = (k / 64 == 0) ? VRUN : k / 64 - 1;
-    localparam int EV = (k / 16) % 4;
-    localparam int RV = (k / 4) % 4;
-    localparam int AV = k % 4;
+    localparam int J = (k < NN) ? k : (k - NN) * 4;  // variable cases: the net code of carrier 0
+    localparam int CV = (J / 64 == 0) ? VRUN : J / 64 - 1;
+    localparam int EV = (J / 16) % 4;
+    localparam int RV = (J / 4) % 4;
+    localparam int AV = J % 4;
 
     wire clk = released || CV == VRUN ? clk_run : level(CV);
     wire en = released ? en_after : level(EV);
     wire burst_req = released ? 1'b0 : level(RV);
-    wire carrier = level(AV);  // held through reset and after
 
-    burst_seq u_rtl (
-        .clk(clk),
-        .rst_n(rst_n),
-        .en(en),
-        .burst_req(burst_req),
-        .carrier(carrier),
-        .bias_en(q[k][7]),
-        .inj_en(q[k][6]),
-        .tail_en(q[k][5]),
-        .ready(q[k][4])
-    );
-
-    burst_seq_gates u_gates (
-        .clk(clk),
-        .rst_n(rst_n),
-        .en(en),
-        .burst_req(burst_req),
-        .carrier(carrier),
-        .bias_en(q[k][3]),
-        .inj_en(q[k][2]),
-        .tail_en(q[k][1]),
-        .ready(q[k][0])
-    );
+    if (k < NN) begin : g_net
+      wire carrier = level(AV);  // held through reset and after
+      burst_seq_reset_pair u_pair (
+          .clk(clk),
+          .rst_n(rst_n),
+          .en(en),
+          .burst_req(burst_req),
+          .carrier(carrier),
+          .q(q[k])
+      );
+    end else begin : g_var
+      burst_seq_reset_pair u_pair (
+          .clk(clk),
+          .rst_n(rst_n),
+          .en(en),
+          .burst_req(burst_req),
+          .carrier(carrier_held),
+          .q(q[k])
+      );
+    end
   end
 
   function automatic string out(input int i);
@@ -84,8 +85,11 @@ module burst_seq_reset;
   endfunction
 
   function automatic string inputs(input int k);
-    inputs = $sformatf("clk %s, en %s, burst_req %s, carrier %s", name(k / 64 == 0 ? VRUN : k / 64 - 1),
-                       name((k / 16) % 4), name((k / 4) % 4), name(k % 4));
+    int j;
+    j = (k < NN) ? k : (k - NN) * 4;
+    inputs = $sformatf("clk %s, en %s, burst_req %s, carrier %s", name(j / 64 == 0 ? VRUN : j / 64 - 1),
+                       name((j / 16) % 4), name((j / 4) % 4), name(j % 4));
+    if (k >= NN) inputs = {inputs, " (a variable, no edge)"};
   endfunction
   logic [7:0] bad_x[NC], bad_1[NC];  // each output counted once
   int unknown = 0, high = 0, entered_x = 0;
@@ -141,10 +145,47 @@ module burst_seq_reset;
       @(negedge clk_run);
       look("en high, no request");
     end
-    $display("reset: %0d cases, RTL and netlist; %0d entered with every output unknown", NC, entered_x);
+    $display("reset: %0d cases (%0d with the carrier a net, %0d with it a variable held at 0), RTL and netlist; %0d entered with every output unknown",
+             NC, NN, NC - NN, entered_x);
     $display("unknown_outputs = %0d", unknown);
     $display("reset_high_outputs = %0d", high);
     $finish;
   end
+
+endmodule
+
+// RTL and synthesised netlist, side by side
+module burst_seq_reset_pair (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       burst_req,
+    input  logic       carrier,
+    output logic [7:0] q          // {rtl, gates} x {bias_en, inj_en, tail_en, ready}
+);
+
+  burst_seq u_rtl (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .burst_req(burst_req),
+      .carrier(carrier),
+      .bias_en(q[7]),
+      .inj_en(q[6]),
+      .tail_en(q[5]),
+      .ready(q[4])
+  );
+
+  burst_seq_gates u_gates (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .burst_req(burst_req),
+      .carrier(carrier),
+      .bias_en(q[3]),
+      .inj_en(q[2]),
+      .tail_en(q[1]),
+      .ready(q[0])
+  );
 
 endmodule

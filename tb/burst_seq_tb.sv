@@ -21,7 +21,7 @@ module burst_seq_tb;
 
   // ---- bench and devices ----
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;  // high at power-up, then pulsed
   logic en = 1'b0;
   logic burst_req = 1'b0;
   wire bias_en, inj_en, tail_en, ready;
@@ -81,6 +81,7 @@ module burst_seq_tb;
   // ---- failures ----
   int failures = 0;
   int checks = 0;
+  int resets = 0;  // falls of rst_n
   string scene = "reset";
 
   task automatic fail(input string what);
@@ -114,7 +115,7 @@ module burst_seq_tb;
   always @(outs) begin
     #0.001;
     checks++;
-    if (rst_n === 1'b1 || rst_n === 1'b0) begin
+    if (resets > 0 && (rst_n === 1'b1 || rst_n === 1'b0)) begin  // power-up unknown until a reset
       if (therm(outs) < 0) fail($sformatf("outputs %b: not in order (tail without injection)", outs));
     end
   end
@@ -135,7 +136,6 @@ module burst_seq_tb;
   longint lit_at = -1;  // first edge of the present run of seen carrier
   longint rose_at[1:4] = '{-1, -1, -1, -1};  // edge at which each enable last rose
   logic reset_since = 1'b1;
-  int resets = 0;
   logic rdy_int = 1'b0;  // the sequencer's fourth step (rdy), which the ready pin follows unless cleared
   real t_car_fell = -1.0;  // the detector's last fall
 
@@ -669,7 +669,8 @@ module burst_seq_tb;
 
   initial begin
 
-    #40 rst_n = 1'b1;
+    #5 rst_n = 1'b0;
+    #35 rst_n = 1'b1;
     repeat (3) @(posedge clk);
     #(phases[1]);
 
