@@ -753,3 +753,28 @@ Runs cited here:
      - run 15: the fade bench's CPU-minutes in README.
      - run 15: fade, 30 runs, 58 CPU-minutes, 2.5 minutes the longest run
      - closed: built as asked; its cost stays open under R43
+
+
+Sixth review: a case found in use
+=================================
+
+Run cited: **run 19**, ``bash .ci/run`` on a clean clone (README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 6 20 20 20 10
+
+   * - case
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - what it printed
+     - status
+   * - 4
+     - Carrier low from power-up, reset pulsed: the RTL's ready stayed unknown.
+     - high
+     - car_n from always_comb (doc/failures.md, note 56).
+     - seq bench: 80 reset cases, the carrier a variable at 0.
+     - run 19: 0 of 400 unknown; before the fix, 80.
+     - closed

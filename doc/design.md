@@ -339,8 +339,13 @@ left.
 
 **Carrier.** `carrier` (asynchronous, low with bias_en low) passes its own two-flop synchroniser on the
 gated clock, not the clock gate. Both flops are cleared asynchronously while the detector is low
-(their clear is rst_n AND carrier) and set again only through both flops on the clock, so every low of
-the detector, however short, is seen at two edges at least. At bias + injection with no carrier seen
+(their clear car_n is rst_n AND carrier) and set again only through both flops on the clock, so every
+low of the detector, however short, is seen at two edges at least. car_n is written with always_comb,
+which the language runs once at time zero after every always_ff has started (Icarus: in the first
+inactive region): its first value is an event, so a carrier low from power-up clears these flops and
+the ready pin in RTL simulation as it does on the chip, and rst_n low, which holds car_n low, finds
+them clear whatever the carrier does. A continuous assignment let that first value land before the
+flops waited on it, and a reset with the carrier already low makes no edge on car_n (note 56). At bias + injection with no carrier seen
 the sequencer holds, its counter at N_INJ; tail_en rises N_INJ counts after the later of inj_en's
 rise and the first edge of the present run of seen carrier, ready N_TAIL counts later with the
 carrier seen at every count. **Ready with the tail (design review R41).** The core's tail stops at
@@ -381,16 +386,19 @@ is low, so the first gated edge is E1; a metastable latch resolves in the 15.6 n
 only the first synchroniser stages can load. A runt first pulse may let the carrier's second stage
 load a stale first stage, read only six or more counts later; a detector high pulse shorter than a
 count may be missed, a low one never (it clears the synchroniser). **Reset.** rst_n clears every flop
-at once; its release needs no synchroniser, as nothing is requested until en has passed both stages.
+at once (the carrier's three through car_n); its release needs no synchroniser, as nothing is requested until en has passed both stages.
 
 **In ngspice.** d_cosim runs tb/burst_seq_cosim.sv in Icarus, one input vector {clk, rst_n, en,
 burst_req, carrier} and one output vector {bias_en, inj_en, tail_en, ready}; bridges at vdd/2, 10 ps.
 `make seq-lint` runs Icarus, Verilator -Wall and Yosys. **Self-checking bench** and reset test: the
 seq bench (How each row is measured).
 
-**Synthesised netlist** (`make seq-netlist`): 69 cells, 14 sg13g2_dfrbpq_1 (three on the carrier's
-clear, an sg13g2_and2_1 of rst_n and carrier), one sg13g2_lgcp_1, 1192 um2 on the typical 1.5 V
-Liberty (commit 34bbfaa; 65 cells, 13 flops, 1119 um2 before R41). flow/seq_spice.py writes
+**Synthesised netlist** (`make seq-netlist`): 66 cells, 14 sg13g2_dfrbpq_1 (three on the carrier's
+clear, an sg13g2_and2_1 of rst_n and carrier), one sg13g2_lgcp_1, 1179 um2 on the typical 1.5 V
+Liberty (69 cells, 1192 um2 with car_n a continuous assignment, commit 34bbfaa: the same logic,
+mapped otherwise by ABC; Yosys's equiv_make, equiv_simple and equiv_induct proved the two netlists
+equal on all 23 named nets, and a netlist with one and2 made an or2 failed it, note 56; 65 cells, 13
+flops, 1119 um2 before R41). flow/seq_spice.py writes
 build/seq/burst_seq.spice, `burst_seq clk rst_n en burst_req carrier bias_en inj_en tail_en ready vdd
 vss`, each cell's pins in the kit's `.subckt` order (it stops on a mismatch, a constant on a pin or a
 missing cell), with the kit's cell subcircuits: the pdown bench's sequencer.
@@ -667,12 +675,14 @@ fault's row), model_agrees, model_phase. About 5 minutes a corner, 7.5 at tt.
 
 ### seq
 
-Command bench `make -s seq-bench`. The reset test (tb/burst_seq_reset.sv): 320 cases, RTL and
-netlist side by side on the kit's cell models, clk running or at 0, 1, x, z, en, burst_req and carrier
-each at 0, 1, x, z, with 8 counts of en high and no request; an output x or z counts in
-unknown_outputs, 1 in reset_high_outputs. Then tb/burst_seq_tb.sv: burst_seq drives the model, whose
-carrier feeds it back, and the bench checks the thermometer code, the count rule at every edge with
-the synchronised request and carrier (the synchroniser cleared by the detector's fall, the ready pin
+Command bench `make -s seq-bench`. The reset test (tb/burst_seq_reset.sv): 400 cases, RTL and
+netlist side by side on the kit's cell models, rst_n high at time zero and low from 2 ns for about
+five counts; 320 with clk running or at 0, 1, x, z, en, burst_req and carrier each at 0, 1, x, z, the
+carrier a net from a constant; 80 with the carrier a variable initialised to 0, which makes no edge
+at or after time zero, and clk, en and burst_req as before; then 4 counts of en low and 8 of en high
+with no request; an output x or z counts in unknown_outputs, 1 in reset_high_outputs. Then tb/burst_seq_tb.sv: burst_seq drives the model, whose
+carrier feeds it back; rst_n is high at time zero and low from 5 to 40 ns, and the bench checks the
+thermometer code (from the first reset on), the count rule at every edge with the synchronised request and carrier (the synchroniser cleared by the detector's fall, the ready pin
 behind rdy), ready within 13 counts of the later of the request and the carrier's detection, ready
 low within READY_FALL_NS = 1 ns (a clear-to-Q and the AND, under 0.6 ns at the slow corner; 0 at zero
 delay) of the detector's fall and of any stop of the core's tail, ready rising only with the tail on
@@ -684,9 +694,13 @@ detector low 6.0, 12.8 (a 26 ns gap in the carrier, as on the transistors), 18.7
 62.5, 78.1 and 93.75 ns, its fall 0.6 to 30.6 ns after a clock edge at eight phases, 72 cases a run,
 each checking ready low at the fall, back no sooner than 2 + N_TAIL counts after the detector's
 rise, locked within 1 dB and within 13 counts of the carrier's return. The RTL at each corner's
-parameters, the netlist at tt. Commit 34bbfaa: reset 0 and 0 (240 of the 320 cases enter with every
-output unknown: with carrier at 0 the ready pin is already clear); 25385 checks a corner, 25382 on
-the netlist, 0 failures (4 min 3 s; 4 min 33 s on a second run). Gaps: ready low at the detector's
+parameters, the netlist at tt. `make seq-bench` on commit 04b68e5 (note 56): reset 0 and 0 (240 of
+the 400 cases enter with every output unknown: with the carrier at 0 the RTL's ready pin is clear from
+time zero, and the netlist's on its clear's level); 25387 checks a run, RTL and netlist, 0 failures
+(5 min 25 s). Before the mend the 80 variable cases read 80 unknown outputs (the RTL's ready, 1 ns into
+the reset and on); the bench's new start passed on the old RTL too, as the model's carrier is set in
+an initial block and so makes its own edge at time zero. Commit 34bbfaa, with the 320 cases and rst_n
+low from time zero: 25385 checks a corner, 25382 on the netlist, 0 failures (4 min 3 s). Gaps: ready low at the detector's
 fall (0 ns at zero delay), back 194.2 to 311.9 ns after it (6 to 7 counts after the detector's
 rise). The bench against the RTL before R41: 484 failures at tt.
 Carrier sequencer runs (before R41): 21036 checks a corner, 0 failures (2 min 47 s). Rows seq_bench,

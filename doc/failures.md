@@ -325,3 +325,16 @@ doc/design.md and the README.
     there is about 0.34 dB (note 54), so 2.6 dB nominal is 1.8 sigma from the limit, and the threshold
     cannot come down without the release, which fade_margin_mismatch_high already finds too low. Open
     (signoff/pending), with that row.
+56. **A reset left ready unknown in RTL simulation with the carrier already low.** ready, car_s1 and
+    car_s2 clear on a falling edge of car_n = rst_n AND carrier. With the carrier a variable
+    initialised to 0 (no edge at or after time zero) and rst_n high at time zero, then pulsed, rst_n's
+    fall made no edge on car_n, and the continuous assignment's first value had landed before the
+    flops waited on it: ready stayed x through the reset and after it with en low, while the netlist,
+    whose flop clears on its reset's level, read 0. The reset test drove the carrier as a net from a
+    constant, whose x-to-0 at time zero the flops happened to see. Attempt: one flop on the falling
+    edges of both rst_n and carrier; read_slang stops ("multiple asynchronous loads unsupported").
+    Fix: car_n from always_comb, which runs once at time zero after every always_ff has started, so
+    its first value is an edge the flops see; the hardware is the same AND into the same three
+    clears. The reset test's 80 cases with the carrier a variable at 0 read 80 unknown outputs before
+    the fix and 0 after. ABC mapped the new netlist otherwise (66 cells for 69); Yosys's equivalence
+    passes proved the two equal on every named net.
