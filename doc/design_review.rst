@@ -714,8 +714,8 @@ Runs cited here:
        (doc/records.md, Time step), which also showed gear reading f_free 7.8 MHz low (note 50); each
        bench's time-out at least three times its quiet run.
      - run 15, timed; README, CPU-minutes per bench.
-     - run 15: 56.5 minutes from clone to last line (spec check 344 CPU-minutes in 44.3 minutes, faults 10.4 minutes), against 89.6 in run 13 without the gap and fade rows; f_free at tt 2.4439 GHz after re-centring. Run 17, after the freerun's earlier enable and the carrier bench's turned ramp and single circuit (doc/records.md, The sign-off's cost, second round), with the power-down switches' ten devices: 56.4 minutes (spec check 332 CPU-minutes in 42.7 minutes, faults 11.4 minutes)
-     - open: 56.4 minutes against the 30-minute aim, on signoff/pending (ci_time)
+     - run 15: 56.5 minutes from clone to last line (spec check 344 CPU-minutes in 44.3 minutes, faults 10.4 minutes), against 89.6 in run 13 without the gap and fade rows; f_free at tt 2.4439 GHz after re-centring. Run 17, after the freerun's earlier enable and the carrier bench's turned ramp and single circuit (doc/records.md, The sign-off's cost, second round), with the power-down switches' ten devices: 56.4 minutes (spec check 332 CPU-minutes in 42.7 minutes, faults 11.4 minutes). Run 19, on a machine running about half as fast (README): 98.0 minutes
+     - open: 56.4 minutes at best against the 30-minute aim, on signoff/pending (ci_time)
    * - R44
      - A fade bench with the detector in the loop cannot see the lock's loss; a detector refiring
        after the tail's stop would restart the core at the lock's edge.
@@ -772,9 +772,9 @@ Run cited: **run 19**, ``bash .ci/run`` on a clean clone (README).
      - what it printed
      - status
    * - 4
-     - Carrier low from power-up, reset pulsed: the RTL's ready stayed unknown.
+     - Carrier low from power-up, reset pulsed: RTL ready stayed unknown.
      - high
-     - car_n from always_comb (doc/failures.md, note 56).
+     - car_n from always_comb.
      - seq bench: 80 reset cases, the carrier a variable at 0.
-     - run 19: 0 of 400 unknown; before the fix, 80.
+     - run 19: 0 unknown in 400 cases; the old RTL read 80 (note 56).
      - closed

@@ -51,8 +51,11 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 
 ## Results
 
-All figures come from **run 17**: `bash .ci/run` on a clean clone of commit c63e0fb with an empty
-HOME, 2026-12-24, which runs `make test`: `signoff run` of both configurations. The core is the
+All figures come from **run 19**: `bash .ci/run` on a clean clone of commit 088dd53 with an empty
+HOME, 2026-12-24, which runs `make test`: `signoff run` of both configurations. Its figures are run
+17's (commit c63e0fb) to the datasheet's four digits, but for pdown, pdown_iref and the flow's, whose
+sequencer netlist ABC maps otherwise since car_n is written with always_comb (doc/failures.md, note
+56), and the seq rows' counts. The core is the
 **extracted core** netlisted as drawn (pa_core drawn, extracted by Magic, each device written as one
 cell's width and fingers with m cells and its wiring capacitance; doc/design.md, Layout) with pa_bias
 and carrier_det as schematics; the sequencer acts in the wake runs through ngspice's d_cosim and is
@@ -74,14 +77,14 @@ reltol 3e-4: gear at 1e-4, used before, read f_free 7.8 MHz low (doc/records.md,
 | wake (settle), three fin | 328.9 ns | ss_hot 2.40 GHz: 337.1 ns | <= 500 ns | met |
 | ready_in_time | 406.1 ns | ss_hot 2.44 GHz: 406.2 ns | <= 500 ns | met |
 | ready_not_early | 77.3 ns | ss_hot 2.40 GHz: 69.0 ns | >= 0 ns | met |
-| pdown, 85 C, the sequencer's cells included | 0.88 uA | ff_hot: 1.71 uA | <= 5 uA | met |
+| pdown, 85 C, the sequencer's cells included | 0.88 uA | ff_hot: 1.70 uA | <= 5 uA | met |
 | startup, no injection | 16.3 ns | ss_hot: 27.2 ns | <= 100 ns | met |
 | fosc, free running | 2.4439 GHz | ff_hot_1v4 2.4122; ss_cold_1v6 2.4733 GHz | 2.40 to 2.4835 GHz | met |
 | fosc_mismatch, tt, ss_cold_1v6 and ff_hot_1v4 | 2.4405 to 2.4458 GHz | ff_hot_1v4 2.4094; ss_cold_1v6 2.4751 GHz | 2.40 to 2.4835 GHz | met |
 | model_agrees: model against transistors, Pout at 2.44 GHz | 0.20 dB | (tt only) | <= 0.5 dB | met |
-| seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 25385 checks each, 25382 on the netlist) | - | 0 | met |
-| seq_reset: unknown outputs after reset | 0 (320 cases, RTL and netlist) | - | 0 | met |
-| flow_route / flow_setup / flow_hold | 0 / 24.04 ns / 0.110 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
+| seq_bench: failures of the sequencer's bench around the model | 0 (six runs, 25387 checks each, RTL and netlist) | - | 0 | met |
+| seq_reset: unknown outputs after reset | 0 (400 cases, RTL and netlist; in 80 the carrier a variable held at 0, no edge) | - | 0 | met |
+| flow_route / flow_setup / flow_hold | 0 / 24.03 ns / 0.122 ns | slow and fast, 5 % derate | 0 / >= 0 / >= 0 | met |
 | pae_stretch (stretch) | 26.44 % | - | >= 35 % | unmet (stretch) |
 | hd3 (stretch) | -23.30 dBc | - | <= -35 dBc | unmet (stretch) |
 
@@ -105,7 +108,7 @@ Project rows (not locked):
 | det_on_margin_mismatch: the same, 10 samples at ss_cold_1v6 and ff_hot_1v4 | - | ff_hot_1v4: 1.66 dB (1 of 10 under 2 dB) | >= 2 dB | **missed, pending** |
 | release_margin (and over mismatch): release over the core's own feedthrough | 13.9 dB | ss_hot: 12.7 dB; over mismatch 12.92 dB (ff_hot_1v4) | >= 10 dB | met |
 | det_rise / det_fall / det_current | 6.4 ns / 17.2 ns / 37.6 uA | ss_hot 8.8 ns; ss_hot 18.8 ns; ff_hot 38.4 uA | 40 ns / 50 ns / 50 uA | met |
-| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | 1.20 uA | ff_hot: 1.98 uA | <= 5 uA | met |
+| pdown_iref: power-down at 85 C with iref left on, less its 50 uA | 1.20 uA | ff_hot: 1.96 uA | <= 5 uA | met |
 | model_pout: the model's own Pout, 2.44 GHz | 11.51 dBm | ff_hot_1v4: 10.93 dBm | >= 10 dBm | met |
 | model_phase: lock phase at 2.4835 GHz, model against transistors | 1.01 deg | (tt only) | <= 10 deg | met |
 | tail_current, 2.44 GHz | 25.22 mA | ss_hot 24.87; ff_hot 25.66 mA | 24.2 to 26.2 mA (+-4 %) | met |
@@ -131,7 +134,7 @@ were last recorded on the circuit before the injection pair's bias was doubled a
 trapezoidal rule (commit 41ee72d: per finger f_free +3.1 MHz, Pout +0.037 to +0.055 dB at tt); not
 re-run on this circuit.
 
-Planted faults, each caught in run 17's `signoff run`: the cross-coupled gates tied to their own
+Planted faults, each caught in run 19's `signoff run`: the cross-coupled gates tied to their own
 drains (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,
 signoff/pa_core.toml), the tail mirror cut from 335 to 265 fingers in pa_bias (the model's own Pout
 falls under 10 dBm: spec:model_pout), ready raised one count early (spec:seq_bench), and the carrier
@@ -149,8 +152,8 @@ lock. The balun's loss (1.67 to 1.70 dB against its 1.5 dB budget) as before; th
 f_free's supply and temperature terms are made smaller by the tank, not cancelled by design. The
 supply current at tt is 32.8 mA against a 31 mA budget (Pdc 49.24 mW against the 50 mW limit): the
 injection pair's 2.25 mA idle bought the lock's reach at low carrier (note 51). CI took 56.4
-minutes in run 17 against the specification's 30-minute aim (56.5 in run 15, 89.6 in run 13): not met
-(Commands, below). Every node of the disabled circuit now has a defined state or is shown harmless
+minutes in run 17 against the specification's 30-minute aim (56.5 in run 15, 89.6 in run 13), and
+98.0 in run 19 on a machine running about half as fast: not met (Commands, below). Every node of the disabled circuit now has a defined state or is shown harmless
 (doc/design.md; note 53), and the wake benches' operating point no longer needs ngspice's transient
 fallback. signoff's note stays on the carrier and fade benches for two runs of 55 (a mismatch sample
 of each at ss_cold_1v6, -40 C), whose operating point is that of the enabled circuit with the tail on:
@@ -194,46 +197,52 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 17** (`bash .ci/run` on a clone of commit c63e0fb,
+CI on a clean clone with an empty HOME: **run 19** (`bash .ci/run` on a clone of commit 088dd53,
 2026-12-24, with the shared lock beside it, nothing else running): the measurement tests printed 184
 passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS (its layout fault caught); signoff/purl_lock.toml's
-spec check passed 56 of 58 items in 2563 s, the two left (fade_margin_mismatch_high and
+spec check passed 56 of 58 items in 4448 s, the two left (fade_margin_mismatch_high and
 det_on_margin_mismatch) on signoff/pending, and its faults check caught all four of its planted faults
-in 685 s; last line SIGNOFF OPEN purl_lock, exit 0 after 3384 s. Run 16 (commit e7ad00d, the same
-circuit and benches) read every figure the same and ended SIGNOFF FAIL, det_on_margin_mismatch not yet
-on signoff/pending.
+in 1250 s; last line SIGNOFF OPEN purl_lock, exit 0 after 5881 s. Run 17 (commit c63e0fb, the
+sequencer's car_n a continuous assignment) ended the same way after 3384 s.
 
-**CI time: 56.4 minutes from clone to last line, against the specification's aim of 30 minutes; not
-met** (run 15: 56.5; run 13: 89.6). This round's cuts: freerun enables the tail at 10 ns, not 250
+**CI time: 98.0 minutes from clone to last line in run 19, 56.4 in run 17, against the
+specification's aim of 30 minutes; not met** (run 15: 56.5; run 13: 89.6). Run 19 ran on a slower
+machine, not a dearer sign-off: fade and carrier, which hold no sequencer, took 2.3 and 2.1 times
+their run-17 CPU-minutes, and one wake run at tt with run 17's sequencer and with run 19's, side by
+side after run 19, took 444.7 s and 442.0 s and read the same figures (no wake run of run 17, fully
+loaded, took over 4.8 minutes). On that machine wake_carrier's, wake_rereq's and fade's longest runs
+came within three times their time-outs (9.0 of 20, 10.7 of 25, 6.7 of 20 minutes). Run 17's cuts:
+freerun enables the tail at 10 ns, not 250
 (180 ns a run, not 420); the carrier bench turns its ramp 1 dB after the detector rises and stops 2 dB
 under its release, and reads the feedthrough in a first 142 ns pass on the product's own devices in
 place of a second circuit through the whole run (doc/records.md, The sign-off's cost, second round:
 every figure the same at the corners). They took carrier from 64 to 41 CPU-minutes and freerun from 35
 to 23; the power-down switches' ten devices (note 53) made every run some 10 % dearer, and the
 machine's own spread is about as large, so the whole stayed where it was. The wake family pays for
-the event-driven sequencer, which holds ngspice's step (doc/records.md). Per bench, run 17 (runs;
-the minutes of all its runs added, each timed from its folder's first file to its last on the fully
-loaded machine; its longest run; the bench's time-out, at least three times its longest run):
+the event-driven sequencer, which holds ngspice's step (doc/records.md). Per bench, runs 19 and 17
+(runs; the minutes of all its runs added, each timed from its folder's first file to its last on the
+fully loaded machine; its longest run; the bench's time-out, set at least three times its longest
+run in run 17):
 
-| bench | runs | CPU-minutes | longest run, min | time-out, min | run 15's CPU-minutes |
-|---|---|---|---|---|---|
-| fade | 30 (20 mismatch) | 69.3 | 3.1 | 20 | 58.0 |
-| wake | 15 | 61.7 | 4.8 | 20 | 55.2 |
-| rf | 35 (20 mismatch) | 45.1 | 1.5 | 30 | 38.0 |
-| carrier | 25 (20 mismatch) | 41.1 | 2.1 | 30 | 64.4 |
-| pdown (pdown_iref in it) | 5 | 23.5 | 5.0 | 30 | 19.7 |
-| freerun | 35 (30 mismatch) | 23.4 | 0.8 | 30 | 34.6 |
-| model | 5 | 22.0 | 6.6 | 40 | 23.1 |
-| wake_carrier (late, gap, loss) | 5 | 21.3 | 4.9 | 20 | 18.3 |
-| tailstep | 5 | 10.9 | 2.4 | 30 | 7.8 |
-| wake_rereq | 1 | 6.3 | 6.3 | 25 | 6.1 |
-| seq | 1 | 3.8 | 3.8 | 15 | 3.8 |
-| wake_nocarrier | 5 | 1.5 | 0.3 | 20 | 1.4 |
-| flow | 1 | 1.4 | 1.4 | 20 | 1.1 |
-| rf_unlocked | 1 | 1.2 | 1.2 | 30 | 0.9 |
-| all | 169 | 332.5 (in 42.7 min) | | | 344 (in 44.3 min) |
+| bench | runs | run 19's CPU-minutes | run 19's longest run, min | time-out, min | run 17's CPU-minutes | run 17's longest, min |
+|---|---|---|---|---|---|---|
+| fade | 30 (20 mismatch) | 162.5 | 6.7 | 20 | 69.3 | 3.1 |
+| wake | 15 | 90.0 | 6.7 | 20 | 61.7 | 4.8 |
+| carrier | 25 (20 mismatch) | 87.8 | 3.9 | 30 | 41.1 | 2.1 |
+| rf | 35 (20 mismatch) | 62.9 | 2.1 | 30 | 45.1 | 1.5 |
+| wake_carrier (late, gap, loss) | 5 | 38.5 | 9.0 | 20 | 21.3 | 4.9 |
+| pdown (pdown_iref in it) | 5 | 33.6 | 6.9 | 30 | 23.5 | 5.0 |
+| freerun | 35 (30 mismatch) | 33.0 | 1.2 | 30 | 23.4 | 0.8 |
+| model | 5 | 32.1 | 9.4 | 40 | 22.0 | 6.6 |
+| tailstep | 5 | 13.3 | 2.8 | 30 | 10.9 | 2.4 |
+| wake_rereq | 1 | 10.7 | 10.7 | 25 | 6.3 | 6.3 |
+| seq | 1 | 5.6 | 5.6 | 15 | 3.8 | 3.8 |
+| wake_nocarrier | 5 | 1.8 | 0.4 | 20 | 1.5 | 0.3 |
+| rf_unlocked | 1 | 1.6 | 1.6 | 30 | 1.2 | 1.2 |
+| flow | 1 | 1.4 | 1.4 | 20 | 1.4 | 1.4 |
+| all | 169 | 574.7 (in 74.1 min) | | | 332.5 (in 42.7 min) | |
 
-The faults check: 11.4 minutes, each fault's row at every corner (the tail-ratio fault's model bench
+The faults check: 20.8 minutes in run 19 (11.4 in run 17), each fault's row at every corner (the tail-ratio fault's model bench
 at five corners, two at a time the longest); signoff/pa_core.toml about a minute; the build and the
 measurement tests about a minute.
 `make` (the four typical benches side by side): 249 s from a fresh clone of commit 8cd5fa9, on the quiet machine after run 15 (the pdown run the longest); not re-timed since.

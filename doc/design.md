@@ -410,7 +410,8 @@ derate; en, burst_req, carrier false paths; outputs 20 % of the period into 20 f
 clock-tree clusters of 8. Its `make lvs` fails as installed. Commit 34bbfaa (76 s): route_violations 0,
 setup 24.0365 ns (bias_en to its port, slow), hold 0.1103 ns (inj_en to rdy, fast); from rst_n,
 recovery 24.32 ns (car_s2, through the carrier's AND) and removal 6.17 ns (cnt[0]), slow; 14 flops,
-3 hold buffers. Carrier sequencer runs (53 s): 0, 24.0632, 0.1348 ns, 13 flops. Run 10, before the carrier
+3 hold buffers. Carrier sequencer runs (53 s): 0, 24.0632, 0.1348 ns, 13 flops. Run 19 (commit 088dd53, car_n from always_comb,
+ABC's new mapping): 0, 24.0279, 0.1221 ns. Run 10, before the carrier
 input: 0, 24.03, 0.106 ns.
 
 ### Wake-up sequence
