@@ -338,31 +338,30 @@ changing a count, decoded so that any code returns to one within a count; a coun
 left.
 
 **Carrier.** `carrier` (asynchronous, low with bias_en low) passes its own two-flop synchroniser on the
-gated clock, not the clock gate. Both flops are cleared asynchronously while the detector is low
-(their clear car_n is rst_n AND carrier) and set again only through both flops on the clock, so every
-low of the detector, however short, is seen at two edges at least. car_n is written with always_comb,
-which the language runs once at time zero after every always_ff has started (Icarus: in the first
-inactive region): its first value is an event, so a carrier low from power-up clears these flops and
-the ready pin in RTL simulation as it does on the chip, and rst_n low, which holds car_n low, finds
-them clear whatever the carrier does. A continuous assignment let that first value land before the
-flops waited on it, and a reset with the carrier already low makes no edge on car_n (note 56). At bias + injection with no carrier seen
-the sequencer holds, its counter at N_INJ; tail_en rises N_INJ counts after the later of inj_en's
-rise and the first edge of the present run of seen carrier, ready N_TAIL counts later with the
-carrier seen at every count. **Ready with the tail (design review R41).** The core's tail stops at
-once when the detector falls (its NAND3 takes carrier itself), so the ready pin falls with it: the
-pin is a copy of the fourth step (rdy) on a flop cleared by the same net, low within a clear-to-Q of
-the detector's fall (0.3 to 0.45 ns at the slow corner into 20 fF, under 0.6 ns with the AND). The
-step back runs on rdy as before: rdy at the first edge after the fall, tail_en a count later (the
-synchroniser still clear at that edge, so tail_en always falls), and a hold at bias + injection while
-the request stands; the carrier's return, seen at its third edge, goes forward as a late carrier does:
-tail_en N_INJ counts later, ready N_TAIL after that, so never before the tail's whole count. A
-carrier present at the request edge is seen before E9, so the forward latency is unchanged. ready
-stays a flop output: it changes only at a clock edge or falls at the clear, so it cannot glitch (it
-leaves the chip as a flag; nothing on chip reads it), and at the clear's release it loads 0 (no
-fourth step with the carrier unseen), as car_s2 loads the still-clear car_s1: only car_s1 can go
-metastable, with a count to settle. The one race, the detector falling as ready rises at an edge,
-ends low: the clear holds for the detector's shortest low (DET_RISE_S, 5.5 ns in the model), far over
-the flop's clear pulse.
+gated clock, not the clock gate. Both flops are cleared asynchronously while the detector is low (their
+clear car_n is rst_n AND carrier) and set again only through both flops on the clock, so every low of
+the detector, however short, is seen at two edges at least. car_n is written with always_comb, which
+the language runs once at time zero after every always_ff has started (Icarus: in the first inactive
+region): its first value is an event, so a carrier low from power-up clears these flops and the ready
+pin in RTL simulation as it does on the chip, and rst_n low, which holds car_n low, finds them clear
+whatever the carrier does, though a reset with the carrier already low makes no edge on car_n (note
+56). At bias + injection with no carrier seen the sequencer holds, its counter at N_INJ; tail_en rises
+N_INJ counts after the later of inj_en's rise and the first edge of the present run of seen carrier,
+ready N_TAIL counts later with the carrier seen at every count. **Ready with the tail (design review
+R41).** The core's tail stops at once when the detector falls (its NAND3 takes carrier itself), so the
+ready pin falls with it: the pin is a copy of the fourth step (rdy) on a flop cleared by the same net,
+low within a clear-to-Q of the detector's fall (0.3 to 0.45 ns at the slow corner into 20 fF, under 0.6
+ns with the AND). The step back runs on rdy as before: rdy at the first edge after the fall, tail_en a
+count later (the synchroniser still clear at that edge, so tail_en always falls), and a hold at bias +
+injection while the request stands; the carrier's return, seen at its third edge, goes forward as a
+late carrier does: tail_en N_INJ counts later, ready N_TAIL after that, so never before the tail's
+whole count. A carrier present at the request edge is seen before E9, so the forward latency is
+unchanged. ready stays a flop output: it changes only at a clock edge or falls at the clear, so it
+cannot glitch (it leaves the chip as a flag; nothing on chip reads it), and at the clear's release it
+loads 0 (no fourth step with the carrier unseen), as car_s2 loads the still-clear car_s1: only car_s1
+can go metastable, with a count to settle. The one race, the detector falling as ready rises at an
+edge, ends low: the clear holds for the detector's shortest low (DET_RISE_S, 5.5 ns in the model), far
+over the flop's clear pulse.
 
 **Latency.** E1 is the first clock edge after the request edge, D1 after the detector's edge.
 
@@ -386,7 +385,8 @@ is low, so the first gated edge is E1; a metastable latch resolves in the 15.6 n
 only the first synchroniser stages can load. A runt first pulse may let the carrier's second stage
 load a stale first stage, read only six or more counts later; a detector high pulse shorter than a
 count may be missed, a low one never (it clears the synchroniser). **Reset.** rst_n clears every flop
-at once (the carrier's three through car_n); its release needs no synchroniser, as nothing is requested until en has passed both stages.
+at once (the carrier's three through car_n); its release needs no synchroniser, as nothing is
+requested until en has passed both stages.
 
 **In ngspice.** d_cosim runs tb/burst_seq_cosim.sv in Icarus, one input vector {clk, rst_n, en,
 burst_req, carrier} and one output vector {bias_en, inj_en, tail_en, ready}; bridges at vdd/2, 10 ps.
@@ -394,14 +394,11 @@ burst_req, carrier} and one output vector {bias_en, inj_en, tail_en, ready}; bri
 seq bench (How each row is measured).
 
 **Synthesised netlist** (`make seq-netlist`): 66 cells, 14 sg13g2_dfrbpq_1 (three on the carrier's
-clear, an sg13g2_and2_1 of rst_n and carrier), one sg13g2_lgcp_1, 1179 um2 on the typical 1.5 V
-Liberty (69 cells, 1192 um2 with car_n a continuous assignment, commit 34bbfaa: the same logic,
-mapped otherwise by ABC; Yosys's equiv_make, equiv_simple and equiv_induct proved the two netlists
-equal on all 23 named nets, and a netlist with one and2 made an or2 failed it, note 56; 65 cells, 13
-flops, 1119 um2 before R41). flow/seq_spice.py writes
-build/seq/burst_seq.spice, `burst_seq clk rst_n en burst_req carrier bias_en inj_en tail_en ready vdd
-vss`, each cell's pins in the kit's `.subckt` order (it stops on a mismatch, a constant on a pin or a
-missing cell), with the kit's cell subcircuits: the pdown bench's sequencer.
+clear, an sg13g2_and2_1 of rst_n and carrier), one sg13g2_lgcp_1, 1179 um2 on the typical 1.5 V Liberty
+(commit 04b68e5; equal on every named net to commit 34bbfaa's 69 cells, note 56). flow/seq_spice.py
+writes build/seq/burst_seq.spice, `burst_seq clk rst_n en burst_req carrier bias_en inj_en tail_en
+ready vdd vss`, each cell's pins in the kit's `.subckt` order (it stops on a mismatch, a constant on a
+pin or a missing cell), with the kit's cell subcircuits: the pdown bench's sequencer.
 
 **Flow** (flow/run.sh with config.mk, constraint.sdc, make_tracks.tcl, fastroute.tcl): the stock
 OpenROAD flow, platform ihp-sg13g2, on two cores; slow (1.35 V, 125 C) and fast (1.65 V, -40 C)
@@ -410,9 +407,8 @@ derate; en, burst_req, carrier false paths; outputs 20 % of the period into 20 f
 clock-tree clusters of 8. Its `make lvs` fails as installed. Commit 34bbfaa (76 s): route_violations 0,
 setup 24.0365 ns (bias_en to its port, slow), hold 0.1103 ns (inj_en to rdy, fast); from rst_n,
 recovery 24.32 ns (car_s2, through the carrier's AND) and removal 6.17 ns (cnt[0]), slow; 14 flops,
-3 hold buffers. Carrier sequencer runs (53 s): 0, 24.0632, 0.1348 ns, 13 flops. Run 19 (commit 088dd53, car_n from always_comb,
-ABC's new mapping): 0, 24.0279, 0.1221 ns. Run 10, before the carrier
-input: 0, 24.03, 0.106 ns.
+3 hold buffers. Run 19 (commit 088dd53, this netlist): 0, 24.0279, 0.1221 ns. Carrier sequencer
+runs (53 s): 0, 24.0632, 0.1348 ns, 13 flops. Run 10, before the carrier input: 0, 24.03, 0.106 ns.
 
 ### Wake-up sequence
 
@@ -676,36 +672,34 @@ fault's row), model_agrees, model_phase. About 5 minutes a corner, 7.5 at tt.
 
 ### seq
 
-Command bench `make -s seq-bench`. The reset test (tb/burst_seq_reset.sv): 400 cases, RTL and
-netlist side by side on the kit's cell models, rst_n high at time zero and low from 2 ns for about
-five counts; 320 with clk running or at 0, 1, x, z, en, burst_req and carrier each at 0, 1, x, z, the
-carrier a net from a constant; 80 with the carrier a variable initialised to 0, which makes no edge
-at or after time zero, and clk, en and burst_req as before; then 4 counts of en low and 8 of en high
-with no request; an output x or z counts in unknown_outputs, 1 in reset_high_outputs. Then tb/burst_seq_tb.sv: burst_seq drives the model, whose
-carrier feeds it back; rst_n is high at time zero and low from 5 to 40 ns, and the bench checks the
-thermometer code (from the first reset on), the count rule at every edge with the synchronised request and carrier (the synchroniser cleared by the detector's fall, the ready pin
-behind rdy), ready within 13 counts of the later of the request and the carrier's detection, ready
-low within READY_FALL_NS = 1 ns (a clear-to-Q and the AND, under 0.6 ns at the slow corner; 0 at zero
-delay) of the detector's fall and of any stop of the core's tail, ready rising only with the tail on
-and no sooner than N_TAIL counts after the carrier is seen, tail and ready low and out_dbm under -30
-dBm with no carrier, the model locked within 1 dB while ready is high, weak carriers never locked.
-Cases: each input at every count, short pulses, the carrier absent, weak, late, dropped and back,
-chattering, in four clock phases; gaps after ready with the request held (design review R41): the
-detector low 6.0, 12.8 (a 26 ns gap in the carrier, as on the transistors), 18.7, 26, 31.25, 46.9,
-62.5, 78.1 and 93.75 ns, its fall 0.6 to 30.6 ns after a clock edge at eight phases, 72 cases a run,
-each checking ready low at the fall, back no sooner than 2 + N_TAIL counts after the detector's
-rise, locked within 1 dB and within 13 counts of the carrier's return. The RTL at each corner's
-parameters, the netlist at tt. `make seq-bench` on commit 04b68e5 (note 56): reset 0 and 0 (240 of
-the 400 cases enter with every output unknown: with the carrier at 0 the RTL's ready pin is clear from
-time zero, and the netlist's on its clear's level); 25387 checks a run, RTL and netlist, 0 failures
-(5 min 25 s). Before the mend the 80 variable cases read 80 unknown outputs (the RTL's ready, 1 ns into
-the reset and on); the bench's new start passed on the old RTL too, as the model's carrier is set in
-an initial block and so makes its own edge at time zero. Commit 34bbfaa, with the 320 cases and rst_n
-low from time zero: 25385 checks a corner, 25382 on the netlist, 0 failures (4 min 3 s). Gaps: ready low at the detector's
-fall (0 ns at zero delay), back 194.2 to 311.9 ns after it (6 to 7 counts after the detector's
-rise). The bench against the RTL before R41: 484 failures at tt.
-Carrier sequencer runs (before R41): 21036 checks a corner, 0 failures (2 min 47 s). Rows seq_bench,
-seq_reset.
+Command bench `make -s seq-bench`. The reset test (tb/burst_seq_reset.sv): 400 cases, RTL and netlist
+side by side on the kit's cell models, rst_n high at time zero and low from 2 ns for about five counts;
+320 with clk running or at 0, 1, x, z, en, burst_req and carrier each at 0, 1, x, z, the carrier a net
+from a constant; 80 with the carrier a variable initialised to 0, which makes no edge at or after time
+zero, and clk, en and burst_req as before; then 4 counts of en low and 8 of en high with no request; an
+output x or z counts in unknown_outputs, 1 in reset_high_outputs. Then tb/burst_seq_tb.sv: burst_seq
+drives the model, whose carrier feeds it back; rst_n is high at time zero and low from 5 to 40 ns, and
+the bench checks the thermometer code (from the first reset on), the count rule at every edge with the
+synchronised request and carrier (the synchroniser cleared by the detector's fall, the ready pin behind
+rdy), ready within 13 counts of the later of the request and the carrier's detection, ready low within
+READY_FALL_NS = 1 ns (a clear-to-Q and the AND, under 0.6 ns at the slow corner; 0 at zero delay) of
+the detector's fall and of any stop of the core's tail, ready rising only with the tail on and no
+sooner than N_TAIL counts after the carrier is seen, tail and ready low and out_dbm under -30 dBm with
+no carrier, the model locked within 1 dB while ready is high, weak carriers never locked. Cases: each
+input at every count, short pulses, the carrier absent, weak, late, dropped and back, chattering, in
+four clock phases; gaps after ready with the request held (design review R41): the detector low 6.0,
+12.8 (a 26 ns gap in the carrier, as on the transistors), 18.7, 26, 31.25, 46.9, 62.5, 78.1 and 93.75
+ns, its fall 0.6 to 30.6 ns after a clock edge at eight phases, 72 cases a run, each checking ready low
+at the fall, back no sooner than 2 + N_TAIL counts after the detector's rise, locked within 1 dB and
+within 13 counts of the carrier's return. The RTL at each corner's parameters, the netlist at tt. `make
+seq-bench` on commit 04b68e5 (note 56): reset 0 and 0 (240 of the 400 cases enter with every output
+unknown: with the carrier at 0 the RTL's ready pin is clear from time zero, and the netlist's on its
+clear's level); 25387 checks a run, RTL and netlist, 0 failures (5 min 25 s). Only the reset test's 80
+variable cases reach a carrier low with no edge: the model sets its carrier in an initial block, which
+makes an edge at time zero. Gaps: ready low at the detector's fall (0 ns at zero delay), back 194.2 to
+311.9 ns after it (6 to 7 counts after the detector's rise). The bench against the RTL before R41: 484
+failures at tt. Carrier sequencer runs (before R41): 21036 checks a corner, 0 failures (2 min 47 s).
+Rows seq_bench, seq_reset.
 
 ### flow, rf_unlocked, core
 
