@@ -149,9 +149,10 @@ perfinger: seq extracted
 # drawn core
 layout: build/pa_core.gds
 
-build/pa_core.gds: layout/pa_core.py
+build/pa_core.gds: layout/pa_core.py layout/latchup.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r layout/pa_core.py -rd out=$@
+	$(KLAYOUT) -r layout/latchup.py -rd gds=$@ || { rm -f $@; exit 1; }
 
 # extracted core, one instance a device, wiring kept
 extracted: build/extracted/pa_core_merged.spice

@@ -614,6 +614,16 @@ line("inj_on", -half_C, ygC - LW, half_C, ygC)
 strap_row("B", pB, busB, {"inn": (ygB - LW, ygB), "inp": (ygB - 2 * LW - LS, ygB - LW - LS)})
 strap_row("C", pC, busC, {"inj_on": (ygC - LW, ygC)})
 yt3 = tie("ptap1", ygC - LW - ROW_GAP, max(half_p, X_VSS + W_VSS / 2 + 0.5), "vss")
+# row B's middle is over 20 um from yt1 and yt3: a tie each side, vss on Metal2 to its trunk
+tb = pcell("ptap1", w=um(TIE), l=um(hB))
+for sgn in (-1, 1):
+    xt = half_B + 0.6 if sgn > 0 else -half_B - 0.6 - TIE
+    top.insert(pya.CellInstArray(tb.cell_index(), pya.Trans(round(snap(xt) / ly.dbu),
+                                                            round(snap(y0B) / ly.dbu))))
+    yl = y0B + hB / 2 - LW / 2
+    xe = sgn * (X_VSS + W_VSS / 2 + 0.1)
+    line("vss", min(xt + 0.1, xe), yl, max(xt + TIE - 0.1, xe), yl + LW)
+    vias("V1", xt + 0.2, yl + 0.1, xt + TIE - 0.2, yl + LW - 0.1)
 
 # ---- tail: M5 and S5 alternate, a vsst source between every M5 unit ----
 tail = []

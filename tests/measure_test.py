@@ -621,6 +621,130 @@ def merge_refuses_missing_file():
     return refused(p.returncode, {}, p.stderr.strip())
 
 
+# ---- substrate ties (layout/latchup.py) on small GDS files ----
+LATCHUP = os.path.join(ROOT, "layout", "latchup.py")
+L_ACT, L_PSD, L_NW = 1, 14, 31
+
+
+def gds_real(x):
+    if x == 0:
+        return bytes(8)
+    e = 64
+    while x >= 1:
+        x, e = x / 16, e + 1
+    while x < 1 / 16:
+        x, e = x * 16, e - 1
+    return bytes([e]) + int(round(x * 2 ** 56)).to_bytes(7, "big")
+
+
+def gds(boxes):
+    """GDSII of one cell 'c' (dbu 1 nm); boxes: (layer, x1, y1, x2, y2) in um, datatype 0"""
+    def rec(kind, data=b""):
+        return (len(data) + 4).to_bytes(2, "big") + kind.to_bytes(2, "big") + data
+
+    def i2(*v):
+        return b"".join(int(x).to_bytes(2, "big", signed=True) for x in v)
+
+    def text(t):
+        b = t.encode()
+        return b + (b"\0" if len(b) % 2 else b"")
+    out = rec(0x0002, i2(600)) + rec(0x0102, i2(*[0] * 12)) + rec(0x0206, text("lib"))
+    out += rec(0x0305, gds_real(1e-3) + gds_real(1e-9))
+    out += rec(0x0502, i2(*[0] * 12)) + rec(0x0606, text("c"))
+    for layer, x1, y1, x2, y2 in boxes:
+        pts = [(x1, y1), (x2, y1), (x2, y2), (x1, y2), (x1, y1)]
+        xy = b"".join(int(round(v * 1000)).to_bytes(4, "big", signed=True) for p in pts for v in p)
+        out += rec(0x0800) + rec(0x0D02, i2(layer)) + rec(0x0E02, i2(0)) + rec(0x1003, xy) + rec(0x1100)
+    return out + rec(0x0700) + rec(0x0400)
+
+
+def tie_at(x1, y1, x2, y2):
+    return [(L_ACT, x1, y1, x2, y2), (L_PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)]
+
+
+def latchup(data):
+    with tempfile.TemporaryDirectory(prefix="measure_test.") as d:
+        path = os.path.join(d, "c.gds")
+        with open(path, "wb") as f:
+            f.write(data if isinstance(data, bytes) else gds(data))
+        p = subprocess.run(["klayout", "-zz", "-r", LATCHUP, "-rd", "gds=" + path],
+                           capture_output=True, text=True)
+    return p.returncode, (p.stdout + p.stderr).strip()
+
+
+def latchup_within(want, boxes):
+    rc, out = latchup(boxes)
+    if rc != 0 or f"within {want} um of a substrate tie" not in out:
+        raise AssertionError(f"exit {rc}, want within {want} um: {out}")
+    return out
+
+
+@test
+def latchup_known_answer():
+    # N+ from 10 to 16 um, the tie's edge at 1: 15 um
+    out = latchup_within("15.0", tie_at(0, 0, 1, 1) + [(L_ACT, 10, 0, 16, 1)])
+    return "N+ 15 um from the tie: " + out
+
+
+@test
+def latchup_each_part():
+    # one N+ polygon from 2 to 30 um: it touches the grown tie, its far end (21 to 30) is beyond
+    rc, out = latchup(tie_at(0, 0, 1, 1) + [(L_ACT, 2, 0, 30, 1)])
+    if rc != 1 or "1 part of N+ Activ over 20 um" not in out or "(25.50, 0.50)" not in out:
+        raise AssertionError(f"exit {rc}, want 1 part at (25.50, 0.50): {out}")
+    return out
+
+
+@test
+def latchup_worst_both_orders():
+    near, far = (L_ACT, -9, 0, -8, 1), (L_ACT, 16, 0, 17, 1)
+    a = latchup_within("16.0", tie_at(0, 0, 1, 1) + [near, far])
+    b = latchup_within("16.0", [far, near] + tie_at(0, 0, 1, 1))
+    mirror = [(L_ACT, -16, 0, -15, 1), (L_ACT, 9, 0, 10, 1)]
+    latchup_within("16.0", tie_at(0, 0, 1, 1) + mirror)
+    return "9 and 16 um, either order, either side: 16.0 (%s; %s)" % (a, b)
+
+
+@test
+def latchup_nwell_not_counted():
+    # N+ in NWell is no FET of the rule; P+ in NWell is no tie
+    latchup_within("15.0", tie_at(0, 0, 1, 1) + [(L_ACT, 10, 0, 16, 1), (L_ACT, 40, 0, 41, 1),
+                                                 (L_NW, 38, -2, 43, 3)])
+    rc, out = latchup(tie_at(0, 0, 1, 1) + tie_at(28, 0, 29, 1) + [(L_NW, 27.5, -1, 29.5, 2),
+                                                                   (L_ACT, 30, 0, 31, 1)])
+    if rc != 1 or "1 part of" not in out:
+        raise AssertionError(f"exit {rc}: a P+ in NWell taken as a tie: {out}")
+    return "N+ in NWell at 40 um left out; P+ in NWell beside N+ at 30 um is no tie: " + out
+
+
+@test
+def latchup_refuses_missing_file():
+    p = subprocess.run(["klayout", "-zz", "-r", LATCHUP, "-rd", "gds=/nonexistent/c.gds"],
+                       capture_output=True, text=True)
+    if p.returncode == 0:
+        raise AssertionError("exit 0 on a missing file")
+    return f"exit {p.returncode}"
+
+
+@test
+def latchup_refuses_garbled():
+    rc, out = latchup(b"GDS? not a stream file\n" * 8)
+    if rc == 0:
+        raise AssertionError(f"exit 0 on a garbled file: {out}")
+    return f"exit {rc}"
+
+
+@test
+def latchup_refuses_no_activ_or_no_nplus():
+    rc, out = latchup([(L_PSD, 0, 0, 1, 1)])
+    if rc == 0 or "no layer 1/0" not in out:
+        raise AssertionError(f"exit {rc} with no Activ: {out}")
+    rc2, out2 = latchup(tie_at(0, 0, 1, 1))
+    if rc2 == 0 or "no N+ Activ" not in out2:
+        raise AssertionError(f"exit {rc2} with no N+: {out2}")
+    return f"exit {rc} with no Activ, {rc2} with no N+"
+
+
 # ---- the carrier detector bench: carrier_wave.txt and run.log as carrier.sp writes them ----
 CARRIERPOST = os.path.join(ROOT, "benches", "carrierpost.py")
 CD_T = dict(t_on=10e-9, t_off=70e-9, t_tenl=130e-9, t_r0=140e-9, t_r1=340e-9, t_r2=500e-9)
