@@ -758,7 +758,7 @@ Runs cited here:
 Sixth review: a case found in use
 =================================
 
-Run cited: **run 19**, ``bash .ci/run`` on a clean clone (README).
+Runs cited: **run 19** (case 4) and **run 20** (case 5), ``bash .ci/run`` on a clean clone (README).
 
 .. list-table::
    :header-rows: 1
@@ -777,4 +777,11 @@ Run cited: **run 19**, ``bash .ci/run`` on a clean clone (README).
      - car_n from always_comb.
      - seq bench: 80 reset cases, the carrier a variable at 0.
      - run 19: 0 unknown in 400 cases; the old RTL read 80 (note 56).
+     - closed
+   * - 5
+     - Middle of the M3/M4 row over 20 um from a substrate tie (LU.b).
+     - medium
+     - A ptap1 column each side of the row.
+     - `make layout`: layout/latchup.py on each part of N+ Activ.
+     - run 20: 15.5 um at most; the old drawing had ten parts past 20 um (note 57).
      - closed

@@ -160,8 +160,9 @@ of each at ss_cold_1v6, -40 C), whose operating point is that of the enabled cir
 Newton's homotopies miss the cross-coupled pair's balanced point there; no disabled node is involved.
 
 **Status.** Every part of the specification is built: the whole circuit at transistor level with its
-core drawn, DRC and LVS clean, netlisted as drawn and simulated extracted at the lock's five corners,
-with the carrier detector that makes the core never drive the load unlocked; the sequencer as logic
+core drawn, DRC and LVS clean and every part of its N+ Activ within 15.5 um of a substrate tie
+(LU.b, 20 um; layout/latchup.py in `make layout`), netlisted as drawn and simulated extracted at the
+lock's five corners, with the carrier detector that makes the core never drive the load unlocked; the sequencer as logic
 (self-checking bench around the model, reset test, stock flow) and at transistor level in
 power-down; the real-number model with its parameters from block runs at each corner; the
 datasheet; five planted faults.
@@ -193,7 +194,8 @@ Tools the project needs, all on this machine:
 - Icarus Verilog.
 - Python 3 with NumPy.
 - The IHP SG13G2 kit under `$PDK_ROOT`, its standard cells' Liberty, Verilog and SPICE included.
-- KLayout (with the kit's PCells), Magic and netgen: the drawn core, its extraction and LVS.
+- KLayout (with the kit's PCells), Magic and netgen: the drawn core, its latch-up ties, its extraction
+  and LVS.
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 

@@ -476,8 +476,16 @@ driver (`make -B build/extracted/pa_core_merged.spice`). From the top: outp, out
 CN3/CN4 beside inp/inn; the M1/M2 row interleaved ABBA, M1's drains up to the outp bus, M2's down to
 outn's, each gate on the other drain's bus, vt on a Metal3 to Metal5 bus; RT, the M3/M4 row and
 S3/S4; the tail rows, M5 and S5 units alternating, S5's sources on vsst trunks to the bottom edge,
-apart from vss; the drivers; ptap1 rows; every port labelled on metal. `signoff run
+apart from vss; the drivers; ptap1 rows, and a ptap1 column each side of the M3/M4 row, whose middle
+lies over 20 um from the tie rows above and below it; every port labelled on metal. `signoff run
 signoff/pa_core.toml` checks DRC, LVS (Magic, netgen) and core_startup.
+
+Latch-up (LU.b): every part of N+ Activ outside NWell lies within 20 um of a substrate tie. The kit's
+deck, as the sign-off runs it, passes an N+ polygon if any part of it is within reach; `make layout`
+therefore runs layout/latchup.py on the GDS, which grows the ties (P+ Activ outside NWell) in 0.5 um
+octagonal steps until no part of N+ is left, and deletes the GDS past 20 um. The present drawing:
+15.5 um, the farthest parts the top edge of the M1/M2 row (15.4 um from the tie under it) and the
+M3/M4 row's middle 15 um from the columns (note 57).
 
 Magic's one device a finger, ~650 devices, simulates 10 to 13 times slower (note 21). `make extracted`
 runs `signoff extract` and layout/merge_fingers.py, which writes build/extracted/pa_core_merged.spice:
