@@ -17,8 +17,8 @@ def region(ly, cell, ld, need):
 
 
 def farthest(ly, cell, limit=LIMIT, step=STEP):
-    """every part of N+ Activ outside NWell against the P+ Activ outside NWell (the substrate ties):
-    (um to the farthest part, rounded up to step; parts beyond limit), the um None past limit"""
+    """N+ Activ outside NWell against the substrate ties (P+ Activ outside NWell): um to its farthest
+    part, rounded up to step, or None past limit; and the parts left there"""
     act = region(ly, cell, ACTIV, True)
     psd = region(ly, cell, PSD, False)
     nw = region(ly, cell, NWELL, False)
