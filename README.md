@@ -51,11 +51,12 @@ fixed capacitance is a balun_out part, taken at its nominal value. The core is d
 
 ## Results
 
-All figures come from **run 19**: `bash .ci/run` on a clean clone of commit 088dd53 with an empty
-HOME, 2026-12-24, which runs `make test`: `signoff run` of both configurations. Its figures are run
-17's (commit c63e0fb) to the datasheet's four digits, but for pdown, pdown_iref and the flow's, whose
-sequencer netlist ABC maps otherwise since car_n is written with always_comb (doc/failures.md, note
-56), and the seq rows' counts. The core is the
+All figures come from **run 20**: `bash .ci/run` on a clean clone of commit d0f9d82 with an empty
+HOME, 2026-12-25, which runs `make test`: `signoff run` of both configurations. Its core has a
+substrate tie each side of the M3/M4 row (doc/failures.md, note 57), which moved no wiring capacitor
+by over 0.15 fF; against run 19 (commit 088dd53) 16 datasheet rows moved in their fourth digit, the
+lock phase at tt in its second (0.0745 to 0.0686 deg against 36 deg), and two of this table's
+figures (nocarrier_pout, drop_ready). The core is the
 **extracted core** netlisted as drawn (pa_core drawn, extracted by Magic, each device written as one
 cell's width and fingers with m cells and its wiring capacitance; doc/design.md, Layout) with pa_bias
 and carrier_det as schematics; the sequencer acts in the wake runs through ngspice's d_cosim and is
@@ -92,13 +93,13 @@ Project rows (not locked):
 
 | row | tt | worst corner: value | limit | status |
 |---|---|---|---|---|
-| nocarrier_pout: no carrier, largest load power in any 20 ns window | -87.8 dBm | ss_cold_1v6: -86.8 dBm | <= -30 dBm | met |
+| nocarrier_pout: no carrier, largest load power in any 20 ns window | -87.9 dBm | ss_cold_1v6: -86.9 dBm | <= -30 dBm | met |
 | nocarrier_ready: rises of ready with no carrier | 0 | 0 at every corner | 0 | met |
 | late_wake / late_ready / late_ready_not_early: carrier 200 ns late, from the carrier | 128.9 / 206.2 / 77.3 ns | ss_hot: 133.8 / 206.2 / 72.4 ns | 500 / 500 / >= 0 ns | met |
 | gap_ready_fall: a 26 ns gap after ready, ready's fall after the tail's stop | -2.7 ns | ff_hot: -2.2 ns | <= 94 ns | met |
 | gap_ready_not_early: ready again less the output back within 1 dB | 78.1 ns | ss_hot: 72.9 ns | >= 0 ns | met |
 | drop_off: carrier lost, from the loss to the load under -30 dBm | 21.1 ns | ss_hot: 24.0 ns | <= 100 ns | met |
-| drop_ready: carrier lost, ready's fall after the detector's | 0.07 ns | ss_cold_1v6: 0.08 ns | <= 94 ns | met |
+| drop_ready: carrier lost, ready's fall after the detector's | 0.08 ns | ss_cold_1v6: 0.08 ns | <= 94 ns | met |
 | fade_margin: the detector's release over the lock's first beat, the carrier fading, both band edges | no beat (>= 2 dB) | ff_hot_1v4 2.4835 GHz: 1.51 dB | >= 1 dB | met |
 | fade_margin_mismatch_low: 2.40 GHz, ss_cold_1v6, 10 samples | - | 1.88 dB | >= 1 dB | met |
 | fade_margin_mismatch_high: 2.4835 GHz, ff_hot_1v4, 10 samples | - | 0.92 dB (1 of 10 under 1 dB) | >= 1 dB | **missed, pending** |
@@ -134,7 +135,7 @@ were last recorded on the circuit before the injection pair's bias was doubled a
 trapezoidal rule (commit 41ee72d: per finger f_free +3.1 MHz, Pout +0.037 to +0.055 dB at tt); not
 re-run on this circuit.
 
-Planted faults, each caught in run 19's `signoff run`: the cross-coupled gates tied to their own
+Planted faults, each caught in run 20's `signoff run`: the cross-coupled gates tied to their own
 drains (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,
 signoff/pa_core.toml), the tail mirror cut from 335 to 265 fingers in pa_bias (the model's own Pout
 falls under 10 dBm: spec:model_pout), ready raised one count early (spec:seq_bench), and the carrier
@@ -151,10 +152,10 @@ are recorded (doc/failures.md, notes 51, 52, 54 and 55): what remains is a relea
 lock. The balun's loss (1.67 to 1.70 dB against its 1.5 dB budget) as before; the stretch rows.
 f_free's supply and temperature terms are made smaller by the tank, not cancelled by design. The
 supply current at tt is 32.8 mA against a 31 mA budget (Pdc 49.24 mW against the 50 mW limit): the
-injection pair's 2.25 mA idle bought the lock's reach at low carrier (note 51). CI took 56.4
-minutes in run 17 against the specification's 30-minute aim (56.5 in run 15, 89.6 in run 13), and
-98.0 in run 19 on a machine running about half as fast: not met (Commands, below). Every node of the disabled circuit now has a defined state or is shown harmless
-(doc/design.md; note 53), and the wake benches' operating point no longer needs ngspice's transient
+injection pair's 2.25 mA idle bought the lock's reach at low carrier (note 51). CI took 65.3
+minutes in run 20 against the specification's 30-minute aim (56.4 in run 17, the best; 98.0 in run
+19 on a machine running about half as fast): not met (Commands, below). Every node of the disabled
+circuit now has a defined state or is shown harmless (doc/design.md; note 53), and the wake benches' operating point no longer needs ngspice's transient
 fallback. signoff's note stays on the carrier and fade benches for two runs of 55 (a mismatch sample
 of each at ss_cold_1v6, -40 C), whose operating point is that of the enabled circuit with the tail on:
 Newton's homotopies miss the cross-coupled pair's balanced point there; no disabled node is involved.
@@ -199,52 +200,52 @@ Tools the project needs, all on this machine:
 - Yosys with read_slang (the sequencer's netlist) and OpenROAD with the stock flow in `$FLOW_HOME`
   (the sequencer's flow); Verilator for `make seq-lint` and `make model-test`.
 
-CI on a clean clone with an empty HOME: **run 19** (`bash .ci/run` on a clone of commit 088dd53,
-2026-12-24, with the shared lock beside it, nothing else running): the measurement tests printed 184
+CI on a clean clone with an empty HOME: **run 20** (`bash .ci/run` on a clone of commit d0f9d82,
+2026-12-25, with the shared lock beside it, nothing else running): the measurement tests printed 191
 passed, 0 failed; signoff/pa_core.toml SIGNOFF PASS (its layout fault caught); signoff/purl_lock.toml's
-spec check passed 56 of 58 items in 4448 s, the two left (fade_margin_mismatch_high and
+spec check passed 56 of 58 items in 3147 s, the two left (fade_margin_mismatch_high and
 det_on_margin_mismatch) on signoff/pending, and its faults check caught all four of its planted faults
-in 1250 s; last line SIGNOFF OPEN purl_lock, exit 0 after 5881 s. Run 17 (commit c63e0fb, the
-sequencer's car_n a continuous assignment) ended the same way after 3384 s.
+in 581 s; last line SIGNOFF OPEN purl_lock, exit 0 after 3917 s. Runs 19 (commit 088dd53) and 17
+(commit c63e0fb) ended the same way after 5881 s and 3384 s.
 
-**CI time: 98.0 minutes from clone to last line in run 19, 56.4 in run 17, against the
-specification's aim of 30 minutes; not met** (run 15: 56.5; run 13: 89.6). Run 19 ran on a slower
-machine, not a dearer sign-off: fade and carrier, which hold no sequencer, took 2.3 and 2.1 times
-their run-17 CPU-minutes, and one wake run at tt with run 17's sequencer and with run 19's, side by
-side after run 19, took 444.7 s and 442.0 s and read the same figures (no wake run of run 17, fully
-loaded, took over 4.8 minutes). On that machine wake_carrier's, wake_rereq's and fade's longest runs
-came within three times their time-outs (9.0 of 20, 10.7 of 25, 6.7 of 20 minutes). Run 17's cuts:
-freerun enables the tail at 10 ns, not 250
-(180 ns a run, not 420); the carrier bench turns its ramp 1 dB after the detector rises and stops 2 dB
-under its release, and reads the feedthrough in a first 142 ns pass on the product's own devices in
-place of a second circuit through the whole run (doc/records.md, The sign-off's cost, second round:
-every figure the same at the corners). They took carrier from 64 to 41 CPU-minutes and freerun from 35
-to 23; the power-down switches' ten devices (note 53) made every run some 10 % dearer, and the
-machine's own spread is about as large, so the whole stayed where it was. The wake family pays for
-the event-driven sequencer, which holds ngspice's step (doc/records.md). Per bench, runs 19 and 17
-(runs; the minutes of all its runs added, each timed from its folder's first file to its last on the
-fully loaded machine; its longest run; the bench's time-out, set at least three times its longest
-run in run 17):
+**CI time: 65.3 minutes from clone to last line in run 20, against the specification's aim of 30
+minutes; not met** (best 56.4 in run 17; run 19: 98.0; run 15: 56.5; run 13: 89.6). Against run
+17, run 20's fade, whose circuit differs by two substrate ties alone (note 57), took 0.88 times its
+CPU-minutes, and pdown, whose sequencer netlist ABC maps otherwise since note 56, 1.9 times. Run 19 ran on a machine about half as fast (fade and carrier, which hold no
+sequencer, 2.3 and 2.1 times their run-17 CPU-minutes; one wake run at tt with run 17's sequencer and
+with run 19's, side by side after run 19, 444.7 s and 442.0 s, the same figures). In run 20
+wake_rereq's one run came within three times its time-out (9.2 of 25 minutes); in run 19
+wake_carrier's, wake_rereq's and fade's (9.0 of 20, 10.7 of 25, 6.7 of 20). Run 17's cuts: freerun
+enables the tail at 10 ns, not 250 (180 ns a run, not 420); the carrier bench turns its ramp 1 dB
+after the detector rises and stops 2 dB under its release, and reads the feedthrough in a first 142
+ns pass on the product's own devices in place of a second circuit through the whole run
+(doc/records.md, The sign-off's cost, second round: every figure the same at the corners). They took
+carrier from 64 to 41 CPU-minutes and freerun from 35 to 23; the power-down switches' ten devices
+(note 53) made every run some 10 % dearer, and the machine's own spread is about as large, so the
+whole stayed where it was. The wake family pays for the event-driven sequencer, which holds
+ngspice's step (doc/records.md). Per bench, runs 20 and 17 (runs; the minutes of all its runs added,
+each timed from its folder's first file to its last on the fully loaded machine; its longest run;
+the bench's time-out, set at least three times its longest run in run 17):
 
-| bench | runs | run 19's CPU-minutes | run 19's longest run, min | time-out, min | run 17's CPU-minutes | run 17's longest, min |
+| bench | runs | run 20's CPU-minutes | run 20's longest run, min | time-out, min | run 17's CPU-minutes | run 17's longest, min |
 |---|---|---|---|---|---|---|
-| fade | 30 (20 mismatch) | 162.5 | 6.7 | 20 | 69.3 | 3.1 |
-| wake | 15 | 90.0 | 6.7 | 20 | 61.7 | 4.8 |
-| carrier | 25 (20 mismatch) | 87.8 | 3.9 | 30 | 41.1 | 2.1 |
-| rf | 35 (20 mismatch) | 62.9 | 2.1 | 30 | 45.1 | 1.5 |
-| wake_carrier (late, gap, loss) | 5 | 38.5 | 9.0 | 20 | 21.3 | 4.9 |
-| pdown (pdown_iref in it) | 5 | 33.6 | 6.9 | 30 | 23.5 | 5.0 |
-| freerun | 35 (30 mismatch) | 33.0 | 1.2 | 30 | 23.4 | 0.8 |
-| model | 5 | 32.1 | 9.4 | 40 | 22.0 | 6.6 |
-| tailstep | 5 | 13.3 | 2.8 | 30 | 10.9 | 2.4 |
-| wake_rereq | 1 | 10.7 | 10.7 | 25 | 6.3 | 6.3 |
-| seq | 1 | 5.6 | 5.6 | 15 | 3.8 | 3.8 |
-| wake_nocarrier | 5 | 1.8 | 0.4 | 20 | 1.5 | 0.3 |
+| wake | 15 | 82.8 | 6.6 | 20 | 61.7 | 4.8 |
+| fade | 30 (20 mismatch) | 60.9 | 2.5 | 20 | 69.3 | 3.1 |
+| rf | 35 (20 mismatch) | 49.6 | 1.7 | 30 | 45.1 | 1.5 |
+| pdown (pdown_iref in it) | 5 | 45.7 | 9.6 | 30 | 23.5 | 5.0 |
+| carrier | 25 (20 mismatch) | 43.1 | 2.2 | 30 | 41.1 | 2.1 |
+| freerun | 35 (30 mismatch) | 36.1 | 1.2 | 30 | 23.4 | 0.8 |
+| model | 5 | 31.8 | 9.1 | 40 | 22.0 | 6.6 |
+| wake_carrier (late, gap, loss) | 5 | 27.2 | 6.4 | 20 | 21.3 | 4.9 |
+| tailstep | 5 | 13.4 | 2.8 | 30 | 10.9 | 2.4 |
+| wake_rereq | 1 | 9.2 | 9.2 | 25 | 6.3 | 6.3 |
+| seq | 1 | 5.4 | 5.4 | 15 | 3.8 | 3.8 |
+| wake_nocarrier | 5 | 2.0 | 0.4 | 20 | 1.5 | 0.3 |
 | rf_unlocked | 1 | 1.6 | 1.6 | 30 | 1.2 | 1.2 |
 | flow | 1 | 1.4 | 1.4 | 20 | 1.4 | 1.4 |
-| all | 169 | 574.7 (in 74.1 min) | | | 332.5 (in 42.7 min) | |
+| all | 169 | 410.3 (in 52.3 min) | | | 332.5 (in 42.7 min) | |
 
-The faults check: 20.8 minutes in run 19 (11.4 in run 17), each fault's row at every corner (the tail-ratio fault's model bench
+The faults check: 9.7 minutes in run 20 (20.8 in run 19, 11.4 in run 17), each fault's row at every corner (the tail-ratio fault's model bench
 at five corners, two at a time the longest); signoff/pa_core.toml about a minute; the build and the
 measurement tests about a minute.
 `make` (the four typical benches side by side): 249 s from a fresh clone of commit 8cd5fa9, on the quiet machine after run 15 (the pdown run the longest); not re-timed since.
