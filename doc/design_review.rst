@@ -782,6 +782,6 @@ Runs cited: **run 19** (case 4) and **run 20** (case 5), ``bash .ci/run`` on a c
      - Middle of the M3/M4 row over 20 um from a substrate tie (LU.b).
      - medium
      - A ptap1 column each side of the row.
-     - `make layout`: layout/latchup.py on each part of N+ Activ.
+     - ``make layout``: layout/latchup.py on each part of N+ Activ.
      - run 20: 15.5 um at most; the old drawing had ten parts past 20 um (note 57).
      - closed
