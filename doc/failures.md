@@ -339,8 +339,9 @@ doc/design.md and the README.
     the fix and 0 after. ABC mapped the new netlist otherwise (66 cells for 69); Yosys's equivalence
     passes proved the two equal on every named net.
 57. **Part of the M3/M4 row lay over 20 um from a substrate tie (LU.b).** The row sat between the
-    tie under the M1/M2 row and the one under the S3/S4 row, 42.4 um apart with the rppd, the gate lines and
-    the outp and outn buses above it: the row's middle band, 2.4 um tall, was 20 to 22.4 um from both.
+    tie under the M1/M2 row and the one under the S3/S4 row, 42.4 um apart with the rppd, the gate
+    lines and the outp and outn buses above it: the row's middle band, 2.4 um tall, was 20 to 22.4 um
+    from both.
     The kit's deck passed it, since each device's N+ polygon reached a grown tie at one end. Fix: a
     ptap1 column, 1 by 10 um, each side of the row, 1 um outside its ThickGateOx, tied by Metal2 to
     the vss trunks; the row's middle is now 15 um from a tie, the farthest part of the core 15.4 um.
