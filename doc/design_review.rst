@@ -441,7 +441,7 @@ and R39 (the carrier detector and the fixture's loss count) are shown by run 12.
   extracted core as drawn, commit b76f691 (rf at 2.40, 2.44 and 2.4835 GHz; freerun with 10 mismatch
   samples at ss_cold_1v6 and ff_hot_1v4).
 - **perfinger**: ``make perfinger`` at tt, Magic's own one-device-a-finger netlist against the merged
-  one, on the circuit of run 10 (commit ce40595; doc/records.md).
+  one, on the circuit of run 10 (commit ce40595) and on run 20's (commit 5f227dd; doc/records.md).
 - **run 10**: ``bash .ci/run`` on a clean clone of commit ce40595 with an empty HOME: exit 0 after
   2567 s; SIGNOFF PASS for pa_core and for purl_lock (36 of 36 spec items, all three planted faults
   caught); 133 measurement tests passed. Its figures are the README's and the datasheet's.
@@ -472,7 +472,8 @@ and R39 (the carrier detector and the fixture's loss count) are shown by run 12.
        (doc/failures.md, notes 32 and 33).
      - freerun and rf at the five corners on the extracted core as drawn; ``make perfinger`` at tt.
      - perfinger: f_free 2.4424 GHz merged, 2.4455 GHz per finger (+3.1 MHz); Pout +0.037 /
-       +0.048 / +0.056 dB at 2.40 / 2.44 / 2.4835 GHz (limits 10 MHz and 0.2 dB).
+       +0.048 / +0.056 dB at 2.40 / 2.44 / 2.4835 GHz (limits 10 MHz and 0.2 dB). On run 20's
+       circuit: 2.4439 against 2.4499 GHz (+6.1 MHz); Pout +0.044 / +0.062 / +0.082 dB.
      - closed
    * - R25
      - Run 9's corners paired ss with 1.4 V and ff with 1.6 V, which pull f_free back to the centre;

@@ -130,10 +130,11 @@ every binding row holds at all 27 crossings of process, supply and temperature: 
 ready 406.2 ns; power-down at the nine 85 C crossings 1.69 uA at most (2.12 uA with iref left on). The lock range at every corner
 was re-run on this circuit's core (doc/records.md, commits 78e2870 and 91ecad4): both half-ranges at
 least twice the larger band-edge offset at all five corners, ff_hot_1v4's upper at least 147.8 MHz
-against 142.7. The fixture's tolerance and Magic's one-device-a-finger netlist against the merged one
-were last recorded on the circuit before the injection pair's bias was doubled and before the
-trapezoidal rule (commit 41ee72d: per finger f_free +3.1 MHz, Pout +0.037 to +0.055 dB at tt); not
-re-run on this circuit.
+against 142.7. Magic's one-device-a-finger netlist against the merged one, on this circuit (doc/records.md,
+`make perfinger` at commit 5f227dd, its per-finger rf runs finished by hand past signoff's time-out):
+f_free +6.1 MHz, Pout +0.044 to +0.082 dB at tt, within the 10 MHz and 0.2 dB allowed. The fixture's
+tolerance was last recorded on the circuit before the injection pair's bias was doubled and before
+the trapezoidal rule (commit 41ee72d); not re-run on this circuit.
 
 Planted faults, each caught in run 20's `signoff run`: the cross-coupled gates tied to their own
 drains (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,

@@ -765,8 +765,8 @@ judge the runs.
 - `make fixture`: both baluns' L and C at 0.98 and 1.02 (design review R28, R37). Commit 1aca4d8:
   drift 0.162 deg at most at the band edges.
 - `make perfinger` (tests/cases/perfinger.toml): merged against Magic's own netlist at tt,
-  benches/perfinger.py failing past 10 MHz or 0.2 dB. Commit 41ee72d: +3.1 MHz, +0.055 dB (its rf
-  runs by hand, past signoff's time-out).
+  benches/perfinger.py failing past 10 MHz or 0.2 dB. Commit 5f227dd: +6.1 MHz, +0.082 dB (its
+  per-finger rf runs by hand, past signoff's time-out; doc/records.md).
 - `make fsens`, `make model-sweep` (model/model_sweep.py), `make seq-train`, `make seq-smoke`, and
   `make typical` (benches/typical_table.py). benches/runfigs.py tables saved `signoff sim` outputs; a
   missing figure reads [n] with its reason and exits 1.

@@ -7,6 +7,32 @@ which rows outside the band always do. The targets print that exit code and go o
 and benches/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## Per finger against merged, commit 5f227dd
+
+    make perfinger J=3 PF=build/perfinger20
+
+On the circuit of run 20 (the core with its substrate-tie columns, note 57), 2026-12-25, nothing else
+running. The merged netlist's runs and the per-finger freerun ran in `make perfinger`; its three
+per-finger rf runs passed signoff's 30-minute time-out, as in run 13, and were run again by hand in
+their own folders with ngspice alone (the kit's .spiceinit beside each deck, no time-out; 2725 to 2830
+s each, three at once), rfpost on each, then `python3 benches/perfinger.py --fin
+2.40e9,2.44e9,2.4835e9 build/perfinger20/merged build/perfinger20/perfinger`:
+
+| figure | fin GHz | merged | per finger | per finger - merged |
+|---|---|---|---|---|
+| f_free | - | 2.4439 GHz | 2.4499 GHz | +6.1 MHz (limit 10) |
+| Pout | 2.40 | 11.371 dBm | 11.415 dBm | +0.044 dB (limit 0.2) |
+| Pout | 2.44 | 11.310 dBm | 11.372 dBm | +0.062 dB |
+| Pout | 2.4835 | 11.102 dBm | 11.184 dBm | +0.082 dB |
+| drift | 2.40 / 2.44 / 2.4835 | 0.073 / 0.072 / 0.069 deg | 0.079 / 0.081 / 0.073 deg | |
+| S11 | 2.40 / 2.44 / 2.4835 | -14.23 / -13.07 / -11.93 dB | -14.04 / -12.89 / -11.78 dB | +0.15 to +0.19 dB |
+| tail | 2.40 to 2.4835 | 25.215 to 25.218 mA | 25.221 to 25.224 mA | +0.005 to +0.007 mA |
+
+perfinger printed: within 10 MHz of f_free and 0.2 dB of Pout. The per-finger freerun on the drawing
+of commit a6cbccf, without the tie columns, read 2.44993 GHz (this drawing 2.44994 GHz): the columns
+do not move it. The difference was +3.1 MHz on commit ce40595's circuit (below), before the
+power-down switches; what between the two circuits doubled it was not looked into.
+
 ## Power-down nodes, commit 347b313
 
 Switches that give the disabled circuit's floating nodes a state (doc/design.md, pa_bias and Carrier
