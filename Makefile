@@ -95,7 +95,7 @@ GRID_COLS_rf      := $(foreach f,$(BAND),rf.pout_dbm@fin=$(f) rf.pae_pct@fin=$(f
 GRID_COLS_wake    := wake.settle_ns@fin=2.44e9 wake.ready_ns@fin=2.44e9
 GRID_COLS_pdown   := pdown.ipd_ua@temp=85 pdown.m5_vmax_v@temp=85
 
-grid: seq $(CORE_DEP)
+grid: seq seq-netlist $(CORE_DEP)
 	@mkdir -p $(GO)
 	$(if $(filter freerun,$(GRID_BENCHES)),$(call GRID_SIM,freerun))
 	$(if $(filter rf,$(GRID_BENCHES)),$(call GRID_SIM,rf,--at fin=$(subst $(space),$(comma),$(BAND))))
