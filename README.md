@@ -121,20 +121,20 @@ Project rows (not locked):
 | unlocked_case, rf at 1.90 GHz | 37800 deg | (tt only) | >= 360 deg | met: it slips, as it must |
 | rereq_wake / rereq_ready / rereq_ready_not_early | 315.5 / 393.6 / 78.2 ns | (tt only) | 500 / 500 / 0 ns | met |
 
-Outside CI, on run 15's circuit, before the power-down switches (doc/records.md, `make grid` on a clean
-clone of commit 8cd5fa9),
-every binding row holds at all 27 crossings of process, supply and temperature: f_free 2.4122 to
-2.4733 GHz, start-up 22.93 ns at most; rf at 2.40, 2.44 and 2.4835 GHz (81 runs): Pout 10.81 dBm at
-2.44 GHz or more (10.47 dBm at 2.4835 GHz, ff, 1.4 V, 85 C), PAE 23.55 % at 2.44 GHz or more, S11
--9.98 dB or better, drift 1.26 deg at most; wake at 2.44 GHz from power-down: settle 333.0 ns at most,
-ready 406.2 ns; power-down at the nine 85 C crossings 1.69 uA at most (2.12 uA with iref left on). The lock range at every corner
-was re-run on this circuit's core (doc/records.md, commits 78e2870 and 91ecad4): both half-ranges at
-least twice the larger band-edge offset at all five corners, ff_hot_1v4's upper at least 147.8 MHz
-against 142.7. Magic's one-device-a-finger netlist against the merged one, on this circuit (doc/records.md,
-`make perfinger` at commit 5f227dd, its per-finger rf runs finished by hand past signoff's time-out):
-f_free +6.1 MHz, Pout +0.044 to +0.082 dB at tt, within the 10 MHz and 0.2 dB allowed. The fixture's
-tolerance was last recorded on the circuit before the injection pair's bias was doubled and before
-the trapezoidal rule (commit 41ee72d); not re-run on this circuit.
+Outside CI, on this circuit (doc/records.md, `make grid` on a clean clone of commit c3e2204), every
+binding row holds at all 27 crossings of process, supply and temperature: f_free 2.4122 to 2.4733
+GHz, start-up 22.93 ns at most; rf at 2.40, 2.44 and 2.4835 GHz (81 runs): Pout 10.81 dBm at 2.44
+GHz or more (10.47 dBm at 2.4835 GHz, ff, 1.4 V, 85 C), PAE 23.55 % at 2.44 GHz or more, S11 -9.98
+dB or better, drift 1.26 deg at most; wake at 2.44 GHz from power-down: settle 333.0 ns at most,
+ready 406.2 ns; power-down at the nine 85 C crossings 1.65 uA at most (2.05 uA with iref left on).
+The lock range at every corner was last run at commits 78e2870 and 91ecad4 (doc/records.md), before
+the substrate-tie columns: both half-ranges at least twice the larger band-edge offset at all five
+corners, ff_hot_1v4's upper at least 147.8 MHz against 142.7. Magic's one-device-a-finger netlist
+against the merged one, on this circuit (doc/records.md, `make perfinger` at commit 5f227dd, its
+per-finger rf runs finished by hand past signoff's time-out): f_free +6.1 MHz, Pout +0.044 to +0.082
+dB at tt, within the 10 MHz and 0.2 dB allowed. The fixture's tolerance was last recorded on the
+circuit before the injection pair's bias was doubled and before the trapezoidal rule (commit
+41ee72d); not re-run on this circuit.
 
 Planted faults, each caught in run 20's `signoff run`: the cross-coupled gates tied to their own
 drains (spec:startup), a tail finger's drain contact dropped in the layout script (lvs,

@@ -760,8 +760,8 @@ judge the runs.
 - `make lockrange CORNER=C`: rf from 2.20 to 2.70 GHz and freerun; benches/lockrange.py prints the
   unbroken locked run around f_free against twice the larger band-edge offset; `lockrange-table`.
 - `make grid` (tests/cases/grid.toml): the 27 crossings of process, supply and temperature; freerun,
-  rf, wake, or pdown at the 85 C ones. With the detector (commits 3ae8603 and 41ee72d): f_free 2.4095
-  to 2.4718 GHz, Pout 10.19 dBm or more, settle 334.6 ns and pdown 1.40 uA at most, every row held.
+  rf, wake, or pdown at the 85 C ones. Commit c3e2204: f_free 2.4122 to 2.4733 GHz, Pout 10.47 dBm
+  or more, settle 333.0 ns and pdown 1.65 uA at most, every row held (doc/records.md).
 - `make fixture`: both baluns' L and C at 0.98 and 1.02 (design review R28, R37). Commit 1aca4d8:
   drift 0.162 deg at most at the band edges.
 - `make perfinger` (tests/cases/perfinger.toml): merged against Magic's own netlist at tt,

@@ -7,6 +7,59 @@ which rows outside the band always do. The targets print that exit code and go o
 and benches/runfigs.py then judge the runs. Each `signoff sim` ran on two cores (J = 2, one ngspice run
 a thread) while other work shared the 8-core machine, so the run times are only a guide.
 
+## The 27 crossings, run 20's circuit, commit c3e2204
+
+`make grid J=8` on a clean clone of commit c3e2204 (the core with its substrate-tie columns, note 57;
+the power-down switches, note 53; the sequencer's car_n from always_comb, note 56), 2026-12-25, nothing
+else running: freerun, rf at 2.40, 2.44 and 2.4835 GHz, and wake at 2.44 GHz from power-down, at the 27
+crossings (tests/cases/grid.toml); 2247 s. Then `make grid J=8 GRID_BENCHES=pdown GO=build/grid_pdown`
+with GRID the nine 85 C crossings; 671 s. Every binding row holds at every crossing:
+
+- f_free 2.4122 (ff, 1.4 V, 85 C) to 2.4733 GHz (ss, 1.6 V, -40 C); start-up 22.93 ns at most.
+- rf (81 runs): Pout at 2.44 GHz 10.81 dBm at least (ff, 1.4 V, 85 C; 10.47 dBm at 2.4835 GHz there);
+  PAE at 2.44 GHz 23.55 % at least (ff, 1.6 V, 85 C); S11 -9.98 dB or better (ff, 1.6 V, 85 C, 2.4835
+  GHz); drift 1.263 deg at most (ss, 1.4 V, 85 C). Pdc, bound at 1.5 V and 27 C only: 43.6 to 56.1 mW
+  over the crossings. Vds 2.54 V and Vgd 2.17 V at most (rating 3.0 V); M5 0.92 V in rf; tail 24.62 to
+  25.67 mA; iref headroom 0.489 V at least.
+- wake (27 runs): settle 326.8 to 333.0 ns, ready 406.1 to 406.2 ns, ready 73.18 ns or more after the
+  settle; M5 1.235 V at most (ff, 1.6 V, 85 C) against 1.32 V.
+- pdown at the nine 85 C crossings: 0.68 to 1.65 uA (ff, 1.6 V, 85 C), with iref left on 0.95 to
+  2.05 uA, M5 1.213 V at most; limit 5 uA.
+
+Against run 15's circuit (below) the worst of every column is the same; single crossings moved in
+their last digit (drift up to 0.017 deg, settle at ss, 1.4 V, 27 C 0.4 ns), pdown by up to 0.07 uA
+with iref on.
+
+| crossing | f_free, GHz | start-up, ns | Pout 2.44, dBm | PAE 2.44, % | Pout 2.4835, dBm | S11 worst of three, dB | drift worst edge, deg | tail, mA | settle / ready, ns | pdown, uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v4_m40 | 2.4507 | 15.03 | 11.43 | 29.16 | 11.24 | -12.14 | 0.071 | 24.86 | 327.6 / 406.1 | - |
+| tt_1v4_27 | 2.4377 | 16.93 | 11.12 | 27.54 | 10.90 | -11.97 | 0.113 | 25.04 | 328.9 / 406.1 | - |
+| tt_1v4_85 | 2.4266 | 20.79 | 10.85 | 26.07 | 10.57 | -11.70 | 0.556 | 25.22 | 331.3 / 406.1 | 0.80 |
+| tt_1v5_m40 | 2.4552 | 15.07 | 11.64 | 28.04 | 11.46 | -12.07 | 0.079 | 25.08 | 328.1 / 406.2 | - |
+| tt_1v5_27 | 2.4439 | 16.34 | 11.31 | 26.44 | 11.10 | -11.93 | 0.073 | 25.22 | 328.9 / 406.1 | - |
+| tt_1v5_85 | 2.4334 | 18.35 | 11.02 | 24.98 | 10.77 | -11.67 | 0.106 | 25.35 | 330.1 / 406.1 | 0.88 |
+| tt_1v6_m40 | 2.4584 | 15.28 | 11.81 | 26.94 | 11.64 | -12.03 | 0.086 | 25.28 | 327.2 / 406.1 | - |
+| tt_1v6_27 | 2.4478 | 16.32 | 11.48 | 25.40 | 11.28 | -11.90 | 0.065 | 25.39 | 328.5 / 406.2 | - |
+| tt_1v6_85 | 2.4383 | 17.90 | 11.18 | 23.98 | 10.94 | -11.66 | 0.064 | 25.48 | 329.7 / 406.2 | 0.98 |
+| ss_1v4_m40 | 2.4635 | 14.15 | 11.34 | 29.32 | 11.21 | -14.00 | 0.070 | 24.63 | 327.2 / 406.1 | - |
+| ss_1v4_27 | 2.4478 | 16.61 | 11.09 | 27.93 | 10.91 | -13.84 | 0.185 | 24.88 | 329.3 / 406.1 | - |
+| ss_1v4_85 | 2.4373 | 22.93 | 10.82 | 26.49 | 10.60 | -13.62 | 1.263 | 24.92 | 333.0 / 406.2 | 0.68 |
+| ss_1v5_m40 | 2.4697 | 13.40 | 11.54 | 28.06 | 11.43 | -13.95 | 0.061 | 24.88 | 326.8 / 406.2 | - |
+| ss_1v5_27 | 2.4564 | 15.13 | 11.24 | 26.56 | 11.10 | -13.83 | 0.065 | 25.04 | 327.6 / 406.1 | - |
+| ss_1v5_85 | 2.4440 | 18.16 | 11.00 | 25.26 | 10.80 | -13.57 | 0.184 | 25.21 | 329.7 / 406.1 | 0.74 |
+| ss_1v6_m40 | 2.4733 | 13.44 | 11.70 | 26.88 | 11.60 | -13.92 | 0.062 | 25.09 | 326.8 / 406.2 | - |
+| ss_1v6_27 | 2.4616 | 14.52 | 11.39 | 25.39 | 11.26 | -13.83 | 0.061 | 25.21 | 327.6 / 406.1 | - |
+| ss_1v6_85 | 2.4505 | 16.98 | 11.11 | 24.04 | 10.95 | -13.59 | 0.058 | 25.33 | 328.9 / 406.1 | 0.80 |
+| ff_1v4_m40 | 2.4306 | 17.35 | 11.44 | 28.54 | 11.20 | -10.47 | 0.100 | 25.07 | 328.9 / 406.1 | - |
+| ff_1v4_27 | 2.4208 | 18.81 | 11.11 | 26.87 | 10.82 | -10.31 | 0.105 | 25.22 | 329.7 / 406.1 | - |
+| ff_1v4_85 | 2.4122 | 21.61 | 10.81 | 25.33 | 10.47 | -10.06 | 0.292 | 25.37 | 331.3 / 406.1 | 1.32 |
+| ff_1v5_m40 | 2.4343 | 17.15 | 11.66 | 27.52 | 11.42 | -10.39 | 0.100 | 25.28 | 328.1 / 406.1 | - |
+| ff_1v5_27 | 2.4253 | 18.62 | 11.32 | 25.91 | 11.04 | -10.24 | 0.082 | 25.40 | 328.9 / 406.2 | - |
+| ff_1v5_85 | 2.4174 | 20.14 | 11.01 | 24.43 | 10.68 | -10.02 | 0.109 | 25.51 | 330.5 / 406.1 | 1.47 |
+| ff_1v6_m40 | 2.4367 | 16.09 | 11.86 | 26.52 | 11.61 | -10.33 | 0.091 | 25.53 | 327.6 / 406.1 | - |
+| ff_1v6_27 | 2.4286 | 17.37 | 11.50 | 24.98 | 11.23 | -10.19 | 0.082 | 25.59 | 328.1 / 406.1 | - |
+| ff_1v6_85 | 2.4212 | 19.05 | 11.18 | 23.55 | 10.86 | -9.98 | 0.077 | 25.66 | 329.3 / 406.2 | 1.65 |
+
 ## Per finger against merged, commit 5f227dd
 
     make perfinger J=3 PF=build/perfinger20
