@@ -27,7 +27,7 @@ with GRID the nine 85 C crossings; 671 s. Every binding row holds at every cross
   2.05 uA, M5 1.213 V at most; limit 5 uA.
 
 Against run 15's circuit (below) the worst of every column is the same; single crossings moved in
-their last digit (drift up to 0.017 deg, settle at ss, 1.4 V, 27 C 0.4 ns), pdown by up to 0.07 uA
+their last digit (drift up to 0.017 deg, settle at ss, 1.4 V, 27 C 0.4 ns); pdown's extremes by up to 0.07 uA
 with iref on.
 
 | crossing | f_free, GHz | start-up, ns | Pout 2.44, dBm | PAE 2.44, % | Pout 2.4835, dBm | S11 worst of three, dB | drift worst edge, deg | tail, mA | settle / ready, ns | pdown, uA |
